@@ -1,0 +1,23 @@
+* {cell} pin {pin} capacitance, {corner}
+{models}
+.temp {temp}
+
+* supplies
+vvpwr vpwr 0 {vdd}
+vvpb vpb 0 {vdd}
+vvgnd vgnd 0 0
+vvnb vnb 0 0
+
+* driven input, side inputs and output loads
+vin {pin_node} 0 pulse(0 {vdd} 0 1p 1p 1 2)
+{side_sources}
+{loads}
+
+* device under test
+.include {netlist}
+xdut {ports} {cell}
+
+.control
+{runs}
+.endc
+.end

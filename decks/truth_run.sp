@@ -1,0 +1,5 @@
+* row {index}: {vector}
+{input_alters}
+op
+echo "row {index} {output_values}"
+destroy all

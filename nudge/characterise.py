@@ -1,0 +1,405 @@
+"""Characterisation of cells at one corner: sampling, held-out points, tables and pin capacitance.
+
+Every arc of every cell runs its own sampler. A round gathers one deck per
+active arc, runs them on the worker pool and hands each sampler its rows, so
+the sampled points never depend on the worker count or on completion order.
+"""
+
+import hashlib
+import json
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import kit, liberty, logic
+from .measure import EDGES, CellContext, Row, Thresholds, measure_rows, output_edge, pin_capacitance
+from .netlist import extracted_netlist, subckt_ports
+from .runner import Runner
+from .sampler import Sampler, log_grid
+
+HELD_OUT = 8
+ARC_BOUND_SHARE = 0.05
+ARC_BOUND_NS = 0.002
+GRID_SHARE = 0.01
+GRID_FLOOR_NS = 0.0005
+TABLE_SIZES = range(8, 18)
+TABLE_LIMIT = 32
+REDRAW_SHARE = 0.10
+
+QUANTITIES = {"delay": ("cell_rise", "cell_fall"), "slew": ("rise_transition", "fall_transition")}
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+def arc_bound(value):
+    return np.maximum(ARC_BOUND_SHARE * np.abs(value), ARC_BOUND_NS)
+
+
+@dataclass
+class ArcResult:
+    arc: logic.Arc
+    sampler: Sampler
+    table_size: int = 0
+    table_slews: np.ndarray | None = None
+    table_loads: np.ndarray | None = None
+    tables: dict = field(default_factory=dict)
+    grid_error: float = 0.0
+    held_out: list = field(default_factory=list)
+    worst: dict = field(default_factory=dict)
+
+    @property
+    def passed(self) -> bool:
+        return all(item["ratio"] <= 1.0 for item in self.worst.values())
+
+
+@dataclass
+class CellResult:
+    context: CellContext
+    arcs: list[ArcResult]
+    capacitance: dict = field(default_factory=dict)
+    load_range: tuple = ()
+    slew_range: tuple = ()
+
+
+# sensing
+
+def _keys(arc: logic.Arc) -> list[tuple[int, str]]:
+    return [(number, edge) for number in range(len(arc.states)) for edge in EDGES]
+
+
+def input_edge_for(sense: str, out_edge: str) -> str:
+    if sense == logic.POSITIVE:
+        return out_edge
+    return "fall" if out_edge == "rise" else "rise"
+
+
+def group_value(values: dict, arc: logic.Arc, sense: str, out_edge: str, quantity: str):
+    """Slowest of the states with this sense, for one output edge: values[(state, input edge, quantity)]."""
+    edge = input_edge_for(sense, out_edge)
+    members = [values[(n, edge, quantity)] for n, s in enumerate(arc.states) if s.sense == sense]
+    return np.max(np.array(members, dtype=float), axis=0)
+
+
+# context
+
+def cell_context(cell: str, corner: kit.Corner, runner: Runner, netlist: Path | None = None) -> CellContext:
+    conventions = kit.read_conventions(corner)
+    if conventions.time_unit.lower() != "1ns" or tuple(conventions.capacitive_load_unit) != (1.0, "pf"):
+        raise CharacteriseError(f"{cell}: kit units {conventions.time_unit} and "
+                                f"{conventions.capacitive_load_unit} are not ns and pF")
+    netlist = Path(netlist or extracted_netlist(cell)).resolve()
+    models = kit.model_section(corner)
+    placeholder = CellContext(cell, corner, Thresholds(conventions, corner.vdd), netlist,
+                              subckt_ports(netlist, cell), models, None)
+    placeholder.logic = logic.recognise(cell, netlist, corner, models, runner)
+    return placeholder
+
+
+# sampling
+
+def _sampler_for(context: CellContext, arc: logic.Arc, cap: int) -> Sampler:
+    index = kit.index_range(context.cell, context.corner, pin=arc.output)
+    offsets = {key: context.thresholds.offset(key[1]) for key in _keys(arc)}
+    return Sampler((index.slew_min, index.slew_max), (index.load_min, index.load_max), _keys(arc), offsets, cap)
+
+
+def _rows(arc: logic.Arc, sampler: Sampler, points) -> list[Row]:
+    rows = []
+    for point in points:
+        slew, load = sampler.at(point)
+        for number, edge in _keys(arc):
+            rows.append(Row(point, slew, load, number, edge))
+    return rows
+
+
+def _predictor(sampler: Sampler):
+    def predict(row: Row):
+        return sampler.predict(row.slew, row.load, (row.state, row.input_edge))
+    return predict
+
+
+def _pool_map(runner: Runner, function, items):
+    if runner.workers == 1 or len(items) <= 1:
+        return [function(item) for item in items]
+    with ThreadPoolExecutor(max_workers=runner.workers) as pool:
+        return list(pool.map(function, items))
+
+
+def sample(runner: Runner, work: list[tuple[CellContext, ArcResult]], log=print) -> None:
+    pending = {id(result): result.sampler.seed() for _, result in work}
+    while any(pending.values()):
+        batch = [(context, result, pending[id(result)]) for context, result in work if pending[id(result)]]
+
+        def run(item):
+            context, result, points = item
+            rows = _rows(result.arc, result.sampler, points)
+            label = f"round {result.sampler.rounds + 1}"
+            return rows, measure_rows(runner, context, result.arc, rows, label, _predictor(result.sampler))
+
+        outcomes = _pool_map(runner, run, batch)
+        for (context, result, points), (rows, values) in zip(batch, outcomes):
+            by_point: dict = {}
+            for row, value in zip(rows, values):
+                by_point.setdefault(row.point, {})[(row.state, row.input_edge)] = value
+            for point in points:
+                result.sampler.add(point, by_point[point])
+            pending[id(result)] = result.sampler.next_points()
+            if result.sampler.done:
+                sampler = result.sampler
+                log(f"  {result.arc.name}: {len(sampler.points)} points, {sampler.knots} knots, "
+                    f"{sampler.dropped_count()} rows dropped as non-physical, {sampler.reason}")
+
+
+# written table
+
+def _surface_values(result: ArcResult, slews, loads) -> dict:
+    values = {}
+    for (number, edge, quantity), surface in result.sampler.surfaces.items():
+        values[(number, edge, quantity)] = surface.fit.surface.predict(slews, loads)
+    return values
+
+
+def group_tables(result: ArcResult, slews, loads) -> dict:
+    grid_s, grid_l = np.meshgrid(slews, loads, indexing="ij")
+    values = _surface_values(result, grid_s, grid_l)
+    tables = {}
+    for sense in result.arc.senses:
+        for quantity, names in QUANTITIES.items():
+            for out_edge, name in zip(("rise", "fall"), names):
+                tables[(sense, name)] = group_value(values, result.arc, sense, out_edge, quantity)
+    return tables
+
+
+def _grid_errors(result: ArcResult, slews, loads):
+    """Bilinear fill against the surrogate at every interval middle, as a multiple of the
+    table's share of the bound, and the same along each axis alone."""
+    tables = group_tables(result, slews, loads)
+    middle_s = (slews[:-1] + slews[1:]) / 2
+    middle_l = (loads[:-1] + loads[1:]) / 2
+    both = np.zeros((len(middle_s), len(middle_l)))
+    along_slew = np.zeros((len(middle_s), len(loads)))
+    along_load = np.zeros((len(slews), len(middle_l)))
+    checks = ((both, middle_s, middle_l), (along_slew, middle_s, loads), (along_load, slews, middle_l))
+    for ratio, at_s, at_l in checks:
+        exact = group_tables(result, at_s, at_l)
+        for key, table in tables.items():
+            for i, s in enumerate(at_s):
+                for j, c in enumerate(at_l):
+                    reference = exact[key][i, j]
+                    error = abs(liberty.bilinear(slews, loads, table, s, c) - reference)
+                    ratio[i, j] = max(ratio[i, j], error / max(GRID_SHARE * abs(reference), GRID_FLOOR_NS))
+    return tables, both, along_slew, along_load
+
+
+def _split(axis: np.ndarray, intervals: set) -> np.ndarray:
+    middles = [float(np.sqrt(axis[i] * axis[i + 1])) for i in sorted(intervals)]
+    return np.array(sorted(list(axis) + middles))
+
+
+def choose_table(result: ArcResult) -> None:
+    """Smallest N x N log grid whose bilinear fill agrees with the surrogate at every interval
+    middle. Past 17 x 17, the intervals that still miss are split where they miss."""
+    low_s, high_s, low_l, high_l = result.sampler.bounds
+    for size in TABLE_SIZES:
+        slews = log_grid(low_s, high_s, size)
+        loads = log_grid(low_l, high_l, size)
+        tables, both, along_slew, along_load = _grid_errors(result, slews, loads)
+        if both.max() <= 1.0 and along_slew.max() <= 1.0 and along_load.max() <= 1.0:
+            break
+    while max(both.max(), along_slew.max(), along_load.max()) > 1.0 and max(len(slews), len(loads)) < TABLE_LIMIT:
+        split_slew = {i for i in range(len(slews) - 1) if along_slew[i].max() > 1.0}
+        split_load = {j for j in range(len(loads) - 1) if along_load[:, j].max() > 1.0}
+        for i, j in zip(*np.nonzero(both > 1.0)):
+            if i not in split_slew and j not in split_load:
+                split_slew.add(int(i))
+                split_load.add(int(j))
+        slews, loads = _split(slews, split_slew), _split(loads, split_load)
+        tables, both, along_slew, along_load = _grid_errors(result, slews, loads)
+    result.table_size = max(len(slews), len(loads))
+    result.table_slews, result.table_loads, result.tables = slews, loads, tables
+    result.grid_error = float(max(both.max(), along_slew.max(), along_load.max()))
+
+
+# held-out points
+
+def held_out_points(name: str, bounds, grids, count: int = HELD_OUT) -> list[tuple[float, float]]:
+    """Log-uniform points from a seed derived from the arc's name, redrawn when within 10 % of a
+    grid step of any grid line (in log space)."""
+    seed = int.from_bytes(hashlib.sha256(name.encode()).digest()[:8], "big")
+    rng = np.random.default_rng(seed)
+    logs = [np.log(bounds[0]), np.log(bounds[1]), np.log(bounds[2]), np.log(bounds[3])]
+    points = []
+    while len(points) < count:
+        x = rng.uniform(logs[0], logs[1])
+        y = rng.uniform(logs[2], logs[3])
+        near = False
+        for slews, loads in grids:
+            lx, ly = np.log(slews), np.log(loads)
+            step_x = (lx[-1] - lx[0]) / (len(lx) - 1)
+            step_y = (ly[-1] - ly[0]) / (len(ly) - 1)
+            if np.min(np.abs(lx - x)) < REDRAW_SHARE * step_x or np.min(np.abs(ly - y)) < REDRAW_SHARE * step_y:
+                near = True
+        if not near:
+            points.append((float(np.exp(x)), float(np.exp(y))))
+    return points
+
+
+def _judge(result: ArcResult, slew: float, load: float, measured: dict, where: str) -> list[dict]:
+    """Compare surrogate (per state) and table (per group) with ngspice at one point."""
+    items = []
+    for (number, edge, quantity), surface in result.sampler.surfaces.items():
+        reference = measured[(number, edge, quantity)]
+        model = float(surface.fit.surface.predict(slew, load))
+        items.append({"where": where, "model": "surrogate", "slew": slew, "load": load,
+                      "what": f"state {number} input {edge} {quantity}", "value": model, "ngspice": reference})
+    for sense in result.arc.senses:
+        for quantity, names in QUANTITIES.items():
+            for out_edge, name in zip(("rise", "fall"), names):
+                reference = float(group_value(measured, result.arc, sense, out_edge, quantity))
+                table = result.tables[(sense, name)]
+                model = liberty.bilinear(result.table_slews, result.table_loads, table, slew, load)
+                items.append({"where": where, "model": "table", "slew": slew, "load": load,
+                              "what": f"{sense} {name}", "value": model, "ngspice": reference})
+    for item in items:
+        error = abs(item["value"] - item["ngspice"])
+        item["error_ns"] = error
+        item["ratio"] = float(error / arc_bound(item["ngspice"]))
+    return items
+
+
+def verify(runner: Runner, work: list[tuple[CellContext, ArcResult]], count: int = HELD_OUT) -> None:
+    def run(item):
+        context, result = item
+        sampler = result.sampler
+        points = held_out_points(f"{result.arc.name}/{context.corner.name}", sampler.bounds,
+                                 [(sampler.slews, sampler.loads), (result.table_slews, result.table_loads)], count)
+        rows = [Row(("held", n), s, c, number, edge)
+                for n, (s, c) in enumerate(points) for number, edge in _keys(result.arc)]
+        values = measure_rows(runner, context, result.arc, rows, "held-out", _predictor(sampler))
+        return points, rows, values
+
+    outcomes = _pool_map(runner, run, work)
+    for (context, result), (points, rows, values) in zip(work, outcomes):
+        items = []
+        measured: dict = {}
+        for row, (delay, slew) in zip(rows, values):
+            measured.setdefault(row.point, {})[(row.state, row.input_edge, "delay")] = delay
+            measured[row.point][(row.state, row.input_edge, "slew")] = slew
+        for n, (s, c) in enumerate(points):
+            items += _judge(result, s, c, measured[("held", n)], "held-out")
+
+        # every sampled node, kept or dropped
+        sampler = result.sampler
+        for point in sorted(sampler.points):
+            s, c = sampler.at(point)
+            node_values = {key: surface.values[point] for key, surface in sampler.surfaces.items()}
+            items += _judge(result, s, c, node_values, "sampled node")
+        result.held_out = items
+        result.worst = {}
+        for where in ("held-out", "sampled node"):
+            for model in ("surrogate", "table"):
+                chosen = [i for i in items if i["where"] == where and i["model"] == model]
+                result.worst[(where, model)] = max(chosen, key=lambda i: (i["ratio"], i["what"]))
+
+
+# pin capacitance
+
+def capacitances(runner: Runner, context: CellContext, slew_range, load_ranges: dict) -> dict:
+    slew = float(np.sqrt(slew_range[0] * slew_range[1]))
+    loads = {out: float(np.sqrt(low * high)) for out, (low, high) in load_ranges.items()}
+    pins = context.logic.ports.inputs
+    values = _pool_map(runner, lambda pin: pin_capacitance(runner, context, pin, slew, loads), list(pins))
+    return dict(zip(pins, values))
+
+
+# whole cells
+
+def characterise(cells: list[str], corner_name: str, runner: Runner, cap: int, held_out: int = HELD_OUT,
+                 log=print) -> list[CellResult]:
+    corner = kit.corner(corner_name)
+    contexts = _pool_map(runner, lambda cell: cell_context(cell, corner, runner), cells)
+    results = []
+    work = []
+    for context in contexts:
+        arcs = []
+        for arc in context.logic.arcs:
+            result = ArcResult(arc, _sampler_for(context, arc, cap))
+            arcs.append(result)
+            work.append((context, result))
+        results.append(CellResult(context, arcs))
+    log(f"sampling {len(work)} arcs of {len(cells)} cells at {corner.name}")
+    sample(runner, work, log)
+
+    for _, result in work:
+        choose_table(result)
+    log(f"held-out check: {held_out} points per arc and every sampled node")
+    verify(runner, work, held_out)
+
+    for cell_result in results:
+        context = cell_result.context
+        slew_ranges = {(r.sampler.bounds[0], r.sampler.bounds[1]) for r in cell_result.arcs}
+        if len(slew_ranges) != 1:
+            raise CharacteriseError(f"{context.cell}: outputs have different slew ranges")
+        load_ranges = {}
+        for r in cell_result.arcs:
+            load_ranges[r.arc.output] = (r.sampler.bounds[2], r.sampler.bounds[3])
+        cell_result.slew_range = next(iter(slew_ranges))
+        cell_result.load_range = load_ranges
+        cell_result.capacitance = capacitances(runner, context, cell_result.slew_range, load_ranges)
+    return results
+
+
+# model files
+
+def surrogate_json(results: list[CellResult], corner: str) -> str:
+    cells = []
+    for cell_result in results:
+        arcs = []
+        for r in cell_result.arcs:
+            surfaces = []
+            for (number, edge, quantity), surface in r.sampler.surfaces.items():
+                state = r.arc.states[number]
+                surfaces.append({"state": dict(state.side), "sense": state.sense, "input_edge": edge,
+                                 "output_edge": output_edge(state.sense, edge), "quantity": quantity,
+                                 **surface.fit.surface.to_json()})
+            arcs.append({"pin": r.arc.pin, "output": r.arc.output, "written": r.passed,
+                         "knots": r.sampler.knots, "points": len(r.sampler.points), "surfaces": surfaces})
+        cells.append({"cell": cell_result.context.cell, "arcs": arcs,
+                      "capacitance": {pin: {"rise": rise, "fall": fall}
+                                      for pin, (rise, fall) in cell_result.capacitance.items()}})
+    return json.dumps({"corner": corner, "units": {"time": "ns", "capacitance": "pF"}, "cells": cells},
+                      indent=1, sort_keys=True) + "\n"
+
+
+def library_model(results: list[CellResult], corner_name: str) -> liberty.LibraryModel:
+    corner = kit.corner(corner_name)
+    conventions = kit.read_conventions(corner)
+    cells = []
+    for cell_result in results:
+        written = [r for r in cell_result.arcs if r.passed]
+        if not written:
+            continue
+        context = cell_result.context
+        pins: list = []
+        for pin in context.logic.ports.inputs:
+            rise, fall = cell_result.capacitance[pin]
+            pins.append(liberty.InputPin(pin, rise, fall))
+        for output in context.logic.ports.outputs:
+            timings = []
+            for r in written:
+                if r.arc.output != output:
+                    continue
+                for sense in r.arc.senses:
+                    timings.append(liberty.TimingModel(
+                        r.arc.pin, sense, list(r.table_slews), list(r.table_loads),
+                        r.tables[(sense, "cell_rise")], r.tables[(sense, "cell_fall")],
+                        r.tables[(sense, "rise_transition")], r.tables[(sense, "fall_transition")]))
+            pins.append(liberty.OutputPin(output, context.logic.functions[output],
+                                          cell_result.load_range[output][1], timings))
+        cells.append(liberty.CellModel(context.cell, kit.cell_area(context.cell), pins))
+    name = f"effort_{corner.name}"
+    return liberty.LibraryModel(name, conventions, corner, cells)

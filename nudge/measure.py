@@ -1,0 +1,213 @@
+"""Arc and pin-capacitance decks filled from the templates, and their rows read back."""
+
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import decks
+from .kit import Conventions, Corner
+from .logic import POSITIVE, Arc, CellLogic, State
+from .netlist import instance_ports, node
+from .runner import Job, Runner, SimulationError
+
+EDGES = ("rise", "fall")
+START_NS = 0.01
+STOP_FACTOR = 4.0
+RERUN_FACTOR = 4.0
+MIN_STEP_NS = 5e-5
+SECONDS_PER_TRANSIENT = 0.5
+
+# a rough output resistance for the seed round's stop times, before anything was measured
+SEED_OHMS = 20e3
+
+
+def output_edge(sense: str, input_edge: str) -> str:
+    if sense == POSITIVE:
+        return input_edge
+    return "fall" if input_edge == "rise" else "rise"
+
+
+@dataclass(frozen=True)
+class Thresholds:
+    """Levels and ramp shapes from the kit's Liberty header, in ns and V."""
+    conventions: Conventions
+    vdd: float
+
+    def _pct(self, name: str, edge: str) -> float:
+        return getattr(self.conventions, f"{name}_{edge}") / 100.0
+
+    def slew_window(self, edge: str) -> float:
+        return self._pct("slew_upper_threshold_pct", edge) - self._pct("slew_lower_threshold_pct", edge)
+
+    def ramp(self, slew: float, edge: str) -> float:
+        """Full 0-100 % time of a linear input ramp whose table slew is `slew`."""
+        return slew * self.conventions.slew_derate_from_library / self.slew_window(edge)
+
+    def offset(self, input_edge: str) -> float:
+        """Lead of the input's delay threshold from the ramp start, per ns of table slew."""
+        level = self._pct("input_threshold_pct", input_edge)
+        share = level if input_edge == "rise" else 1.0 - level
+        return self.ramp(1.0, input_edge) * share
+
+    def input_level(self, edge: str) -> float:
+        return self.vdd * self._pct("input_threshold_pct", edge)
+
+    def output_level(self, edge: str) -> float:
+        return self.vdd * self._pct("output_threshold_pct", edge)
+
+    def slew_levels(self, edge: str) -> tuple[float, float]:
+        lower = self.vdd * self._pct("slew_lower_threshold_pct", edge)
+        upper = self.vdd * self._pct("slew_upper_threshold_pct", edge)
+        return (lower, upper) if edge == "rise" else (upper, lower)
+
+    def table_slew(self, measured: float) -> float:
+        return measured / self.conventions.slew_derate_from_library
+
+
+@dataclass
+class CellContext:
+    cell: str
+    corner: Corner
+    thresholds: Thresholds
+    netlist: Path
+    order: tuple[str, ...]
+    models: str
+    logic: CellLogic
+
+    def label(self) -> str:
+        return f"{self.cell}/{self.corner.name}"
+
+
+def _pulse(thresholds: Thresholds, edge: str, ramp: float) -> dict:
+    low, high = (0.0, thresholds.vdd) if edge == "rise" else (thresholds.vdd, 0.0)
+    return {"v_start": decks.number(low), "v_end": decks.number(high),
+            "start": f"{START_NS}n", "ramp": f"{decks.number(ramp)}n"}
+
+
+def _side_sources(context: CellContext, driven: str) -> str:
+    return "\n".join(f"v{node(pin)} {node(pin)} 0 0" for pin in context.logic.ports.inputs if pin != driven)
+
+
+def _side_alters(context: CellContext, state: State) -> str:
+    return "\n".join(f"alter @v{node(pin)}[dc] = {decks.number(level * context.thresholds.vdd)}"
+                     for pin, level in state.side)
+
+
+def seed_prediction(slew: float, load: float, ramp: float) -> tuple[float, float]:
+    """Delay on the long side and output slew on the short side, so that the stop time
+    is generous and the step stays fine; the output edge can be far sharper than a slow input."""
+    rc = SEED_OHMS * load * 1e-3
+    return 0.5 * ramp + 3 * rc + 0.02, 3 * rc + 0.005
+
+
+def transient(ramp: float, delay: float, slew: float, scale: float) -> tuple[float, float]:
+    """Stop time and largest step in ns from the predicted output edge."""
+    stop = START_NS + ramp + STOP_FACTOR * (max(delay, 0.0) + max(slew, 0.001)) + 0.05
+    step = max(min(ramp, max(slew, 0.001)) / 20.0, MIN_STEP_NS)
+    return stop * scale, step
+
+
+@dataclass(frozen=True)
+class Row:
+    point: tuple
+    slew: float
+    load: float
+    state: int
+    input_edge: str
+
+
+def arc_deck(context: CellContext, arc: Arc, rows: list[Row], label: str, predictor, scale: float = 1.0) -> Job:
+    th = context.thresholds
+    runs = []
+    estimate = 1.0
+    for index, row in enumerate(rows):
+        state = arc.states[row.state]
+        out_edge = output_edge(state.sense, row.input_edge)
+        ramp = th.ramp(row.slew, row.input_edge)
+        predicted = predictor(row) or seed_prediction(row.slew, row.load, ramp)
+        stop, step = transient(ramp, *predicted, scale)
+        slew_from, slew_to = th.slew_levels(out_edge)
+        runs.append(decks.fill(
+            "arc_run.sp", index=index, slew_ns=decks.number(row.slew), load_pf=decks.number(row.load),
+            state=state.label(), input_edge=row.input_edge, **_pulse(th, row.input_edge, ramp),
+            load_farad=f"{decks.number(row.load)}p", side_alters=_side_alters(context, state),
+            max_step=f"{decks.number(step)}n", stop=f"{decks.number(stop)}n",
+            pin_node=node(arc.pin), output_node=node(arc.output),
+            input_level=decks.number(th.input_level(row.input_edge)),
+            output_level=decks.number(th.output_level(out_edge)), output_edge=out_edge,
+            slew_from=decks.number(slew_from), slew_to=decks.number(slew_to)))
+        estimate += SECONDS_PER_TRANSIENT * max(1.0, stop / step / 2000.0)
+    deck = decks.fill(
+        "arc.sp", cell=context.cell, pin=arc.pin, output=arc.output, corner=context.corner.name,
+        round=label, models=context.models, temp=decks.number(context.corner.temperature),
+        vdd=decks.number(th.vdd), pin_node=node(arc.pin), side_sources=_side_sources(context, arc.pin),
+        output_node=node(arc.output), netlist=f'"{context.netlist}"', ports=instance_ports(context.order),
+        cell_name=context.cell, runs="\n".join(runs))
+    return Job(f"{context.label()} {arc.pin}->{arc.output} {label}", deck, estimate)
+
+
+def measure_rows(runner: Runner, context: CellContext, arc: Arc, rows: list[Row], label: str,
+                 predictor) -> list[tuple[float, float]]:
+    """Delay and table slew in ns for every row. A row with no crossing is rerun once with a
+    four times longer stop time; a second miss stops the run."""
+    job = arc_deck(context, arc, rows, label, predictor)
+    values = decks.parse_rows(runner.run(job), len(rows), 2, job.name, allow_missing=True)
+    missing = [i for i, v in enumerate(values) if v is None]
+    if missing:
+        retry = [rows[i] for i in missing]
+        again = arc_deck(context, arc, retry, f"{label} rerun", predictor, RERUN_FACTOR)
+        second = decks.parse_rows(runner.run(again), len(retry), 2, again.name, allow_missing=True)
+        for i, value in zip(missing, second):
+            if value is None:
+                row = rows[i]
+                raise SimulationError(f"{again.name}: no crossing at slew {row.slew:.4g} ns, load "
+                                      f"{row.load:.4g} pF, {arc.states[row.state].label()}, input "
+                                      f"{row.input_edge}, even with a four times longer stop time")
+            values[i] = value
+    th = context.thresholds
+    return [(v[0] * 1e9, th.table_slew(v[1] * 1e9)) for v in values]
+
+
+def pincap_deck(context: CellContext, pin: str, states: list[State], slew: float,
+                loads: dict[str, float]) -> tuple[Job, list[tuple[int, str]]]:
+    th = context.thresholds
+    runs = []
+    rows = []
+    for number, state in enumerate(states):
+        for edge in EDGES:
+            ramp = th.ramp(slew, edge)
+            delay, out_slew = seed_prediction(slew, max(loads.values()), ramp)
+            stop, step = transient(ramp, delay, out_slew, 1.0)
+            runs.append(decks.fill(
+                "pincap_run.sp", index=len(rows), state=state.label(), input_edge=edge,
+                **_pulse(th, edge, ramp), side_alters=_side_alters(context, state),
+                max_step=f"{decks.number(step)}n", stop=f"{decks.number(stop)}n"))
+            rows.append((number, edge))
+    load_lines = "\n".join(f"cl{node(out)} {node(out)} 0 {decks.number(load)}p" for out, load in loads.items())
+    deck = decks.fill(
+        "pincap.sp", cell=context.cell, pin=pin, corner=context.corner.name, models=context.models,
+        temp=decks.number(context.corner.temperature), vdd=decks.number(th.vdd), pin_node=node(pin),
+        side_sources=_side_sources(context, pin), loads=load_lines, netlist=f'"{context.netlist}"',
+        ports=instance_ports(context.order), runs="\n".join(runs))
+    return Job(f"{context.label()} pin {pin} capacitance", deck, 1.0 + len(rows)), rows
+
+
+def pin_capacitance(runner: Runner, context: CellContext, pin: str, slew: float,
+                    loads: dict[str, float]) -> tuple[float, float]:
+    """Rise and fall capacitance in pF: charge drawn from the input source over the swing,
+    averaged over the side states that sensitise the pin to any output."""
+    states: list[State] = []
+    seen = set()
+    for arc in context.logic.arcs:
+        if arc.pin == pin:
+            for state in arc.states:
+                if state.side not in seen:
+                    seen.add(state.side)
+                    states.append(state)
+    if not states:
+        raise SimulationError(f"{context.label()}: pin {pin} sensitises no output")
+    job, rows = pincap_deck(context, pin, states, slew, loads)
+    values = decks.parse_rows(runner.run(job), len(rows), 1, job.name)
+    total = {"rise": [], "fall": []}
+    for (number, edge), (charge,) in zip(rows, values):
+        total[edge].append(abs(charge) / context.thresholds.vdd * 1e12)
+    return sum(total["rise"]) / len(total["rise"]), sum(total["fall"]) / len(total["fall"])

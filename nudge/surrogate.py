@@ -1,0 +1,144 @@
+"""Tensor-product quadratic spline in log-log space, fitted by penalised least squares.
+
+x = ln(input slew), y = ln(load), and the fitted quantity is ln(value + offset).
+The offset is zero for output slew and the input ramp's lead to its delay
+threshold for delay, so the fitted delay runs from the start of the input ramp
+and stays positive where the table delay goes negative.
+"""
+
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.interpolate import BSpline
+
+DEGREE = 2
+PENALTY = 1e-8
+SATURATED = 1 - 1e-6
+
+
+class FitError(Exception):
+    pass
+
+
+def knot_vector(low: float, high: float, interior: int) -> np.ndarray:
+    inner = np.linspace(low, high, interior + 2)[1:-1]
+    return np.concatenate([[low] * (DEGREE + 1), inner, [high] * (DEGREE + 1)])
+
+
+def coefficient_count(interior: int) -> int:
+    return (DEGREE + 1 + interior) ** 2
+
+
+def _axis_basis(values: np.ndarray, knots: np.ndarray) -> np.ndarray:
+    clipped = np.clip(values, knots[0], knots[-1])
+    return BSpline.design_matrix(clipped, knots, DEGREE).toarray()
+
+
+def design(x: np.ndarray, y: np.ndarray, knots_x: np.ndarray, knots_y: np.ndarray) -> np.ndarray:
+    bx = _axis_basis(np.atleast_1d(x), knots_x)
+    by = _axis_basis(np.atleast_1d(y), knots_y)
+    return np.einsum("ij,ik->ijk", bx, by).reshape(len(bx), -1)
+
+
+def _difference_penalty(count_x: int, count_y: int) -> np.ndarray:
+    def second(count):
+        return np.diff(np.eye(count), n=2, axis=0) if count > 2 else np.zeros((0, count))
+    dx = second(count_x)
+    dy = second(count_y)
+    return np.kron(dx.T @ dx, np.eye(count_y)) + np.kron(np.eye(count_x), dy.T @ dy)
+
+
+@dataclass
+class Surface:
+    """One fitted surface: delay or output slew of one state and output edge."""
+    knots_x: np.ndarray
+    knots_y: np.ndarray
+    coefficients: np.ndarray
+    offset: float
+
+    def predict(self, slew, load) -> np.ndarray:
+        slew = np.asarray(slew, dtype=float)
+        load = np.asarray(load, dtype=float)
+        shape = np.broadcast(slew, load).shape
+        slew, load = np.broadcast_arrays(slew, load)
+        rows = design(np.log(slew.ravel()), np.log(load.ravel()), self.knots_x, self.knots_y)
+        value = np.exp(rows @ self.coefficients) - self.offset * slew.ravel()
+        return value.reshape(shape)
+
+    def to_json(self) -> dict:
+        return {
+            "knots_x": [float(v) for v in self.knots_x],
+            "knots_y": [float(v) for v in self.knots_y],
+            "coefficients": [float(v) for v in self.coefficients],
+            "offset": self.offset,
+        }
+
+
+@dataclass
+class Fit:
+    surface: Surface
+    values: np.ndarray
+    loo_values: np.ndarray
+    leverage: np.ndarray
+    inverse: np.ndarray
+    rows: np.ndarray
+    log_residuals: np.ndarray
+
+    @property
+    def saturated(self) -> bool:
+        return len(self.rows) < self.rows.shape[1] or bool(np.any(self.leverage >= SATURATED))
+
+    def loo_errors(self) -> np.ndarray:
+        """|value - prediction without the point|; infinite where the point has leverage 1."""
+        errors = np.abs(self.values - self.loo_values)
+        errors[self.leverage >= SATURATED] = np.inf
+        if len(self.rows) < self.rows.shape[1]:
+            errors[:] = np.inf
+        return errors
+
+    def loo_change(self, candidate_rows: np.ndarray) -> np.ndarray:
+        """Largest change of the prediction at each candidate when one fitted point is left out."""
+        if self.saturated:
+            return np.full(len(candidate_rows), np.inf)
+        scale = self.log_residuals / (1 - self.leverage)
+        influence = candidate_rows @ self.inverse @ self.rows.T
+        change = np.abs(influence * scale[None, :]).max(axis=1)
+        level = np.exp(candidate_rows @ self.surface.coefficients)
+        return level * np.expm1(change)
+
+    def variance(self, candidate_rows: np.ndarray) -> np.ndarray:
+        return np.einsum("ij,jk,ik->i", candidate_rows, self.inverse, candidate_rows)
+
+
+def full_rank(slew, load, interior: int, bounds) -> bool:
+    knots_x = knot_vector(np.log(bounds[0]), np.log(bounds[1]), interior)
+    knots_y = knot_vector(np.log(bounds[2]), np.log(bounds[3]), interior)
+    rows = design(np.log(slew), np.log(load), knots_x, knots_y)
+    return np.linalg.matrix_rank(rows) == rows.shape[1]
+
+
+def fit(slew, load, value, offset: float, interior: int, bounds) -> Fit:
+    """Fit one surface. bounds = (slew_min, slew_max, load_min, load_max) of the table."""
+    slew = np.asarray(slew, dtype=float)
+    load = np.asarray(load, dtype=float)
+    value = np.asarray(value, dtype=float)
+    shifted = value + offset * slew
+    if np.any(shifted <= 0):
+        raise FitError("a value at or below zero after the offset cannot be fitted in log space")
+    knots_x = knot_vector(np.log(bounds[0]), np.log(bounds[1]), interior)
+    knots_y = knot_vector(np.log(bounds[2]), np.log(bounds[3]), interior)
+    rows = design(np.log(slew), np.log(load), knots_x, knots_y)
+    if len(rows) == 0:
+        raise FitError("no rows to fit")
+    target = np.log(shifted)
+    count = DEGREE + 1 + interior
+    normal = rows.T @ rows + PENALTY * _difference_penalty(count, count)
+    inverse = np.linalg.inv(normal)
+    coefficients = inverse @ rows.T @ target
+    leverage = np.einsum("ij,jk,ik->i", rows, inverse, rows)
+    residuals = target - rows @ coefficients
+    with np.errstate(divide="ignore", invalid="ignore"):
+        loo_log = target - residuals / (1 - leverage)
+        loo_values = np.exp(loo_log) - offset * slew
+    surface = Surface(knots_x, knots_y, coefficients, offset)
+    return Fit(surface, value, loo_values, leverage, inverse, rows, residuals)
