@@ -4,7 +4,7 @@ WORKERS ?= $(shell nproc)
 CORNER ?= tt
 NUDGE = $(VENV)/bin/nudge
 
-.PHONY: setup characterise test check-extract signoff pending clean
+.PHONY: setup characterise sample test check-extract signoff pending clean
 
 setup: $(VENV)/.installed
 
@@ -16,6 +16,10 @@ $(VENV)/.installed: pyproject.toml
 
 characterise: setup
 	$(NUDGE) characterise --corner $(CORNER) --workers $(WORKERS)
+
+# the committed Liberty sample that signoff's rebuilt check compares
+sample: characterise
+	cp build/lib/$(CORNER)/effort_$(CORNER).lib libs/effort_$(CORNER)_sample.lib
 
 test: setup
 	$(VENV)/bin/pytest -q

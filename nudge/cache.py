@@ -13,7 +13,7 @@ from pathlib import Path
 
 INCLUDE = re.compile(r"^(\s*\.(?:include|inc|lib)\s+)(\"[^\"]+\"|'[^']+'|\S+)(.*)$", re.IGNORECASE)
 
-_file_hashes: dict[tuple[str, int, int], str] = {}
+_file_texts: dict[tuple[str, int, int], str] = {}
 
 
 class CacheError(Exception):
@@ -26,7 +26,15 @@ def _unquote(path: str) -> str:
     return path
 
 
-def _replace_includes(text: str, folder: Path, stack: tuple[str, ...]) -> str:
+def _read(path: Path) -> str:
+    stat = path.stat()
+    memo = (str(path), stat.st_mtime_ns, stat.st_size)
+    if memo not in _file_texts:
+        _file_texts[memo] = path.read_text(errors="replace")
+    return _file_texts[memo]
+
+
+def _replace_includes(text: str, folder: Path, stack: tuple[str, ...], seen: dict) -> str:
     lines = []
     for line in text.splitlines():
         match = INCLUDE.match(line)
@@ -34,29 +42,31 @@ def _replace_includes(text: str, folder: Path, stack: tuple[str, ...]) -> str:
             target = Path(_unquote(match.group(2)))
             if not target.is_absolute():
                 target = folder / target
-            line = f"{match.group(1)}sha256:{file_hash(target, stack)}{match.group(3)}"
+            line = f"{match.group(1)}sha256:{_hash(target, stack, seen)}{match.group(3)}"
         lines.append(line)
     return "\n".join(lines)
 
 
-def file_hash(path: Path, stack: tuple[str, ...] = ()) -> str:
-    """Hash of a file's text with its own includes replaced by their hashes."""
+def _hash(path: Path, stack: tuple[str, ...], seen: dict) -> str:
     path = Path(path).resolve()
     if not path.is_file():
         raise CacheError(f"included file not found: {path}")
     if str(path) in stack:
         raise CacheError(f"include loop through {path}")
-    stat = path.stat()
-    memo = (str(path), stat.st_mtime_ns, stat.st_size)
-    if memo not in _file_hashes:
-        text = path.read_text(errors="replace")
-        body = _replace_includes(text, path.parent, stack + (str(path),))
-        _file_hashes[memo] = hashlib.sha256(body.encode()).hexdigest()
-    return _file_hashes[memo]
+    if str(path) not in seen:
+        body = _replace_includes(_read(path), path.parent, stack + (str(path),), seen)
+        seen[str(path)] = hashlib.sha256(body.encode()).hexdigest()
+    return seen[str(path)]
+
+
+def file_hash(path: Path) -> str:
+    """Hash of a file's text with its own includes replaced by their hashes, followed afresh
+    on every call so that a change anywhere below it counts."""
+    return _hash(Path(path), (), {})
 
 
 def deck_key(deck_text: str, folder: Path, version: str) -> str:
-    body = _replace_includes(deck_text, Path(folder), ())
+    body = _replace_includes(deck_text, Path(folder), (), {})
     return hashlib.sha256(f"{version}\n{body}".encode()).hexdigest()
 
 

@@ -51,9 +51,16 @@ class ArcResult:
     held_out: list = field(default_factory=list)
     worst: dict = field(default_factory=dict)
 
+    def worst_of(self, sense: str) -> dict:
+        return max((i for i in self.held_out if i["sense"] == sense), key=lambda i: (i["ratio"], i["what"]))
+
+    @property
+    def missed(self) -> list[str]:
+        return [sense for sense in self.arc.senses if self.worst_of(sense)["ratio"] > 1.0]
+
     @property
     def passed(self) -> bool:
-        return all(item["ratio"] <= 1.0 for item in self.worst.values())
+        return not self.missed
 
 
 @dataclass
@@ -254,15 +261,16 @@ def _judge(result: ArcResult, slew: float, load: float, measured: dict, where: s
     for (number, edge, quantity), surface in result.sampler.surfaces.items():
         reference = measured[(number, edge, quantity)]
         model = float(surface.fit.surface.predict(slew, load))
-        items.append({"where": where, "model": "surrogate", "slew": slew, "load": load,
-                      "what": f"state {number} input {edge} {quantity}", "value": model, "ngspice": reference})
+        state = result.arc.states[number]
+        items.append({"where": where, "model": "surrogate", "slew": slew, "load": load, "sense": state.sense,
+                      "what": f"{state.label()}, input {edge}, {quantity}", "value": model, "ngspice": reference})
     for sense in result.arc.senses:
         for quantity, names in QUANTITIES.items():
             for out_edge, name in zip(("rise", "fall"), names):
                 reference = float(group_value(measured, result.arc, sense, out_edge, quantity))
                 table = result.tables[(sense, name)]
                 model = liberty.bilinear(result.table_slews, result.table_loads, table, slew, load)
-                items.append({"where": where, "model": "table", "slew": slew, "load": load,
+                items.append({"where": where, "model": "table", "slew": slew, "load": load, "sense": sense,
                               "what": f"{sense} {name}", "value": model, "ngspice": reference})
     for item in items:
         error = abs(item["value"] - item["ngspice"])

@@ -7,13 +7,15 @@ and stays positive where the table delay goes negative.
 """
 
 from dataclasses import dataclass
+from functools import lru_cache
 
 import numpy as np
-from scipy.interpolate import BSpline
+from scipy import linalg
+from sklearn.preprocessing import SplineTransformer
 
 DEGREE = 2
 PENALTY = 1e-8
-SATURATED = 1 - 1e-6
+SATURATED = 1 - 1e-4
 
 
 class FitError(Exception):
@@ -21,17 +23,23 @@ class FitError(Exception):
 
 
 def knot_vector(low: float, high: float, interior: int) -> np.ndarray:
-    inner = np.linspace(low, high, interior + 2)[1:-1]
-    return np.concatenate([[low] * (DEGREE + 1), inner, [high] * (DEGREE + 1)])
+    """Breakpoints of one axis: both ends and the evenly spaced interior knots."""
+    return np.linspace(low, high, interior + 2)
 
 
 def coefficient_count(interior: int) -> int:
     return (DEGREE + 1 + interior) ** 2
 
 
+@lru_cache(maxsize=256)
+def _transformer(knots: tuple[float, ...]) -> SplineTransformer:
+    column = np.array(knots).reshape(-1, 1)
+    return SplineTransformer(degree=DEGREE, knots=column, extrapolation="constant").fit(column)
+
+
 def _axis_basis(values: np.ndarray, knots: np.ndarray) -> np.ndarray:
-    clipped = np.clip(values, knots[0], knots[-1])
-    return BSpline.design_matrix(clipped, knots, DEGREE).toarray()
+    clipped = np.clip(values, knots[0], knots[-1]).reshape(-1, 1)
+    return _transformer(tuple(float(k) for k in knots)).transform(clipped)
 
 
 def design(x: np.ndarray, y: np.ndarray, knots_x: np.ndarray, knots_y: np.ndarray) -> np.ndarray:
@@ -67,8 +75,9 @@ class Surface:
 
     def to_json(self) -> dict:
         return {
-            "knots_x": [float(v) for v in self.knots_x],
-            "knots_y": [float(v) for v in self.knots_y],
+            "basis": "scikit-learn SplineTransformer, degree 2, on ln(slew / ns) and ln(load / pF)",
+            "breakpoints_x": [float(v) for v in self.knots_x],
+            "breakpoints_y": [float(v) for v in self.knots_y],
             "coefficients": [float(v) for v in self.coefficients],
             "offset": self.offset,
         }
@@ -133,7 +142,7 @@ def fit(slew, load, value, offset: float, interior: int, bounds) -> Fit:
     target = np.log(shifted)
     count = DEGREE + 1 + interior
     normal = rows.T @ rows + PENALTY * _difference_penalty(count, count)
-    inverse = np.linalg.inv(normal)
+    inverse = linalg.inv(normal)
     coefficients = inverse @ rows.T @ target
     leverage = np.einsum("ij,jk,ik->i", rows, inverse, rows)
     residuals = target - rows @ coefficients

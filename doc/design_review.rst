@@ -1,0 +1,120 @@
+Design review
+=============
+
+The design was reviewed before any code was written, by reviewers who saw only the
+requirements and the design. Each row below is a case they worked through that broke the
+design, what was changed, and the test or run that now covers it. Where the part that
+carries the test is not built yet, the row says which part will carry it, and the part
+stands on the pending list.
+
+The last two rows come from a second reading of the design and the specification, in which
+nothing was simulated. They were checked here with the shortest run that shows them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Delays go negative at slow input and light load (inv_1 A to Y fall measures -22.4 ps at
+       1.5 ns and 0.5 fF at tt). Fitting ln(d) with those rows dropped extrapolates a positive
+       table there, tens of ps off.
+     - serious
+     - Delay is fitted as ln(d + s/1.2), the delay from the start of the input ramp, which stays
+       positive. Negative rows are still flagged, counted and kept out of the fit, and every
+       sampled node, kept or dropped, is judged against ngspice.
+     - ``tests/test_surrogate.py`` (a surface that crosses zero); ``nudge characterise`` on inv_1
+       prints the dropped count and judges the dropped nodes in its held-out check.
+   * - Side states merged into one table. a22oi_2 A1 to Y rises slowest in one state and falls
+       slowest in another, and fa_1 A to SUM differs by a factor of three between its senses.
+     - serious
+     - The Liberty keeps one timing group per pin and sense holding the slowest state of that
+       sense at every point. The model file keeps every state. Chains tie side inputs to the
+       state the Liberty holds.
+     - ``tests/test_measure.py`` (pointwise maximum over states, both orders). The chains that
+       pass a multi-state and a non-unate arc come with the chains part.
+   * - Taking h from the output pin capacitance could not fail, because C_in cancels in
+       tau (g h + p) when g is derived through C_in.
+     - serious
+     - g, p and tau are stored as numbers, h is computed in one function from a load in fF, and
+       output capacitance is measured so the fault has a real value to read.
+     - Comes with the logical-effort part (its fault entry and a hand calculation of h).
+   * - The slew share of the logical-effort error could pass 100 % when it was a linear slope
+       times the slew difference.
+     - serious
+     - Each stage's slew part is the surrogate's own change between the two slews at the
+       stage's load, and the share is taken over absolute parts, so it lies in 0 to 1.
+     - Comes with the chains part (stage errors that cancel, in both orders, and one ngspice
+       confirmation).
+   * - The accuracy budget did not close: a 1.9 ps LOO residual at a 14 ps point plus 1 ps of
+       table interpolation exceeds the 2 ps bound.
+     - serious
+     - The point bound is split: 2.5 % or 1 ps for the sampler, 1 % or 0.5 ps for the table grid,
+       and 1.5 % or 0.5 ps for the difference between our decks and signoff's.
+     - ``tests/test_sampler.py`` (each stop limit just inside and just past). The table grid rule
+       runs in ``nudge characterise``. The deck difference is on the pending list.
+   * - The sampler fault could not fail on a number, because a missed arc is left out and then
+       nothing fails.
+     - serious
+     - Misses are listed by name in the pending list with their error, and a miss that is not
+       listed, or a listed miss that passes, fails the run.
+     - ``nudge characterise`` compares its misses with the pending list. ``nudge verify`` and the
+       fault entry come with the sampler part.
+   * - Knots outran the points: 12 kept rows against 15 coefficients gave predictions off by
+       orders of magnitude and wrong stop times.
+     - minor
+     - A knot is added only when the fit stays full rank with at least 4 more kept rows than
+       coefficients. While any point has leverage 1, stop times come from the nearest measured
+       point.
+     - ``tests/test_sampler.py`` (a knot refused one row short, the stop-time source).
+   * - A hung or crashed ngspice had no limit, and a time limit hit only on a slow machine would
+       change the written library.
+     - minor
+     - A watchdog of 20 times the deck's estimated cost, never under 60 s, stops the whole run
+       with the deck's name. Nothing is cached and no arc is left out for a tool failure.
+     - ``tests/test_runner.py`` (a simulator that never returns, a crash line, a missing log).
+   * - CI time did not close once ss joined, and fault copies re-simulated because deck text
+       held folder paths.
+     - serious
+     - Stop time and step follow the predicted edge, cache keys replace include paths by file
+       hashes, CI prints every stage's time and stops itself at 60 minutes, and ss in CI is a
+       fixed subset.
+     - CI's stage-time table; ``tests/test_cache.py`` (the same deck in two folders).
+   * - No budget for the 10 % median against the kit. inv_1 and nor2_8 sit far from the kit in
+       some arc classes before any code.
+     - serious
+     - The first cells report per-class histograms and the corner median before the library
+       grows, after the conventions that could move them are checked.
+     - ``reports/reference_tt.md`` and signoff's reference check in CI.
+   * - One reference slew for both edges makes the h = 1 fall delay miss by 13 %, and chains of
+       the six cells span h beyond the fitted range.
+     - serious
+     - Each input edge gets its own reference slew from inv_1's alternating fixed point. Chains
+       keep every stage's h within 1 to 8 and start at the reference slew.
+     - Comes with the logical-effort part (fixed-point pair) and the chains part (h range).
+   * - The design counted 16 arcs for the six cells. They have 18, which with non-unate arcs
+       split by sense gives 22 timing groups and 41 side states.
+     - minor
+     - Counts corrected.
+     - ``tests/test_logic.py`` (arc, group and state counts of the six extracted cells).
+   * - A chain through a cell left out of the Liberty is reported as not timed and put on the
+       pending list, so CI could pass with two timed chains, or none, although the path bound
+       is an accuracy gate.
+     - serious
+     - An untimed chain stays a listed case, but CI must fail unless three chains of 5 to 7
+       stages are compared with the bench, the calculator and OpenSTA. The chains part is not
+       built yet, so the rule stands in its pending row.
+     - Comes with the chains part; the rule is in the pending row ``chains:paths``.
+   * - The second capacitance method, run for one edge at 15 %, cannot catch swapped rise and
+       fall values that differ by 6 %.
+     - serious
+     - Our charge-over-swing values differ far less than 6 % between edges (inv_1 A 2.4242 fF
+       rising and 2.4239 fF falling, nand2_4 B 9.496 fF and 9.390 fF, from ``nudge
+       characterise`` at tt), so a swap can only be caught at a pin where the edges clearly
+       differ. The second method is not built yet. Its rule, both edges at such a pin with
+       agreement within half their difference and a test that swapped values fail, stands in
+       its pending row.
+     - Comes with the logical-effort part; the rule is in the pending row
+       ``pincap:second-method``.

@@ -1,0 +1,286 @@
+import hashlib
+import json
+from pathlib import Path
+
+import pytest
+
+from nudge import reference
+
+HEADER = """
+    time_unit : "1ns";
+    voltage_unit : "1V";
+    current_unit : "1mA";
+    leakage_power_unit : "1nW";
+    pulling_resistance_unit : "1kohm";
+    capacitive_load_unit (1.0, "pf");
+    input_threshold_pct_rise : 50.0;
+    input_threshold_pct_fall : 50.0;
+    output_threshold_pct_rise : 50.0;
+    output_threshold_pct_fall : 50.0;
+    slew_lower_threshold_pct_rise : 20.0;
+    slew_lower_threshold_pct_fall : 20.0;
+    slew_upper_threshold_pct_rise : 80.0;
+    slew_upper_threshold_pct_fall : 80.0;
+    slew_derate_from_library : 1.0;
+    nom_process : 1.0;
+    nom_voltage : 1.8;
+    nom_temperature : 25.0;
+    voltage_map ("VPWR", 1.8);
+    voltage_map ("VGND", 0.0);
+    default_operating_conditions : "probe";
+    operating_conditions ("probe") {
+        process : 1.0;
+        voltage : 1.8;
+        temperature : 25.0;
+    }
+"""
+
+# made-up tables in ns; every csv own_ps below is one of these entries
+TABLES = {
+    ("probe_inv", "cell_rise"): [[0.110, 0.097], [0.052, 0.200]],
+    ("probe_inv", "cell_fall"): [[0.041, 0.019], [0.036, 0.300]],
+    ("probe_buf", "cell_rise"): [[0.101, 0.001], [0.500, 0.600]],
+    ("probe_buf", "cell_fall"): [[0.070, 0.080], [0.700, 0.800]],
+}
+
+# errors: inv rise 10, 3, 4 (worst first); inv fall 2.5, 5, 20 (worst last);
+# buf rise 1, 120 (a negative kit value); buf fall 30; all nine sorted 1 2.5 3 4 5 10 20 30 120
+CSV = """cell,arc,timing_type,table,index,own_ps,kit_ps
+probe_inv,A-Y,combinational,cell_rise,0 0,110,100
+probe_inv,A-Y,combinational,cell_rise,0 1,97,100
+probe_inv,A-Y,combinational,cell_rise,1 0,52,50
+probe_inv,A-Y,combinational,cell_fall,0 0,41,40
+probe_inv,A-Y,combinational,cell_fall,0 1,19,20
+probe_inv,A-Y,combinational,cell_fall,1 0,36,30
+probe_buf,A-X,combinational,cell_rise,0 0,101,100
+probe_buf,A-X,combinational,cell_rise,0 1,1,-5
+probe_buf,A-X,combinational,cell_fall,0 0,70,100
+"""
+
+KIT_NETLIST = """* made-up kit netlist
+.subckt probe_inv A VGND VNB VPB VPWR Y
+X0 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X1 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+.ends
+.subckt probe_buf A VGND VNB VPB VPWR X
+X0 VGND A n1 VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+X1 VPWR A n1 VPB sky130_fd_pr__pfet_01v8_hvt w=640000u l=150000u
+X2 X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X3 X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+.ends
+"""
+
+EXTRACTED = {
+    "probe_inv": """.subckt probe_inv A VGND VNB VPB VPWR Y
+X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.26 pd=2.52 as=0.26 ps=2.52 w=1 l=0.15
+X1 Y A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.169 pd=1.82 as=0.169 ps=1.82 w=0.65 l=0.15
+C0 A Y 0.0476f
+.ends
+""",
+    "probe_buf": """.subckt probe_buf A VGND VNB VPB VPWR X
+X0 X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+X1 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42
++ l=0.15
+X2 X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X3 n1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+.ends
+""",
+}
+
+ARC_DECK = "vin {pin_node} 0 pulse(0 {vdd} 0 1p 1p 1 2)\ncload {output_node} 0 1f\n"
+RUN_DECK = "alter @vin[pulse] = [ {v_start} {v_end} {start} {ramp} {ramp} 1 2 ]\n"
+
+
+def table_text(name: str, values) -> str:
+    rows = ", ".join('"' + ", ".join(f"{value}" for value in row) + '"' for row in values)
+    return (f'        {name} ("probe_2x2") {{\n'
+            f'          index_1 ("0.01, 0.1");\n'
+            f'          index_2 ("0.001, 0.01");\n'
+            f'          values ({rows});\n'
+            f'        }}\n')
+
+
+def cell_text(cell: str, output: str, sense: str) -> str:
+    tables = "".join(table_text(table, TABLES[(cell, table)]) for table in ("cell_rise", "cell_fall"))
+    return (f'  cell ("{cell}") {{\n'
+            f'    pin ("A") {{ direction : "input"; }}\n'
+            f'    pin ("{output}") {{\n'
+            f'      direction : "output";\n'
+            f'      timing () {{\n'
+            f'        related_pin : "A";\n'
+            f'        timing_sense : "{sense}";\n'
+            f'        timing_type : "combinational";\n'
+            f'{tables}'
+            f'      }}\n'
+            f'    }}\n'
+            f'  }}\n')
+
+
+def sha256(path: Path) -> str:
+    return hashlib.sha256(path.read_bytes()).hexdigest()
+
+
+def write_inputs(folder: Path, csv_text: str = CSV, median: float = 5.0, extracted=EXTRACTED) -> list[str]:
+    ours = folder / "ours.lib"
+    ours.write_text('/* made-up library for the tests */\nlibrary ("ours") {' + HEADER
+                    + '  lu_table_template ("probe_2x2") {\n'
+                      '    variable_1 : "input_net_transition";\n'
+                      '    variable_2 : "total_output_net_capacitance";\n'
+                      '    index_1 ("1, 2");\n    index_2 ("1, 2");\n  }\n'
+                    + cell_text("probe_inv", "Y", "negative_unate")
+                    + cell_text("probe_buf", "X", "positive_unate") + "}\n")
+    kit_lib = folder / "kit.lib"
+    kit_lib.write_text('library ("kit") {' + HEADER + "}\n")
+    kit_netlist = folder / "kit.spice"
+    kit_netlist.write_text(KIT_NETLIST)
+    netlists = folder / "extracted"
+    netlists.mkdir(exist_ok=True)
+    for cell, text in extracted.items():
+        (netlists / f"{cell}.spice").write_text(text)
+    decks = folder / "decks"
+    decks.mkdir(exist_ok=True)
+    (decks / "arc.sp").write_text(ARC_DECK)
+    (decks / "arc_run.sp").write_text(RUN_DECK)
+    (folder / "limits.toml").write_text("[limits]\nreference_extracted_pct = 10\n")
+    (folder / "reference.csv").write_text(csv_text)
+
+    report = {
+        "version": "0.0-test",
+        "verdict": "PASS",
+        "figures": {"kit_median_error_tt_extracted_pct": median},
+        "checks": {
+            "reference": {"status": "pass", "items": [
+                {"name": "tt/extracted", "status": "pass",
+                 "text": f"{median:.3f} % (at most 10), the median of 9 entries"}]},
+            "arcs": {"status": "pass", "items": [
+                {"name": "probe_inv/tt/delay/A-Y/fall", "status": "pass",
+                 "text": "the table gives 19 ps at slew 100 ps (a straight ramp), load 1 fF; ngspice 19 ps"},
+                {"name": "probe_inv/tt/capacitance/A", "status": "pass", "text": "capacitance is 2 fF"}]},
+        },
+        "inputs": {str(ours): sha256(ours),
+                   **{str(netlists / f"{cell}.spice"): sha256(netlists / f"{cell}.spice") for cell in extracted}},
+    }
+    (folder / "report.json").write_text(json.dumps(report))
+    return ["--corner", "tt", "--csv", str(folder / "reference.csv"), "--liberty", str(ours),
+            "--signoff-report", str(folder / "report.json"), "--limits", str(folder / "limits.toml"),
+            "--kit-liberty", str(kit_lib), "--kit-netlist", str(kit_netlist), "--netlists", str(netlists),
+            "--decks", str(decks), "--output", str(folder / "reference_tt.md")]
+
+
+def read(folder: Path) -> list[reference.Entry]:
+    library, _ = reference.read_liberty(folder / "ours.lib")
+    senses, _ = reference.read_arcs(library, folder / "ours.lib")
+    return reference.with_senses(reference.read_entries(folder / "reference.csv"), senses, folder / "ours.lib")
+
+
+# classes and median
+
+def test_classes_and_median(tmp_path, capsys):
+    argv = write_inputs(tmp_path)
+    assert reference.main(argv) == 0, capsys.readouterr().err
+
+    entries = read(tmp_path)
+    assert reference.corner_median(entries) == pytest.approx(5.0)
+    classes = reference.class_summaries(entries)
+    assert list(classes) == [("cell_rise", "negative_unate"), ("cell_rise", "positive_unate"),
+                             ("cell_fall", "negative_unate"), ("cell_fall", "positive_unate")]
+    expected = {
+        ("cell_rise", "negative_unate"): (3, 4.0, 8.8, 10.0, (0, 2, 1, 0, 0, 0), "0 0"),
+        ("cell_rise", "positive_unate"): (2, 60.5, 108.1, 120.0, (1, 0, 0, 0, 0, 1), "0 1"),
+        ("cell_fall", "negative_unate"): (3, 5.0, 17.0, 20.0, (0, 2, 0, 1, 0, 0), "1 0"),
+        ("cell_fall", "positive_unate"): (1, 30.0, 30.0, 30.0, (0, 0, 0, 0, 1, 0), "0 0"),
+    }
+    for key, (count, median, p90, worst, bins, index) in expected.items():
+        summary = classes[key]
+        assert summary.count == count
+        assert summary.median == pytest.approx(median)
+        assert summary.p90 == pytest.approx(p90)
+        assert summary.worst.error_pct == pytest.approx(worst)
+        assert summary.worst.index == index
+        assert summary.histogram == bins
+
+    text = (tmp_path / "reference_tt.md").read_text()
+    assert text.startswith("Generated by `nudge report-reference --corner tt` from ")
+    assert 'Liberty "made-up library for the tests"; signoff 0.0-test, verdict PASS.' in text.splitlines()[0]
+    assert "| median error over all entries | 5.000 % |" in text
+    assert "| limit for extracted netlists, from the specification | 10 % |" in text
+    assert "| cell_rise | negative_unate | 3 | 4.00 | 8.80 | 10.00 |" in text
+    assert "| cell_fall | negative_unate | 3 | 5.00 | 17.00 | 20.00 |" in text
+    assert "| cell_rise | positive_unate | 1 | 0 | 0 | 0 | 0 | 1 |" in text
+    assert "| probe_inv | A-Y | negative_unate | cell_fall | 3 | 5.00 | 20.00 | 100, 1 | 36 | 30 |" in text
+    assert "hold 1 entry below 1 ps: 1 negative, 0 zero and 0 between 0 and 1 ps" in text
+    assert "All 6 checks pass." in text
+    assert "FAIL" not in text
+
+
+def test_percentile_and_bin_edges():
+    assert reference.percentile([3.0], 0.9) == 3.0
+    assert reference.percentile([10.0, 3.0, 4.0], 0.9) == pytest.approx(8.8)
+    assert reference.histogram([0.0, 2.0, 2.01, 5.0, 10.0, 20.0, 50.0, 50.01]) == (2, 2, 1, 1, 1, 1)
+
+
+# inputs that must stop the report
+
+def test_missing_column_fails(tmp_path, capsys):
+    argv = write_inputs(tmp_path, csv_text=CSV.replace(",kit_ps", "", 1))
+    assert reference.main(argv) != 0
+    assert "column kit_ps missing" in capsys.readouterr().err
+    assert not (tmp_path / "reference_tt.md").exists()
+
+
+def test_garbled_line_fails_naming_it(tmp_path, capsys):
+    garbled = CSV.replace("0 1,97,100", "0 1,9?7,100")
+    argv = write_inputs(tmp_path, csv_text=garbled)
+    assert reference.main(argv) != 0
+    error = capsys.readouterr().err
+    assert "line 3" in error and "own_ps" in error and "'9?7'" in error
+
+
+def test_missing_signoff_report_fails(tmp_path, capsys):
+    argv = write_inputs(tmp_path)
+    (tmp_path / "report.json").unlink()
+    assert reference.main(argv) != 0
+    assert "signoff report not found" in capsys.readouterr().err
+
+
+def test_median_disagreeing_with_signoff_fails(tmp_path, capsys):
+    argv = write_inputs(tmp_path, median=5.06)
+    assert reference.main(argv) != 0
+    error = capsys.readouterr().err
+    assert "5.0000 %" in error and "5.0600 %" in error
+    assert not (tmp_path / "reference_tt.md").exists()
+
+
+def test_median_within_agreement_passes(tmp_path):
+    assert reference.main(write_inputs(tmp_path, median=4.96)) == 0
+
+
+def test_swapped_columns_fail(tmp_path, capsys):
+    lines = CSV.splitlines()
+    swapped = [lines[0]] + [",".join(row.split(",")[:5] + row.split(",")[5:][::-1]) for row in lines[1:]]
+    argv = write_inputs(tmp_path, csv_text="\n".join(swapped) + "\n")
+    assert reference.main(argv) != 0
+    assert "line 2" in capsys.readouterr().err
+
+
+# conventions
+
+def test_device_mismatch_is_reported(tmp_path, capsys):
+    extracted = dict(EXTRACTED, probe_inv=EXTRACTED["probe_inv"].replace("w=1 l=0.15", "w=0.84 l=0.15"))
+    argv = write_inputs(tmp_path, extracted=extracted)
+    assert reference.main(argv) == 1
+    text = (tmp_path / "reference_tt.md").read_text()
+    assert "FAIL, differ: only extracted 1 × pfet_01v8_hvt 0.84/0.15; only kit 1 × pfet_01v8_hvt 1/0.15" in text
+    assert "Failed: (c) devices." in text
+    assert "(c) devices" in capsys.readouterr().err
+    assert "pass, equal: 1 × nfet_01v8 0.42/0.15, 1 × nfet_01v8 0.65/0.15" in text
+
+
+def test_threshold_difference_is_reported(tmp_path):
+    argv = write_inputs(tmp_path)
+    kit_lib = tmp_path / "kit.lib"
+    kit_lib.write_text(kit_lib.read_text().replace("slew_lower_threshold_pct_rise : 20.0",
+                                                   "slew_lower_threshold_pct_rise : 10.0"))
+    assert reference.main(argv) == 1
+    text = (tmp_path / "reference_tt.md").read_text()
+    assert "FAIL, differ: slew_lower_threshold_pct_rise ours 20.0, kit 10.0" in text

@@ -1,0 +1,122 @@
+import numpy as np
+import pytest
+
+from nudge import surrogate
+from nudge.sampler import log_grid
+
+BOUNDS = (0.01, 1.5, 0.0005, 0.16)
+OFFSET = 1 / 1.2
+
+
+def grid(count):
+    slews = log_grid(BOUNDS[0], BOUNDS[1], count)
+    loads = log_grid(BOUNDS[2], BOUNDS[3], count)
+    slew, load = np.meshgrid(slews, loads, indexing="ij")
+    return slew.ravel(), load.ravel()
+
+
+def smooth(slew, load):
+    return 0.02 + 3.0 * load + 0.2 * slew + 0.1 * np.sqrt(slew * load)
+
+
+def quadratic(slew, load):
+    x, y = np.log(slew), np.log(load)
+    return np.exp(-1.0 + 0.3 * x + 0.5 * y + 0.02 * x * x + 0.03 * y * y - 0.01 * x * y
+                  + 0.004 * x * x * y - 0.002 * x * y * y + 0.0005 * x * x * y * y)
+
+
+# exact polynomial
+
+def test_no_knots_reproduce_quadratic():
+    slew, load = grid(5)
+    fit = surrogate.fit(slew, load, quadratic(slew, load), 0.0, 0, BOUNDS)
+    assert fit.surface.predict(0.1, 0.01) == pytest.approx(quadratic(0.1, 0.01), rel=1e-6)
+
+
+# negative delay
+
+def crossing_delay(slew, load):
+    return 0.025 + 4.5 * load - slew / 30
+
+
+def test_offset_fits_negative_delay():
+    slew, load = grid(9)
+    delay = crossing_delay(slew, load)
+    negative = delay < 0
+    assert negative.any() and np.all(delay + OFFSET * slew > 0)
+    fit = surrogate.fit(slew, load, delay, OFFSET, 3, BOUNDS)
+    assert np.abs(fit.surface.predict(slew[negative], load[negative]) - delay[negative]).max() < 0.002
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "with the negative nodes of delay = 0.025 + 4.5*load - slew/30 left out (four nodes on the slowest "
+    "slew row of a 9x9 grid), the 3-knot fit is held in that corner only by the 1e-8 difference "
+    "penalty and misses the left-out nodes by about 8 ps, against 0.2 ps when they are fitted; "
+    "sampler.non_physical drops every negative delay although the offset keeps it fittable"))
+def test_removed_negative_nodes_predicted():
+    slew, load = grid(9)
+    delay = crossing_delay(slew, load)
+    negative = delay < 0
+    assert negative.any() and np.all(delay + OFFSET * slew > 0)
+    fit = surrogate.fit(slew[~negative], load[~negative], delay[~negative], OFFSET, 3, BOUNDS)
+    assert np.abs(fit.surface.predict(slew[negative], load[negative]) - delay[negative]).max() < 0.002
+
+
+def test_value_below_offset_is_refused():
+    slew, load = grid(3)
+    value = smooth(slew, load)
+    value[0] = -OFFSET * slew[0]
+    with pytest.raises(surrogate.FitError):
+        surrogate.fit(slew, load, value, OFFSET, 0, BOUNDS)
+
+
+# leverage
+
+def test_seed_is_saturated():
+    slew, load = grid(3)
+    fit = surrogate.fit(slew, load, smooth(slew, load), OFFSET, 0, BOUNDS)
+    assert fit.saturated
+
+
+def test_seed_leverage_counts_as_one():
+    slew, load = grid(3)
+    fit = surrogate.fit(slew, load, smooth(slew, load), OFFSET, 0, BOUNDS)
+    assert np.all(fit.leverage >= surrogate.SATURATED)
+    assert np.all(np.isinf(fit.loo_errors()))
+
+
+def test_sixteen_points_are_not_saturated():
+    slew, load = grid(4)
+    fit = surrogate.fit(slew, load, smooth(slew, load), OFFSET, 0, BOUNDS)
+    assert not np.any(fit.leverage >= surrogate.SATURATED)
+    assert not fit.saturated
+    assert np.all(np.isfinite(fit.loo_errors()))
+
+
+def test_fewer_points_than_coefficients_are_saturated():
+    slew, load = grid(4)
+    fit = surrogate.fit(slew[:15], load[:15], smooth(slew[:15], load[:15]), OFFSET, 1, BOUNDS)
+    assert fit.saturated
+    assert np.all(np.isinf(fit.loo_errors()))
+
+
+# leave one out
+
+@pytest.mark.parametrize("left_out", [0, 12, 23])
+def test_loo_matches_refit(left_out):
+    slew, load = grid(5)
+    value = smooth(slew, load)
+    fit = surrogate.fit(slew, load, value, OFFSET, 0, BOUNDS)
+    keep = np.arange(len(slew)) != left_out
+    refit = surrogate.fit(slew[keep], load[keep], value[keep], OFFSET, 0, BOUNDS)
+    expected = refit.surface.predict(slew[left_out], load[left_out])
+    assert fit.loo_values[left_out] == pytest.approx(expected, rel=1e-6)
+
+
+# rank
+
+def test_full_rank_needs_coefficient_count():
+    slew, load = grid(4)
+    assert surrogate.coefficient_count(1) == 16
+    assert surrogate.full_rank(slew, load, 1, BOUNDS)
+    assert not surrogate.full_rank(slew[:15], load[:15], 1, BOUNDS)
