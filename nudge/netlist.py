@@ -33,7 +33,7 @@ def subckt_ports(path: Path, cell: str) -> tuple[str, ...]:
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"netlist not found: {path}")
-    lines = _joined(path.read_text())
+    lines = joined_lines(path.read_text())
     for line in lines:
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
@@ -41,7 +41,7 @@ def subckt_ports(path: Path, cell: str) -> tuple[str, ...]:
     raise NetlistError(f"{path}: no .subckt {cell}")
 
 
-def _joined(text: str) -> list[str]:
+def joined_lines(text: str) -> list[str]:
     lines: list[str] = []
     for line in text.splitlines():
         if line.startswith("+") and lines:

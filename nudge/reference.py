@@ -18,7 +18,7 @@ from liberty.parser import LibertyParserError, parse_liberty
 from liberty.types import EscapedString
 
 from . import kit
-from .netlist import repository
+from .netlist import joined_lines, repository
 
 COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -431,22 +431,12 @@ def spice_number(text: str) -> float:
     return float(match.group(1)) * scale
 
 
-def _logical_lines(text: str) -> list[str]:
-    lines: list[str] = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
-
 def devices(path: Path, cell: str) -> Counter:
     # Both netlists read as micrometres: the extracted w=0.65 and the kit's w=650000u are both 0.65.
     found: Counter = Counter()
     inside = False
     seen = False
-    for line in _logical_lines(path.read_text(encoding="utf-8", errors="replace")):
+    for line in joined_lines(path.read_text(encoding="utf-8", errors="replace")):
         words = line.split()
         if not words:
             continue
