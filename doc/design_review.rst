@@ -7,8 +7,11 @@ design, what was changed, and the test or run that now covers it. Where the part
 carries the test is not built yet, the row says which part will carry it, and the part
 stands on the pending list.
 
-The last two rows come from a second reading of the design and the specification, in which
-nothing was simulated. They were checked here with the shortest run that shows them.
+Two rows come from a second reading of the design and the specification, in which nothing
+was simulated. They were checked here with the shortest run that shows them. The last seven
+rows come from the review of the changes recorded in "Design as built", by a reviewer who saw
+only the specification, the design and those changes, and who ran ngspice and the tool to
+show each case.
 
 .. list-table::
    :header-rows: 1
@@ -118,3 +121,52 @@ nothing was simulated. They were checked here with the shortest run that shows t
        its pending row.
      - Comes with the logical-effort part; the rule is in the pending row
        ``pincap:second-method``.
+   * - The seed step was not short enough on strong cells. buf_8 (kit netlist, tt) at 5 ns and
+       50 fF got a 150 ps step for a 146 ps edge and read its rising slew 35 % high. nor2_8 and
+       nand2_4 nodes read 1.4 to 3.5 % high, and those rows are also what the node check judges.
+     - serious
+     - The step follows the output edge only, the seed step assumes a 2 kOhm driver, and every
+       row whose measured slew spans fewer than ten steps is rerun at a twentieth of that slew.
+     - ``tests/test_rows.py`` (a coarse row rerun at the finer step, a fine row kept).
+   * - Judging written arcs at the full 5 % or 2 ps leaves nothing for the difference between our
+       decks and signoff's, and no arc met the sampler's 2.5 % or 1 ps share at the 64-point cap
+       (held-out surrogate errors up to 3.7 % on nand2_4 B to Y).
+     - serious
+     - The deck difference was measured at signoff's 24 points on inv_1 and nand2_4: 0.62 % at
+       worst, inside its 1.5 % share. The written arcs stay judged at the specification's 5 %
+       or 2 ps, and signoff's own direct runs still gate every written table. Tuning the
+       sampler so that it meets its share is left for the sampler part.
+     - The probe recorded in "Design as built"; the pending row ``budget:decks``.
+   * - Dropping negative-delay rows leaves the slow-input, light-load corner to extrapolation.
+       nor2_8 B to Y at tt drops 11 rows and fills -64.3 ps where ngspice reads -45.5 ps at
+       1.5 ns and 0.5 fF, and inv_1 at ss misses by 2.3 ps at 5 ns and 0.5 fF.
+     - serious
+     - No fix here. The specification names negative delay as non-physical and asks for such
+       rows to be dropped, while the design holds that they are real. Such an arc misses, is
+       left out and is listed with its error when its cell or corner is built, and the conflict
+       is reported.
+     - ``tests/test_surrogate.py`` keeps the case as an expected failure.
+   * - The seed stop time is short at the fastest, lightest point for fa_1 (0.45 ns where up to
+       1.0 ns is needed at ss).
+     - minor
+     - No fix. The rerun at four times the stop time recovered every such row in the reviewer's
+       runs, with a 1.7 times margin at ss.
+     - ``tests/test_rows.py`` (the rerun with four times the stop).
+   * - The seed stop time from a 20 kOhm driver makes one transient of buf_8 at 5 pF run 2400 ns
+       at a fine step (492 s).
+     - minor
+     - The step no longer follows the input ramp. The stop time for strong cells at large loads
+       is left for the buffers, which are not built yet.
+     - Comes with the hd buffers.
+   * - Table growth could pass 32 points per axis, and a grid still over its share was written
+       without a word.
+     - minor
+     - Only the worst intervals are split, up to 32 points per axis, and a table still over its
+       share is printed. The held-out check judges the table's own interpolation.
+     - ``tests/test_heldout.py`` (growth stops at the axis limit).
+   * - The model file stored only the breakpoints, and rebuilding it with the usual repeated end
+       knots gave 1514 ps instead of 294 ps.
+     - minor
+     - The model file stores the full knot vectors, and the held-out check judges the surfaces
+       rebuilt from its text.
+     - ``tests/test_surrogate.py`` (a surface rebuilt with scipy from the file's text).

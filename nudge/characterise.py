@@ -18,6 +18,7 @@ from .measure import EDGES, CellContext, Row, Thresholds, measure_rows, output_e
 from .netlist import extracted_netlist, subckt_ports
 from .runner import Runner
 from .sampler import Sampler, log_grid
+from .surrogate import Surface
 
 HELD_OUT = 8
 ARC_BOUND_SHARE = 0.05
@@ -50,6 +51,7 @@ class ArcResult:
     grid_error: float = 0.0
     held_out: list = field(default_factory=list)
     worst: dict = field(default_factory=dict)
+    played: dict = field(default_factory=dict)
 
     def worst_of(self, sense: str) -> dict:
         return max((i for i in self.held_out if i["sense"] == sense), key=lambda i: (i["ratio"], i["what"]))
@@ -202,6 +204,11 @@ def _grid_errors(result: ArcResult, slews, loads):
     return tables, both, along_slew, along_load
 
 
+def _worst(errors: dict, room: int) -> set:
+    ranked = sorted(errors, key=lambda index: (-errors[index], index))
+    return set(ranked[:max(room, 0)])
+
+
 def _split(axis: np.ndarray, intervals: set) -> np.ndarray:
     middles = [float(np.sqrt(axis[i] * axis[i + 1])) for i in sorted(intervals)]
     return np.array(sorted(list(axis) + middles))
@@ -209,7 +216,8 @@ def _split(axis: np.ndarray, intervals: set) -> np.ndarray:
 
 def choose_table(result: ArcResult) -> None:
     """Smallest N x N log grid whose bilinear fill agrees with the surrogate at every interval
-    middle. Past 17 x 17, the intervals that still miss are split where they miss."""
+    middle. Past 17 x 17, the intervals that still miss are split where they miss, worst first,
+    until an axis holds 32 points."""
     low_s, high_s, low_l, high_l = result.sampler.bounds
     for size in TABLE_SIZES:
         slews = log_grid(low_s, high_s, size)
@@ -217,13 +225,16 @@ def choose_table(result: ArcResult) -> None:
         tables, both, along_slew, along_load = _grid_errors(result, slews, loads)
         if both.max() <= 1.0 and along_slew.max() <= 1.0 and along_load.max() <= 1.0:
             break
-    while max(both.max(), along_slew.max(), along_load.max()) > 1.0 and max(len(slews), len(loads)) < TABLE_LIMIT:
-        split_slew = {i for i in range(len(slews) - 1) if along_slew[i].max() > 1.0}
-        split_load = {j for j in range(len(loads) - 1) if along_load[:, j].max() > 1.0}
+    while max(both.max(), along_slew.max(), along_load.max()) > 1.0:
+        split_slew = {i: along_slew[i].max() for i in range(len(slews) - 1) if along_slew[i].max() > 1.0}
+        split_load = {j: along_load[:, j].max() for j in range(len(loads) - 1) if along_load[:, j].max() > 1.0}
         for i, j in zip(*np.nonzero(both > 1.0)):
             if i not in split_slew and j not in split_load:
-                split_slew.add(int(i))
-                split_load.add(int(j))
+                split_slew[int(i)] = split_load[int(j)] = both[i, j]
+        split_slew = _worst(split_slew, TABLE_LIMIT - len(slews))
+        split_load = _worst(split_load, TABLE_LIMIT - len(loads))
+        if not split_slew and not split_load:
+            break
         slews, loads = _split(slews, split_slew), _split(loads, split_load)
         tables, both, along_slew, along_load = _grid_errors(result, slews, loads)
     result.table_size = max(len(slews), len(loads))
@@ -258,9 +269,9 @@ def held_out_points(name: str, bounds, grids, count: int = HELD_OUT) -> list[tup
 def _judge(result: ArcResult, slew: float, load: float, measured: dict, where: str) -> list[dict]:
     """Compare surrogate (per state) and table (per group) with ngspice at one point."""
     items = []
-    for (number, edge, quantity), surface in result.sampler.surfaces.items():
+    for (number, edge, quantity), surface in result.played.items():
         reference = measured[(number, edge, quantity)]
-        model = float(surface.fit.surface.predict(slew, load))
+        model = float(surface.predict(slew, load))
         state = result.arc.states[number]
         items.append({"where": where, "model": "surrogate", "slew": slew, "load": load, "sense": state.sense,
                       "what": f"{state.label()}, input {edge}, {quantity}", "value": model, "ngspice": reference})
@@ -280,6 +291,11 @@ def _judge(result: ArcResult, slew: float, load: float, measured: dict, where: s
 
 
 def verify(runner: Runner, work: list[tuple[CellContext, ArcResult]], count: int = HELD_OUT) -> None:
+    # judge the surfaces as the model file holds them, not the fits in memory
+    for _, result in work:
+        result.played = {key: Surface.from_json(json.loads(json.dumps(surface.fit.surface.to_json())))
+                         for key, surface in result.sampler.surfaces.items()}
+
     def run(item):
         context, result = item
         sampler = result.sampler

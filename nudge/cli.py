@@ -124,6 +124,10 @@ def command_characterise(args) -> int:
     print(f"points per arc: median {statistics.median(points)}, worst {max(points)} (cap {args.cap}); "
           f"rows dropped as non-physical: {sum(row['dropped'] for row in rows)}")
     print("held-out and node errors are given as a multiple of the bound (5 % or 2 ps, whichever is larger)")
+    for row in rows:
+        if row["grid_ratio"] > 1.0:
+            print(f"GRID {row['arc']}: the {row['table']} table interpolates {row['grid_ratio']:.2f} times "
+                  f"its share (1 % or 0.5 ps) at an interval middle; held-out points judge the table itself")
     measured = {}
     for cell_result in results:
         for r in cell_result.arcs:

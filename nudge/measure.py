@@ -1,5 +1,6 @@
 """Arc and pin-capacitance decks filled from the templates, and their rows read back."""
 
+import itertools
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -16,8 +17,12 @@ RERUN_FACTOR = 4.0
 MIN_STEP_NS = 5e-5
 SECONDS_PER_TRANSIENT = 0.5
 
-# a rough output resistance for the seed round's stop times, before anything was measured
-SEED_OHMS = 20e3
+# rough output resistances for the seed round, before anything was measured: a weak one
+# for the stop time and a strong one for the step
+SEED_STOP_OHMS = 20e3
+SEED_STEP_OHMS = 2e3
+STEP_SHARE = 20
+COARSE_SHARE = 10
 
 
 def output_edge(sense: str, input_edge: str) -> str:
@@ -92,18 +97,27 @@ def _side_alters(context: CellContext, state: State) -> str:
                      for pin, level in state.side)
 
 
-def seed_prediction(slew: float, load: float, ramp: float) -> tuple[float, float]:
-    """Delay on the long side and output slew on the short side, so that the stop time
-    is generous and the step stays fine; the output edge can be far sharper than a slow input."""
-    rc = SEED_OHMS * load * 1e-3
-    return 0.5 * ramp + 3 * rc + 0.02, 3 * rc + 0.005
+def seed_settings(load: float, ramp: float) -> tuple[float, float]:
+    """Stop time and largest step in ns before anything was measured: the stop from a weak
+    driver, so that it is generous, and the step from a strong one, so that it is fine."""
+    weak = SEED_STOP_OHMS * load * 1e-3
+    strong = SEED_STEP_OHMS * load * 1e-3
+    stop = START_NS + ramp + STOP_FACTOR * (0.5 * ramp + 6 * weak + 0.02) + 0.05
+    return stop, max((3 * strong + 0.005) / STEP_SHARE, MIN_STEP_NS)
 
 
-def transient(ramp: float, delay: float, slew: float, scale: float) -> tuple[float, float]:
-    """Stop time and largest step in ns from the predicted output edge."""
+def transient(ramp: float, delay: float, slew: float) -> tuple[float, float]:
+    """Stop time and largest step in ns from the predicted output edge. The step follows the
+    output edge only, because the linear input ramp is exact between its breakpoints."""
     stop = START_NS + ramp + STOP_FACTOR * (max(delay, 0.0) + max(slew, 0.001)) + 0.05
-    step = max(min(ramp, max(slew, 0.001)) / 20.0, MIN_STEP_NS)
-    return stop * scale, step
+    return stop, max(max(slew, 0.001) / STEP_SHARE, MIN_STEP_NS)
+
+
+def settings(row, ramp: float, predictor) -> tuple[float, float]:
+    predicted = predictor(row)
+    if predicted is None:
+        return seed_settings(row.load, ramp)
+    return transient(ramp, *predicted)
 
 
 @dataclass(frozen=True)
@@ -115,16 +129,14 @@ class Row:
     input_edge: str
 
 
-def arc_deck(context: CellContext, arc: Arc, rows: list[Row], label: str, predictor, scale: float = 1.0) -> Job:
+def arc_deck(context: CellContext, arc: Arc, rows: list[Row], label: str, plans: list[tuple[float, float]]) -> Job:
     th = context.thresholds
     runs = []
     estimate = 1.0
-    for index, row in enumerate(rows):
+    for index, (row, (stop, step)) in enumerate(zip(rows, plans)):
         state = arc.states[row.state]
         out_edge = output_edge(state.sense, row.input_edge)
         ramp = th.ramp(row.slew, row.input_edge)
-        predicted = predictor(row) or seed_prediction(row.slew, row.load, ramp)
-        stop, step = transient(ramp, *predicted, scale)
         slew_from, slew_to = th.slew_levels(out_edge)
         runs.append(decks.fill(
             "arc_run.sp", index=index, slew_ns=decks.number(row.slew), load_pf=decks.number(row.load),
@@ -147,23 +159,42 @@ def arc_deck(context: CellContext, arc: Arc, rows: list[Row], label: str, predic
 
 def measure_rows(runner: Runner, context: CellContext, arc: Arc, rows: list[Row], label: str,
                  predictor) -> list[tuple[float, float]]:
-    """Delay and table slew in ns for every row. A row with no crossing is rerun once with a
-    four times longer stop time; a second miss stops the run."""
-    job = arc_deck(context, arc, rows, label, predictor)
-    values = decks.parse_rows(runner.run(job), len(rows), 2, job.name, allow_missing=True)
-    missing = [i for i, v in enumerate(values) if v is None]
-    if missing:
-        retry = [rows[i] for i in missing]
-        again = arc_deck(context, arc, retry, f"{label} rerun", predictor, RERUN_FACTOR)
-        second = decks.parse_rows(runner.run(again), len(retry), 2, again.name, allow_missing=True)
-        for i, value in zip(missing, second):
-            if value is None:
-                row = rows[i]
-                raise SimulationError(f"{again.name}: no crossing at slew {row.slew:.4g} ns, load "
-                                      f"{row.load:.4g} pF, {arc.states[row.state].label()}, input "
-                                      f"{row.input_edge}, even with a four times longer stop time")
-            values[i] = value
+    """Delay and table slew in ns for every row.
+
+    A row with no crossing is rerun once with a four times longer stop time, and a second
+    miss stops the run. A row whose measured output slew spans fewer than ten steps is rerun
+    once with the step at a twentieth of that slew, because a coarse step moves the slew.
+    """
     th = context.thresholds
+    plans = [settings(row, th.ramp(row.slew, row.input_edge), predictor) for row in rows]
+    job = arc_deck(context, arc, rows, label, plans)
+    values = decks.parse_rows(runner.run(job), len(rows), 2, job.name, allow_missing=True)
+    stretched = [False] * len(rows)
+    refined = [False] * len(rows)
+    # each row is stretched once and refined once at most, so this ends after three reruns
+    for attempt in itertools.count(1):
+        redo = []
+        for i, value in enumerate(values):
+            stop, step = plans[i]
+            if value is None:
+                if stretched[i]:
+                    row = rows[i]
+                    raise SimulationError(
+                        f"{job.name}: no crossing at slew {row.slew:.4g} ns, load {row.load:.4g} pF, "
+                        f"{arc.states[row.state].label()}, input {row.input_edge}, even with a four "
+                        f"times longer stop time")
+                plans[i], stretched[i] = (stop * RERUN_FACTOR, step), True
+                redo.append(i)
+            elif value[1] * 1e9 < COARSE_SHARE * step and not refined[i]:
+                plans[i], refined[i] = (stop, max(value[1] * 1e9 / STEP_SHARE, MIN_STEP_NS)), True
+                redo.append(i)
+        if not redo:
+            break
+        again = arc_deck(context, arc, [rows[i] for i in redo], f"{label} rerun {attempt}",
+                         [plans[i] for i in redo])
+        fresh = decks.parse_rows(runner.run(again), len(redo), 2, again.name, allow_missing=True)
+        for i, value in zip(redo, fresh):
+            values[i] = value
     return [(v[0] * 1e9, th.table_slew(v[1] * 1e9)) for v in values]
 
 
@@ -175,8 +206,7 @@ def pincap_deck(context: CellContext, pin: str, states: list[State], slew: float
     for number, state in enumerate(states):
         for edge in EDGES:
             ramp = th.ramp(slew, edge)
-            delay, out_slew = seed_prediction(slew, max(loads.values()), ramp)
-            stop, step = transient(ramp, delay, out_slew, 1.0)
+            stop, step = seed_settings(max(loads.values()), ramp)
             runs.append(decks.fill(
                 "pincap_run.sp", index=len(rows), state=state.label(), input_edge=edge,
                 **_pulse(th, edge, ramp), side_alters=_side_alters(context, state),

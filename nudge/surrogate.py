@@ -56,6 +56,11 @@ def _difference_penalty(count_x: int, count_y: int) -> np.ndarray:
     return np.kron(dx.T @ dx, np.eye(count_y)) + np.kron(np.eye(count_x), dy.T @ dy)
 
 
+def full_knots(breakpoints: np.ndarray) -> np.ndarray:
+    """The knot vector behind the basis, with the ends extended by the boundary spacing."""
+    return _transformer(tuple(float(k) for k in breakpoints)).bsplines_[0].t
+
+
 @dataclass
 class Surface:
     """One fitted surface: delay or output slew of one state and output edge."""
@@ -73,11 +78,20 @@ class Surface:
         value = np.exp(rows @ self.coefficients) - self.offset * slew.ravel()
         return value.reshape(shape)
 
+    @classmethod
+    def from_json(cls, data: dict) -> "Surface":
+        return cls(np.array(data["breakpoints_x"]), np.array(data["breakpoints_y"]),
+                   np.array(data["coefficients"]), float(data["offset"]))
+
     def to_json(self) -> dict:
         return {
-            "basis": "scikit-learn SplineTransformer, degree 2, on ln(slew / ns) and ln(load / pF)",
+            "basis": ("tensor product of B-splines of degree 2 on the full knot vectors, x = ln(slew / ns) "
+                      "and y = ln(load / pF) clipped to the breakpoint range; coefficient [i * len(y basis) + j] "
+                      "belongs to x basis i and y basis j; value = exp(spline) - offset * slew"),
             "breakpoints_x": [float(v) for v in self.knots_x],
             "breakpoints_y": [float(v) for v in self.knots_y],
+            "knots_x": [float(v) for v in full_knots(self.knots_x)],
+            "knots_y": [float(v) for v in full_knots(self.knots_y)],
             "coefficients": [float(v) for v in self.coefficients],
             "offset": self.offset,
         }

@@ -84,3 +84,12 @@ def test_table_axes_keep_the_kit_range():
     characterise.choose_table(result)
     assert result.table_slews[0] == pytest.approx(0.01) and result.table_slews[-1] == pytest.approx(1.5)
     assert result.table_loads[0] == pytest.approx(0.0005) and result.table_loads[-1] == pytest.approx(0.18)
+
+
+def test_table_growth_stops_at_the_axis_limit():
+    kinked = lambda s, c: 0.05 + 0.2 * np.abs(np.sin(40 * np.log(s))) + 3 * c
+    result = characterise.ArcResult(ARC, FakeSampler(kinked, kinked))
+    characterise.choose_table(result)
+    assert len(result.table_slews) == characterise.TABLE_LIMIT
+    assert len(result.table_loads) <= characterise.TABLE_LIMIT
+    assert result.grid_error > 1.0

@@ -1,3 +1,5 @@
+import json
+
 import numpy as np
 import pytest
 
@@ -120,3 +122,23 @@ def test_full_rank_needs_coefficient_count():
     assert surrogate.coefficient_count(1) == 16
     assert surrogate.full_rank(slew, load, 1, BOUNDS)
     assert not surrogate.full_rank(slew[:15], load[:15], 1, BOUNDS)
+
+
+def test_model_file_surface_rebuilds_with_scipy():
+    from scipy.interpolate import BSpline
+
+    slew = np.exp(np.linspace(np.log(0.01), np.log(1.5), 7))
+    load = np.exp(np.linspace(np.log(0.0005), np.log(0.18), 7))
+    grid_s, grid_l = np.meshgrid(slew, load, indexing="ij")
+    value = 0.02 + 0.3 * grid_s + 4 * grid_l + 0.5 * np.sqrt(grid_s * grid_l)
+    fitted = surrogate.fit(grid_s.ravel(), grid_l.ravel(), value.ravel(), 1 / 1.2, 1,
+                           (0.01, 1.5, 0.0005, 0.18))
+    data = json.loads(json.dumps(fitted.surface.to_json()))
+
+    s, c = 0.37, 0.021
+    bx = BSpline.design_matrix([np.log(s)], np.array(data["knots_x"]), 2).toarray()[0]
+    by = BSpline.design_matrix([np.log(c)], np.array(data["knots_y"]), 2).toarray()[0]
+    spline = np.outer(bx, by).ravel() @ np.array(data["coefficients"])
+    rebuilt = np.exp(spline) - data["offset"] * s
+    assert rebuilt == pytest.approx(float(fitted.surface.predict(s, c)), rel=1e-9)
+    assert float(surrogate.Surface.from_json(data).predict(s, c)) == pytest.approx(rebuilt, rel=1e-12)
