@@ -113,9 +113,9 @@ show each case.
    * - The second capacitance method, run for one edge at 15 %, cannot catch swapped rise and
        fall values that differ by 6 %.
      - serious
-     - Our charge-over-swing values differ far less than 6 % between edges (inv_1 A 2.4242 fF
-       rising and 2.4239 fF falling, nand2_4 B 9.496 fF and 9.390 fF, from ``nudge
-       characterise`` at tt), so a swap can only be caught at a pin where the edges clearly
+     - Our charge-over-swing values differ far less than 6 % between edges (inv_1 A 2.4231 fF
+       rising and 2.4230 fF falling, nand2_4 B 9.496 fF and 9.391 fF, from ``make characterise``
+       at tt), so a swap can only be caught at a pin where the edges clearly
        differ. The second method is not built yet. Its rule, both edges at such a pin with
        agreement within half their difference and a test that swapped values fail, stands in
        its pending row.

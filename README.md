@@ -63,3 +63,15 @@ An arc whose held-out or sampled-node error exceeds 5 % or 2 ps is left out of t
 printed with its error. It must stand in `signoff/pending` as
 `miss:CELL/CORNER/PIN-OUTPUT/SENSE`; `nudge characterise` fails on a miss that is not listed
 and on a listed miss that now passes.
+
+## Known weaknesses
+
+Every arc of the CI sample runs to the 64-point cap: the sampler's stop rule (2 % of the peak,
+and 2.5 % or 1 ps at every point) is not met before it, because the leave-one-out error at the
+range's corners stays large. The written arcs still meet 5 % or 2 ps at their held-out points
+and sampled nodes.
+
+Negative delays are dropped from the fit as non-physical, so the slow-input, light-load corner
+of an arc is filled by extrapolation. The test
+`tests/test_surrogate.py::test_removed_negative_nodes_predicted` keeps a made-up surface on
+which that extrapolation misses by about 8 ps; it is an expected failure and does not fail CI.
