@@ -24,7 +24,19 @@ Pass the tests:
 
 Both create a virtual environment in `.venv` and install the package into it first. CI runs
 `.ci/run`, which also re-extracts the six first cells, characterises the CI sample with two
-workers, runs the sign-off and prints the pending list.
+workers, runs the sign-off, writes the reference report and prints the pending list.
+
+Stage times of one `.ci/run` on a fresh clone on this machine, with two workers:
+
+| Stage | Time (s) |
+|---|---|
+| setup | 69 |
+| test | 17 |
+| extract | 30 |
+| characterise | 65 |
+| signoff | 6 |
+| reference | 3 |
+| total | 190 |
 
 ## Tools
 
