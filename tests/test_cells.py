@@ -1,9 +1,7 @@
 import re
 
-import pytest
 
 from nudge import cli, kit
-from nudge.kit import KitError
 
 PREFIX = "sky130_fd_sc_hd__"
 FAMILY = re.compile(r"^sky130_fd_sc_hd__(a\w*oi|o\w*ai)_\d+$")
@@ -44,10 +42,7 @@ def test_ci_sample_in_list():
 
 
 def kit_cells():
-    try:
-        path = kit.liberty_path("tt")
-    except KitError as error:
-        pytest.skip(str(error))
+    path = kit.liberty_path("tt")
     return set(CELL_NAME.findall(path.read_text(errors="replace")))
 
 
