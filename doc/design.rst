@@ -5,8 +5,9 @@ The flow follows the project's design document: Magic and netgen re-extract the 
 sweep of the extracted netlist gives functions, arcs and side states, an active sampler per
 arc fits a quadratic spline in log-log space, held-out points are re-simulated, and the
 Liberty is filled from the surrogate. This page records where the built flow differs from
-that document or settles what it left open. Each change was reviewed like the design itself,
-and its rows are in the design review table.
+that document or settles what it left open. A reviewer who saw only the specification, the
+design and this page worked cases through these changes, and the findings are rows of the
+design review table.
 
 Liberty table grid
 ------------------

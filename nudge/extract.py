@@ -12,6 +12,8 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
+from .kit import model_section
+
 DEFAULT_CELLS = (
     "sky130_fd_sc_hd__inv_1",
     "sky130_fd_sc_hd__nor2_8",
@@ -43,7 +45,6 @@ class Kit:
     magicrc: Path
     tech: Path
     netgen_setup: Path
-    models: Path
 
     def require(self, *paths: Path) -> None:
         for path in paths:
@@ -82,7 +83,6 @@ def kit_files(environ: dict[str, str] | None = None) -> Kit:
         magicrc=pdk / "libs.tech" / "magic" / "sky130A.magicrc",
         tech=pdk / "libs.tech" / "magic" / "sky130A.tech",
         netgen_setup=pdk / "libs.tech" / "netgen" / "sky130A_setup.tcl",
-        models=pdk / "libs.tech" / "combined" / "sky130.lib.spice",
     )
     kit.require(kit.gds, kit.cdl, kit.magicrc, kit.tech, kit.netgen_setup)
     return kit
@@ -398,27 +398,9 @@ def first_difference(committed: str, fresh: str) -> tuple[int, str, str] | None:
 
 # transient smoke run
 
-def tt_section(models: Path) -> list[str]:
-    """The .param and .include lines of the library's tt section, with absolute include paths."""
-    lines: list[str] = []
-    inside = False
-    for line in models.read_text().splitlines():
-        words = line.split()
-        if words[:2] == [".lib", "tt"]:
-            inside = True
-        elif inside and words[:1] == [".endl"]:
-            return lines
-        elif inside and words[:1] == [".param"]:
-            lines.append(line.strip())
-        elif inside and words[:1] == [".include"]:
-            lines.append(f".include {models.parent / words[1].strip(chr(34))}")
-    raise ExtractError(f"no complete .lib tt section in {models}")
-
-
 def inverter_transient(netlist: Path, cell: str, ports: list[str], kit: Kit, run_dir: Path) -> dict[str, float]:
     """Rise and fall delays of an extracted inverter in ngspice at tt, 1.8 V, 2 fF load."""
     ngspice = require_tool("ngspice")
-    kit.require(kit.models)
     connect = {"VGND": "0", "VNB": "0", "VPWR": "vdd", "VPB": "vdd"}
     signals = [port for port in ports if port not in connect]
     if len(signals) != 2:
@@ -429,7 +411,7 @@ def inverter_transient(netlist: Path, cell: str, ports: list[str], kit: Kit, run
     (run_dir / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     deck = [
         f"* {cell} extracted, transient at tt",
-        *tt_section(kit.models),
+        model_section("tt"),
         f".include {netlist.resolve()}",
         "Vdd vdd 0 1.8",
         "Vin in 0 PULSE(0 1.8 100p 20p 20p 400p 1n)",

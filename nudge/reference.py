@@ -80,7 +80,7 @@ class Signoff:
     unsettled: tuple[tuple[str, tuple[str, ...]], ...]
     median_pct: float
     reference_text: str
-    reference_count: int | None
+    reference_count: int
     ramp_items: int
     ramp_stated: int
     inputs: dict
@@ -305,6 +305,8 @@ def read_signoff(path: Path, corner: str) -> Signoff:
         raise ReportError(f"{shown(path)}: the reference check has no item for corner {corner}")
     text = str(item.get("text", ""))
     count = re.search(r"median of (\d+) entries", text)
+    if count is None:
+        raise ReportError(f"{shown(path)}: the reference item gives no entry count: {text!r}")
 
     # ramp statements
     timed = [entry for entry in checks.get("arcs", {}).get("items", [])
@@ -321,7 +323,7 @@ def read_signoff(path: Path, corner: str) -> Signoff:
         unsettled=tuple((status, tuple(names)) for status, names in statuses.items()),
         median_pct=float(figure),
         reference_text=text,
-        reference_count=int(count.group(1)) if count else None,
+        reference_count=int(count.group(1)),
         ramp_items=len(timed),
         ramp_stated=len(stated),
         inputs=dict(report.get("inputs", {})),
@@ -407,7 +409,7 @@ def corner_median(entries: list[Entry]) -> float:
 
 def agree(entries: list[Entry], signoff: Signoff, csv_path: Path) -> float:
     median = corner_median(entries)
-    if signoff.reference_count is not None and signoff.reference_count != len(entries):
+    if signoff.reference_count != len(entries):
         raise ReportError(f"{shown(csv_path)} holds {len(entries)} entries, but signoff's reference item "
                           f"counts {signoff.reference_count}; the csv is read differently from signoff")
     if abs(median - signoff.median_pct) > AGREEMENT_PCT:
@@ -572,8 +574,7 @@ def input_check(liberty: Path, netlists: list[Path], signoff: Signoff) -> Check:
     for path in [liberty] + netlists:
         digest = listed.get(Path(path).resolve())
         if digest is None:
-            if path == liberty:
-                problems.append(f"signoff lists no digest for {shown(path)}")
+            problems.append(f"signoff lists no digest for {shown(path)}")
             continue
         compared += 1
         if not Path(path).is_file() or _sha256(path) != digest:

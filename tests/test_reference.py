@@ -284,3 +284,20 @@ def test_threshold_difference_is_reported(tmp_path):
     assert reference.main(argv) == 1
     text = (tmp_path / "reference_tt.md").read_text()
     assert "FAIL, differ: slew_lower_threshold_pct_rise ours 20.0, kit 10.0" in text
+
+
+def test_reference_item_without_count_fails(tmp_path, capsys):
+    argv = write_inputs(tmp_path)
+    report = json.loads((tmp_path / "report.json").read_text())
+    report["checks"]["reference"]["items"][0]["text"] = "5.000 % (at most 10)"
+    (tmp_path / "report.json").write_text(json.dumps(report))
+    assert reference.main(argv) == 2
+    assert "no entry count" in capsys.readouterr().err
+
+
+def test_netlist_without_digest_fails(tmp_path):
+    argv = write_inputs(tmp_path)
+    report = json.loads((tmp_path / "report.json").read_text())
+    report["inputs"] = {name: digest for name, digest in report["inputs"].items() if name.endswith(".lib")}
+    (tmp_path / "report.json").write_text(json.dumps(report))
+    assert reference.main(argv) == 1
