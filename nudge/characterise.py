@@ -49,20 +49,38 @@ class ArcResult:
     table_loads: np.ndarray | None = None
     tables: dict = field(default_factory=dict)
     grid_error: float = 0.0
+    grid_errors: dict = field(default_factory=dict)
     held_out: list = field(default_factory=list)
     worst: dict = field(default_factory=dict)
     played: dict = field(default_factory=dict)
 
     def worst_of(self, sense: str) -> dict:
-        return max((i for i in self.held_out if i["sense"] == sense), key=lambda i: (i["ratio"], i["what"]))
+        items = [i for i in self.held_out if i["sense"] == sense]
+        if not items:
+            raise CharacteriseError(f"{self.arc.name}: no held-out or node comparison for {sense}")
+        return max(items, key=lambda i: (i["ratio"], i["what"]))
 
     @property
     def missed(self) -> list[str]:
-        return [sense for sense in self.arc.senses if self.worst_of(sense)["ratio"] > 1.0]
+        return [sense for sense in self.arc.senses
+                if self.worst_of(sense)["ratio"] > 1.0 or self.grid_errors.get(sense, 0.0) > 1.0]
 
     @property
     def passed(self) -> bool:
         return not self.missed
+
+    def miss_text(self, sense: str) -> str:
+        item = self.worst_of(sense)
+        parts = []
+        if item["ratio"] > 1.0:
+            parts.append(f"{item['error_ns'] * 1e3:.2f} ps ({100 * item['error_ns'] / max(abs(item['ngspice']), 1e-12):.1f} %, "
+                         f"{item['ratio']:.2f}x) at {item['slew']:.4g} ns and {item['load']:.4g} pF, {item['where']}, "
+                         f"{item['model']}, {item['what']}")
+        grid = self.grid_errors.get(sense, 0.0)
+        if grid > 1.0:
+            parts.append(f"the {len(self.table_slews)}x{len(self.table_loads)} table interpolates {grid:.2f} times "
+                         f"its share (1 % or 0.5 ps) at an interval middle")
+        return "; ".join(parts)
 
 
 @dataclass
@@ -127,7 +145,7 @@ def _rows(arc: logic.Arc, sampler: Sampler, points) -> list[Row]:
 
 def _predictor(sampler: Sampler):
     def predict(row: Row):
-        return sampler.predict(row.slew, row.load, (row.state, row.input_edge))
+        return sampler.predict(row.slew, row.load, (row.state, row.input_edge), row.point)
     return predict
 
 
@@ -157,10 +175,14 @@ def sample(runner: Runner, work: list[tuple[CellContext, ArcResult]], log=print)
             for point in points:
                 result.sampler.add(point, by_point[point])
             pending[id(result)] = result.sampler.next_points()
-            if result.sampler.done:
-                sampler = result.sampler
+            sampler = result.sampler
+            if sampler.done:
                 log(f"  {result.arc.name}: {len(sampler.points)} points, {sampler.knots} knots, "
-                    f"{sampler.dropped_count()} rows dropped as non-physical, {sampler.reason}")
+                    f"{sampler.dropped_count()} rows dropped as non-physical, "
+                    f"{sampler.negative_count()} negative delays kept, {sampler.reason}")
+            else:
+                log(f"  {result.arc.name} round {sampler.rounds}: {len(sampler.points)} points, "
+                    f"{sampler.knots} knots, worst LOO {sampler.worst_loo():.2f}x its limit")
 
 
 # written table
@@ -192,6 +214,7 @@ def _grid_errors(result: ArcResult, slews, loads):
     both = np.zeros((len(middle_s), len(middle_l)))
     along_slew = np.zeros((len(middle_s), len(loads)))
     along_load = np.zeros((len(slews), len(middle_l)))
+    by_sense = {sense: 0.0 for sense in result.arc.senses}
     checks = ((both, middle_s, middle_l), (along_slew, middle_s, loads), (along_load, slews, middle_l))
     for ratio, at_s, at_l in checks:
         exact = group_tables(result, at_s, at_l)
@@ -200,8 +223,10 @@ def _grid_errors(result: ArcResult, slews, loads):
                 for j, c in enumerate(at_l):
                     reference = exact[key][i, j]
                     error = abs(liberty.bilinear(slews, loads, table, s, c) - reference)
-                    ratio[i, j] = max(ratio[i, j], error / max(GRID_SHARE * abs(reference), GRID_FLOOR_NS))
-    return tables, both, along_slew, along_load
+                    share = error / max(GRID_SHARE * abs(reference), GRID_FLOOR_NS)
+                    ratio[i, j] = max(ratio[i, j], share)
+                    by_sense[key[0]] = max(by_sense[key[0]], float(share))
+    return tables, both, along_slew, along_load, by_sense
 
 
 def _worst(errors: dict, room: int) -> set:
@@ -222,7 +247,7 @@ def choose_table(result: ArcResult) -> None:
     for size in TABLE_SIZES:
         slews = log_grid(low_s, high_s, size)
         loads = log_grid(low_l, high_l, size)
-        tables, both, along_slew, along_load = _grid_errors(result, slews, loads)
+        tables, both, along_slew, along_load, by_sense = _grid_errors(result, slews, loads)
         if both.max() <= 1.0 and along_slew.max() <= 1.0 and along_load.max() <= 1.0:
             break
     while max(both.max(), along_slew.max(), along_load.max()) > 1.0:
@@ -236,10 +261,11 @@ def choose_table(result: ArcResult) -> None:
         if not split_slew and not split_load:
             break
         slews, loads = _split(slews, split_slew), _split(loads, split_load)
-        tables, both, along_slew, along_load = _grid_errors(result, slews, loads)
+        tables, both, along_slew, along_load, by_sense = _grid_errors(result, slews, loads)
     result.table_size = max(len(slews), len(loads))
     result.table_slews, result.table_loads, result.tables = slews, loads, tables
     result.grid_error = float(max(both.max(), along_slew.max(), along_load.max()))
+    result.grid_errors = by_sense
 
 
 # held-out points
@@ -264,6 +290,13 @@ def held_out_points(name: str, bounds, grids, count: int = HELD_OUT) -> list[tup
         if not near:
             points.append((float(np.exp(x)), float(np.exp(y))))
     return points
+
+
+def held_out_for(result: ArcResult, corner: str, count: int = HELD_OUT) -> list[tuple[float, float]]:
+    """The arc's held-out points, away from the sampler's grid and the written table's."""
+    sampler = result.sampler
+    return held_out_points(f"{result.arc.name}/{corner}", sampler.bounds,
+                           [(sampler.slews, sampler.loads), (result.table_slews, result.table_loads)], count)
 
 
 def _judge(result: ArcResult, slew: float, load: float, measured: dict, where: str) -> list[dict]:
@@ -299,8 +332,7 @@ def verify(runner: Runner, work: list[tuple[CellContext, ArcResult]], count: int
     def run(item):
         context, result = item
         sampler = result.sampler
-        points = held_out_points(f"{result.arc.name}/{context.corner.name}", sampler.bounds,
-                                 [(sampler.slews, sampler.loads), (result.table_slews, result.table_loads)], count)
+        points = held_out_for(result, context.corner.name, count)
         rows = [Row(("held", n), s, c, number, edge)
                 for n, (s, c) in enumerate(points) for number, edge in _keys(result.arc)]
         values = measure_rows(runner, context, result.arc, rows, "held-out", _predictor(sampler))
@@ -390,8 +422,17 @@ def surrogate_json(results: list[CellResult], corner: str) -> str:
                 surfaces.append({"state": dict(state.side), "sense": state.sense, "input_edge": edge,
                                  "output_edge": output_edge(state.sense, edge), "quantity": quantity,
                                  **surface.fit.surface.to_json()})
+            tables = {sense: {name: r.tables[(sense, name)].tolist() for names in QUANTITIES.values()
+                              for name in names}
+                      for sense in r.arc.senses}
             arcs.append({"pin": r.arc.pin, "output": r.arc.output, "written": r.passed,
-                         "knots": r.sampler.knots, "points": len(r.sampler.points), "surfaces": surfaces})
+                         "knots": r.sampler.knots, "points": len(r.sampler.points), "surfaces": surfaces,
+                         "negative_delays_kept": r.sampler.negative_count(),
+                         "decisions": r.sampler.decisions(),
+                         "table": {"size": [len(r.table_slews), len(r.table_loads)],
+                                   "index_1": [float(v) for v in r.table_slews],
+                                   "index_2": [float(v) for v in r.table_loads],
+                                   "grid_ratio": r.grid_errors, "values": tables}})
         cells.append({"cell": cell_result.context.cell, "arcs": arcs,
                       "capacitance": {pin: {"rise": rise, "fall": fall}
                                       for pin, (rise, fall) in cell_result.capacitance.items()}})

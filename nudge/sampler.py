@@ -46,25 +46,37 @@ def stop_rule(values: np.ndarray, loo_errors: np.ndarray) -> bool:
     return bool(np.all(loo_errors <= point_bound(values)))
 
 
-def non_physical(points: list[tuple[int, int]], delays: dict, slews: dict, offset: float,
-                 slew_axis: np.ndarray) -> tuple[set, set]:
-    """Rows to keep out of the delay and slew fits.
+def loo_ratio(values: np.ndarray, loo_errors: np.ndarray) -> float:
+    """The stop rule's worst clause as a multiple of its limit; at most 1 when the rule holds."""
+    values = np.asarray(values, dtype=float)
+    loo_errors = np.asarray(loo_errors, dtype=float)
+    if len(values) == 0 or not np.all(np.isfinite(loo_errors)):
+        return float("inf")
+    peak = PEAK_SHARE * np.max(np.abs(values))
+    return float(max(loo_errors.max() / peak, np.max(loo_errors / point_bound(values))))
 
-    A delay is dropped when negative, or when the time from the ramp start is not
-    positive. A slew is dropped when it is lower than the slew at the next smaller
-    sampled load on the same input slew.
-    """
-    bad_delay = {p for p in points if delays[p] < 0 or delays[p] + offset * slew_axis[p[0]] <= 0}
-    bad_slew = set()
+
+def non_physical(points: list[tuple[int, int]], slews: dict) -> set:
+    """Slew rows to keep out of the fit: a slew lower than the slew at the nearest smaller
+    kept load on the same input slew. Delay rows are never dropped."""
+    dropped = set()
     by_slew: dict[int, list[tuple[int, int]]] = {}
     for p in points:
         by_slew.setdefault(p[0], []).append(p)
     for row in by_slew.values():
         row.sort(key=lambda p: p[1])
-        for smaller, larger in zip(row, row[1:]):
-            if slews[larger] < slews[smaller]:
-                bad_slew.add(larger)
-    return bad_delay, bad_slew
+        kept = row[0]
+        for point in row[1:]:
+            if slews[point] < slews[kept]:
+                dropped.add(point)
+            else:
+                kept = point
+    return dropped
+
+
+def grid_distance(candidate: tuple[int, int], points) -> int:
+    """Squared distance in grid steps to the nearest point; an integer, so ties are exact."""
+    return min((candidate[0] - p[0]) ** 2 + (candidate[1] - p[1]) ** 2 for p in points)
 
 
 @dataclass
@@ -95,6 +107,7 @@ class Sampler:
         self.rounds = 0
         self.done = False
         self.reason = ""
+        self.record: list[dict] = []
 
     def seed(self) -> list[tuple[int, int]]:
         return [(i, j) for i in SEED for j in SEED]
@@ -115,13 +128,15 @@ class Sampler:
 
     def flag(self) -> None:
         points = sorted(self.points)
-        for key in {s.key for s in self.surfaces.values()}:
-            delay = self.surfaces[key + ("delay",)]
-            slew = self.surfaces[key + ("slew",)]
-            delay.dropped, slew.dropped = non_physical(points, delay.values, slew.values, delay.offset, self.slews)
+        for surface in self.surfaces.values():
+            surface.dropped = non_physical(points, surface.values) if surface.quantity == "slew" else set()
 
     def dropped_count(self) -> int:
         return sum(len(s.dropped) for s in self.surfaces.values())
+
+    def negative_count(self) -> int:
+        """Delay rows below zero, fitted like the rest."""
+        return sum(1 for s in self.surfaces.values() if s.quantity == "delay" for v in s.values.values() if v < 0)
 
     def kept(self, surface: SurfaceState) -> list[tuple[int, int]]:
         return [p for p in sorted(self.points) if p not in surface.dropped]
@@ -154,23 +169,30 @@ class Sampler:
                 return False
         return True
 
+    def worst_loo(self) -> float:
+        return max(loo_ratio(s.fit.values, s.fit.loo_errors()) for s in self.surfaces.values())
+
     def met(self) -> bool:
         return all(stop_rule(s.fit.values, s.fit.loo_errors()) for s in self.surfaces.values())
 
     # next batch
 
+    def saturated(self) -> bool:
+        return any(surface.fit.saturated for surface in self.surfaces.values())
+
     def scores(self, candidates: list[tuple[int, int]]) -> np.ndarray:
+        """Predicted LOO error over its point bound, the largest over surfaces. While any fit has
+        a point of leverage 1 the LOO error is undefined, and a candidate scores by its grid
+        distance to the nearest sampled point instead."""
+        if self.saturated():
+            return np.array([float(grid_distance(c, self.points)) for c in candidates])
         x = np.log([self.slews[c[0]] for c in candidates])
         y = np.log([self.loads[c[1]] for c in candidates])
         score = np.zeros(len(candidates))
         for surface in self.surfaces.values():
             rows = surrogate.design(x, y, surface.fit.surface.knots_x, surface.fit.surface.knots_y)
-            if surface.fit.saturated:
-                part = surface.fit.variance(rows)
-            else:
-                prediction = np.exp(rows @ surface.fit.surface.coefficients) - surface.offset * np.exp(x)
-                part = surface.fit.loo_change(rows) / point_bound(prediction)
-            score = np.maximum(score, part)
+            prediction = np.exp(rows @ surface.fit.surface.coefficients) - surface.offset * np.exp(x)
+            score = np.maximum(score, surface.fit.loo_change(rows) / point_bound(prediction))
         return score
 
     def pick(self, count: int) -> list[tuple[int, int]]:
@@ -194,30 +216,52 @@ class Sampler:
         """Fit, test the stop rule, grow the knots, and return the next batch ([] when done)."""
         self.rounds += 1
         self.refit()
+        grown = False
         if not self.met() and self.can_grow():
             self.knots += 1
+            grown = True
             self.refit()
-        if self.met():
+        entry = {"round": self.rounds, "points": len(self.points), "knots": self.knots, "knot_added": grown,
+                 "stop_rule_met": self.met(), "saturated": self.saturated(),
+                 "dropped": {"/".join(map(str, key)): sorted([list(p) for p in s.dropped])
+                             for key, s in self.surfaces.items() if s.dropped}}
+        self.record.append(entry)
+        if entry["stop_rule_met"]:
             self.done, self.reason = True, "stop rule met"
+            entry["picks"] = []
             return []
         room = self.cap - len(self.points)
         if room <= 0:
             self.done, self.reason = True, "point cap"
+            entry["picks"] = []
             return []
         batch = self.pick(min(self.batch, room))
+        entry["picks"] = [list(p) for p in batch]
         if not batch:
             self.done, self.reason = True, "no candidate left"
         return batch
 
     # predictions for stop times
 
-    def predict(self, slew: float, load: float, key: tuple) -> tuple[float, float] | None:
+    def predict(self, slew: float, load: float, key: tuple, point=None) -> tuple[float, float] | None:
+        """Delay and slew from the fit, or from the nearest sampled point while a fit of this key
+        has leverage 1. A grid node finds its nearest point in whole grid steps, so a tie is
+        exact and falls to the lower slew index, then load index."""
         delay = self.surfaces[key + ("delay",)]
         slew_surface = self.surfaces[key + ("slew",)]
         if delay.fit is not None and not delay.fit.saturated and not slew_surface.fit.saturated:
             return float(delay.fit.surface.predict(slew, load)), float(slew_surface.fit.surface.predict(slew, load))
         if not self.points:
             return None
-        x, y = np.log(slew), np.log(load)
-        nearest = min(sorted(self.points), key=lambda p: (np.log(self.slews[p[0]]) - x) ** 2 + (np.log(self.loads[p[1]]) - y) ** 2)
+        if isinstance(point, tuple) and all(isinstance(i, (int, np.integer)) for i in point):
+            nearest = min(sorted(self.points), key=lambda p: (p[0] - point[0]) ** 2 + (p[1] - point[1]) ** 2)
+        else:
+            x, y = np.log(slew), np.log(load)
+            nearest = min(sorted(self.points),
+                          key=lambda p: (np.log(self.slews[p[0]]) - x) ** 2 + (np.log(self.loads[p[1]]) - y) ** 2)
         return delay.values[nearest], slew_surface.values[nearest]
+
+    def decisions(self) -> dict:
+        """Every decision of the run, for the model file and the comparison between machines."""
+        return {"rounds": self.record, "knots": self.knots, "points": [list(p) for p in self.points],
+                "stop": self.reason}

@@ -3,7 +3,9 @@
 x = ln(input slew), y = ln(load), and the fitted quantity is ln(value + offset).
 The offset is zero for output slew and the input ramp's lead to its delay
 threshold for delay, so the fitted delay runs from the start of the input ramp
-and stays positive where the table delay goes negative.
+and stays positive where the table delay goes negative. The fit is a QR
+factorisation of the rows stacked on the penalty rows, never the normal
+equations, so that last-bit differences between BLAS kernels stay in the last bits.
 """
 
 from dataclasses import dataclass
@@ -12,10 +14,15 @@ from functools import lru_cache
 import numpy as np
 from scipy import linalg
 from sklearn.preprocessing import SplineTransformer
+from threadpoolctl import threadpool_limits
 
 DEGREE = 2
 PENALTY = 1e-8
 SATURATED = 1 - 1e-4
+
+
+# one BLAS thread for the whole process: a threaded kernel may split sums differently from run to run
+_BLAS_LIMIT = threadpool_limits(limits=1, user_api="blas")
 
 
 class FitError(Exception):
@@ -48,12 +55,11 @@ def design(x: np.ndarray, y: np.ndarray, knots_x: np.ndarray, knots_y: np.ndarra
     return np.einsum("ij,ik->ijk", bx, by).reshape(len(bx), -1)
 
 
-def _difference_penalty(count_x: int, count_y: int) -> np.ndarray:
+def _difference_rows(count_x: int, count_y: int) -> np.ndarray:
+    """Rows L with L.T @ L the second-difference penalty along both axes of the coefficient grid."""
     def second(count):
         return np.diff(np.eye(count), n=2, axis=0) if count > 2 else np.zeros((0, count))
-    dx = second(count_x)
-    dy = second(count_y)
-    return np.kron(dx.T @ dx, np.eye(count_y)) + np.kron(np.eye(count_x), dy.T @ dy)
+    return np.vstack([np.kron(second(count_x), np.eye(count_y)), np.kron(np.eye(count_x), second(count_y))])
 
 
 def full_knots(breakpoints: np.ndarray) -> np.ndarray:
@@ -103,7 +109,8 @@ class Fit:
     values: np.ndarray
     loo_values: np.ndarray
     leverage: np.ndarray
-    inverse: np.ndarray
+    factor: np.ndarray
+    hat_rows: np.ndarray
     rows: np.ndarray
     log_residuals: np.ndarray
 
@@ -119,18 +126,19 @@ class Fit:
             errors[:] = np.inf
         return errors
 
+    def influence(self, candidate_rows: np.ndarray) -> np.ndarray:
+        """d prediction at each candidate / d value at each fitted point, in the log domain."""
+        solved = linalg.solve_triangular(self.factor, candidate_rows.T, trans="T")
+        return solved.T @ self.hat_rows.T
+
     def loo_change(self, candidate_rows: np.ndarray) -> np.ndarray:
         """Largest change of the prediction at each candidate when one fitted point is left out."""
         if self.saturated:
             return np.full(len(candidate_rows), np.inf)
         scale = self.log_residuals / (1 - self.leverage)
-        influence = candidate_rows @ self.inverse @ self.rows.T
-        change = np.abs(influence * scale[None, :]).max(axis=1)
+        change = np.abs(self.influence(candidate_rows) * scale[None, :]).max(axis=1)
         level = np.exp(candidate_rows @ self.surface.coefficients)
         return level * np.expm1(change)
-
-    def variance(self, candidate_rows: np.ndarray) -> np.ndarray:
-        return np.einsum("ij,jk,ik->i", candidate_rows, self.inverse, candidate_rows)
 
 
 def full_rank(slew, load, interior: int, bounds) -> bool:
@@ -145,6 +153,10 @@ def fit(slew, load, value, offset: float, interior: int, bounds) -> Fit:
     slew = np.asarray(slew, dtype=float)
     load = np.asarray(load, dtype=float)
     value = np.asarray(value, dtype=float)
+    if not (len(slew) == len(load) == len(value)):
+        raise FitError(f"{len(slew)} slews, {len(load)} loads and {len(value)} values do not pair up")
+    if not np.all(np.isfinite(value)):
+        raise FitError("a value to fit is not a finite number")
     shifted = value + offset * slew
     if np.any(shifted <= 0):
         raise FitError("a value at or below zero after the offset cannot be fitted in log space")
@@ -155,13 +167,20 @@ def fit(slew, load, value, offset: float, interior: int, bounds) -> Fit:
         raise FitError("no rows to fit")
     target = np.log(shifted)
     count = DEGREE + 1 + interior
-    normal = rows.T @ rows + PENALTY * _difference_penalty(count, count)
-    inverse = linalg.inv(normal)
-    coefficients = inverse @ rows.T @ target
-    leverage = np.einsum("ij,jk,ik->i", rows, inverse, rows)
+
+    # QR of the stacked system [rows; sqrt(penalty) L]
+    penalty = np.sqrt(PENALTY) * _difference_rows(count, count)
+    stacked = np.vstack([rows, penalty])
+    q, r = linalg.qr(stacked, mode="economic")
+    diagonal = np.abs(np.diag(r))
+    if diagonal.min() <= diagonal.max() * np.finfo(float).eps * stacked.shape[0]:
+        raise FitError(f"{len(rows)} rows and the penalty leave the {stacked.shape[1]} coefficients undetermined")
+    hat_rows = q[:len(rows)]
+    coefficients = linalg.solve_triangular(r, hat_rows.T @ target)
+    leverage = np.einsum("ij,ij->i", hat_rows, hat_rows)
     residuals = target - rows @ coefficients
-    with np.errstate(divide="ignore", invalid="ignore"):
+    with np.errstate(divide="ignore", invalid="ignore", over="ignore"):
         loo_log = target - residuals / (1 - leverage)
         loo_values = np.exp(loo_log) - offset * slew
     surface = Surface(knots_x, knots_y, coefficients, offset)
-    return Fit(surface, value, loo_values, leverage, inverse, rows, residuals)
+    return Fit(surface, value, loo_values, leverage, r, hat_rows, rows, residuals)

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from nudge import surrogate
-from nudge.sampler import CAP, GRID, SPARE_ROWS, Sampler, non_physical, point_bound, stop_rule
+from nudge.sampler import CAP, GRID, SPARE_ROWS, Sampler, grid_distance, non_physical, point_bound, stop_rule
 
 SLEWS = (0.01, 1.5)
 LOADS = (0.0005, 0.16)
@@ -48,6 +48,17 @@ def test_peak_clause_past():
     assert not stop_rule([1.0, 0.2], [0.0201, 0.0])
 
 
+def test_peak_is_the_largest_value_in_either_order():
+    assert stop_rule([0.2, 1.0], [0.0, 0.0199])
+    assert not stop_rule([0.2, 1.0], [0.0, 0.0201])
+    assert stop_rule([0.2, 0.5, 1.0, 0.4], [0.0, 0.0, 0.0199, 0.0])
+
+
+def test_peak_of_negative_values_is_their_magnitude():
+    assert stop_rule([-0.05, 1.0], [0.0, 0.0199])
+    assert not stop_rule([1.0, -2.0], [0.0, 0.0501])
+
+
 # stop rule: point clause
 
 def test_point_clause_inside():
@@ -85,37 +96,54 @@ def test_empty_surface_fails():
 
 # non-physical rows
 
-AXIS = np.array([0.1, 0.2, 0.4])
+def slew_row(values):
+    points = [(1, j) for j in range(len(values))]
+    return points, dict(zip(points, values))
 
 
-def test_negative_delay_flagged():
-    points = [(0, 0), (0, 1)]
-    delays = {(0, 0): -0.01, (0, 1): 0.05}
-    slews = {(0, 0): 0.1, (0, 1): 0.2}
-    bad_delay, bad_slew = non_physical(points, delays, slews, OFFSET, AXIS)
-    assert bad_delay == {(0, 0)}
-    assert bad_slew == set()
+@pytest.mark.parametrize("values, dropped", [
+    ((1.0, 0.5, 0.8), {1, 2}),
+    ((0.5, 1.0, 0.8), {2}),
+    ((1.0, 0.8, 0.5), {1, 2}),
+    ((0.8, 1.0, 0.5), {2}),
+    ((0.5, 0.8, 1.0), set()),
+    ((0.3, 0.2, 0.4), {1}),
+])
+def test_falling_slew_compares_with_nearest_kept_load(values, dropped):
+    points, slews = slew_row(values)
+    assert non_physical(points, slews) == {(1, j) for j in dropped}
 
 
-def test_falling_slew_flags_larger_load():
-    points = [(1, 0), (1, 2)]
-    delays = {(1, 0): 0.05, (1, 2): 0.06}
-    slews = {(1, 0): 0.3, (1, 2): 0.2}
-    assert non_physical(points, delays, slews, OFFSET, AXIS)[1] == {(1, 2)}
+def test_slew_just_below_the_kept_slew_is_dropped():
+    points, slews = slew_row((0.2, 0.2 - 1e-12, 0.2))
+    assert non_physical(points, slews) == {(1, 1)}
 
 
-def test_rising_slew_not_flagged():
-    points = [(1, 0), (1, 2)]
-    delays = {(1, 0): 0.05, (1, 2): 0.06}
-    slews = {(1, 0): 0.2, (1, 2): 0.3}
-    assert non_physical(points, delays, slews, OFFSET, AXIS)[1] == set()
+@pytest.mark.xfail(strict=True, reason=(
+    "the rule flags only a slew that falls as load grows, so a high outlier at a middle load is "
+    "kept and the good row above it is dropped; both are still judged as sampled nodes"))
+def test_high_outlier_at_middle_load_is_dropped_instead_of_the_row_above():
+    points, slews = slew_row((1.0, 5.0, 2.0))
+    assert non_physical(points, slews) == {(1, 1)}
 
 
 def test_other_input_slews_not_compared():
     points = [(0, 0), (1, 1)]
-    delays = {(0, 0): 0.05, (1, 1): 0.06}
     slews = {(0, 0): 0.5, (1, 1): 0.1}
-    assert non_physical(points, delays, slews, OFFSET, AXIS)[1] == set()
+    assert non_physical(points, slews) == set()
+
+
+def test_negative_delays_are_kept_and_counted():
+    sampler = new_sampler()
+    measure(sampler, sampler.seed())
+    corner = sampler.surfaces[KEY + ("delay",)]
+    corner.values[(16, 0)] = -0.02
+    corner.values[(16, 8)] = -0.001
+    sampler.refit()
+    assert corner.dropped == set()
+    assert (16, 0) in sampler.kept(corner)
+    assert sampler.negative_count() == 2
+    assert sampler.dropped_count() == 0
 
 
 # seed and picks
@@ -129,6 +157,17 @@ def seeded():
     measure(sampler, sampler.seed())
     sampler.refit()
     return sampler
+
+
+def test_saturated_seed_picks_the_cell_middles():
+    sampler = seeded()
+    assert sampler.saturated()
+    assert sampler.pick(4) == [(4, 4), (4, 12), (12, 4), (12, 12)]
+
+
+def test_grid_distance_is_to_the_nearest_point():
+    assert grid_distance((4, 4), [(0, 0), (8, 8), (5, 6)]) == 5
+    assert grid_distance((4, 4), [(5, 6), (0, 0), (8, 8)]) == 5
 
 
 def test_pick_rules():
@@ -198,6 +237,16 @@ def test_grow_allowed_with_enough_rows():
 
 # predictions
 
+def test_saturated_node_prediction_ties_fall_to_lower_index():
+    sampler = seeded()
+    input_slew, load = sampler.at((4, 4))
+    delay = sampler.surfaces[KEY + ("delay",)].values[(0, 0)]
+    assert sampler.predict(input_slew, load, KEY, (4, 4))[0] == delay
+    input_slew, load = sampler.at((12, 12))
+    delay = sampler.surfaces[KEY + ("delay",)].values[(8, 8)]
+    assert sampler.predict(input_slew, load, KEY, (12, 12))[0] == delay
+
+
 def test_saturated_predicts_nearest_point():
     sampler = seeded()
     assert sampler.surfaces[KEY + ("delay",)].fit.saturated
@@ -230,3 +279,51 @@ def test_loop_ends_within_cap():
 
 def test_loop_is_deterministic():
     assert run_loop().points == run_loop().points
+
+
+def test_record_holds_every_round():
+    sampler = run_loop()
+    record = sampler.decisions()
+    assert len(record["rounds"]) == sampler.rounds
+    picked = [tuple(p) for entry in record["rounds"] for p in entry["picks"]]
+    assert sampler.seed() + picked == sampler.points
+    assert record["rounds"][0]["saturated"] and record["rounds"][0]["points"] == 9
+    assert record["rounds"][-1]["knots"] == sampler.knots == record["knots"]
+    assert record["stop"] == sampler.reason
+
+
+# score over surfaces
+
+TWO = [(0, "rise"), (0, "fall")]
+
+
+def two_surface_sampler(noisy_key):
+    sampler = Sampler(SLEWS, LOADS, TWO, {key: OFFSET for key in TWO}, CAP)
+    points = [(i, j) for i in (0, 4, 8, 12, 16) for j in (0, 4, 8, 12, 16)]
+    for n, point in enumerate(points):
+        input_slew, load = sampler.at(point)
+        values = {}
+        for key in TWO:
+            wobble = 1 + (0.4 if n % 3 == 0 else -0.3) if key == noisy_key else 1.0
+            values[key] = (delay_at(input_slew, load) * wobble, slew_at(input_slew, load))
+        sampler.add(point, values)
+    sampler.refit()
+    return sampler
+
+
+@pytest.mark.parametrize("noisy_key", TWO)
+def test_score_is_the_largest_over_surfaces(noisy_key):
+    sampler = two_surface_sampler(noisy_key)
+    assert not sampler.saturated()
+    candidates = [(2, 2), (6, 10), (14, 3)]
+    parts = []
+    for surface in sampler.surfaces.values():
+        x = np.log([sampler.slews[c[0]] for c in candidates])
+        y = np.log([sampler.loads[c[1]] for c in candidates])
+        rows = surrogate.design(x, y, surface.fit.surface.knots_x, surface.fit.surface.knots_y)
+        prediction = np.exp(rows @ surface.fit.surface.coefficients) - surface.offset * np.exp(x)
+        parts.append(surface.fit.loo_change(rows) / point_bound(prediction))
+    largest = np.max(parts, axis=0)
+    noisy = parts[0] if noisy_key == TWO[0] else parts[2]
+    assert np.all(noisy == largest) and np.all(largest > 3 * parts[-1])
+    assert sampler.scores(candidates) == pytest.approx(largest, rel=1e-12)

@@ -1,0 +1,112 @@
+"""Two model files of one corner against each other: the sampler's decisions exactly, the written values closely.
+
+CI characterises the CI sample twice, the second time under another BLAS kernel and
+numpy's baseline dispatch. The two runs must take the same decisions, while the values
+they write may differ in the last bits, so values are compared to 1e-6 relative.
+"""
+
+import json
+from pathlib import Path
+
+RELATIVE = 1e-6
+
+
+class CompareError(Exception):
+    pass
+
+
+def load(path: Path) -> dict:
+    path = Path(path)
+    if not path.is_file():
+        raise CompareError(f"model file not found: {path}")
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise CompareError(f"{path}: not a model file ({error})") from None
+    if not isinstance(data, dict) or not isinstance(data.get("cells"), list):
+        raise CompareError(f"{path}: not a model file (no list of cells)")
+    return data
+
+
+def _exact(first, second, where: str) -> list[str]:
+    if isinstance(first, dict) and isinstance(second, dict):
+        found = []
+        for key in sorted(set(first) | set(second)):
+            if key not in first or key not in second:
+                found.append(f"{where}/{key}: present in one run only")
+            else:
+                found += _exact(first[key], second[key], f"{where}/{key}")
+        return found
+    if isinstance(first, list) and isinstance(second, list):
+        if len(first) != len(second):
+            return [f"{where}: {len(first)} entries against {len(second)}"]
+        found = []
+        for n, (a, b) in enumerate(zip(first, second)):
+            found += _exact(a, b, f"{where}[{n}]")
+        return found
+    if first != second or type(first) is not type(second):
+        return [f"{where}: {json.dumps(first)} against {json.dumps(second)}"]
+    return []
+
+
+def _close(first, second, where: str, relative: float = RELATIVE) -> list[str]:
+    if isinstance(first, dict) and isinstance(second, dict):
+        if sorted(first) != sorted(second):
+            return [f"{where}: keys {sorted(first)} against {sorted(second)}"]
+        found = []
+        for key in sorted(first):
+            found += _close(first[key], second[key], f"{where}/{key}", relative)
+        return found
+    if isinstance(first, list) and isinstance(second, list):
+        if len(first) != len(second):
+            return [f"{where}: {len(first)} entries against {len(second)}"]
+        found = []
+        for n, (a, b) in enumerate(zip(first, second)):
+            found += _close(a, b, f"{where}[{n}]", relative)
+        return found
+    if isinstance(first, bool) or isinstance(second, bool) or \
+            not isinstance(first, (int, float)) or not isinstance(second, (int, float)):
+        raise CompareError(f"{where}: {first!r} and {second!r} are not numbers")
+    if abs(first - second) > relative * max(abs(first), abs(second)):
+        return [f"{where}: {first!r} against {second!r} "
+                f"({abs(first - second) / max(abs(first), abs(second)):.2e} relative)"]
+    return []
+
+
+def compare(first: dict, second: dict, relative: float = RELATIVE) -> list[str]:
+    """Every difference, in the order of the cells and arcs of the first file."""
+    found = _exact(first.get("corner"), second.get("corner"), "corner")
+    names = [cell.get("cell") for cell in first["cells"]]
+    other = [cell.get("cell") for cell in second["cells"]]
+    if names != other:
+        return found + [f"cells {names} against {other}"]
+    for cell, twin in zip(first["cells"], second["cells"]):
+        name = cell["cell"]
+        arcs = [(a["pin"], a["output"]) for a in cell["arcs"]]
+        if arcs != [(a["pin"], a["output"]) for a in twin["arcs"]]:
+            found.append(f"{name}: arcs differ")
+            continue
+        for arc, other_arc in zip(cell["arcs"], twin["arcs"]):
+            where = f"{name}/{arc['pin']}-{arc['output']}"
+            for key in ("decisions", "written", "points", "knots"):
+                found += _exact(arc.get(key), other_arc.get(key), f"{where} {key}")
+            table, other_table = arc.get("table"), other_arc.get("table")
+            if table is None or other_table is None:
+                found.append(f"{where}: a run wrote no table")
+                continue
+            found += _exact(table.get("size"), other_table.get("size"), f"{where} table size")
+            for key in ("index_1", "index_2", "values"):
+                found += _close(table.get(key), other_table.get(key), f"{where} table {key}", relative)
+        found += _close(cell.get("capacitance"), twin.get("capacitance"), f"{name} capacitance", relative)
+    return found
+
+
+def main(first: Path, second: Path) -> int:
+    differences = compare(load(first), load(second))
+    if differences:
+        print(f"nudge: the model files differ in {len(differences)} places; first: {differences[0]}")
+        for line in differences[1:10]:
+            print(f"  also: {line}")
+        return 1
+    print(f"the model files take the same decisions and agree within {RELATIVE:g} relative: {first} and {second}")
+    return 0
