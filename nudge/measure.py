@@ -154,21 +154,23 @@ def arc_deck(context: CellContext, arc: Arc, rows: list[Row], label: str, plans:
         vdd=decks.number(th.vdd), pin_node=node(arc.pin), side_sources=_side_sources(context, arc.pin),
         output_node=node(arc.output), netlist=f'"{context.netlist}"', ports=instance_ports(context.order),
         cell_name=context.cell, runs="\n".join(runs))
-    return Job(f"{context.label()} {arc.pin}->{arc.output} {label}", deck, estimate)
+    return Job(f"{context.label()} {arc.pin}->{arc.output} {label}", deck, estimate, context.netlist)
 
 
 def measure_rows(runner: Runner, context: CellContext, arc: Arc, rows: list[Row], label: str,
                  predictor) -> list[tuple[float, float]]:
     """Delay and table slew in ns for every row.
 
-    A row with no crossing is rerun once with a four times longer stop time, and a second
-    miss stops the run. A row whose measured output slew spans fewer than ten steps is rerun
-    once with the step at a twentieth of that slew, because a coarse step moves the slew.
+    A row with no crossing, or with an output crossing at or before the start of the input
+    ramp, is rerun once with a four times longer stop time, and a second miss stops the run.
+    A row whose measured output slew spans fewer than ten steps is rerun once with the step
+    at a twentieth of that slew, because a coarse step moves the slew.
     """
     th = context.thresholds
     plans = [settings(row, th.ramp(row.slew, row.input_edge), predictor) for row in rows]
     job = arc_deck(context, arc, rows, label, plans)
     values = decks.parse_rows(runner.run(job), len(rows), 2, job.name, allow_missing=True)
+    sources = [job.name] * len(rows)
     stretched = [False] * len(rows)
     refined = [False] * len(rows)
     # each row is stretched once and refined once at most, so this ends after three reruns
@@ -176,13 +178,19 @@ def measure_rows(runner: Runner, context: CellContext, arc: Arc, rows: list[Row]
         redo = []
         for i, value in enumerate(values):
             stop, step = plans[i]
+            row = rows[i]
             if value is None:
+                problem = "no crossing"
+            elif value[0] * 1e9 + th.offset(row.input_edge) * row.slew <= 0:
+                problem = f"delay of {value[0] * 1e9:.4g} ns, a crossing at or before the input ramp start"
+            else:
+                problem = None
+            if problem is not None:
                 if stretched[i]:
-                    row = rows[i]
                     raise SimulationError(
-                        f"{job.name}: no crossing at slew {row.slew:.4g} ns, load {row.load:.4g} pF, "
-                        f"{arc.states[row.state].label()}, input {row.input_edge}, even with a four "
-                        f"times longer stop time")
+                        f"{sources[i]}: {problem} on netlist {context.netlist} at slew {row.slew:.4g} ns, "
+                        f"load {row.load:.4g} pF, {arc.states[row.state].label()}, input "
+                        f"{row.input_edge}, even with a four times longer stop time")
                 plans[i], stretched[i] = (stop * RERUN_FACTOR, step), True
                 redo.append(i)
             elif value[1] * 1e9 < COARSE_SHARE * step and not refined[i]:
@@ -194,7 +202,7 @@ def measure_rows(runner: Runner, context: CellContext, arc: Arc, rows: list[Row]
                          [plans[i] for i in redo])
         fresh = decks.parse_rows(runner.run(again), len(redo), 2, again.name, allow_missing=True)
         for i, value in zip(redo, fresh):
-            values[i] = value
+            values[i], sources[i] = value, again.name
     return [(v[0] * 1e9, th.table_slew(v[1] * 1e9)) for v in values]
 
 
@@ -218,7 +226,7 @@ def pincap_deck(context: CellContext, pin: str, states: list[State], slew: float
         temp=decks.number(context.corner.temperature), vdd=decks.number(th.vdd), pin_node=node(pin),
         side_sources=_side_sources(context, pin), loads=load_lines, netlist=f'"{context.netlist}"',
         ports=instance_ports(context.order), runs="\n".join(runs))
-    return Job(f"{context.label()} pin {pin} capacitance", deck, 1.0 + len(rows)), rows
+    return Job(f"{context.label()} pin {pin} capacitance", deck, 1.0 + len(rows), context.netlist), rows
 
 
 def pin_capacitance(runner: Runner, context: CellContext, pin: str, slew: float,

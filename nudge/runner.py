@@ -1,5 +1,6 @@
 """ngspice through spicelib: one run folder a worker, one thread a run, results cached by content."""
 
+import hashlib
 import queue
 import re
 import shutil
@@ -11,6 +12,7 @@ from pathlib import Path
 
 from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
+from . import decks
 from .cache import Cache, deck_key
 
 SPICEINIT = """\
@@ -23,6 +25,13 @@ set num_threads=1
 CRASH = re.compile(r"(timestep too small|simulation\(s\) aborted|fatal error|no convergence|"
                    r"singular matrix|could not find|unknown subckt|error on line|too few parameters)",
                    re.IGNORECASE)
+
+# A meas that finds no crossing prints its own error line and leaves its value unset, so the
+# echo after it prints an empty word and a second error line. Both are expected, exactly as
+# ngspice 45 words them; every other error line fails the deck.
+FAILED_MEASURE = re.compile(r"Error: measure  (\S+)  trig\((?:TRIG|TARG)\) : out of interval")
+UNSET = re.compile(r"Error: &(\S+): no such variable\.")
+ERROR = re.compile(r"^\s*error|error:", re.IGNORECASE)
 
 WATCHDOG_FACTOR = 20
 WATCHDOG_FLOOR = 60.0
@@ -54,6 +63,42 @@ class Job:
     name: str
     deck: str
     estimate_seconds: float
+    netlist: Path | None = None
+
+
+def read_log(text: str) -> tuple[list[str], list[set[str]], str | None]:
+    """Row lines, the measures reported failed before each, and the first unexpected error line."""
+    rows, reports, failed = [], [], set()
+    for line in text.splitlines():
+        measure = FAILED_MEASURE.fullmatch(line)
+        unset = UNSET.fullmatch(line)
+        if measure:
+            failed.add(measure.group(1))
+        elif unset and unset.group(1) in failed:
+            continue
+        elif ERROR.search(line):
+            return rows, reports, line.strip()
+        elif line.startswith("row "):
+            rows.append(line)
+            reports.append(failed)
+            failed = set()
+    return rows, reports, None
+
+
+def check_rows(rows: list[str], reports: list[set[str]] | None, job: Job) -> None:
+    """Rows against the deck's echo lines: each once, full, and empty only where the log
+    reported that measure failed. Without reports, as for a cache entry, the form alone."""
+    layout = decks.echoed(job.deck, job.name)
+    widths = {len(names) for names in layout}
+    if len(widths) > 1:
+        raise decks.DeckError(f"{job.name}: echo lines of {sorted(widths)} values")
+    decks.parse_rows(rows, len(layout), widths.pop() if widths else 0, job.name, allow_missing=True)
+    for line, failed in zip(rows, reports or []):
+        index, values = decks.row_values(line)
+        for measure, value in zip(layout[index], values):
+            if value is None and measure not in failed:
+                raise decks.DeckError(f"{job.name}: no value for {measure} and no failed measure "
+                                      f"reported in {line!r}")
 
 
 class Runner:
@@ -96,7 +141,7 @@ class Runner:
         if self.cache is not None:
             key = deck_key(job.deck, folder, ngspice_version())
             hit = self.cache.get(key)
-            if hit is not None:
+            if hit is not None and self._readable(hit.splitlines(), job):
                 with self._count_lock:
                     self.cached += 1
                 return hit.splitlines()
@@ -109,21 +154,59 @@ class Runner:
         try:
             code = self.simulator.run(deck, timeout=watchdog, cwd=folder, exe_log=True)
         except subprocess.TimeoutExpired:
-            raise SimulationError(f"{job.name}: ngspice ran past the watchdog of {watchdog:.0f} s "
-                                  f"(20 times the estimated {job.estimate_seconds:.1f} s); the run stops")
+            raise self._failure(folder, job, f"ran past the watchdog of {watchdog:.0f} s (20 times the "
+                                             f"estimated {job.estimate_seconds:.1f} s)")
         except Exception as error:
-            raise SimulationError(f"{job.name}: ngspice could not be started: {error}") from error
+            raise self._failure(folder, job, f"could not be started: {error}") from error
         if not log.is_file():
-            raise SimulationError(f"{job.name}: ngspice wrote no log (exit code {code})")
+            raise self._failure(folder, job, f"wrote no log (exit code {code})")
         text = log.read_text(errors="replace")
+        rows, reports, error = read_log(text)
         crash = CRASH.search(text)
-        if code != 0 or crash:
-            reason = crash.group(0) if crash else f"exit code {code}"
-            raise SimulationError(f"{job.name}: ngspice failed ({reason}); deck kept in {deck}")
+        if code != 0 or crash or error:
+            reasons = [f"exit code {code}"] if code != 0 else []
+            if error:
+                reasons.append(repr(error))
+            if crash and crash.group(0).lower() not in (error or "").lower():
+                reasons.append(repr(_line_of(text, crash.start())))
+            raise self._failure(folder, job, f"failed ({'; '.join(reasons)})")
+        try:
+            check_rows(rows, reports, job)
+        except decks.DeckError as problem:
+            detail = str(problem).removeprefix(f"{job.name}: ")
+            raise self._failure(folder, job, f"printed rows that do not parse ({detail})") from None
 
-        rows = [line.strip() for line in text.splitlines() if line.startswith("row ")]
         with self._count_lock:
             self.simulated += 1
         if self.cache is not None:
-            self.cache.put(key, "\n".join(rows) + "\n")
+            self.cache.put(key, "".join(f"{line}\n" for line in rows))
         return rows
+
+    def _readable(self, rows: list[str], job: Job) -> bool:
+        # an entry written before rows were checked on the way in may not parse; simulate afresh
+        try:
+            check_rows(rows, None, job)
+        except decks.DeckError:
+            return False
+        return True
+
+    def _failure(self, folder: Path, job: Job, reason: str) -> SimulationError:
+        """The error for a failed deck, with the deck and its log copied where no later run writes."""
+        failed = self.build / "failed"
+        failed.mkdir(parents=True, exist_ok=True)
+        digest = hashlib.sha256(job.deck.encode()).hexdigest()[:12]
+        stem = f"{re.sub(r'[^A-Za-z0-9_.+=-]+', '_', job.name).strip('_')}-{digest}"
+        (failed / f"{stem}.sp").write_text(job.deck)
+        kept = f"deck kept as {failed / stem}.sp"
+        log = folder / "deck.log"
+        if log.is_file():
+            shutil.copyfile(log, failed / f"{stem}.log")
+            kept = f"deck and log kept as {failed / stem}.sp and .log"
+        netlist = f" on netlist {job.netlist}" if job.netlist is not None else ""
+        return SimulationError(f"{job.name}: ngspice {reason}{netlist}; {kept}")
+
+
+def _line_of(text: str, position: int) -> str:
+    start = text.rfind("\n", 0, position) + 1
+    end = text.find("\n", position)
+    return text[start:end if end >= 0 else len(text)].strip()

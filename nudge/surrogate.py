@@ -29,6 +29,15 @@ class FitError(Exception):
     pass
 
 
+def numeric_environment() -> dict:
+    """The BLAS kernels in force and numpy's dispatched CPU features, for the run's summary."""
+    from numpy._core._multiarray_umath import __cpu_dispatch__, __cpu_features__
+    from threadpoolctl import threadpool_info
+    blas = sorted({f"{info.get('internal_api')} {info.get('architecture')} ({info.get('num_threads')} thread)"
+                   for info in threadpool_info() if info.get("user_api") == "blas"})
+    return {"blas": blas, "numpy_dispatch": [name for name in __cpu_dispatch__ if __cpu_features__.get(name)]}
+
+
 def knot_vector(low: float, high: float, interior: int) -> np.ndarray:
     """Breakpoints of one axis: both ends and the evenly spaced interior knots."""
     return np.linspace(low, high, interior + 2)

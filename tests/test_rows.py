@@ -36,14 +36,18 @@ CONTEXT = CellContext("sky130_fd_sc_hd__inv_1", Corner(), Thresholds(conventions
 
 
 class Scripted:
-    """Answers each deck with the next scripted set of rows and keeps the decks."""
+    """Answers each deck with the next scripted set of rows and keeps the jobs."""
 
     def __init__(self, answers):
         self.answers = list(answers)
-        self.decks = []
+        self.jobs = []
+
+    @property
+    def decks(self):
+        return [job.deck for job in self.jobs]
 
     def run(self, job):
-        self.decks.append(job.deck)
+        self.jobs.append(job)
         return self.answers.pop(0)
 
 
@@ -73,19 +77,83 @@ def test_coarse_step_is_rerun_at_a_twentieth_of_the_slew():
     assert values == [(pytest.approx(0.031), pytest.approx(0.005))]
 
 
-def test_missing_crossing_is_rerun_with_four_times_the_stop():
-    runner = Scripted([["row 0"], ["row 0 3e-11 4e-11"]])
-    measure.measure_rows(runner, CONTEXT, ARC, [ROW], "round 1", lambda row: (0.03, 0.04))
+# ngspice's echo prints nothing for a failed measure, so these are the rows of a missing crossing
+@pytest.mark.parametrize("missing", ["row 0  ", "row 0  4e-11", "row 0 3e-11 "])
+def test_missing_crossing_is_rerun_with_four_times_the_stop(missing):
+    runner = Scripted([[missing], ["row 0 3e-11 4e-11"]])
+    values = measure.measure_rows(runner, CONTEXT, ARC, [ROW], "round 1", lambda row: (0.03, 0.04))
     assert stops(runner.decks[1])[0] == pytest.approx(4 * stops(runner.decks[0])[0])
+    assert values == [(pytest.approx(0.03), pytest.approx(0.04))]
 
 
 def test_second_missing_crossing_stops_the_run():
-    runner = Scripted([["row 0"], ["row 0"]])
+    runner = Scripted([["row 0  "], ["row 0  "]])
     with pytest.raises(SimulationError, match="no crossing"):
         measure.measure_rows(runner, CONTEXT, ARC, [ROW], "round 1", lambda row: (0.03, 0.04))
 
 
-def test_garbled_row_fails():
-    runner = Scripted([["row zero 3e-11 4e-11"]])
-    with pytest.raises(decks.DeckError, match="unparsed"):
+# garbled rows: each is answered once more with a good row, which the old reading reran to
+
+@pytest.mark.parametrize("line", [
+    "row 0 3e-11 4e-11 7",
+    "row 0 3e-11 4e-1x",
+    "row 0 nan 4e-11",
+    "row 0 3e-11 inf",
+    "row 0",
+    "row zero 3e-11 4e-11",
+    "row 1 3e-11 4e-11",
+])
+def test_garbled_row_fails(line):
+    runner = Scripted([[line], ["row 0 3e-11 4e-11"]])
+    with pytest.raises(decks.DeckError, match="round 1") as error:
         measure.measure_rows(runner, CONTEXT, ARC, [ROW], "round 1", lambda row: (0.03, 0.04))
+    assert repr(line) in str(error.value)
+    assert len(runner.jobs) == 1
+
+
+def test_repeated_row_fails():
+    runner = Scripted([["row 0 3e-11 4e-11", "row 0 3.1e-11 4e-11"], ["row 0 3e-11 4e-11"]])
+    with pytest.raises(decks.DeckError, match="row 0 printed twice, again in 'row 0 3.1e-11 4e-11'"):
+        measure.measure_rows(runner, CONTEXT, ARC, [ROW], "round 1", lambda row: (0.03, 0.04))
+
+
+def test_missing_row_fails():
+    second = Row((0, 1), 0.2, 0.004, 0, "rise")
+    runner = Scripted([["row 0 3e-11 4e-11"], ["row 0 3e-11 4e-11"]])
+    with pytest.raises(decks.DeckError, match=r"round 1: no line printed for rows \[1\]"):
+        measure.measure_rows(runner, CONTEXT, ARC, [ROW, second], "round 1", lambda row: (0.03, 0.04))
+
+
+# output crossings against the start of the input ramp
+
+def ramp_start_delay(shift):
+    """Delay in seconds whose output crossing falls `shift` ns after the start of ROW's input ramp."""
+    return (shift - CONTEXT.thresholds.offset(ROW.input_edge) * ROW.slew) * 1e-9
+
+
+def test_crossing_just_after_ramp_start_is_kept():
+    delay = ramp_start_delay(1e-6)
+    runner = Scripted([[f"row 0 {delay!r} 4e-11"]])
+    values = measure.measure_rows(runner, CONTEXT, ARC, [ROW], "round 1", lambda row: (0.03, 0.04))
+    assert delay < 0
+    assert values == [(pytest.approx(delay * 1e9), pytest.approx(0.04))]
+    assert len(runner.jobs) == 1
+
+
+def test_crossing_before_ramp_start_is_rerun_with_four_times_the_stop():
+    runner = Scripted([[f"row 0 {ramp_start_delay(-1e-6)!r} 4e-11"], ["row 0 3e-11 4e-11"]])
+    values = measure.measure_rows(runner, CONTEXT, ARC, [ROW], "round 1", lambda row: (0.03, 0.04))
+    assert stops(runner.decks[1])[0] == pytest.approx(4 * stops(runner.decks[0])[0])
+    assert values == [(pytest.approx(0.03), pytest.approx(0.04))]
+
+
+def test_second_crossing_before_ramp_start_stops_the_run():
+    early = [f"row 0 {ramp_start_delay(-1e-6)!r} 4e-11"]
+    runner = Scripted([early, early])
+    with pytest.raises(SimulationError) as error:
+        measure.measure_rows(runner, CONTEXT, ARC, [ROW], "round 1", lambda row: (0.03, 0.04))
+    message = str(error.value)
+    assert message.startswith(runner.jobs[1].name)
+    for part in ("before the input ramp start", "netlist cell.spice", "slew 0.1 ns", "load 0.002 pF",
+                 "no side inputs", "input rise"):
+        assert part in message

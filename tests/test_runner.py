@@ -1,4 +1,5 @@
 import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -39,8 +40,33 @@ def fixed_version(monkeypatch):
     monkeypatch.setattr(runner, "ngspice_version", lambda: "ngspice-44.2")
 
 
-def job(name="probe job", estimate=1.0):
-    return Job(name, "* probe\nvin in 0 1\n.end\n", estimate)
+DECK = """\
+* probe
+vin in 0 1
+.control
+echo "row 0 $&delay $&slew"
+echo "row 1 $&delay $&slew"
+.endc
+.end
+"""
+
+# the lines ngspice 45 prints for a meas whose TARG level is never reached, and the echo after it
+NO_CROSSING = "\n".join([
+    "Note: probe deck",
+    "row 0 1.5e-11 2.5e-11",
+    "",
+    "Error: measure  delay  trig(TARG) : out of interval",
+    " meas tran delay trig v(in) val=0.9 rise=1 targ v(out) val=2.5 rise=1 failed!",
+    "",
+    "slew                =  2.600000e-11 targ=  3.000000e-11 trig=  4.000000e-12",
+    "Error: &delay: no such variable.",
+    "row 1  2.6e-11",
+    "",
+])
+
+
+def job(name="probe job", estimate=1.0, deck=DECK, netlist=None):
+    return Job(name, deck, estimate, netlist)
 
 
 def entries(build):
@@ -141,9 +167,131 @@ def test_stale_log_is_not_read(tmp_path):
         pool.run(job())
 
 
+def test_empty_output_is_not_cached(tmp_path):
+    fake = simulator(log="Note: probe deck\n")
+    messages = []
+    for _ in range(2):
+        with pytest.raises(SimulationError, match=r"no line printed for rows \[0, 1\]") as error:
+            Runner(tmp_path, simulator=fake).run(job("quiet arc"))
+        messages.append(str(error.value))
+        assert not entries(tmp_path)
+    assert len(fake.calls) == 2
+    assert messages[0] == messages[1]
+
+
+def test_unreadable_cache_entry_is_simulated_again(tmp_path):
+    fake = simulator()
+    pool = Runner(tmp_path, simulator=fake)
+    pool.run(job())
+    entries(tmp_path)[0].write_text("row 0\nrow 1 1.6e-11 2.6e-11\n")
+    assert pool.run(job()) == ["row 0 1.5e-11 2.5e-11", "row 1 1.6e-11 2.6e-11"]
+    assert len(fake.calls) == 2
+
+
 def test_failed_run_is_simulated_again(tmp_path):
     with pytest.raises(SimulationError):
         Runner(tmp_path, simulator=simulator(code=1)).run(job())
     fake = simulator()
     assert Runner(tmp_path, simulator=fake).run(job())
     assert len(fake.calls) == 1
+
+
+# error lines
+
+def test_unknown_device_fails(tmp_path):
+    fake = simulator(log=LOG + "Error: no such device or model name vnosuch\n")
+    pool = Runner(tmp_path, simulator=fake)
+    with pytest.raises(SimulationError, match="'Error: no such device or model name vnosuch'"):
+        pool.run(job("altered arc"))
+    assert not entries(tmp_path)
+
+
+def test_failed_measure_leaves_an_empty_value(tmp_path):
+    pool = Runner(tmp_path, simulator=simulator(log=NO_CROSSING))
+    assert pool.run(job()) == ["row 0 1.5e-11 2.5e-11", "row 1  2.6e-11"]
+    assert entries(tmp_path)
+
+
+@pytest.mark.parametrize("line", [
+    "Error: no such parameter nosuch.",
+    "Error: &v(nosuch): no such variable.",
+    "Error: measure  delay  trig(TARG) : out of interval, twice",
+    "ERROR: model sky130_fd_pr__nfet_01v8 not found",
+    "Warning: device xdut.m1: error: l out of range",
+])
+def test_other_error_lines_fail(tmp_path, line):
+    pool = Runner(tmp_path, simulator=simulator(log=LOG + line + "\n"))
+    with pytest.raises(SimulationError, match="quoted arc"):
+        pool.run(job("quoted arc"))
+    assert not entries(tmp_path)
+
+
+def test_failed_measure_excuses_only_its_own_value(tmp_path):
+    log = NO_CROSSING.replace("measure  delay", "measure  slew").replace("&delay", "&slew")
+    pool = Runner(tmp_path, simulator=simulator(log=log))
+    with pytest.raises(SimulationError, match="no value for delay"):
+        pool.run(job())
+    assert not entries(tmp_path)
+
+
+def test_empty_value_without_failed_measure_fails(tmp_path):
+    log = LOG.replace("row 1 1.6e-11 2.6e-11", "row 1  2.6e-11")
+    pool = Runner(tmp_path, simulator=simulator(log=log))
+    with pytest.raises(SimulationError, match=r"no value for delay .* 'row 1  2.6e-11'"):
+        pool.run(job())
+    assert not entries(tmp_path)
+
+
+# failed decks
+
+def test_failure_names_netlist_and_reason_and_keeps_deck(tmp_path):
+    log = LOG + "Error: no such device or model name vnosuch\nError: no such parameter nosuch.\n"
+    pool = Runner(tmp_path, simulator=simulator(log=log))
+    with pytest.raises(SimulationError) as error:
+        pool.run(job("inv_1/tt A->Y round 1", netlist=Path("/cells/inv_1.spice")))
+    message = str(error.value)
+    assert "/cells/inv_1.spice" in message
+    assert "'Error: no such device or model name vnosuch'" in message
+    assert "nosuch." not in message
+    kept = list((tmp_path / "failed").glob("*.sp"))
+    assert len(kept) == 1
+    assert kept[0].name.startswith("inv_1_tt_A-_Y_round_1-")
+    assert str(kept[0]) in message
+    assert kept[0].read_text() == DECK
+    assert kept[0].with_suffix(".log").read_text() == log
+
+
+def test_kept_decks_are_not_overwritten(tmp_path):
+    pool = Runner(tmp_path, simulator=simulator(code=1))
+    for deck in (DECK, DECK.replace("vin in 0 1", "vin in 0 2")):
+        with pytest.raises(SimulationError):
+            pool.run(job("same name", deck=deck))
+    kept = sorted((tmp_path / "failed").glob("*.sp"))
+    assert [path.read_text() for path in kept] == sorted([DECK, DECK.replace("vin in 0 1", "vin in 0 2")])
+
+
+# ngspice itself
+
+RC = """\
+* rc probe
+vin in 0 pulse(0 1.8 0 1p 1p 1 2)
+r1 in out 1k
+c1 out 0 1p
+.control
+tran 0.01n 5n 0 0.01n
+meas tran delay trig v(in) val=0.9 rise=1 targ v(out) val={target} rise=1
+meas tran slew trig v(out) val=0.36 rise=1 targ v(out) val=1.44 rise=1
+{alter}
+echo "row 0 $&delay $&slew"
+.endc
+.end
+"""
+
+
+@pytest.mark.tools
+def test_ngspice_no_crossing_and_unknown_device(tmp_path):
+    pool = Runner(tmp_path, use_cache=False)
+    rows = pool.run(job("rc", deck=RC.format(target=2.5, alter="")))
+    assert len(rows) == 1 and rows[0].startswith("row 0  ")
+    with pytest.raises(SimulationError, match="'Error: no such device or model name vnosuch'"):
+        pool.run(job("rc", deck=RC.format(target=0.9, alter="alter @vnosuch[dc] = 1")))

@@ -54,7 +54,7 @@ def test_offset_fits_negative_delay():
     "with the negative nodes of delay = 0.025 + 4.5*load - slew/30 left out (four nodes on the slowest "
     "slew row of a 9x9 grid), the 3-knot fit is held in that corner only by the 1e-8 difference "
     "penalty and misses the left-out nodes by about 8 ps, against 0.2 ps when they are fitted; "
-    "sampler.non_physical drops every negative delay although the offset keeps it fittable"))
+    "this is why the sampler keeps negative delays in the fit"))
 def test_removed_negative_nodes_predicted():
     slew, load = grid(9)
     delay = crossing_delay(slew, load)
@@ -62,6 +62,47 @@ def test_removed_negative_nodes_predicted():
     assert negative.any() and np.all(delay + OFFSET * slew > 0)
     fit = surrogate.fit(slew[~negative], load[~negative], delay[~negative], OFFSET, 3, BOUNDS)
     assert np.abs(fit.surface.predict(slew[negative], load[negative]) - delay[negative]).max() < 0.002
+
+
+def test_kept_negative_nodes_fill_within_the_bound():
+    def delay(slew, load):
+        return 0.021 + 4.2 * load - slew / 28 + 0.3 * load * slew
+
+    slew, load = grid(9)
+    value = delay(slew, load)
+    assert len({round(float(delay(s, c)), 9) for s in BOUNDS[:2] for c in BOUNDS[2:]}) == 4
+    negative = value < 0
+    assert negative.sum() >= 3 and np.all(value + OFFSET * slew > 0)
+    fit = surrogate.fit(slew, load, value, OFFSET, 3, BOUNDS)
+    bound = np.maximum(0.05 * np.abs(value[negative]), 0.002)
+    assert np.all(np.abs(fit.surface.predict(slew[negative], load[negative]) - value[negative]) <= bound)
+
+    # off the grid, between the negative nodes and their neighbours
+    between_s = np.sqrt(slew[negative] * 1.5)
+    between_l = load[negative] * 1.3
+    expected = delay(between_s, between_l)
+    assert np.all(np.abs(fit.surface.predict(between_s, between_l) - expected)
+                  <= np.maximum(0.05 * np.abs(expected), 0.002))
+
+
+def test_qr_fit_matches_the_normal_equations_on_a_well_posed_case():
+    slew, load = grid(6)
+    value = smooth(slew, load)
+    fit = surrogate.fit(slew, load, value, OFFSET, 1, BOUNDS)
+    rows = fit.rows
+    count = 4
+    penalty = surrogate._difference_rows(count, count)
+    normal = rows.T @ rows + surrogate.PENALTY * penalty.T @ penalty
+    coefficients = np.linalg.solve(normal, rows.T @ np.log(value + OFFSET * slew))
+    assert fit.surface.coefficients == pytest.approx(coefficients, rel=1e-7, abs=1e-9)
+    leverage = np.einsum("ij,jk,ik->i", rows, np.linalg.inv(normal), rows)
+    assert fit.leverage == pytest.approx(leverage, rel=1e-7)
+
+
+def test_too_few_rows_for_the_coefficients_fail():
+    slew, load = grid(3)
+    with pytest.raises(surrogate.FitError, match="undetermined"):
+        surrogate.fit(slew[:3], load[:3], smooth(slew[:3], load[:3]), OFFSET, 0, BOUNDS)
 
 
 def test_value_below_offset_is_refused():

@@ -1,0 +1,168 @@
+import numpy as np
+import pytest
+
+from nudge import characterise, liberty
+from nudge.characterise import ArcResult, CellResult
+from nudge.logic import NEGATIVE, Arc, CellLogic, State
+from nudge.netlist import Ports
+
+SLEWS = np.array([0.01, 0.1, 1.5])
+LOADS = np.array([0.0005, 0.01, 0.16])
+CELL = "sky130_fd_sc_hd__nand2_4"
+TABLE_NAMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+class Flat:
+    def __init__(self, value):
+        self.value = value
+
+    def predict(self, slew, load):
+        return np.full(np.broadcast(np.asarray(slew), np.asarray(load)).shape, self.value)
+
+
+def two_state_arc():
+    return Arc(CELL, "A", "Y", [State((("B", 1),), NEGATIVE), State((("C", 1),), NEGATIVE)])
+
+
+def result_with(arc, surface_values, table_values):
+    """surface_values[(state, input edge, quantity)] and table_values[name] as constants."""
+    result = ArcResult(arc, None)
+    result.played = {key: Flat(value) for key, value in surface_values.items()}
+    result.table_slews, result.table_loads = SLEWS, LOADS
+    result.tables = {(NEGATIVE, name): np.full((3, 3), value) for name, value in table_values.items()}
+    return result
+
+
+def measured_for(arc, delay, slew):
+    return {(n, edge, quantity): (delay[n] if quantity == "delay" else slew[n])
+            for n in range(len(arc.states)) for edge in ("rise", "fall") for quantity in ("delay", "slew")}
+
+
+def one_state(delay_model, delay_table):
+    arc = Arc(CELL, "A", "Y", [State((("B", 1),), NEGATIVE)])
+    surfaces = {(0, edge, quantity): (delay_model if quantity == "delay" else 0.05)
+                for edge in ("rise", "fall") for quantity in ("delay", "slew")}
+    tables = {name: (delay_table if name.startswith("cell") else 0.05) for name in TABLE_NAMES}
+    return arc, result_with(arc, surfaces, tables)
+
+
+# errors against ngspice
+
+def test_surrogate_error_is_the_difference_from_ngspice():
+    arc, result = one_state(0.100, 0.110)
+    items = characterise._judge(result, 0.2, 0.02, measured_for(arc, [0.110], [0.05]), "held-out")
+    surrogate = [i for i in items if i["model"] == "surrogate" and i["what"].endswith("delay")]
+    assert len(surrogate) == 2
+    for item in surrogate:
+        assert item["error_ns"] == pytest.approx(0.010)
+        assert item["ratio"] == pytest.approx(0.010 / 0.0055)
+
+
+def test_table_error_is_the_difference_from_ngspice():
+    arc, result = one_state(0.104, 0.100)
+    items = characterise._judge(result, 0.2, 0.02, measured_for(arc, [0.104], [0.05]), "held-out")
+    table = [i for i in items if i["model"] == "table" and i["what"].endswith(("cell_rise", "cell_fall"))]
+    assert len(table) == 2
+    for item in table:
+        assert item["value"] == pytest.approx(0.100)
+        assert item["ngspice"] == pytest.approx(0.104)
+        assert item["error_ns"] == pytest.approx(0.004)
+
+
+@pytest.mark.parametrize("delay, missed", [(0.1 / 0.95 + 1e-6, True), (0.1 / 0.95 - 1e-6, False),
+                                           (0.020 + 0.002 + 1e-7, True), (0.020 + 0.002 - 1e-7, False)])
+def test_arc_misses_just_past_the_bound(delay, missed):
+    model = 0.1 if delay > 0.05 else 0.020
+    arc, result = one_state(model, model)
+    result.held_out = characterise._judge(result, 0.2, 0.02, measured_for(arc, [delay], [0.05]), "held-out")
+    assert result.missed == ([NEGATIVE] if missed else [])
+
+
+@pytest.mark.parametrize("slow", [0, 1])
+def test_table_is_judged_against_the_slowest_state_in_either_order(slow):
+    arc = two_state_arc()
+    delays = [0.094, 0.094]
+    delays[slow] = 0.1247
+    surfaces = {(n, edge, quantity): (delays[n] if quantity == "delay" else 0.05)
+                for n in range(2) for edge in ("rise", "fall") for quantity in ("delay", "slew")}
+    tables = {name: (0.1247 if name.startswith("cell") else 0.05) for name in TABLE_NAMES}
+    result = result_with(arc, surfaces, tables)
+    result.held_out = characterise._judge(result, 0.2, 0.02, measured_for(arc, delays, [0.05, 0.05]), "held-out")
+    assert result.passed
+    assert max(i["ratio"] for i in result.held_out) == pytest.approx(0.0)
+
+
+def test_grid_miss_leaves_the_arc_out():
+    arc, result = one_state(0.1, 0.1)
+    result.held_out = characterise._judge(result, 0.2, 0.02, measured_for(arc, [0.1], [0.05]), "held-out")
+    result.grid_errors = {NEGATIVE: 1.001}
+    assert result.missed == [NEGATIVE]
+    assert "interpolates 1.00 times its share" in result.miss_text(NEGATIVE)
+    result.grid_errors = {NEGATIVE: 0.999}
+    assert result.passed
+
+
+def test_arc_never_judged_fails():
+    arc, result = one_state(0.1, 0.1)
+    with pytest.raises(characterise.CharacteriseError, match="no held-out"):
+        result.missed
+
+
+# worst interval of the table growth
+
+@pytest.mark.parametrize("errors, room, worst", [
+    ({0: 1.5, 1: 3.0, 2: 2.0}, 1, {1}),
+    ({0: 3.0, 1: 1.5, 2: 2.0}, 1, {0}),
+    ({0: 2.0, 1: 1.5, 2: 3.0}, 2, {2, 0}),
+    ({0: 2.0, 1: 3.0}, 0, set()),
+])
+def test_worst_intervals_are_split_first(errors, room, worst):
+    assert characterise._worst(errors, room) == worst
+
+
+# held-out points keep away from the table grid
+
+def test_held_out_points_avoid_the_written_table_grid():
+    class Sampled:
+        bounds = (0.01, 1.5, 0.0005, 0.16)
+        slews = np.exp(np.linspace(np.log(0.01), np.log(1.5), 17))
+        loads = np.exp(np.linspace(np.log(0.0005), np.log(0.16), 17))
+
+    arc = Arc(CELL, "A", "Y", [State((("B", 1),), NEGATIVE)])
+    result = ArcResult(arc, Sampled())
+    result.table_slews = np.exp(np.linspace(np.log(0.01), np.log(1.5), 11))
+    result.table_loads = np.exp(np.linspace(np.log(0.0005), np.log(0.16), 7))
+    points = characterise.held_out_for(result, "tt", 60)
+    for axis, values in ((result.table_slews, [p[0] for p in points]), (result.table_loads, [p[1] for p in points])):
+        step = (np.log(axis[-1]) - np.log(axis[0])) / (len(axis) - 1)
+        for value in values:
+            assert np.min(np.abs(np.log(axis) - np.log(value))) >= characterise.REDRAW_SHARE * step
+
+
+# written library
+
+class Context:
+    cell = CELL
+    logic = CellLogic(CELL, Ports(CELL, ("A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"), ("A", "B"), ("Y",)),
+                      {}, {"Y": "!A | !B"})
+
+
+def test_missed_arc_is_left_out_of_the_library():
+    passing = ArcResult(Arc(CELL, "A", "Y", [State((("B", 1),), NEGATIVE)]), None)
+    missing = ArcResult(Arc(CELL, "B", "Y", [State((("A", 1),), NEGATIVE)]), None)
+    for result, error in ((passing, 0.5), (missing, 1.2)):
+        result.table_slews, result.table_loads = SLEWS, LOADS
+        result.tables = {(NEGATIVE, name): np.full((3, 3), 0.1) for name in TABLE_NAMES}
+        result.held_out = [{"sense": NEGATIVE, "ratio": error, "what": "delay"}]
+    cell = CellResult(Context(), [missing, passing], {"A": (0.0046, 0.0045), "B": (0.0047, 0.0046)},
+                      {"Y": (0.0005, 0.16)}, (0.01, 1.5))
+    model = characterise.library_model([cell], "tt")
+    timings = [t for pin in model.cells[0].pins if isinstance(pin, liberty.OutputPin) for t in pin.timings]
+    assert [t.related_pin for t in timings] == ["A"]
+
+
+def test_cell_with_no_arc_left_is_left_out_whole():
+    missing = ArcResult(Arc(CELL, "B", "Y", [State((("A", 1),), NEGATIVE)]), None)
+    missing.held_out = [{"sense": NEGATIVE, "ratio": 1.01, "what": "delay"}]
+    cell = CellResult(Context(), [missing], {"A": (0.0046, 0.0045), "B": (0.0047, 0.0046)}, {"Y": (0.0005, 0.16)})
+    assert characterise.library_model([cell], "tt").cells == []

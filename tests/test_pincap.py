@@ -1,0 +1,85 @@
+import re
+
+import pytest
+
+from nudge import decks, measure
+from nudge.kit import Conventions
+from nudge.logic import NEGATIVE, POSITIVE, Arc, State
+from nudge.measure import CellContext, Thresholds
+
+VDD = 1.8
+CELL = "sky130_fd_sc_hd__xor2_1"
+
+
+def conventions():
+    fields = {name: None for name in Conventions.__dataclass_fields__}
+    fields.update(time_unit="1ns", capacitive_load_unit=(1.0, "pf"), slew_derate_from_library=1.0,
+                  input_threshold_pct_rise=50.0, input_threshold_pct_fall=50.0,
+                  output_threshold_pct_rise=50.0, output_threshold_pct_fall=50.0,
+                  slew_lower_threshold_pct_rise=20.0, slew_lower_threshold_pct_fall=20.0,
+                  slew_upper_threshold_pct_rise=80.0, slew_upper_threshold_pct_fall=80.0)
+    return Conventions(**fields)
+
+
+class Ports:
+    inputs = ("A", "B")
+
+
+class Logic:
+    ports = Ports()
+    arcs = [Arc(CELL, "A", "X", [State((("B", 0),), POSITIVE), State((("B", 1),), NEGATIVE)]),
+            Arc(CELL, "B", "X", [State((("A", 0),), POSITIVE), State((("A", 1),), NEGATIVE)])]
+
+
+class Corner:
+    name = "tt"
+    temperature = 25.0
+
+
+CONTEXT = CellContext(CELL, Corner(), Thresholds(conventions(), VDD), "cell.spice",
+                      ("A", "B", "VGND", "VNB", "VPB", "VPWR", "X"), "* models", Logic())
+
+# charge drawn from the input source in C, by side state of B and input edge; every one differs
+CHARGES = {("B=0", "rise"): -2.7e-15, ("B=0", "fall"): 4.5e-15,
+           ("B=1", "rise"): -3.3e-15, ("B=1", "fall"): 5.1e-15}
+
+
+class Scripted:
+    """Answers the pin deck with the charge of each row, read from the row's own comment."""
+
+    def __init__(self, rewrite=lambda lines: lines):
+        self.rewrite = rewrite
+        self.jobs = []
+
+    def run(self, job):
+        self.jobs.append(job)
+        lines = []
+        for index, state, edge in re.findall(r"^\* row (\d+): (.+), input (\w+)$", job.deck, re.MULTILINE):
+            lines.append(f"row {index} {CHARGES[(state, edge)]!r}")
+        return self.rewrite(lines[::-1])
+
+
+def capacitance(runner):
+    return measure.pin_capacitance(runner, CONTEXT, "A", 0.1, {"X": 0.005})
+
+
+def test_rise_and_fall_are_charge_over_vdd_averaged_over_states():
+    runner = Scripted()
+    rise, fall = capacitance(runner)
+    assert len(runner.jobs) == 1
+    assert re.findall(r"^\* row \d+: (.+), input (\w+)$", runner.jobs[0].deck, re.MULTILINE) == list(CHARGES)
+    assert rise == pytest.approx((2.7e-15 + 3.3e-15) / 2 / VDD * 1e12, rel=1e-12)
+    assert fall == pytest.approx((4.5e-15 + 5.1e-15) / 2 / VDD * 1e12, rel=1e-12)
+
+
+@pytest.mark.parametrize("rewrite, problem", [
+    (lambda lines: lines[1:], "no line printed for rows [3]"),
+    (lambda lines: [lines[0] + " 1e-15"] + lines[1:], "2 values where 1 belong"),
+    (lambda lines: [lines[0][:-3] + "x15"] + lines[1:], "unparsed line"),
+    (lambda lines: ["row 3 nan"] + lines[1:], "unparsed line"),
+    (lambda lines: ["row 3 "] + lines[1:], "a measure failed"),
+    (lambda lines: lines + lines[:1], "row 3 printed twice"),
+])
+def test_missing_or_garbled_charge_fails(rewrite, problem):
+    with pytest.raises(decks.DeckError, match=re.escape(f"{CELL}/tt pin A capacitance: {problem}")):
+        capacitance(Scripted(rewrite))
