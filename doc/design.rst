@@ -25,8 +25,8 @@ still miss, at their log-space middle, on the axis where the miss is, worst firs
 rule is met or an axis holds 32 points. A table is then larger than the sampler's 17 x 17
 candidate grid, which is harmless, because table nodes are filled from the surrogate and never
 need to be sampled nodes. inv_1 and nand2_4 end at 20 to 24 points per axis. A table still over
-its share at 32 points is written and printed as such, because the held-out check judges the
-table's own interpolation against the full 5 % or 2 ps.
+its share at 32 points is a miss of its arc and sense like any held-out miss: the arc is left
+out of the Liberty and must stand on the pending list with the grid figure.
 
 Surrogate basis
 ---------------
@@ -40,6 +40,54 @@ breakpoints, and any B-spline code rebuilds the surface from it. The held-out ch
 surfaces as rebuilt from the model file's text.
 A point counts as having leverage 1 from 1 - 1e-4 upwards, because the 1e-8 difference
 penalty lowers an interpolating point's leverage to about 1 - 1.3e-6.
+
+Every fit is a QR factorisation of the sampled rows stacked on the penalty rows (the second
+differences of the coefficient grid along each axis, scaled by the square root of the
+penalty). The coefficients come from the triangular factor, the leverage of a point is the
+squared norm of its row of Q, and the influence of the fitted points on a candidate is solved
+through the same factor. The normal equations are never formed. BLAS runs on one thread for
+the whole process (threadpoolctl, set when the surrogate module loads).
+
+Sampler decisions
+-----------------
+
+While any surface of an arc has a point of leverage 1, the leave-one-out error is undefined,
+and so is the predicted change at a candidate. The sampler then scores each candidate by its
+squared distance in grid steps to the nearest sampled point. That is an integer, so candidates
+that the seed's symmetry makes equal are exactly equal and fall to the slew index, then the
+load index. After the 3 x 3 seed this picks the four cell middles, (4, 4), (4, 12), (12, 4)
+and (12, 12). An earlier build scored these candidates by the variance of the fit, where
+mirror-image candidates differ only in the last bits, and the kernel decided between them.
+For the same reason a stop time taken from the nearest measured point finds that point in
+whole grid steps when the row is a grid node.
+
+Once every fit has spare rows, a candidate's score is its predicted leave-one-out change over
+its point bound, the largest over the arc's surfaces. These scores come from measured values
+and tie only by chance.
+
+The model file records every decision of each arc: per round the point count, the knot count,
+whether a knot was added, whether the stop rule held, whether the fits were saturated, the
+dropped rows per surface and the picks. It also holds the written tables at full precision
+with their axes and size. ``nudge compare-models`` compares two model files: the decisions,
+table sizes and written flags must be equal, and every table value, axis value and pin
+capacitance within 1e-6 relative. The surface coefficients are not compared, because they are
+not written to the Liberty and can move more than the values they produce. CI characterises
+the CI sample a second time with ``OPENBLAS_CORETYPE`` set to another kernel type and numpy's
+dispatch held to its baseline, from the same cache, and fails on the first difference.
+
+Non-physical rows and negative delays
+-------------------------------------
+
+No delay row is dropped. A negative 50 % delay is fitted like any other and counted in the
+summary as a negative delay kept. An output crossing at or before the start of the input ramp
+(a ramp-start delay d + s/1.2 at or below zero) is a measurement error: the row is rerun once
+with four times the stop time and a second such crossing stops the run with the deck's name.
+
+A slew row is dropped when it is lower than the slew at the nearest smaller kept load on the
+same input slew, so that slews 1.0, 0.5 and 0.8 (in load order) drop both the 0.5 and the 0.8.
+The rule only sees falling slews: a high outlier at a middle load is kept and drops the good
+row above it. That case is a listed expected failure in ``tests/test_sampler.py``. Both rows
+are still judged as sampled nodes, so an outlier that the table cannot follow shows as a miss.
 
 Stop time and step
 ------------------
@@ -57,6 +105,27 @@ output slew spans fewer than ten steps is rerun once with the step at a twentiet
 slew. A measure that finds no crossing is rerun once with four times the stop time, and a
 second miss stops the run.
 
+Runs and rows
+-------------
+
+A failed ``meas`` makes ngspice 45 print ``Error: measure  NAME  trig(TARG) : out of interval``
+(or ``trig(TRIG)``), and the echo after it prints an empty word and ``Error: &NAME: no such
+variable.``. Those two lines, matched exactly, are the only error lines a deck may print, and
+an empty value counts as no crossing only when its own measure was reported failed. Every
+other error line fails the deck, including ``Error: no such device or model name``, after which
+ngspice exits 0. A row with the wrong number of values, a word that is no finite number, a
+repeated or missing row index fails the deck with its name and the line. Output is cached only
+after it parses. A failed deck and its log are copied to ``build/failed/`` under the job's name
+and the hash of the deck, so the next run does not overwrite them, and the message names the
+netlist and quotes ngspice's first error line.
+
+Locked packages
+---------------
+
+``make setup`` installs the Python packages from ``requirements.lock``, a pip requirements
+file of exact versions that ``make lock`` writes from ``pyproject.toml`` in a fresh virtual
+environment, and then installs nudge without dependencies.
+
 Our decks against signoff's
 ---------------------------
 
@@ -72,7 +141,7 @@ Misses and the pending list
 ---------------------------
 
 A miss is judged per arc and timing sense, over the held-out points and every sampled node,
-for both the surrogate and the written table. An arc with any missed sense is left out of the
+for both the surrogate and the written table, and by the table grid rule above. An arc with any missed sense is left out of the
 Liberty whole. ``nudge characterise`` compares its misses with the ``miss:`` rows of the
 pending list for the cells it ran and fails on a miss that is not listed or a listed miss that
 passes.

@@ -164,10 +164,26 @@ def _read_header(path: Path) -> Group:
                 lines.append("}\n")
                 break
             lines.append(line)
+    if not "".join(lines).strip():
+        raise KitError(f"{path}: Liberty file is empty")
     try:
         return parse_liberty("".join(lines))
     except LibertyParserError as error:
-        raise KitError(f"{path}: cannot parse the library header: {error}") from error
+        raise KitError(f"{_error_place(path, error, 1)}: cannot parse the library header: "
+                       f"{_error_text(error)}") from error
+
+
+def _error_place(path: Path, error: LibertyParserError, base: int) -> str:
+    # liberty-parser counts the newlines read before the error, so its line 0 is file line base
+    line = getattr(error, "line_num", None)
+    return f"{path}:{base + line}" if line is not None else str(path)
+
+
+def _error_text(error: LibertyParserError) -> str:
+    cause = getattr(error, "e", None)
+    if cause is None:
+        return str(error)
+    return f"{cause!r} at position {error.char_num} of the line"
 
 
 def read_conventions(corner: Corner | str, kit: str = DEFAULT_KIT,
@@ -294,7 +310,9 @@ def _cell_group(cell: str, corner: Corner | str, kit: str) -> Group:
         start = _cell_offsets(path)[cell][0]
         with open(path, "rb") as stream:
             line = stream.read(start).count(b"\n") + 1
-        raise KitError(f"{path}: cannot parse cell {cell}, which starts on line {line}: {error}") from error
+        # parser line 0 is the wrapping library line, line 1 the cell's first
+        raise KitError(f"{_error_place(path, error, line - 1)}: cannot parse cell {cell}, which starts "
+                       f"on line {line}: {_error_text(error)}") from error
     return library.get_group("cell")
 
 

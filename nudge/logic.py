@@ -182,4 +182,15 @@ def recognise(cell: str, netlist: Path, corner, models: str, runner: Runner) -> 
     for output in ports.outputs:
         ones = [vector for vector, outputs in truth.items() if outputs[output]]
         functions[output] = function_string(ports.inputs, ones)
-    return CellLogic(cell, ports, truth, functions, find_arcs(cell, ports, truth))
+
+    # Every cell on the list drives its outputs from its inputs, so a constant output
+    # means a device is missing from the netlist.
+    for output, function in functions.items():
+        if function in ("0", "1"):
+            raise LogicError(f"{cell}: output {output} never toggles in {netlist}, it stays {function} "
+                             f"for every input vector")
+    arcs = find_arcs(cell, ports, truth)
+    if not arcs:
+        outputs = ", ".join(ports.outputs) or "none"
+        raise LogicError(f"{cell}: no arc found in {netlist} (outputs: {outputs})")
+    return CellLogic(cell, ports, truth, functions, arcs)

@@ -29,11 +29,26 @@ def extracted_netlist(cell: str) -> Path:
     return repository() / "tests" / "cases" / "extracted" / f"{cell}.spice"
 
 
+def require_extracted(cell: str) -> Path:
+    path = extracted_netlist(cell)
+    _readable(path, cell)
+    return path
+
+
+def _readable(path: Path, cell: str) -> str:
+    if not path.is_file():
+        if path.resolve() == extracted_netlist(cell).resolve():
+            raise NetlistError(f"{cell} is not extracted yet (no {path}); run `nudge extract {cell}`")
+        raise NetlistError(f"netlist not found: {path}")
+    text = path.read_text()
+    if not text.strip():
+        raise NetlistError(f"netlist is empty: {path}")
+    return text
+
+
 def subckt_ports(path: Path, cell: str) -> tuple[str, ...]:
     path = Path(path)
-    if not path.is_file():
-        raise NetlistError(f"netlist not found: {path}")
-    lines = joined_lines(path.read_text())
+    lines = joined_lines(_readable(path, cell))
     for line in lines:
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
@@ -79,7 +94,7 @@ def cdl_ports(cell: str, cdl: Path | None = None) -> Ports:
         if missing:
             raise NetlistError(f"{cdl}: {cell} pins without a direction: {', '.join(missing)}")
         return Ports(cell, order, inputs, outputs)
-    raise NetlistError(f"{cdl}: no .subckt {cell}")
+    raise NetlistError(f"unknown cell {cell}: the kit CDL {cdl} has no .subckt {cell}")
 
 
 def node(pin: str) -> str:

@@ -720,11 +720,11 @@ def render(corner: kit.Corner, inputs: dict, comment: str, signoff: Signoff, ent
 
 # command line
 
-def _arguments(argv):
-    parser = argparse.ArgumentParser(prog="nudge report-reference",
-                                     description="report our tables against the kit's from the signoff comparison")
+DESCRIPTION = "report our tables against the kit's from the signoff comparison"
+
+
+def add_options(parser) -> None:
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--build", type=Path, default=Path(os.environ.get("NUDGE_BUILD", "build")))
     parser.add_argument("--csv", type=Path, help="signoff reference csv")
     parser.add_argument("--liberty", type=Path, help="our Liberty")
     parser.add_argument("--signoff-report", type=Path, help="signoff report.json")
@@ -734,6 +734,12 @@ def _arguments(argv):
     parser.add_argument("--netlists", type=Path, help="folder of extracted netlists")
     parser.add_argument("--decks", type=Path, help="folder of deck templates")
     parser.add_argument("--output", type=Path)
+
+
+def _arguments(argv):
+    parser = argparse.ArgumentParser(prog="nudge report-reference", description=DESCRIPTION)
+    parser.add_argument("--build", type=Path, default=Path(os.environ.get("NUDGE_BUILD", "build")))
+    add_options(parser)
     return parser.parse_args(argv)
 
 
@@ -779,10 +785,13 @@ def _run(args) -> int:
     return 1 if failed else 0
 
 
-def main(argv=None) -> int:
-    args = _arguments(argv)
+def run(args) -> int:
     try:
         return _run(args)
     except (ReportError, kit.KitError) as error:
         print(f"nudge report-reference: {error}", file=sys.stderr)
         return 2
+
+
+def main(argv=None) -> int:
+    return run(_arguments(argv))

@@ -104,12 +104,13 @@ def check_rows(rows: list[str], reports: list[set[str]] | None, job: Job) -> Non
 class Runner:
     """A pool of workers, each owning build/runs/wN and running one ngspice at a time."""
 
-    def __init__(self, build: Path, workers: int = 1, use_cache: bool = True, simulator=NGspiceSimulator):
+    def __init__(self, build: Path, workers: int = 1, use_cache: bool = True, simulator=NGspiceSimulator,
+                 cache: Path | None = None):
         if workers < 1:
             raise ValueError(f"worker count must be at least 1, got {workers}")
         self.build = Path(build)
         self.workers = workers
-        self.cache = Cache(self.build / "cache") if use_cache else None
+        self.cache = Cache(Path(cache) if cache else self.build / "cache") if use_cache else None
         self.simulator = simulator
         self.simulator.set_compatibility_mode(None)
         self.folders: queue.Queue[Path] = queue.Queue()

@@ -1,0 +1,77 @@
+import numpy as np
+import pytest
+
+from nudge import characterise, cli, liberty, runner
+from nudge.characterise import ArcResult, CellResult
+from nudge.logic import NEGATIVE, Arc, State
+
+CELL = "sky130_fd_sc_hd__inv_1"
+KEY = f"miss:{CELL}/tt/A-Y/negative_unate"
+
+
+class Sampler:
+    points = [(0, 0)] * 9
+    knots = 0
+    reason = "point cap"
+
+    def dropped_count(self):
+        return 0
+
+    def negative_count(self):
+        return 1
+
+
+class Context:
+    cell = CELL
+
+
+def fake_results(ratio):
+    result = ArcResult(Arc(CELL, "A", "Y", [State((), NEGATIVE)]), Sampler())
+    result.table_slews, result.table_loads = np.array([0.01, 1.5]), np.array([0.0005, 0.16])
+    item = {"sense": NEGATIVE, "ratio": ratio, "what": "input rise, delay", "error_ns": 0.003 * ratio,
+            "ngspice": 0.05, "slew": 0.2, "load": 0.01, "where": "held-out", "model": "surrogate"}
+    result.held_out = [item]
+    result.worst = {(where, model): item for where in ("held-out", "sampled node") for model in ("surrogate", "table")}
+    return [CellResult(Context(), [result], {"A": (0.0024, 0.0023)})]
+
+
+@pytest.fixture
+def characterised(monkeypatch, tmp_path):
+    def run(ratio, listed):
+        monkeypatch.setattr(characterise, "characterise", lambda *args, **kwargs: fake_results(ratio))
+        monkeypatch.setattr(characterise, "library_model", lambda results, corner: None)
+        monkeypatch.setattr(characterise, "surrogate_json", lambda results, corner: "{}\n")
+        monkeypatch.setattr(liberty, "write_liberty", lambda model, path, comment=None: "")
+        monkeypatch.setattr(runner, "ngspice_version", lambda: "ngspice-45 : test")
+        pending = tmp_path / "pending"
+        pending.write_text(f"{KEY}  measured miss\n" if listed else "# nothing listed\n")
+        return cli.main(["--build", str(tmp_path / "build"), "characterise", "--workers", "1",
+                         "--pending", str(pending), "inv_1"])
+    return run
+
+
+def test_unlisted_miss_fails(characterised, capsys):
+    assert characterised(1.01, listed=False) == 1
+    captured = capsys.readouterr()
+    assert f"MISS {KEY}" in captured.out
+    assert "misses and is not listed" in captured.err
+
+
+def test_listed_miss_passes(characterised):
+    assert characterised(1.01, listed=True) == 0
+
+
+def test_listed_miss_that_now_passes_fails(characterised, capsys):
+    assert characterised(0.99, listed=True) == 1
+    assert "now passes" in capsys.readouterr().err
+
+
+def test_nothing_listed_and_nothing_missed_passes(characterised):
+    assert characterised(0.99, listed=False) == 0
+
+
+def test_missing_pending_list_fails_before_any_run(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(characterise, "characterise", lambda *args, **kwargs: pytest.fail("ran without a list"))
+    code = cli.main(["--build", str(tmp_path), "characterise", "--pending", str(tmp_path / "none"), "inv_1"])
+    assert code == 1
+    assert "pending list not found" in capsys.readouterr().err
