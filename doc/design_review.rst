@@ -26,10 +26,10 @@ show each case.
        table there, tens of ps off.
      - serious
      - Delay is fitted as ln(d + s/1.2), the delay from the start of the input ramp, which stays
-       positive. Negative rows are still flagged, counted and kept out of the fit, and every
-       sampled node, kept or dropped, is judged against ngspice.
-     - ``tests/test_surrogate.py`` (a surface that crosses zero); ``nudge characterise`` on inv_1
-       prints the dropped count and judges the dropped nodes in its held-out check.
+       positive. This row first kept negative rows out of the fit. That part is superseded by
+       the rows on the changed delay rule below: negative delays are now fitted and counted.
+     - ``tests/test_surrogate.py`` (a surface that crosses zero, fitted with its negative nodes
+       kept).
    * - Side states merged into one table. a22oi_2 A1 to Y rises slowest in one state and falls
        slowest in another, and fa_1 A to SUM differs by a factor of three between its senses.
      - serious
@@ -141,11 +141,10 @@ show each case.
        nor2_8 B to Y at tt drops 11 rows and fills -64.3 ps where ngspice reads -45.5 ps at
        1.5 ns and 0.5 fF, and inv_1 at ss misses by 2.3 ps at 5 ns and 0.5 fF.
      - serious
-     - No fix here. The specification names negative delay as non-physical and asks for such
-       rows to be dropped, while the design holds that they are real. Such an arc misses, is
-       left out and is listed with its error when its cell or corner is built, and the conflict
-       is reported.
-     - ``tests/test_surrogate.py`` keeps the case as an expected failure.
+     - Negative delays are now kept in the fit and counted apart, and the README states the
+       departure from the specification with the design's three runs.
+     - ``tests/test_surrogate.py`` (the fill at kept negative nodes within the bound; the
+       dropping case stays an expected failure that shows what dropping does).
    * - The seed stop time is short at the fastest, lightest point for fa_1 (0.45 ns where up to
        1.0 ns is needed at ss).
      - minor
@@ -162,11 +161,53 @@ show each case.
        without a word.
      - minor
      - Only the worst intervals are split, up to 32 points per axis, and a table still over its
-       share is printed. The held-out check judges the table's own interpolation.
-     - ``tests/test_heldout.py`` (growth stops at the axis limit).
+       share is a miss of its arc and sense: left out and listed like any other miss.
+     - ``tests/test_heldout.py`` (growth stops at the axis limit); ``tests/test_judge.py`` (a
+       grid just over its share misses, just under passes).
    * - The model file stored only the breakpoints, and rebuilding it with the usual repeated end
        knots gave 1514 ps instead of 294 ps.
      - minor
      - The model file stores the full knot vectors, and the held-out check judges the surfaces
        rebuilt from its text.
      - ``tests/test_surrogate.py`` (a surface rebuilt with scipy from the file's text).
+   * - The changed delay rule dropped rows whose ramp-start delay is not positive. No correct
+       deck gives one, so the rule turned a deck fault into an accuracy miss.
+     - serious
+     - Such a crossing is a measurement error: rerun once with four times the stop time, then
+       stop with the deck's name and netlist. No delay row is dropped.
+     - ``tests/test_rows.py`` (a crossing 1e-6 ns before the ramp start is rerun, twice stops
+       the run, 1e-6 ns after is kept); the CI sample's summary counts 5 negative delays kept.
+   * - The departure from the specification on negative delays was understated and cited only
+       the runs that favour it.
+     - minor
+     - The README says that the specification names negative delay as non-physical and cites
+       all three runs of the design, including the one whose fill held the bound.
+     - The README section on negative delays.
+   * - Last-bit differences between BLAS kernels changed the sampler's picks (nand2_4 B to Y
+       written under one kernel, a 1.43 times miss under another), and rounding scores does
+       not help because a score near a rounding boundary flips as often.
+     - serious
+     - Fits are solved by QR of the stacked rows and penalty rows on one BLAS thread, never by
+       the normal equations. While a fit is saturated, candidates score by integer grid
+       distance, so the seed's mirror-image candidates tie exactly and fall to the index order.
+     - ``tests/test_sampler.py`` (the seed's picks, the index tie of stop-time sources);
+       ``tests/test_surrogate.py`` (QR against the normal equations on a well-posed case);
+       the CI stage ``kernel``.
+   * - A byte comparison of the Liberty under two kernels would fail with every decision equal,
+       because filled values differ in their last digits.
+     - medium
+     - CI compares the recorded decisions exactly and table values, axes and pin capacitances
+       within 1e-6 relative. Byte identity stays the rule between worker counts on one machine.
+     - ``tests/test_compare.py`` (a changed pick and a value 2e-6 off fail, 9e-7 passes);
+       the CI stage ``kernel``.
+   * - OPENBLAS_CORETYPE varies only BLAS; numpy's own exp and log dispatch by CPU features.
+     - medium
+     - The second CI run also sets ``NPY_DISABLE_CPU_FEATURES`` to every dispatched feature,
+       and fails unless its summary shows the other kernel and no dispatched feature.
+     - The CI stage ``kernel``.
+   * - The held-out text compared the written table with every state's ngspice value, so a
+       multi-state arc would always miss.
+     - serious
+     - Each state's surrogate is judged against that state, each table against the slowest state
+       of its group and output edge.
+     - ``tests/test_judge.py`` (a two-state arc whose states differ, in both orders).
