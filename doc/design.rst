@@ -38,8 +38,15 @@ The transformer extends the knot vector past each end by the boundary spacing in
 repeating the end knots, so the model file stores the full knot vectors beside the
 breakpoints, and any B-spline code rebuilds the surface from it. The held-out check judges the
 surfaces as rebuilt from the model file's text.
-A point counts as having leverage 1 from 1 - 1e-4 upwards, because the 1e-8 difference
-penalty lowers an interpolating point's leverage to about 1 - 1.3e-6.
+Leverage 1 is judged on the sampled rows without the penalty. A point has leverage 1 there
+when leaving it out lowers the rank of the rows, and its LOO error is then undefined and counts
+as infinite. While the rows are short of full rank every point counts. The penalised
+leverage cannot tell these points apart: with the 1e-8 penalty an interpolating point sits
+between 1 - 1.7e-5 and 1 - 2.2e-6, a point that does not interpolate can sit at 1 - 1.15e-6
+(nand2_4 A to Y, 33 points), and a point that alone reaches one basis function with a weight
+of 6e-5 sits near 0.3. Rank and leverage use fixed margins (a singular value below 1e-9 of the
+largest is zero, a leverage above 1 - 1e-9 is 1), because in exact arithmetic these are zero
+and one, and the last-bit differences between kernels are near 1e-16.
 
 Every fit is a QR factorisation of the sampled rows stacked on the penalty rows (the second
 differences of the coefficient grid along each axis, scaled by the square root of the
@@ -69,9 +76,14 @@ The model file records every decision of each arc: per round the point count, th
 whether a knot was added, whether the stop rule held, whether the fits were saturated, the
 dropped rows per surface and the picks. It also holds the written tables at full precision
 with their axes and size. ``nudge compare-models`` compares two model files: the decisions,
-table sizes and written flags must be equal, and every table value, axis value and pin
-capacitance within 1e-6 relative. The surface coefficients are not compared, because they are
-not written to the Liberty and can move more than the values they produce. CI characterises
+table sizes, written flags and counts of negative delays must be equal, and every table value,
+axis value and pin capacitance within 1e-6 relative. Every surface of every state (which the
+calculator reads, although only the slowest state reaches the tables) is compared at the
+table's nodes as exp of its spline, the fitted quantity, which stays positive where a delay
+crosses zero. The coefficients themselves are not compared, because they can move more than
+the values they produce. A model file without cells, arcs, a decision record with its picks,
+table values or surfaces is refused rather than compared, and CI checks that each file holds
+the cells its run characterised. CI characterises
 the CI sample a second time with ``OPENBLAS_CORETYPE`` set to another kernel type and numpy's
 dispatch held to its baseline, from the same cache, and fails on the first difference.
 

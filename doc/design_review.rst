@@ -8,10 +8,16 @@ carries the test is not built yet, the row says which part will carry it, and th
 stands on the pending list.
 
 Two rows come from a second reading of the design and the specification, in which nothing
-was simulated. They were checked here with the shortest run that shows them. The last seven
-rows come from the review of the changes recorded in "Design as built", by a reviewer who saw
-only the specification, the design and those changes, and who ran ngspice and the tool to
-show each case.
+was simulated. They were checked here with the shortest run that shows them. The seven rows
+from the one on the seed step onward come from the review of the changes recorded in "Design
+as built", by a reviewer who saw only the specification, the design and those changes, and
+who ran ngspice and the tool to show each case.
+
+The six rows from the one on the changed delay rule onward are the findings of the review of
+the design change that keeps negative delays and makes the sampler's decisions independent of
+the BLAS kernel. The last four rows come from a review of the built change, by a reviewer who
+saw only the specification, the design and "Design as built", and who ran the characterisation
+under three BLAS kernels and replayed the sampler's fits to show each case.
 
 .. list-table::
    :header-rows: 1
@@ -211,3 +217,31 @@ show each case.
      - Each state's surrogate is judged against that state, each table against the slowest state
        of its group and output edge.
      - ``tests/test_judge.py`` (a two-state arc whose states differ, in both orders).
+   * - The leverage-1 test on the penalised fit misjudged points both ways. Non-interpolating
+       points of nand2_4 (1 - h = 1.15e-6) were taken as leverage 1, so 20 picks of the CI sample
+       were made by grid distance, while a point that alone reaches one basis function of a
+       1-knot fit (true leverage 1, penalised 0.3) reported a 3.5 fs LOO error and let the stop
+       rule hold with the fit 40 % off.
+     - medium
+     - Leverage 1 is judged on the rows without the penalty, with fixed margins far from the
+       last bits: rank by singular values above 1e-9 of the largest, leverage above 1 - 1e-9.
+     - ``tests/test_surrogate.py`` (the lone point is pinned, a point at 0.99 is not, rank
+       unmoved by 1e-15 noise).
+   * - ``nudge compare-models`` passed two files with no cells, no arcs or no decision record,
+       so a build that stopped writing the record would keep the kernel gate green.
+     - medium
+     - A model file without cells, arcs, rounds with picks, table values or surfaces is refused,
+       and the CI stage checks that each file holds the cells its run characterised.
+     - ``tests/test_compare.py`` (each missing part, in either file).
+   * - The surfaces of states that are not the slowest, which the calculator reads, were not
+       compared: a 1 % shift of one surface passed.
+     - minor
+     - Every surface is compared at the table nodes within 1e-6 relative, and the count of
+       negative delays exactly.
+     - ``tests/test_compare.py`` (a surface 1 % off fails).
+   * - A misspelt control command (``altr: no such command``) or an unreadable temperature
+       (``Warning: Could not set temperature``) let a deck run on at the wrong load or at 27 C.
+       Neither can come from the current templates.
+     - minor
+     - Both messages fail the deck like an error line.
+     - ``tests/test_runner.py`` (both lines fail the deck).

@@ -8,7 +8,10 @@ they write may differ in the last bits, so values are compared to 1e-6 relative.
 import json
 from pathlib import Path
 
+import numpy as np
+
 RELATIVE = 1e-6
+SURFACE_KEYS = ("state", "sense", "input_edge", "output_edge", "quantity")
 
 
 class CompareError(Exception):
@@ -26,6 +29,26 @@ def load(path: Path) -> dict:
     if not isinstance(data, dict) or not isinstance(data.get("cells"), list):
         raise CompareError(f"{path}: not a model file (no list of cells)")
     return data
+
+
+def complete(data: dict, name: str) -> None:
+    """A model file that could compare equal without holding anything is refused."""
+    if not data["cells"]:
+        raise CompareError(f"{name}: no cells")
+    for cell in data["cells"]:
+        label = f"{name}: {cell.get('cell')}"
+        if not cell.get("arcs"):
+            raise CompareError(f"{label} has no arcs")
+        for arc in cell["arcs"]:
+            where = f"{label}/{arc.get('pin')}-{arc.get('output')}"
+            rounds = (arc.get("decisions") or {}).get("rounds")
+            if not rounds or any("picks" not in entry for entry in rounds):
+                raise CompareError(f"{where} has no decision record")
+            values = (arc.get("table") or {}).get("values")
+            if not values or not all(values.values()):
+                raise CompareError(f"{where} has no table values")
+            if not arc.get("surfaces"):
+                raise CompareError(f"{where} has no surfaces")
 
 
 def _exact(first, second, where: str) -> list[str]:
@@ -73,8 +96,33 @@ def _close(first, second, where: str, relative: float = RELATIVE) -> list[str]:
     return []
 
 
+def fitted_values(surface: dict, slews, loads) -> list:
+    """exp(spline) at the table nodes: the fitted quantity, which stays positive where a
+    delay crosses zero, so that a relative comparison means something there."""
+    from .surrogate import Surface
+    grid_s, grid_l = np.meshgrid(np.array(slews, dtype=float), np.array(loads, dtype=float), indexing="ij")
+    model = Surface.from_json(surface)
+    return (model.predict(grid_s, grid_l) + model.offset * grid_s).tolist()
+
+
+def _surfaces(arc: dict, other: dict, slews, loads, where: str, relative: float) -> list[str]:
+    found = []
+    first, second = arc["surfaces"], other.get("surfaces") or []
+    if len(first) != len(second):
+        return [f"{where}: {len(first)} surfaces against {len(second)}"]
+    for surface, twin in zip(first, second):
+        label = "/".join(str(surface.get(key)) for key in SURFACE_KEYS)
+        found += _exact({key: surface.get(key) for key in SURFACE_KEYS},
+                        {key: twin.get(key) for key in SURFACE_KEYS}, f"{where} surface {label}")
+        found += _close(fitted_values(surface, slews, loads), fitted_values(twin, slews, loads),
+                        f"{where} surface {label} at the table nodes", relative)
+    return found
+
+
 def compare(first: dict, second: dict, relative: float = RELATIVE) -> list[str]:
     """Every difference, in the order of the cells and arcs of the first file."""
+    complete(first, "first model file")
+    complete(second, "second model file")
     found = _exact(first.get("corner"), second.get("corner"), "corner")
     names = [cell.get("cell") for cell in first["cells"]]
     other = [cell.get("cell") for cell in second["cells"]]
@@ -88,7 +136,7 @@ def compare(first: dict, second: dict, relative: float = RELATIVE) -> list[str]:
             continue
         for arc, other_arc in zip(cell["arcs"], twin["arcs"]):
             where = f"{name}/{arc['pin']}-{arc['output']}"
-            for key in ("decisions", "written", "points", "knots"):
+            for key in ("decisions", "written", "points", "knots", "negative_delays_kept"):
                 found += _exact(arc.get(key), other_arc.get(key), f"{where} {key}")
             table, other_table = arc.get("table"), other_arc.get("table")
             if table is None or other_table is None:
@@ -97,6 +145,7 @@ def compare(first: dict, second: dict, relative: float = RELATIVE) -> list[str]:
             found += _exact(table.get("size"), other_table.get("size"), f"{where} table size")
             for key in ("index_1", "index_2", "values"):
                 found += _close(table.get(key), other_table.get(key), f"{where} table {key}", relative)
+            found += _surfaces(arc, other_arc, table["index_1"], table["index_2"], where, relative)
         found += _close(cell.get("capacitance"), twin.get("capacitance"), f"{name} capacitance", relative)
     return found
 

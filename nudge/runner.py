@@ -31,7 +31,7 @@ CRASH = re.compile(r"(timestep too small|simulation\(s\) aborted|fatal error|no 
 # ngspice 45 words them; every other error line fails the deck.
 FAILED_MEASURE = re.compile(r"Error: measure  (\S+)  trig\((?:TRIG|TARG)\) : out of interval")
 UNSET = re.compile(r"Error: &(\S+): no such variable\.")
-ERROR = re.compile(r"^\s*error|error:", re.IGNORECASE)
+ERROR = re.compile(r"^\s*error|error:|no such command|could not set", re.IGNORECASE)
 
 WATCHDOG_FACTOR = 20
 WATCHDOG_FLOOR = 60.0

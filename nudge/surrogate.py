@@ -18,7 +18,12 @@ from threadpoolctl import threadpool_limits
 
 DEGREE = 2
 PENALTY = 1e-8
-SATURATED = 1 - 1e-4
+
+# Rank and leverage 1 are judged on the rows without the penalty, where they are exact: a
+# singular value that is zero in exact arithmetic comes out near 1e-16 of the largest, and an
+# interpolating point's leverage within 1e-15 of 1, far inside these margins.
+RANK_TOLERANCE = 1e-9
+PINNED = 1 - 1e-9
 
 
 # one BLAS thread for the whole process: a threaded kernel may split sums differently from run to run
@@ -122,17 +127,16 @@ class Fit:
     hat_rows: np.ndarray
     rows: np.ndarray
     log_residuals: np.ndarray
+    pinned: np.ndarray
 
     @property
     def saturated(self) -> bool:
-        return len(self.rows) < self.rows.shape[1] or bool(np.any(self.leverage >= SATURATED))
+        return bool(np.any(self.pinned))
 
     def loo_errors(self) -> np.ndarray:
         """|value - prediction without the point|; infinite where the point has leverage 1."""
         errors = np.abs(self.values - self.loo_values)
-        errors[self.leverage >= SATURATED] = np.inf
-        if len(self.rows) < self.rows.shape[1]:
-            errors[:] = np.inf
+        errors[self.pinned] = np.inf
         return errors
 
     def influence(self, candidate_rows: np.ndarray) -> np.ndarray:
@@ -150,11 +154,27 @@ class Fit:
         return level * np.expm1(change)
 
 
+def rank(rows: np.ndarray) -> int:
+    if len(rows) == 0:
+        return 0
+    values = linalg.svdvals(rows)
+    return int(np.sum(values > RANK_TOLERANCE * values[0]))
+
+
+def pinned_points(rows: np.ndarray) -> np.ndarray:
+    """Points with leverage 1 in the fit without the penalty: leaving one out lowers the rank,
+    so its LOO error is undefined. Every point counts while the rows are short of full rank."""
+    if rank(rows) < rows.shape[1]:
+        return np.ones(len(rows), dtype=bool)
+    q = linalg.qr(rows, mode="economic")[0]
+    return np.einsum("ij,ij->i", q, q) > PINNED
+
+
 def full_rank(slew, load, interior: int, bounds) -> bool:
     knots_x = knot_vector(np.log(bounds[0]), np.log(bounds[1]), interior)
     knots_y = knot_vector(np.log(bounds[2]), np.log(bounds[3]), interior)
     rows = design(np.log(slew), np.log(load), knots_x, knots_y)
-    return np.linalg.matrix_rank(rows) == rows.shape[1]
+    return rank(rows) == rows.shape[1]
 
 
 def fit(slew, load, value, offset: float, interior: int, bounds) -> Fit:
@@ -192,4 +212,4 @@ def fit(slew, load, value, offset: float, interior: int, bounds) -> Fit:
         loo_log = target - residuals / (1 - leverage)
         loo_values = np.exp(loo_log) - offset * slew
     surface = Surface(knots_x, knots_y, coefficients, offset)
-    return Fit(surface, value, loo_values, leverage, r, hat_rows, rows, residuals)
+    return Fit(surface, value, loo_values, leverage, r, hat_rows, rows, residuals, pinned_points(rows))

@@ -1,9 +1,18 @@
 import copy
 import json
 
+import numpy as np
 import pytest
 
 from nudge import compare
+from nudge.surrogate import Surface
+
+
+def surface():
+    coefficients = np.linspace(-3.0, -2.0, 9)
+    data = Surface(np.log([0.01, 1.5]), np.log([0.0005, 0.16]), coefficients, 1 / 1.2).to_json()
+    data.update(state={}, sense="negative_unate", input_edge="rise", output_edge="fall", quantity="delay")
+    return data
 
 
 def model():
@@ -14,7 +23,7 @@ def model():
              "grid_ratio": {"negative_unate": 0.5},
              "values": {"negative_unate": {"cell_rise": [[0.02, 0.5], [-0.01, 0.9]]}}}
     arc = {"pin": "A", "output": "Y", "written": True, "points": 2, "knots": 0, "decisions": decisions,
-           "table": table}
+           "table": table, "negative_delays_kept": 1, "surfaces": [surface()]}
     return {"corner": "tt", "cells": [{"cell": "sky130_fd_sc_hd__inv_1", "arcs": [arc],
                                         "capacitance": {"A": {"rise": 0.0024, "fall": 0.0023}}}]}
 
@@ -95,7 +104,44 @@ def test_value_that_is_not_a_number_fails():
         compare.compare(model(), other)
 
 
-def test_missing_table_fails():
-    other = copy.deepcopy(model())
-    del arc(other)["table"]
-    assert "wrote no table" in compare.compare(model(), other)[0]
+@pytest.mark.parametrize("damage, message", [
+    (lambda data: data["cells"].clear(), "no cells"),
+    (lambda data: arc(data).pop("table"), "no table values"),
+    (lambda data: data["cells"][0]["arcs"].clear(), "has no arcs"),
+    (lambda data: arc(data).pop("decisions"), "no decision record"),
+    (lambda data: arc(data)["decisions"]["rounds"].clear(), "no decision record"),
+    (lambda data: arc(data)["decisions"]["rounds"][0].pop("picks"), "no decision record"),
+    (lambda data: arc(data)["table"]["values"]["negative_unate"].clear(), "no table values"),
+    (lambda data: arc(data)["surfaces"].clear(), "no surfaces"),
+])
+@pytest.mark.parametrize("damaged_first", [True, False])
+def test_file_that_holds_nothing_to_compare_fails(damage, message, damaged_first):
+    damaged, whole = model(), model()
+    damage(damaged)
+    pair = (damaged, whole) if damaged_first else (whole, damaged)
+    with pytest.raises(compare.CompareError, match=message):
+        compare.compare(*pair)
+    with pytest.raises(compare.CompareError, match=message):
+        compare.compare(damaged, copy.deepcopy(damaged))
+
+
+def test_surface_off_by_one_percent_fails():
+    other = model()
+    coefficients = arc(other)["surfaces"][0]["coefficients"]
+    arc(other)["surfaces"][0]["coefficients"] = [c + 0.01 for c in coefficients]
+    found = compare.compare(model(), other)
+    assert found and all("surface {}/negative_unate/rise/fall/delay at the table nodes" in line for line in found)
+
+
+def test_surface_fitted_values_are_exp_of_the_spline():
+    # B-splines sum to one, so equal coefficients give a flat spline
+    data = surface()
+    data["coefficients"] = [-2.5] * 9
+    values = compare.fitted_values(data, [0.01, 0.2, 1.5], [0.0005, 0.16])
+    assert np.array(values) == pytest.approx(np.full((3, 2), np.exp(-2.5)), rel=1e-12)
+
+
+def test_negative_delay_count_is_a_decision():
+    other = model()
+    arc(other)["negative_delays_kept"] = 2
+    assert "negative_delays_kept: 1 against 2" in compare.compare(model(), other)[0]

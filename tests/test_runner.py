@@ -218,6 +218,8 @@ def test_failed_measure_leaves_an_empty_value(tmp_path):
     "Error: measure  delay  trig(TARG) : out of interval, twice",
     "ERROR: model sky130_fd_pr__nfet_01v8 not found",
     "Warning: device xdut.m1: error: l out of range",
+    "altr: no such command available in ngspice",
+    "Warning: Could not set temperature to 25x",
 ])
 def test_other_error_lines_fail(tmp_path, line):
     pool = Runner(tmp_path, simulator=simulator(log=LOG + line + "\n"))

@@ -124,16 +124,53 @@ def test_seed_is_saturated():
 def test_seed_leverage_counts_as_one():
     slew, load = grid(3)
     fit = surrogate.fit(slew, load, smooth(slew, load), OFFSET, 0, BOUNDS)
-    assert np.all(fit.leverage >= surrogate.SATURATED)
+    assert np.all(fit.pinned)
     assert np.all(np.isinf(fit.loo_errors()))
 
 
 def test_sixteen_points_are_not_saturated():
     slew, load = grid(4)
     fit = surrogate.fit(slew, load, smooth(slew, load), OFFSET, 0, BOUNDS)
-    assert not np.any(fit.leverage >= surrogate.SATURATED)
+    assert not np.any(fit.pinned)
     assert not fit.saturated
     assert np.all(np.isfinite(fit.loo_errors()))
+
+
+def node_points(nodes):
+    slews = log_grid(BOUNDS[0], BOUNDS[1])
+    loads = log_grid(BOUNDS[2], BOUNDS[3])
+    return np.array([slews[i] for i, _ in nodes]), np.array([loads[j] for _, j in nodes])
+
+
+def test_lone_point_of_a_basis_function_has_leverage_one():
+    # only (9, 9) reaches the top-right basis function of the 1-knot spline, with a weight of
+    # about 6e-5; the penalised leverage there is only about 0.3
+    nodes = [(i, j) for i in range(0, 17, 2) for j in range(0, 17, 2) if not (i >= 9 and j >= 9)] + [(9, 9)]
+    slew, load = node_points(nodes)
+    fit = surrogate.fit(slew, load, smooth(slew, load), OFFSET, 1, BOUNDS)
+    assert fit.leverage[-1] < 0.9
+    assert fit.pinned.tolist() == [False] * (len(nodes) - 1) + [True]
+    assert np.isinf(fit.loo_errors()[-1]) and np.all(np.isfinite(fit.loo_errors()[:-1]))
+    assert fit.saturated
+
+
+def test_point_close_to_leverage_one_is_not_pinned():
+    # the seed plus one node: the seed corners keep a leverage just under 1 without the penalty
+    nodes = [(i, j) for i in (0, 8, 16) for j in (0, 8, 16)] + [(1, 1)]
+    slew, load = node_points(nodes)
+    fit = surrogate.fit(slew, load, smooth(slew, load), OFFSET, 0, BOUNDS)
+    q = np.linalg.qr(fit.rows)[0]
+    unpenalised = np.einsum("ij,ij->i", q, q)
+    assert unpenalised.max() > 0.99 and unpenalised.max() < surrogate.PINNED
+    assert not fit.saturated
+
+
+def test_rank_ignores_last_bit_noise():
+    slew, load = grid(3)
+    rows = surrogate.design(np.log(slew), np.log(load), *[surrogate.knot_vector(np.log(a), np.log(b), 1)
+                                                          for a, b in ((BOUNDS[0], BOUNDS[1]), (BOUNDS[2], BOUNDS[3]))])
+    doubled = np.vstack([rows, rows * (1 + 1e-15)])
+    assert surrogate.rank(doubled) == surrogate.rank(rows) < rows.shape[1]
 
 
 def test_fewer_points_than_coefficients_are_saturated():
