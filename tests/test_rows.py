@@ -133,7 +133,8 @@ def ramp_start_delay(shift):
 
 def test_crossing_just_after_ramp_start_is_kept():
     delay = ramp_start_delay(1e-6)
-    runner = Scripted([[f"row 0 {delay!r} 4e-11"]])
+    # a second answer, so that a wrong rerun shows as a wrong value, not as an empty script
+    runner = Scripted([[f"row 0 {delay!r} 4e-11"], ["row 0 3e-11 4e-11"]])
     values = measure.measure_rows(runner, CONTEXT, ARC, [ROW], "round 1", lambda row: (0.03, 0.04))
     assert delay < 0
     assert values == [(pytest.approx(delay * 1e9), pytest.approx(0.04))]

@@ -109,9 +109,11 @@ distance, so last-bit differences between BLAS kernels do not change a decision.
 this: after the CI sample is characterised it runs `.ci/kernel`, which characterises it again
 under another OpenBLAS kernel type (`OPENBLAS_CORETYPE`) with numpy's dispatch held to its
 baseline (`NPY_DISABLE_CPU_FEATURES`), and `nudge compare-models` must find the same decisions
-and every written value within 1e-6 relative. In the run of this change on this machine
-(SkylakeX kernel against Sandybridge) the decisions were equal, the largest relative
-difference of a table value was 3.2e-13, and the two Liberty files were byte-identical.
+and every written value within 1e-6 relative. In the `make characterise` and `.ci/kernel` runs
+of this change on this machine (its own SkylakeX kernel against Sandybridge, and once more
+against Haswell), the decisions were equal, the largest relative difference of a table value
+was 3.0e-13 (Sandybridge) and 5.9e-14 (Haswell), and all three Liberty files were
+byte-identical.
 
 ## Negative delays
 
