@@ -166,3 +166,68 @@ def test_cell_with_no_arc_left_is_left_out_whole():
     missing.held_out = [{"sense": NEGATIVE, "ratio": 1.01, "what": "delay"}]
     cell = CellResult(Context(), [missing], {"A": (0.0046, 0.0045), "B": (0.0047, 0.0046)}, {"Y": (0.0005, 0.16)})
     assert characterise.library_model([cell], "tt").cells == []
+
+
+# verify against a stand-in for ngspice
+
+def delay_at(input_slew, load):
+    return 0.015 + 4.5 * load + 0.12 * input_slew
+
+
+def slew_at(input_slew, load):
+    return 0.01 + 8.0 * load + 0.05 * input_slew
+
+
+def sampled_result():
+    from nudge.sampler import Sampler
+    arc = Arc(CELL, "A", "Y", [State((("B", 1),), NEGATIVE)])
+    keys = [(0, "rise"), (0, "fall")]
+    sampler = Sampler((0.01, 1.5), (0.0005, 0.16), keys, {key: 1 / 1.2 for key in keys})
+    for point in [(i, j) for i in range(0, 17, 2) for j in range(0, 17, 2)]:
+        s, c = sampler.at(point)
+        sampler.add(point, {key: (delay_at(s, c), slew_at(s, c)) for key in keys})
+    sampler.knots = 3
+    sampler.refit()
+    result = ArcResult(arc, sampler)
+    characterise.choose_table(result)
+    return result
+
+
+class AtCorner:
+    class corner:
+        name = "tt"
+
+
+class OneWorker:
+    workers = 1
+
+
+@pytest.mark.parametrize("scale, missed", [(1.0, False), (1.06, True)])
+def test_verify_judges_the_model_against_the_runs(monkeypatch, scale, missed):
+    seen = []
+
+    def measure(runner, context, arc, rows, label, predictor):
+        seen.extend(rows)
+        return [(scale * delay_at(r.slew, r.load), slew_at(r.slew, r.load)) for r in rows]
+
+    monkeypatch.setattr(characterise, "measure_rows", measure)
+    result = sampled_result()
+    characterise.verify(OneWorker(), [(AtCorner(), result)], 3)
+    assert len(seen) == 3 * 2
+    held = [i for i in result.held_out if i["where"] == "held-out"]
+    nodes = [i for i in result.held_out if i["where"] == "sampled node"]
+    assert len(held) == 3 * (4 + 4) and len(nodes) == 81 * (4 + 4)
+    assert result.missed == ([NEGATIVE] if missed else [])
+    if missed:
+        worst = result.worst[("held-out", "surrogate")]
+        assert worst["what"].endswith("delay") and worst["ratio"] > 1.0
+    else:
+        assert max(i["ratio"] for i in held) < 0.2
+
+
+def test_verify_reads_delay_and_slew_in_their_order(monkeypatch):
+    monkeypatch.setattr(characterise, "measure_rows", lambda runner, context, arc, rows, label, predictor:
+                        [(slew_at(r.slew, r.load), delay_at(r.slew, r.load)) for r in rows])
+    result = sampled_result()
+    characterise.verify(OneWorker(), [(AtCorner(), result)], 3)
+    assert result.missed == [NEGATIVE]
