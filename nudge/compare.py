@@ -51,49 +51,50 @@ def complete(data: dict, name: str) -> None:
                 raise CompareError(f"{where} has no surfaces")
 
 
-def _exact(first, second, where: str) -> list[str]:
+def _walk(first, second, where: str, leaf) -> list[str]:
+    """Differences between two JSON trees, each leaf pair judged by leaf(first, second, where)."""
     if isinstance(first, dict) and isinstance(second, dict):
         found = []
         for key in sorted(set(first) | set(second)):
             if key not in first or key not in second:
                 found.append(f"{where}/{key}: present in one run only")
             else:
-                found += _exact(first[key], second[key], f"{where}/{key}")
+                found += _walk(first[key], second[key], f"{where}/{key}", leaf)
         return found
     if isinstance(first, list) and isinstance(second, list):
         if len(first) != len(second):
             return [f"{where}: {len(first)} entries against {len(second)}"]
         found = []
         for n, (a, b) in enumerate(zip(first, second)):
-            found += _exact(a, b, f"{where}[{n}]")
+            found += _walk(a, b, f"{where}[{n}]", leaf)
         return found
+    return leaf(first, second, where)
+
+
+def _equal(first, second, where: str) -> list[str]:
     if first != second or type(first) is not type(second):
         return [f"{where}: {json.dumps(first)} against {json.dumps(second)}"]
     return []
 
 
+def _near(relative: float):
+    def leaf(first, second, where: str) -> list[str]:
+        if isinstance(first, bool) or isinstance(second, bool) or \
+                not isinstance(first, (int, float)) or not isinstance(second, (int, float)):
+            raise CompareError(f"{where}: {first!r} and {second!r} are not numbers")
+        if abs(first - second) > relative * max(abs(first), abs(second)):
+            return [f"{where}: {first!r} against {second!r} "
+                    f"({abs(first - second) / max(abs(first), abs(second)):.2e} relative)"]
+        return []
+    return leaf
+
+
+def _exact(first, second, where: str) -> list[str]:
+    return _walk(first, second, where, _equal)
+
+
 def _close(first, second, where: str, relative: float = RELATIVE) -> list[str]:
-    if isinstance(first, dict) and isinstance(second, dict):
-        if sorted(first) != sorted(second):
-            return [f"{where}: keys {sorted(first)} against {sorted(second)}"]
-        found = []
-        for key in sorted(first):
-            found += _close(first[key], second[key], f"{where}/{key}", relative)
-        return found
-    if isinstance(first, list) and isinstance(second, list):
-        if len(first) != len(second):
-            return [f"{where}: {len(first)} entries against {len(second)}"]
-        found = []
-        for n, (a, b) in enumerate(zip(first, second)):
-            found += _close(a, b, f"{where}[{n}]", relative)
-        return found
-    if isinstance(first, bool) or isinstance(second, bool) or \
-            not isinstance(first, (int, float)) or not isinstance(second, (int, float)):
-        raise CompareError(f"{where}: {first!r} and {second!r} are not numbers")
-    if abs(first - second) > relative * max(abs(first), abs(second)):
-        return [f"{where}: {first!r} against {second!r} "
-                f"({abs(first - second) / max(abs(first), abs(second)):.2e} relative)"]
-    return []
+    return _walk(first, second, where, _near(relative))
 
 
 def fitted_values(surface: dict, slews, loads) -> list:

@@ -3,22 +3,13 @@ import re
 import pytest
 
 from nudge import decks, measure
-from nudge.kit import Conventions
 from nudge.logic import NEGATIVE, POSITIVE, Arc, State
 from nudge.measure import CellContext, Thresholds
 
+from test_rows import conventions
+
 VDD = 1.8
 CELL = "sky130_fd_sc_hd__xor2_1"
-
-
-def conventions():
-    fields = {name: None for name in Conventions.__dataclass_fields__}
-    fields.update(time_unit="1ns", capacitive_load_unit=(1.0, "pf"), slew_derate_from_library=1.0,
-                  input_threshold_pct_rise=50.0, input_threshold_pct_fall=50.0,
-                  output_threshold_pct_rise=50.0, output_threshold_pct_fall=50.0,
-                  slew_lower_threshold_pct_rise=20.0, slew_lower_threshold_pct_fall=20.0,
-                  slew_upper_threshold_pct_rise=80.0, slew_upper_threshold_pct_fall=80.0)
-    return Conventions(**fields)
 
 
 class Ports:
