@@ -37,13 +37,14 @@ Stage times of one `.ci/run` on a fresh clone on this machine (8 cores), with tw
 
 | Stage | Time (s) |
 |---|---|
-| setup | 69 |
-| test | 17 |
-| extract | 30 |
-| characterise | 65 |
+| setup | 96 |
+| test | 23 |
+| extract | 34 |
+| characterise | 75 |
+| kernel | 28 |
 | signoff | 6 |
 | reference | 3 |
-| total | 190 |
+| total | 265 |
 
 ## Tools
 
