@@ -3,10 +3,12 @@ VENV ?= .venv
 WORKERS ?= $(shell nproc)
 CORNER ?= tt
 NUDGE = $(VENV)/bin/nudge
+# the nudge of this folder, also in a signoff fault copy whose .venv was installed elsewhere
+NUDGE_HERE = PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m nudge.cli
 
 LOCK_VENV = build/lock-venv
 
-.PHONY: setup lock characterise sample test check-extract signoff pending clean
+.PHONY: setup lock characterise sample test check-extract verify fault-model signoff pending clean
 
 setup: $(VENV)/.installed
 
@@ -40,6 +42,15 @@ sample: characterise
 
 test: setup
 	$(VENV)/bin/pytest -q
+
+verify:
+	$(NUDGE_HERE) verify --corner $(CORNER) --workers $(WORKERS)
+
+# The model files of a fault copy. nudge verify judges their misses afterwards, so the
+# disagreement with the pending list that ends this run with exit 1 is expected here; a
+# failed run leaves the copied model files, which verify passes, so it cannot pass for a catch.
+fault-model:
+	$(NUDGE_HERE) characterise --corner $(CORNER) --workers $(WORKERS) || test $$? -eq 1
 
 check-extract: setup
 	$(NUDGE) extract --check

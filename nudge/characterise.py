@@ -53,6 +53,18 @@ class ArcResult:
     held_out: list = field(default_factory=list)
     worst: dict = field(default_factory=dict)
     played: dict = field(default_factory=dict)
+    bounds: tuple = ()
+    nodes: list = field(default_factory=list)
+
+    def take_model(self) -> None:
+        """The surfaces as the model file holds them and every sampled node, for the judgement."""
+        sampler = self.sampler
+        self.played = {key: Surface.from_json(json.loads(json.dumps(surface.fit.surface.to_json())))
+                       for key, surface in sampler.surfaces.items()}
+        self.bounds = tuple(sampler.bounds)
+        self.nodes = [(point, *sampler.at(point), {key: surface.values[point]
+                                                   for key, surface in sampler.surfaces.items()})
+                      for point in sorted(sampler.points)]
 
     def worst_of(self, sense: str) -> dict:
         items = [i for i in self.held_out if i["sense"] == sense]
@@ -294,9 +306,18 @@ def held_out_points(name: str, bounds, grids, count: int = HELD_OUT) -> list[tup
 
 def held_out_for(result: ArcResult, corner: str, count: int = HELD_OUT) -> list[tuple[float, float]]:
     """The arc's held-out points, away from the sampler's grid and the written table's."""
-    sampler = result.sampler
-    return held_out_points(f"{result.arc.name}/{corner}", sampler.bounds,
-                           [(sampler.slews, sampler.loads), (result.table_slews, result.table_loads)], count)
+    low_s, high_s, low_l, high_l = result.bounds
+    candidates = (log_grid(low_s, high_s), log_grid(low_l, high_l))
+    return held_out_points(f"{result.arc.name}/{corner}", result.bounds,
+                           [candidates, (result.table_slews, result.table_loads)], count)
+
+
+def _played_predictor(result: ArcResult):
+    def predict(row: Row):
+        delay = result.played[(row.state, row.input_edge, "delay")]
+        slew = result.played[(row.state, row.input_edge, "slew")]
+        return float(delay.predict(row.slew, row.load)), float(slew.predict(row.slew, row.load))
+    return predict
 
 
 def _judge(result: ArcResult, slew: float, load: float, measured: dict, where: str) -> list[dict]:
@@ -324,18 +345,14 @@ def _judge(result: ArcResult, slew: float, load: float, measured: dict, where: s
 
 
 def verify(runner: Runner, work: list[tuple[CellContext, ArcResult]], count: int = HELD_OUT) -> None:
-    # judge the surfaces as the model file holds them, not the fits in memory
-    for _, result in work:
-        result.played = {key: Surface.from_json(json.loads(json.dumps(surface.fit.surface.to_json())))
-                         for key, surface in result.sampler.surfaces.items()}
-
+    """Held-out points simulated afresh and every sampled node, each judged through the surfaces
+    and the tables; each result must hold its model (played, bounds, nodes) and its tables."""
     def run(item):
         context, result = item
-        sampler = result.sampler
         points = held_out_for(result, context.corner.name, count)
         rows = [Row(("held", n), s, c, number, edge)
                 for n, (s, c) in enumerate(points) for number, edge in _keys(result.arc)]
-        values = measure_rows(runner, context, result.arc, rows, "held-out", _predictor(sampler))
+        values = measure_rows(runner, context, result.arc, rows, "held-out", _played_predictor(result))
         return points, rows, values
 
     outcomes = _pool_map(runner, run, work)
@@ -349,10 +366,9 @@ def verify(runner: Runner, work: list[tuple[CellContext, ArcResult]], count: int
             items += _judge(result, s, c, measured[("held", n)], "held-out")
 
         # every sampled node, kept or dropped
-        sampler = result.sampler
-        for point in sorted(sampler.points):
-            s, c = sampler.at(point)
-            node_values = {key: surface.values[point] for key, surface in sampler.surfaces.items()}
+        if not result.nodes:
+            raise CharacteriseError(f"{result.arc.name}: no sampled nodes to judge")
+        for _, s, c, node_values in result.nodes:
             items += _judge(result, s, c, node_values, "sampled node")
         result.held_out = items
         result.worst = {}
@@ -360,6 +376,71 @@ def verify(runner: Runner, work: list[tuple[CellContext, ArcResult]], count: int
             for model in ("surrogate", "table"):
                 chosen = [i for i in items if i["where"] == where and i["model"] == model]
                 result.worst[(where, model)] = max(chosen, key=lambda i: (i["ratio"], i["what"]))
+
+
+# model file read back
+
+def _model_arc(arc: logic.Arc, data: dict, where: str) -> ArcResult:
+    try:
+        states = {tuple(sorted(state.side)): number for number, state in enumerate(arc.states)}
+        result = ArcResult(arc, None)
+        for surface in data["surfaces"]:
+            side = tuple(sorted((pin, int(level)) for pin, level in surface["state"].items()))
+            if side not in states:
+                raise CharacteriseError(f"{where}: side state {surface['state']} is not a state of the arc")
+            key = (states[side], surface["input_edge"], surface["quantity"])
+            result.played[key] = Surface.from_json(surface)
+        expected = {(n, e, q) for n, e in _keys(arc) for q in QUANTITIES}
+        if set(result.played) != expected:
+            raise CharacteriseError(f"{where}: {len(result.played)} surfaces, not the {len(expected)} of the arc")
+        result.bounds = tuple(float(v) for v in data["bounds"])
+        result.nodes = [(tuple(node["point"]), float(node["slew"]), float(node["load"]),
+                         {(int(v["state"]), v["input_edge"], v["quantity"]): float(v["value"]) for v in node["values"]})
+                        for node in data["nodes"]]
+        table = data["table"]
+        result.table_slews = np.array(table["index_1"], dtype=float)
+        result.table_loads = np.array(table["index_2"], dtype=float)
+        result.tables = {(sense, name): np.array(values, dtype=float)
+                         for sense, named in table["values"].items() for name, values in named.items()}
+    except (KeyError, TypeError, ValueError) as error:
+        raise CharacteriseError(f"{where}: the model file is garbled ({type(error).__name__}: {error})") from None
+    for sense in arc.senses:
+        for names in QUANTITIES.values():
+            for name in names:
+                if (sense, name) not in result.tables:
+                    raise CharacteriseError(f"{where}: no {sense} {name} table in the model file")
+    if len(result.bounds) != 4 or not result.nodes:
+        raise CharacteriseError(f"{where}: the model file holds no bounds or no sampled nodes")
+    return result
+
+
+def results_from_model(path: Path, cells: list[str], corner_name: str,
+                       runner: Runner) -> list[tuple[CellContext, ArcResult]]:
+    """The arcs of the named cells as a model file holds them, with each cell's logic found afresh."""
+    path = Path(path)
+    if not path.is_file():
+        raise CharacteriseError(f"model file not found: {path}; run nudge characterise first")
+    try:
+        data = json.loads(path.read_text())
+        by_cell = {cell["cell"]: cell for cell in data["cells"]}
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise CharacteriseError(f"{path}: not a model file ({error})") from None
+    if data.get("corner") != corner_name:
+        raise CharacteriseError(f"{path} holds corner {data.get('corner')}, not {corner_name}")
+    corner = kit.corner(corner_name)
+    work = []
+    for cell in cells:
+        if cell not in by_cell:
+            raise CharacteriseError(f"{cell} is not in the model file {path}; run nudge characterise {cell}")
+        context = cell_context(cell, corner, runner)
+        arcs = {(arc.pin, arc.output): arc for arc in context.logic.arcs}
+        stored = by_cell[cell].get("arcs") or []
+        if sorted((a.get("pin"), a.get("output")) for a in stored) != sorted(arcs):
+            raise CharacteriseError(f"{path}: the arcs of {cell} differ from the cell's logic")
+        for data_arc in stored:
+            arc = arcs[(data_arc["pin"], data_arc["output"])]
+            work.append((context, _model_arc(arc, data_arc, f"{path}: {arc.name}")))
+    return work
 
 
 # pin capacitance
@@ -392,6 +473,7 @@ def characterise(cells: list[str], corner_name: str, runner: Runner, cap: int, h
 
     for _, result in work:
         choose_table(result)
+        result.take_model()
     log(f"held-out check: {held_out} points per arc and every sampled node")
     verify(runner, work, held_out)
 
@@ -428,7 +510,11 @@ def surrogate_json(results: list[CellResult], corner: str) -> str:
             arcs.append({"pin": r.arc.pin, "output": r.arc.output, "written": r.passed,
                          "knots": r.sampler.knots, "points": len(r.sampler.points), "surfaces": surfaces,
                          "negative_delays_kept": r.sampler.negative_count(),
-                         "decisions": r.sampler.decisions(),
+                         "decisions": r.sampler.decisions(), "bounds": list(r.bounds),
+                         "nodes": [{"point": list(point), "slew": s, "load": c,
+                                    "values": [{"state": n, "input_edge": e, "quantity": q, "value": v}
+                                               for (n, e, q), v in values.items()]}
+                                   for point, s, c, values in r.nodes],
                          "table": {"size": [len(r.table_slews), len(r.table_loads)],
                                    "index_1": [float(v) for v in r.table_slews],
                                    "index_2": [float(v) for v in r.table_loads],

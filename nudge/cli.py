@@ -105,15 +105,20 @@ def _summary_rows(results) -> list[dict]:
     return rows
 
 
-def measured_misses(results, corner: str) -> dict[str, str]:
+def measured_misses(arcs, corner: str) -> dict[str, str]:
     """Pending-list key -> error text of every arc and sense that misses."""
     from . import pending
     measured = {}
-    for cell_result in results:
-        for r in cell_result.arcs:
-            for sense in r.missed:
-                measured[pending.miss_key(r.arc.cell, corner, r.arc.pin, r.arc.output, sense)] = r.miss_text(sense)
+    for r in arcs:
+        for sense in r.missed:
+            measured[pending.miss_key(r.arc.cell, corner, r.arc.pin, r.arc.output, sense)] = r.miss_text(sense)
     return measured
+
+
+def _worst_ratios(r) -> tuple[float, float]:
+    held = max(r.worst[("held-out", "surrogate")]["ratio"], r.worst[("held-out", "table")]["ratio"])
+    node = max(r.worst[("sampled node", "surrogate")]["ratio"], r.worst[("sampled node", "table")]["ratio"])
+    return held, node
 
 
 def command_characterise(args) -> int:
@@ -160,11 +165,40 @@ def command_characterise(args) -> int:
           f"rows dropped as non-physical: {sum(row['dropped'] for row in rows)}; "
           f"negative delays, kept: {sum(row['negative_delays_kept'] for row in rows)}")
     print("held-out and node errors are given as a multiple of the bound (5 % or 2 ps, whichever is larger)")
-    measured = measured_misses(results, args.corner)
+    measured = measured_misses([r for cell_result in results for r in cell_result.arcs], args.corner)
     for key, text in measured.items():
         print(f"MISS {key}: {text}; the arc is left out of the Liberty")
     print(f"decks simulated {runner.simulated}, taken from the cache {runner.cached}")
     print(f"Liberty written: {lib_path}")
+
+    problems = pending.compare_misses(listed, args.corner, cells, measured)
+    for problem in problems:
+        print(f"nudge: {problem}", file=sys.stderr)
+    return 1 if problems else 0
+
+
+def command_verify(args) -> int:
+    from . import characterise, pending
+    cells = checked_cells(args.cells or ci_sample(args.corner))
+    if not cells:
+        print(f"nudge: no cells given and no CI sample at {args.corner}", file=sys.stderr)
+        return 2
+    listed = pending.read(args.pending)
+    path = Path(args.model) if args.model else _build(args) / "lib" / args.corner / f"effort_{args.corner}.surrogate.json"
+    runner = _runner(args)
+    work = characterise.results_from_model(path, cells, args.corner, runner)
+    print(f"verify: {args.held_out} held-out points per arc and every sampled node of {len(work)} arcs in {path}")
+    characterise.verify(runner, work, args.held_out)
+
+    print(f"{'arc':40} {'held-out worst':>16} {'node worst':>12}  verdict")
+    for _, r in work:
+        held, node = _worst_ratios(r)
+        print(f"{r.arc.name:40} {held:>15.2f}x {node:>11.2f}x  {'miss' if r.missed else 'pass'}")
+    print("errors are given as a multiple of the bound (5 % or 2 ps, whichever is larger)")
+    measured = measured_misses([r for _, r in work], args.corner)
+    for key, text in measured.items():
+        print(f"MISS {key}: {text}")
+    print(f"decks simulated {runner.simulated}, taken from the cache {runner.cached}")
 
     problems = pending.compare_misses(listed, args.corner, cells, measured)
     for problem in problems:
@@ -289,6 +323,15 @@ def parser() -> Parser:
                      help="list of unmet figures whose miss rows must match the measured misses")
     sub.add_argument("cells", nargs="*")
     sub.set_defaults(function=command_characterise)
+
+    sub = commands.add_parser("verify", help="held-out points and sampled nodes of a model file against ngspice")
+    simulating(sub)
+    sub.add_argument("--held-out", type=held_out_count, default=8, help="held-out points per arc")
+    sub.add_argument("--model", default=None, help="model file (default: BUILD/lib/CORNER/effort_CORNER.surrogate.json)")
+    sub.add_argument("--pending", default=str(repository() / "signoff" / "pending"),
+                     help="list of unmet figures whose miss rows must match the measured misses")
+    sub.add_argument("cells", nargs="*")
+    sub.set_defaults(function=command_verify)
 
     sub = commands.add_parser("compare-models", help="two model files: decisions exactly, written values "
                               "within 1e-6 relative")

@@ -130,6 +130,7 @@ def test_held_out_points_avoid_the_written_table_grid():
 
     arc = Arc(CELL, "A", "Y", [State((("B", 1),), NEGATIVE)])
     result = ArcResult(arc, Sampled())
+    result.bounds = Sampled.bounds
     result.table_slews = np.exp(np.linspace(np.log(0.01), np.log(1.5), 11))
     result.table_loads = np.exp(np.linspace(np.log(0.0005), np.log(0.16), 7))
     points = characterise.held_out_for(result, "tt", 60)
@@ -190,6 +191,7 @@ def sampled_result():
     sampler.refit()
     result = ArcResult(arc, sampler)
     characterise.choose_table(result)
+    result.take_model()
     return result
 
 
@@ -231,3 +233,90 @@ def test_verify_reads_delay_and_slew_in_their_order(monkeypatch):
     result = sampled_result()
     characterise.verify(OneWorker(), [(AtCorner(), result)], 3)
     assert result.missed == [NEGATIVE]
+
+
+# the model file read back
+
+def model_file(tmp_path, monkeypatch, damage=None):
+    import json
+    result = sampled_result()
+    result.held_out = [{"sense": NEGATIVE, "ratio": 0.5, "what": "delay"}]
+
+    class Logic:
+        arcs = [result.arc]
+
+    class Context:
+        cell = CELL
+        logic = Logic()
+        capacitance = {}
+
+    cell = CellResult(Context(), [result], {})
+    text = characterise.surrogate_json([cell], "tt")
+    data = json.loads(text)
+    if damage:
+        damage(data)
+    path = tmp_path / "model.json"
+    path.write_text(json.dumps(data))
+    monkeypatch.setattr(characterise, "cell_context", lambda cell, corner, runner: Context())
+    return path, result
+
+
+def test_model_file_gives_back_what_was_judged(tmp_path, monkeypatch):
+    path, result = model_file(tmp_path, monkeypatch)
+    [(_, back)] = characterise.results_from_model(path, [CELL], "tt", None)
+    assert back.bounds == result.bounds
+    assert [node[:3] for node in back.nodes] == [node[:3] for node in result.nodes]
+    assert back.nodes[5][3] == result.nodes[5][3]
+    for key, table in result.tables.items():
+        assert np.array_equal(back.tables[key], table)
+    for key, surface in result.played.items():
+        assert float(back.played[key].predict(0.3, 0.02)) == float(surface.predict(0.3, 0.02))
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda data: data["cells"][0]["arcs"][0].pop("nodes"), "garbled"),
+    (lambda data: data["cells"][0]["arcs"][0]["nodes"].clear(), "no sampled nodes"),
+    (lambda data: data["cells"][0]["arcs"][0]["surfaces"].pop(), "surfaces, not the 4"),
+    (lambda data: data["cells"][0]["arcs"][0]["table"]["values"]["negative_unate"].pop("cell_fall"), "no negative_unate cell_fall"),
+    (lambda data: data.update(corner="ss"), "not tt"),
+    (lambda data: data["cells"].clear(), "is not in the model file"),
+])
+def test_damaged_model_file_fails(tmp_path, monkeypatch, damage, message):
+    path, _ = model_file(tmp_path, monkeypatch, damage)
+    with pytest.raises(characterise.CharacteriseError, match=message):
+        characterise.results_from_model(path, [CELL], "tt", None)
+
+
+def test_cut_model_file_fails(tmp_path, monkeypatch):
+    path, _ = model_file(tmp_path, monkeypatch)
+    path.write_text(path.read_text()[:-40])
+    with pytest.raises(characterise.CharacteriseError, match="not a model file"):
+        characterise.results_from_model(path, [CELL], "tt", None)
+
+
+# a multi-state arc's table
+
+class Crossing:
+    def __init__(self, function):
+        self.fit = type("Fit", (), {"surface": type("Surface", (), {"predict": staticmethod(function)})()})()
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_written_table_is_the_pointwise_slowest_state(swap):
+    arc = two_state_arc()
+    steep = lambda s, c: 0.1 + 0.2 * np.asarray(s) + 3 * np.asarray(c)
+    flat = lambda s, c: 0.15 + 0.05 * np.asarray(s) + 2 * np.asarray(c)
+    first, second = (flat, steep) if swap else (steep, flat)
+
+    class TwoStates:
+        surfaces = {(n, edge, quantity): Crossing(function)
+                    for n, function in enumerate((first, second)) for edge in ("rise", "fall")
+                    for quantity in ("delay", "slew")}
+
+    result = ArcResult(arc, TwoStates())
+    tables = characterise.group_tables(result, SLEWS, LOADS)
+    grid_s, grid_l = np.meshgrid(SLEWS, LOADS, indexing="ij")
+    expected = np.maximum(steep(grid_s, grid_l), flat(grid_s, grid_l))
+    assert (steep(grid_s, grid_l) > flat(grid_s, grid_l)).any() and (steep(grid_s, grid_l) < flat(grid_s, grid_l)).any()
+    for name in TABLE_NAMES:
+        assert np.array_equal(tables[(NEGATIVE, name)], expected)
