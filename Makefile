@@ -2,6 +2,7 @@ PYTHON ?= python3
 VENV ?= .venv
 WORKERS ?= $(shell nproc)
 CORNER ?= tt
+CELLS ?=
 NUDGE = $(VENV)/bin/nudge
 # the nudge of this folder, also in a signoff fault copy whose .venv was installed elsewhere
 NUDGE_HERE = PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m nudge.cli
@@ -34,7 +35,7 @@ lock:
 	@echo "lock: requirements.lock written"
 
 characterise: setup
-	$(NUDGE) characterise --corner $(CORNER) --workers $(WORKERS)
+	$(NUDGE) characterise --corner $(CORNER) --workers $(WORKERS) $(CELLS)
 
 # the committed Liberty sample that signoff's rebuilt check compares
 sample: characterise
@@ -44,13 +45,13 @@ test: setup
 	$(VENV)/bin/pytest -q
 
 verify:
-	$(NUDGE_HERE) verify --corner $(CORNER) --workers $(WORKERS)
+	$(NUDGE_HERE) verify --corner $(CORNER) --workers $(WORKERS) $(CELLS)
 
 # The model files of a fault copy. nudge verify judges their misses afterwards, so the
 # disagreement with the pending list that ends this run with exit 1 is expected here; a
 # failed run leaves the copied model files, which verify passes, so it cannot pass for a catch.
 fault-model:
-	$(NUDGE_HERE) characterise --corner $(CORNER) --workers $(WORKERS) || test $$? -eq 1
+	$(NUDGE_HERE) characterise --corner $(CORNER) --workers $(WORKERS) $(CELLS) || test $$? -eq 1
 
 check-extract: setup
 	$(NUDGE) extract --check

@@ -143,7 +143,10 @@ def command_characterise(args) -> int:
     liberty.write_liberty(model, lib_path, comment=comment)
     (out / f"effort_{args.corner}.surrogate.json").write_text(characterise.surrogate_json(results, args.corner))
     rows = _summary_rows(results)
-    summary = {"corner": args.corner, "cells": cells, "workers": args.workers,
+    summary = {"corner": args.corner, "cells": cells, "workers": args.workers, "cap": args.cap,
+               "held_out": args.held_out,
+               "command": f"nudge characterise --corner {args.corner} --cap {args.cap} --held-out {args.held_out} "
+                          f"--workers {args.workers} {names}",
                "simulated_decks": runner.simulated, "cached_decks": runner.cached,
                "numeric_environment": surrogate.numeric_environment(),
                "capacitance_pf": {r.context.cell: {pin: {"rise": v[0], "fall": v[1]} for pin, v in r.capacitance.items()}
@@ -204,6 +207,48 @@ def command_verify(args) -> int:
     for problem in problems:
         print(f"nudge: {problem}", file=sys.stderr)
     return 1 if problems else 0
+
+
+def command_report_sampling(args) -> int:
+    from . import sampling
+    summary = _build(args) / "lib" / args.corner / f"summary_{args.corner}.json"
+    out = Path(args.out) if args.out else repository() / "reports" / f"sampling_{args.corner}.md"
+    sampling.write_report(summary, out)
+    print(f"report written: {out}")
+    return 0
+
+
+def command_budget(args) -> int:
+    from . import budget
+    build = _build(args)
+    report_path = Path(args.signoff_report) if args.signoff_report else build / "signoff" / "effort" / "report.json"
+    model_path = build / "lib" / args.corner / f"effort_{args.corner}.surrogate.json"
+    if not model_path.is_file():
+        raise budget.BudgetError(f"model file not found: {model_path}; run nudge characterise first")
+    model = json.loads(model_path.read_text())
+    unate, index = {}, {}
+    for cell in model.get("cells", []):
+        for arc in cell.get("arcs", []):
+            key = (cell["cell"], arc["pin"], arc["output"])
+            unate[key] = len({surface["sense"] for surface in arc["surfaces"]}) == 1
+            index[key] = (arc["table"]["index_1"], arc["table"]["index_2"])
+    cells = [cell["cell"] for cell in model.get("cells", [])]
+    points = budget.read_points(budget.load_report(report_path), args.corner, cells, unate)
+    runner = _runner(args)
+    results = []
+    for point in points:
+        delay, slew = budget.measure(runner, point, args.corner, index[(point.cell, point.pin, point.output)])
+        results.append((point, budget.compare(point, delay, slew)))
+    out = Path(args.out) if args.out else repository() / "reports" / f"budget_{args.corner}.md"
+    shown = lambda path: str(path.relative_to(Path.cwd())) if path.is_relative_to(Path.cwd()) else str(path)
+    out.write_text(budget.render(results, shown(report_path), shown(build / "lib" / args.corner / f"effort_{args.corner}.lib")))
+    print(out.read_text())
+    over = [(point, row) for point, rows in results for row in rows if row["ratio"] > 1.0]
+    for point, row in over:
+        print(f"nudge: our decks differ from signoff's by {row['difference_pct']:+.2f} % ({row['difference_ps']:+.2f} ps) "
+              f"in {point.cell} {point.pin}-{point.output} {point.edge} {row['quantity']}, {row['ratio']:.2f} times "
+              f"the 1.5 % or 0.5 ps share", file=sys.stderr)
+    return 1 if over else 0
 
 
 def command_compare_models(args) -> int:
@@ -271,6 +316,7 @@ def corner_name(text: str) -> str:
 # errors
 
 ERRORS = {
+    "budget": "BudgetError",
     "cache": "CacheError",
     "characterise": "CharacteriseError",
     "compare": "CompareError",
@@ -280,6 +326,7 @@ ERRORS = {
     "netlist": "NetlistError",
     "pending": "PendingError",
     "runner": "SimulationError",
+    "sampling": "SamplingReportError",
     "surrogate": "FitError",
 }
 
@@ -332,6 +379,19 @@ def parser() -> Parser:
                      help="list of unmet figures whose miss rows must match the measured misses")
     sub.add_argument("cells", nargs="*")
     sub.set_defaults(function=command_verify)
+
+    sub = commands.add_parser("report-sampling", help="points, dropped rows and held-out worst per arc from the "
+                              "summary of nudge characterise")
+    sub.add_argument("--corner", type=corner_name, default="tt")
+    sub.add_argument("--out", default=None, help="report file (default: reports/sampling_CORNER.md)")
+    sub.set_defaults(function=command_report_sampling)
+
+    sub = commands.add_parser("budget", help="three points of signoff's arcs check through our own decks, against "
+                              "the 1.5 % or 0.5 ps share")
+    simulating(sub)
+    sub.add_argument("--signoff-report", default=None, help="signoff report.json (default: BUILD/signoff/effort/report.json)")
+    sub.add_argument("--out", default=None, help="report file (default: reports/budget_CORNER.md)")
+    sub.set_defaults(function=command_budget)
 
     sub = commands.add_parser("compare-models", help="two model files: decisions exactly, written values "
                               "within 1e-6 relative")

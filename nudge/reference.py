@@ -204,9 +204,9 @@ class Table:
     values_ps: tuple[tuple[float, ...], ...]
 
 
-def read_arcs(library, path: Path) -> tuple[dict[tuple[str, str, str], set[str]], dict[tuple, Table]]:
+def read_arcs(library, path: Path) -> tuple[dict[tuple[str, str, str], list[str]], dict[tuple, Table]]:
     time_scale, load_scale = _unit(library, path)
-    senses: dict[tuple[str, str, str], set[str]] = defaultdict(set)
+    senses: dict[tuple[str, str, str], list[str]] = defaultdict(list)
     tables: dict[tuple, Table] = {}
     for cell in library.get_groups("cell"):
         cell_name = _text(cell.args[0])
@@ -220,7 +220,8 @@ def read_arcs(library, path: Path) -> tuple[dict[tuple[str, str, str], set[str]]
                 sense = _text(sense[0]) if sense else NO_SENSE
                 for related_pin in related.split():
                     arc = f"{related_pin}-{output}"
-                    senses[(cell_name, arc, kind)].add(sense)
+                    if sense not in senses[(cell_name, arc, kind)]:
+                        senses[(cell_name, arc, kind)].append(sense)
                     for group in timing.groups:
                         if group.group_name not in TABLES or not group.get_attributes("values"):
                             continue
@@ -231,43 +232,64 @@ def read_arcs(library, path: Path) -> tuple[dict[tuple[str, str, str], set[str]]
                         except (KeyError, IndexError, ValueError, TypeError):
                             raise ReportError(f"{shown(path)}: cannot read {group.group_name} of {cell_name} "
                                               f"{arc}") from None
-                        tables[(cell_name, arc, kind, group.group_name)] = Table(
+                        tables[(cell_name, arc, kind, sense, group.group_name)] = Table(
                             tuple(float(slew) * time_scale for slew in slews),
                             tuple(float(load) * load_scale for load in loads),
                             tuple(tuple(float(value) * time_scale for value in row) for row in values))
     return senses, tables
 
 
+def _own_value(entry: Entry, tables: dict, sense: str, liberty: Path) -> float:
+    table = tables.get((entry.cell, entry.arc, entry.timing_type, sense, entry.table))
+    where = f"line {entry.line} of the reference csv"
+    if table is None:
+        raise ReportError(f"{where}: {shown(liberty)} has no {sense} {entry.table} for {entry.cell} {entry.arc}")
+    try:
+        row, column = (int(word) for word in entry.index.split())
+        return table.values_ps[row][column]
+    except (ValueError, IndexError):
+        raise ReportError(f"{where}: index {entry.index!r} is not a place in our "
+                          f"{len(table.slews_ps)}x{len(table.loads_ff)} table") from None
+
+
+def _matches(value: float, own_ps: float) -> bool:
+    return abs(value - own_ps) <= OWN_TOLERANCE_PS + 1e-6 * abs(value)
+
+
 def check_own(entries: list[Entry], tables: dict[tuple, Table], liberty: Path) -> None:
     # own_ps must be our own table entry, which also pins the index to (slew row, load column).
     for entry in entries:
-        table = tables.get((entry.cell, entry.arc, entry.timing_type, entry.table))
-        where = f"line {entry.line} of the reference csv"
-        if table is None:
-            raise ReportError(f"{where}: {shown(liberty)} has no {entry.table} for {entry.cell} {entry.arc}")
-        try:
-            row, column = (int(word) for word in entry.index.split())
-            value = table.values_ps[row][column]
-        except (ValueError, IndexError):
-            raise ReportError(f"{where}: index {entry.index!r} is not a place in our "
-                              f"{len(table.slews_ps)}x{len(table.loads_ff)} table") from None
-        if abs(value - entry.own_ps) > OWN_TOLERANCE_PS + 1e-6 * abs(value):
-            raise ReportError(f"{where}: own_ps is {entry.own_ps:g}, but our Liberty holds {value:g} ps there; "
-                              f"the csv does not hold our tables as read here")
+        value = _own_value(entry, tables, entry.sense, liberty)
+        if not _matches(value, entry.own_ps):
+            raise ReportError(f"line {entry.line} of the reference csv: own_ps is {entry.own_ps:g}, but our Liberty "
+                              f"holds {value:g} ps there; the csv does not hold our tables as read here")
 
 
-def with_senses(entries: list[Entry], senses: dict, liberty: Path) -> list[Entry]:
+def with_senses(entries: list[Entry], senses: dict, tables: dict, liberty: Path) -> list[Entry]:
+    """Each entry with the timing sense of its group. A non-unate arc has a group per sense and
+    the csv does not say which a row belongs to, so the row goes to the group whose table holds
+    its own_ps at its index; where both do, the rows of one place go to the groups in the
+    Liberty's order."""
     found = []
+    seen: Counter = Counter()
     for entry in entries:
         key = (entry.cell, entry.arc, entry.timing_type)
-        options = senses.get(key, set())
+        options = senses.get(key, [])
         if not options:
             raise ReportError(f"line {entry.line} of the reference csv names {entry.cell} {entry.arc} "
                               f"({entry.timing_type}), which has no timing group in {shown(liberty)}")
-        if len(options) > 1:
-            raise ReportError(f"{shown(liberty)}: {entry.cell} {entry.arc} ({entry.timing_type}) has timing "
-                              f"groups of senses {', '.join(sorted(options))}; the csv cannot tell them apart")
-        found.append(Entry(**{**entry.__dict__, "sense": next(iter(options))}))
+        place = key + (entry.table, entry.index)
+        turn = seen[place]
+        seen[place] += 1
+        if len(options) == 1:
+            sense = options[0]
+        else:
+            holding = [sense for sense in options if _matches(_own_value(entry, tables, sense, liberty), entry.own_ps)]
+            if not holding:
+                raise ReportError(f"line {entry.line} of the reference csv: own_ps {entry.own_ps:g} is in no timing "
+                                  f"group of {entry.cell} {entry.arc} in {shown(liberty)}")
+            sense = holding[0] if len(holding) == 1 else options[min(turn, len(options) - 1)]
+        found.append(Entry(**{**entry.__dict__, "sense": sense}))
     return found
 
 
@@ -606,7 +628,7 @@ def _table(header: list[str], rows: list[list[str]]) -> list[str]:
 
 
 def _place(entry: Entry, tables: dict) -> str:
-    table = tables[(entry.cell, entry.arc, entry.timing_type, entry.table)]
+    table = tables[(entry.cell, entry.arc, entry.timing_type, entry.sense, entry.table)]
     row, column = (int(word) for word in entry.index.split())
     return f"{table.slews_ps[row]:.4g}, {table.loads_ff[column]:.4g}"
 
@@ -759,7 +781,7 @@ def _run(args) -> int:
     entries = read_entries(csv_path)
     library, comment = read_liberty(liberty)
     senses, tables = read_arcs(library, liberty)
-    entries = with_senses(entries, senses, liberty)
+    entries = with_senses(entries, senses, tables, liberty)
     check_own(entries, tables, liberty)
     median = agree(entries, signoff, csv_path)
     limit = read_limit(limits)

@@ -169,8 +169,8 @@ def write_inputs(folder: Path, csv_text: str = CSV, median: float = 5.0, extract
 
 def read(folder: Path) -> list[reference.Entry]:
     library, _ = reference.read_liberty(folder / "ours.lib")
-    senses, _ = reference.read_arcs(library, folder / "ours.lib")
-    return reference.with_senses(reference.read_entries(folder / "reference.csv"), senses, folder / "ours.lib")
+    senses, tables = reference.read_arcs(library, folder / "ours.lib")
+    return reference.with_senses(reference.read_entries(folder / "reference.csv"), senses, tables, folder / "ours.lib")
 
 
 # classes and median
@@ -301,3 +301,51 @@ def test_netlist_without_digest_fails(tmp_path):
     report["inputs"] = {name: digest for name, digest in report["inputs"].items() if name.endswith(".lib")}
     (tmp_path / "report.json").write_text(json.dumps(report))
     assert reference.main(argv) == 1
+
+
+# a non-unate arc: two timing groups that the csv does not name
+
+NON_UNATE = {"positive_unate": [[0.160, 0.170], [0.180, 0.190]], "negative_unate": [[0.530, 0.540], [0.550, 0.190]]}
+
+
+def non_unate_library(path: Path, order) -> None:
+    groups = "".join(
+        f"      timing () {{\n        related_pin : \"A\";\n        timing_sense : {sense};\n"
+        f"        timing_type : combinational;\n{table_text('cell_rise', NON_UNATE[sense])}      }}\n"
+        for sense in order)
+    path.write_text(f"library (probe) {{\n{HEADER}\n"
+                    f"  lu_table_template (probe_2x2) {{\n    variable_1 : input_net_transition;\n"
+                    f"    variable_2 : total_output_net_capacitance;\n    index_1 (\"0.01, 0.1\");\n"
+                    f"    index_2 (\"0.001, 0.01\");\n  }}\n"
+                    f"  cell (probe_xor) {{\n    pin (A) {{ direction : input; capacitance : 0.002; }}\n"
+                    f"    pin (Y) {{\n      direction : output;\n      function : \"A\";\n{groups}    }}\n  }}\n}}\n")
+
+
+@pytest.mark.parametrize("order", [("positive_unate", "negative_unate"), ("negative_unate", "positive_unate")])
+def test_rows_of_a_non_unate_arc_go_to_the_group_that_holds_them(tmp_path, order):
+    non_unate_library(tmp_path / "ours.lib", order)
+    (tmp_path / "reference.csv").write_text(
+        "cell,arc,timing_type,table,index,own_ps,kit_ps\n"
+        "probe_xor,A-Y,combinational,cell_rise,0 1,540,500\n"
+        "probe_xor,A-Y,combinational,cell_rise,0 1,170,160\n"
+        "probe_xor,A-Y,combinational,cell_rise,1 1,190,200\n"
+        "probe_xor,A-Y,combinational,cell_rise,1 1,190,180\n")
+    library, _ = reference.read_liberty(tmp_path / "ours.lib")
+    senses, tables = reference.read_arcs(library, tmp_path / "ours.lib")
+    entries = reference.with_senses(reference.read_entries(tmp_path / "reference.csv"), senses, tables,
+                                    tmp_path / "ours.lib")
+    reference.check_own(entries, tables, tmp_path / "ours.lib")
+    assert [e.sense for e in entries[:2]] == ["negative_unate", "positive_unate"]
+    # equal values at (1, 1): the rows go to the groups in the Liberty's order
+    assert [e.sense for e in entries[2:]] == list(order)
+
+
+def test_row_in_no_group_of_a_non_unate_arc_fails(tmp_path):
+    non_unate_library(tmp_path / "ours.lib", ("positive_unate", "negative_unate"))
+    (tmp_path / "reference.csv").write_text("cell,arc,timing_type,table,index,own_ps,kit_ps\n"
+                                            "probe_xor,A-Y,combinational,cell_rise,0 0,300,290\n")
+    library, _ = reference.read_liberty(tmp_path / "ours.lib")
+    senses, tables = reference.read_arcs(library, tmp_path / "ours.lib")
+    with pytest.raises(reference.ReportError, match="in no timing group"):
+        reference.with_senses(reference.read_entries(tmp_path / "reference.csv"), senses, tables,
+                              tmp_path / "ours.lib")
