@@ -141,13 +141,34 @@ environment, and then installs nudge without dependencies.
 Our decks against signoff's
 ---------------------------
 
-Our decks use ngspice's default integration, signoff's use Gear with its own tolerances. At the
-24 points of signoff's arcs check on inv_1 and nand2_4 at tt (the ``signoff run`` of this
-change), our decks give slews 0.2 to 0.6 % below signoff's values and delays within 0.4 %. The
-worst difference is 0.62 % (0.23 ps of 38.0 ps, a rising slew of nand2_4 A to Y), inside the
-1.5 % or 0.5 ps left for it. A step five times finer moved none of our values by more than
-0.06 %, so the difference is in the decks' method, not our step. The comparison
-was a probe, and the check that repeats it in CI stands on the pending list.
+Our decks use ngspice's default integration, signoff's use Gear with its own tolerances.
+``nudge budget`` measures the difference that the accuracy budget leaves 1.5 % or 0.5 ps for.
+It reads signoff's report, takes the first grid point of the first three cells of the model
+file whose arcs are unate (a non-unate arc's items do not say which group they judge), snaps the
+four-digit slew and load back to our table index, simulates every side state there through our
+own decks, and compares the slowest delay and slew with the slowest values signoff printed. CI
+runs it after signoff and fails when a difference passes the share. The figures are in
+``reports/budget_tt.md``. On an earlier build a probe of all 24 points of inv_1 and nand2_4 found
+0.62 % at worst, and a step five times finer moved none of our values by more than 0.06 %, so
+the difference lies in the decks' method, not our step.
+
+Held-out verification from the model file
+-----------------------------------------
+
+``nudge characterise`` judges every arc before it writes the Liberty. ``nudge verify`` repeats the
+judgement from the model file alone: the file holds every surface, the written tables at full
+precision, the table range, and the ngspice values of every sampled node, kept or dropped. The
+held-out points come from the arc's name, as in characterise, and their decks take stop time and
+step from the stored surfaces, so both commands write the same decks and a verify run after
+characterise takes them from the cache. A model file without nodes, bounds, a table of the arc's
+senses or one surface per state, edge and quantity is refused.
+
+The CI sample
+-------------
+
+The CI sample at tt is inv_1, nor2_8, nand2_4, a22oi_2 and fa_1. mux2i_1 is left out because its
+A0 to Y surrogate misses in a region that neither the sampler's points nor the eight held-out
+points reached (see the design review table), and stands on the pending list with its error.
 
 Misses and the pending list
 ---------------------------

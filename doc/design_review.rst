@@ -17,7 +17,8 @@ The six rows from the one on the changed delay rule onward are the findings of t
 the design change that keeps negative delays and makes the sampler's decisions independent of
 the BLAS kernel. The last four rows come from a review of the built change, by a reviewer who
 saw only the specification, the design and "Design as built", and who ran the characterisation
-under three BLAS kernels and replayed the sampler's fits to show each case.
+under three BLAS kernels and replayed the sampler's fits to show each case. The very last row
+comes from a run of the six first cells and signoff's arcs check on it.
 
 .. list-table::
    :header-rows: 1
@@ -42,8 +43,10 @@ under three BLAS kernels and replayed the sampler's fits to show each case.
      - The Liberty keeps one timing group per pin and sense holding the slowest state of that
        sense at every point. The model file keeps every state. Chains tie side inputs to the
        state the Liberty holds.
-     - ``tests/test_measure.py`` (pointwise maximum over states, both orders). The chains that
-       pass a multi-state and a non-unate arc come with the chains part.
+     - ``tests/test_measure.py`` (pointwise maximum over states, both orders);
+       ``tests/test_judge.py`` (a written table is the pointwise slowest of two crossing states, in
+       either order); a22oi_2 and fa_1 are in the CI sample. The chains that pass a multi-state and a
+       non-unate arc come with the chains part.
    * - Taking h from the output pin capacitance could not fail, because C_in cancels in
        tau (g h + p) when g is derived through C_in.
      - serious
@@ -62,15 +65,19 @@ under three BLAS kernels and replayed the sampler's fits to show each case.
      - serious
      - The point bound is split: 2.5 % or 1 ps for the sampler, 1 % or 0.5 ps for the table grid,
        and 1.5 % or 0.5 ps for the difference between our decks and signoff's.
-     - ``tests/test_sampler.py`` (each stop limit just inside and just past). The table grid rule
-       runs in ``nudge characterise``. The deck difference is on the pending list.
+     - ``tests/test_sampler.py`` (each stop limit just inside and just past); ``tests/test_judge.py``
+       (a table grid just past its share misses). The deck difference is measured in CI by
+       ``nudge budget`` at three points of signoff's arcs check (``reports/budget_tt.md``,
+       ``tests/test_budget.py``).
    * - The sampler fault could not fail on a number, because a missed arc is left out and then
        nothing fails.
      - serious
      - Misses are listed by name in the pending list with their error, and a miss that is not
        listed, or a listed miss that passes, fails the run.
-     - ``nudge characterise`` compares its misses with the pending list. ``nudge verify`` and the
-       fault entry come with the sampler part.
+     - ``tests/test_characterise_cli.py`` (characterise and verify each fail on an unlisted miss and
+       on a listed miss that passes); the ``[[fault]]`` ``sampler_in_sample``, whose patch stops the
+       sampler on in-sample error and which ``nudge verify`` catches at 5.9 to 13.7 times the bound
+       on inv_1 and nand2_4 (``signoff run`` of this change).
    * - Knots outran the points: 12 kept rows against 15 coefficients gave predictions off by
        orders of magnitude and wrong stop times.
      - minor
@@ -245,3 +252,13 @@ under three BLAS kernels and replayed the sampler's fits to show each case.
      - minor
      - Both messages fail the deck like an error line.
      - ``tests/test_runner.py`` (both lines fail the deck).
+   * - Eight held-out points per arc do not cover the range. In a six-cell run at tt the mux2i_1
+       A0 to Y surrogate (A1=0 S=0, input rise) missed ngspice by up to 21.1 ps (1.60 times the
+       bound) between slews of 0.59 and 1.1 ns and loads of 8 and 15 fF, where the sampler had put
+       no point after 64; our check passed the arc and signoff's arcs check failed it (253.5 ps
+       against 236.7 ps at 937.7 ps and 7.971 fF).
+     - serious
+     - Not fixed. mux2i_1 is left out of the CI sample and stands on the pending list with the
+       measured error until the sampler covers such regions (the picks follow the predicted LOO
+       change, which stays small in a gap whose neighbours fit well).
+     - The pending row of mux2i_1 at tt; signoff's arcs check on every written arc.

@@ -15,8 +15,8 @@ later and stand on the pending list (`signoff/pending`) until they are built.
 
 The tools in the table below must be on `PATH` and the sky130A kit must be installed under
 `$PDK_ROOT` before anything else, with Python 3.11 as `python3` and its `venv` module. Then run
-the main job on the default sample (inv_1 and nand2_4 at tt). It prints a line per arc and
-sampling round, a summary per arc and the path of the Liberty it wrote,
+the main job on the default sample (inv_1, nor2_8, nand2_4, a22oi_2 and fa_1 at tt). It prints a
+line per arc and sampling round, a summary per arc and the path of the Liberty it wrote,
 `build/lib/tt/effort_tt.lib`:
 
     make characterise
@@ -29,9 +29,12 @@ Both create a virtual environment in `.venv` first and install into it the exact
 versions of `requirements.lock`, then nudge itself. `make lock` regenerates the lock file from
 `pyproject.toml` in a fresh virtual environment; commit the result.
 
-CI runs `.ci/run`, which also re-extracts the six first cells, characterises the CI sample with
-two workers, characterises it again under another BLAS kernel and compares the two runs, runs
-the sign-off, writes the reference report and prints the pending list.
+CI runs `.ci/run`. Besides the tests it re-extracts the six first cells, characterises the CI
+sample with two workers, characterises it again under another BLAS kernel and compares the two
+runs (`.ci/kernel`), characterises inv_1 and nand2_4 with one and with two workers and empty
+caches and compares the Liberty byte for byte (`.ci/identity`), writes the sampling report, runs
+the sign-off with its fault, measures our decks against signoff's (`nudge budget`), writes the
+reference report and prints the pending list.
 
 Stage times of one `.ci/run` on a fresh clone on this machine (8 cores), with two workers:
 
@@ -75,6 +78,9 @@ on and off the grid, and compares the tables with the kit's. Only a last line of
 | `nudge extract [--check] [CELL ...]` | re-extracts cells with Magic into `tests/cases/extracted/` and checks them with netgen; `--check` fails when a fresh netlist differs from the committed one or netgen finds no unique match |
 | `nudge arcs [CELL ...]` | truth table, function string, arcs and side states from a DC sweep (default: the first cells) |
 | `nudge characterise [CELL ...]` | samples every arc, checks held-out points, measures pin capacitance and writes Liberty, the surrogate model file and a summary (default: the corner's CI sample) |
+| `nudge verify [CELL ...]` | judges the model file again: held-out points simulated afresh and every sampled node, through the surrogate and the written tables; fails on a miss that is not listed and on a listed miss that passes |
+| `nudge budget` | runs three points of signoff's arcs check through our decks and compares with signoff's values against the 1.5 % or 0.5 ps share; writes `reports/budget_CORNER.md` |
+| `nudge report-sampling` | writes `reports/sampling_CORNER.md`, points, dropped rows and held-out worst per arc, from the summary of the last characterisation |
 | `nudge compare-models FIRST SECOND` | compares two model files: the sampler's decisions exactly, table values, axes and pin capacitances within 1e-6 relative; names the first difference |
 | `nudge report-reference` | writes `reports/reference_CORNER.md`, our tables against the kit's, from signoff's reference csv |
 
@@ -83,12 +89,15 @@ on and off the grid, and compares the tables with the kit's. Only a last line of
 | `--build DIR` | every command (given before it) | build folder, default `build` or `$NUDGE_BUILD` |
 | `--cache DIR` | every command (given before it) | ngspice result cache, default `BUILD/cache` |
 | `-h`, `--help` | every command | prints the command's options |
-| `--corner NAME` | arcs, characterise, report-reference | process corner, `tt` (default) or `ss` |
-| `--workers N` | arcs, characterise | ngspice runs at once, at least 1 (default: the machine's cores) |
-| `--no-cache` | arcs, characterise | simulates every deck afresh |
+| `--corner NAME` | arcs, characterise, verify, budget, report-sampling, report-reference | process corner, `tt` (default) or `ss` |
+| `--workers N` | arcs, characterise, verify, budget | ngspice runs at once, at least 1 (default: the machine's cores) |
+| `--no-cache` | arcs, characterise, verify, budget | simulates every deck afresh |
 | `--cap N` | characterise | point cap per arc, at least 9 (the 3x3 seed grid), default 64 |
-| `--held-out N` | characterise | held-out points per arc, at least 1, default 8 |
-| `--pending FILE` | characterise | list of unmet figures whose miss rows must match the measured misses, default `signoff/pending` |
+| `--held-out N` | characterise, verify | held-out points per arc, at least 1, default 8 |
+| `--pending FILE` | characterise, verify | list of unmet figures whose miss rows must match the measured misses, default `signoff/pending` |
+| `--model FILE` | verify | model file, default `BUILD/lib/CORNER/effort_CORNER.surrogate.json` |
+| `--signoff-report FILE` | budget | signoff's report, default `BUILD/signoff/effort/report.json` |
+| `--out FILE` | budget, report-sampling | report file |
 | `--check` | extract | compares fresh netlists with the committed ones instead of writing them |
 
 A command that fails prints one line starting with `nudge:` and exits non-zero (2 for a bad
@@ -132,15 +141,21 @@ corner to extrapolation. The design's runs that bear on this, all at tt:
 The fit is made in ln(d + s/1.2), the delay from the start of the input ramp, which stays
 positive through zero. An output that crosses at or before the start of the input ramp is not
 a negative delay but a measurement error, and the run stops on it after one rerun. In the CI
-sample run of this change, 5 negative delays were kept (inv_1 A to Y 3, nand2_4 A to Y 2) and
-no slew row was dropped.
+sample run of this change, 10 negative delays were kept (inv_1 A to Y 3, nor2_8 B to Y 5,
+nand2_4 A to Y 2) and no slew row was dropped (`reports/sampling_tt.md`).
 
 ## Known weaknesses
 
-Every arc of the CI sample runs to the 64-point cap: the sampler's stop rule (2 % of the peak,
-and 2.5 % or 1 ps at every point) is not met before it, because the leave-one-out error at the
-range's corners stays large. The written arcs still meet 5 % or 2 ps at their held-out points
-and sampled nodes.
+Twelve of the 15 arcs of the CI sample stop at the 64-point cap: the sampler's stop rule (2 % of the
+peak, and 2.5 % or 1 ps at every point) is not met before it, because the leave-one-out error at
+the range's corners stays large (`reports/sampling_tt.md`). The written arcs still meet 5 % or
+2 ps at their held-out points and sampled nodes.
+
+Eight held-out points per arc do not cover the whole range. In a six-cell run the surrogate of
+mux2i_1 A0 to Y missed ngspice by up to 1.6 times the bound in a region where the sampler had put
+no point, our check passed the arc, and signoff's arcs check failed it. mux2i_1 is therefore out
+of the CI sample and stands on the pending list with its error until the sampler covers such
+regions.
 
 The non-physical slew rule only sees a slew that falls as load grows, so a high outlier at a
 middle load is kept and the good row above it is dropped
