@@ -155,7 +155,7 @@ class Runner:
         try:
             code = self.simulator.run(deck, timeout=watchdog, cwd=folder, exe_log=True)
         except subprocess.TimeoutExpired:
-            raise self._failure(folder, job, f"ran past the watchdog of {watchdog:.0f} s (20 times the "
+            raise self._failure(folder, job, f"ran past the watchdog of {watchdog:.3g} s ({WATCHDOG_FACTOR} times the "
                                              f"estimated {job.estimate_seconds:.1f} s)")
         except Exception as error:
             raise self._failure(folder, job, f"could not be started: {error}") from error

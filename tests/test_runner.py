@@ -129,6 +129,32 @@ def test_timeout_names_job(tmp_path):
     assert not entries(tmp_path)
 
 
+class Hanging:
+    """A simulator that never returns: a child process that sleeps until the watchdog ends it."""
+    started = []
+
+    @classmethod
+    def set_compatibility_mode(cls, mode):
+        pass
+
+    @classmethod
+    def run(cls, deck, timeout, cwd, exe_log):
+        cls.started.append(timeout)
+        return subprocess.run(["sleep", "600"], timeout=timeout, cwd=cwd).returncode
+
+
+def test_hanging_simulator_stops_the_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(runner, "WATCHDOG_FLOOR", 0.5)
+    monkeypatch.setattr(runner, "WATCHDOG_FACTOR", 1)
+    pool = Runner(tmp_path, simulator=Hanging)
+    message = r"hung arc: ngspice ran past the watchdog of 0.5 s \(1 times the estimated 0.1 s\)"
+    with pytest.raises(SimulationError, match=message):
+        pool.run(job("hung arc", estimate=0.1))
+    assert Hanging.started == [0.5]
+    assert not entries(tmp_path)
+    assert pool.simulated == 0
+
+
 @pytest.mark.parametrize("estimate, watchdog", [(1.0, 60.0), (10.0, 200.0)])
 def test_watchdog_value(tmp_path, estimate, watchdog):
     fake = simulator()
