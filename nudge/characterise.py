@@ -36,6 +36,11 @@ class CharacteriseError(Exception):
     pass
 
 
+def progress(text: str) -> None:
+    # flushed, so that a log file or a pipe shows each round as it ends
+    print(text, flush=True)
+
+
 def arc_bound(value):
     return np.maximum(ARC_BOUND_SHARE * np.abs(value), ARC_BOUND_NS)
 
@@ -168,7 +173,7 @@ def _pool_map(runner: Runner, function, items):
         return list(pool.map(function, items))
 
 
-def sample(runner: Runner, work: list[tuple[CellContext, ArcResult]], log=print) -> None:
+def sample(runner: Runner, work: list[tuple[CellContext, ArcResult]], log=progress) -> None:
     pending = {id(result): result.sampler.seed() for _, result in work}
     while any(pending.values()):
         batch = [(context, result, pending[id(result)]) for context, result in work if pending[id(result)]]
@@ -456,7 +461,7 @@ def capacitances(runner: Runner, context: CellContext, slew_range, load_ranges: 
 # whole cells
 
 def characterise(cells: list[str], corner_name: str, runner: Runner, cap: int, held_out: int = HELD_OUT,
-                 log=print) -> list[CellResult]:
+                 log=progress) -> list[CellResult]:
     corner = kit.corner(corner_name)
     contexts = _pool_map(runner, lambda cell: cell_context(cell, corner, runner), cells)
     results = []
