@@ -36,18 +36,22 @@ caches and compares the Liberty byte for byte (`.ci/identity`), writes the sampl
 the sign-off with its fault, measures our decks against signoff's (`nudge budget`), writes the
 reference report and prints the pending list.
 
-Stage times of one `.ci/run` on a fresh clone on this machine (8 cores), with two workers:
+Stage times of one `.ci/run` on a fresh clone on this machine (8 cores), with two workers and
+the five-cell CI sample:
 
 | Stage | Time (s) |
 |---|---|
-| setup | 96 |
-| test | 23 |
-| extract | 34 |
-| characterise | 75 |
-| kernel | 28 |
-| signoff | 6 |
-| reference | 3 |
-| total | 265 |
+| setup | 81 |
+| test | 27 |
+| extract | 31 |
+| characterise | 1020 |
+| kernel | 107 |
+| identity | 171 |
+| sampling | 1 |
+| signoff | 64 |
+| budget | 8 |
+| reference | 6 |
+| total | 1516 |
 
 ## Tools
 
@@ -119,11 +123,10 @@ distance, so last-bit differences between BLAS kernels do not change a decision.
 this: after the CI sample is characterised it runs `.ci/kernel`, which characterises it again
 under another OpenBLAS kernel type (`OPENBLAS_CORETYPE`) with numpy's dispatch held to its
 baseline (`NPY_DISABLE_CPU_FEATURES`), and `nudge compare-models` must find the same decisions
-and every written value within 1e-6 relative. In the `make characterise` and `.ci/kernel` runs
-of this change on this machine (its own SkylakeX kernel against Sandybridge, and once more
-against Haswell), the decisions were equal, the largest relative difference of a table value
-was 3.0e-13 (Sandybridge) and 5.9e-14 (Haswell), and all three Liberty files were
-byte-identical.
+and every written value within 1e-6 relative. In the `.ci/run` of this change on a fresh clone
+(this machine's SkylakeX kernel against Sandybridge, on the five-cell CI sample) the decisions
+were equal, the largest relative difference of a table value was 3.0e-13, and the two Liberty
+files were byte-identical. A run of inv_1 and nand2_4 under Haswell agreed as well (5.9e-14).
 
 ## Negative delays
 
