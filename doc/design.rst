@@ -72,6 +72,18 @@ Once every fit has spare rows, a candidate's score is its predicted leave-one-ou
 its point bound, the largest over the arc's surfaces. These scores come from measured values
 and tie only by chance.
 
+The last of each round's four picks is not scored. It is the free node farthest, in whole grid
+steps, from every sampled point and from the round's other picks, with ties to the lower slew
+index, then load index. The LOO change stays small in a gap whose neighbours fit well, so picks
+by score alone can leave such a gap empty until the cap. In a six-cell run at tt that is what
+happened to mux2i_1 A0 to Y: the sampler put no point between slews of 0.59 and 1.1 ns and loads
+of 8 and 15 fF, the eight held-out points fell elsewhere, and the surrogate missed ngspice there
+by up to 1.60 times the bound, which signoff's arcs check found at one table node. A 33 x 33
+ngspice grid of that arc (both states and edges, 4,356 transients through our decks) found 98
+points over the bound on the delay and slew surfaces of that run. With the farthest-node pick and
+the same 64-point cap, the same grid found none, the worst at 0.72 times the bound. The cost is
+one of four picks a round that no longer follows the score.
+
 The model file records every decision of each arc: per round the point count, the knot count,
 whether a knot was added, whether the stop rule held, whether the fits were saturated, the
 dropped rows per surface and the picks. It also holds the written tables at full precision
@@ -166,9 +178,7 @@ senses or one surface per state, edge and quantity is refused.
 The CI sample
 -------------
 
-The CI sample at tt is inv_1, nor2_8, nand2_4, a22oi_2 and fa_1. mux2i_1 is left out because its
-A0 to Y surrogate misses in a region that neither the sampler's points nor the eight held-out
-points reached (see the design review table), and stands on the pending list with its error.
+The CI sample at tt is the six first cells: inv_1, nor2_8, nand2_4, a22oi_2, mux2i_1 and fa_1.
 
 Misses and the pending list
 ---------------------------

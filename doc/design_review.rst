@@ -258,7 +258,9 @@ comes from a run of the six first cells and signoff's arcs check on it.
        no point after 64; our check passed the arc and signoff's arcs check failed it (253.5 ps
        against 236.7 ps at 937.7 ps and 7.971 fF).
      - serious
-     - Not fixed. mux2i_1 is left out of the CI sample and stands on the pending list with the
-       measured error until the sampler covers such regions (the picks follow the predicted LOO
-       change, which stays small in a gap whose neighbours fit well).
-     - The pending row of mux2i_1 at tt; signoff's arcs check on every written arc.
+     - The last pick of every round is the free node farthest from all taken points, because the
+       predicted LOO change stays small in a gap whose neighbours fit well. A 33 x 33 ngspice grid
+       of the arc found 98 points over the bound with the old picks and none with the new ones
+       (worst 0.72 times the bound), at the same 64-point cap.
+     - ``tests/test_sampler.py`` (the farthest pick and its ties); the 33 x 33 probe recorded in
+       "Design as built"; mux2i_1 back in the CI sample under signoff's arcs check.

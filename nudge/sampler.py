@@ -18,6 +18,7 @@ GRID = 17
 SEED = (0, GRID // 2, GRID - 1)
 CAP = 64
 BATCH = 4
+EXPLORE = 1
 MAX_KNOTS = 3
 SPARE_ROWS = 4
 
@@ -212,6 +213,25 @@ class Sampler:
                 break
         return picked
 
+    def farthest(self, taken: set) -> list[tuple[int, int]]:
+        """The free node farthest from every taken point, in whole grid steps; ties to the lower
+        slew index, then load index."""
+        free = [(i, j) for i in range(GRID) for j in range(GRID) if (i, j) not in taken]
+        if not free:
+            return []
+        return [max(free, key=lambda c: (grid_distance(c, taken), -c[0], -c[1]))]
+
+    def batch_points(self, count: int) -> list[tuple[int, int]]:
+        """A round's picks: the largest predicted LOO errors, and the last EXPLORE picks by grid
+        distance, because the LOO change stays small in a gap whose neighbours fit well."""
+        batch = self.pick(max(count - EXPLORE, 0))
+        while len(batch) < count:
+            far = self.farthest(set(self.points) | set(batch))
+            if not far:
+                break
+            batch += far
+        return batch
+
     def next_points(self) -> list[tuple[int, int]]:
         """Fit, test the stop rule, grow the knots, and return the next batch ([] when done)."""
         self.rounds += 1
@@ -235,7 +255,7 @@ class Sampler:
             self.done, self.reason = True, "point cap"
             entry["picks"] = []
             return []
-        batch = self.pick(min(self.batch, room))
+        batch = self.batch_points(min(self.batch, room))
         entry["picks"] = [list(p) for p in batch]
         if not batch:
             self.done, self.reason = True, "no candidate left"

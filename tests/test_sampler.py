@@ -165,6 +165,33 @@ def test_saturated_seed_picks_the_cell_middles():
     assert sampler.pick(4) == [(4, 4), (4, 12), (12, 4), (12, 12)]
 
 
+def test_last_pick_of_a_round_is_the_farthest_free_node(monkeypatch):
+    sampler = new_sampler()
+    measure(sampler, [(i, j) for i in (0, 4, 8, 12, 16) for j in (0, 4, 8, 12, 16)])
+    sampler.refit()
+    assert not sampler.saturated()
+    scored(monkeypatch, {(5, 5): 3.0, (9, 9): 2.0, (13, 13): 1.0, (14, 2): 0.5})
+    batch = sampler.batch_points(4)
+    assert batch[:3] == [(5, 5), (9, 9), (13, 13)]
+    # (2, 2) is one of the free nodes at distance 8 from every taken point; it has the lowest index
+    assert batch[3] == (2, 2)
+    assert grid_distance((2, 2), set(sampler.points) | set(batch[:3])) == 8
+
+
+@pytest.mark.parametrize("taken, farthest", [({(0, 0)}, (16, 16)), ({(16, 16)}, (0, 0)),
+                                             ({(0, 16), (16, 0)}, (0, 0))])
+def test_farthest_node_ties_fall_to_the_lower_index(taken, farthest):
+    assert new_sampler().farthest(taken) == [farthest]
+
+
+def test_one_point_round_is_the_farthest_node(monkeypatch):
+    sampler = new_sampler()
+    measure(sampler, [(i, j) for i in (0, 4, 8, 12, 16) for j in (0, 4, 8, 12, 16)])
+    sampler.refit()
+    scored(monkeypatch, {(5, 5): 3.0})
+    assert sampler.batch_points(1) == [(2, 2)]
+
+
 def test_grid_distance_is_to_the_nearest_point():
     assert grid_distance((4, 4), [(0, 0), (8, 8), (5, 6)]) == 5
     assert grid_distance((4, 4), [(5, 6), (0, 0), (8, 8)]) == 5

@@ -15,7 +15,7 @@ later and stand on the pending list (`signoff/pending`) until they are built.
 
 The tools in the table below must be on `PATH` and the sky130A kit must be installed under
 `$PDK_ROOT` before anything else, with Python 3.11 as `python3` and its `venv` module. Then run
-the main job on the default sample (inv_1, nor2_8, nand2_4, a22oi_2 and fa_1 at tt). It prints a
+the main job on the default sample (the six first cells at tt). It prints a
 line per arc and sampling round, a summary per arc and the path of the Liberty it wrote,
 `build/lib/tt/effort_tt.lib`:
 
@@ -144,21 +144,21 @@ corner to extrapolation. The design's runs that bear on this, all at tt:
 The fit is made in ln(d + s/1.2), the delay from the start of the input ramp, which stays
 positive through zero. An output that crosses at or before the start of the input ramp is not
 a negative delay but a measurement error, and the run stops on it after one rerun. In the CI
-sample run of this change, 10 negative delays were kept (inv_1 A to Y 3, nor2_8 B to Y 5,
+sample run of this change, 8 negative delays were kept (inv_1 A to Y 2, nor2_8 B to Y 4,
 nand2_4 A to Y 2) and no slew row was dropped (`reports/sampling_tt.md`).
 
 ## Known weaknesses
 
-Twelve of the 15 arcs of the CI sample stop at the 64-point cap: the sampler's stop rule (2 % of the
+14 of the 18 arcs of the CI sample stop at the 64-point cap: the sampler's stop rule (2 % of the
 peak, and 2.5 % or 1 ps at every point) is not met before it, because the leave-one-out error at
 the range's corners stays large (`reports/sampling_tt.md`). The written arcs still meet 5 % or
 2 ps at their held-out points and sampled nodes.
 
-Eight held-out points per arc do not cover the whole range. In a six-cell run the surrogate of
-mux2i_1 A0 to Y missed ngspice by up to 1.6 times the bound in a region where the sampler had put
-no point, our check passed the arc, and signoff's arcs check failed it. mux2i_1 is therefore out
-of the CI sample and stands on the pending list with its error until the sampler covers such
-regions.
+Eight held-out points per arc do not cover the whole range, so they cannot prove a surrogate
+between them. Before the last pick of each round went to the farthest free node, the surrogate
+of mux2i_1 A0 to Y missed ngspice by up to 1.6 times the bound in a region where the sampler had
+put no point; our check passed the arc and only signoff's arcs check failed it. A dense probe of
+that arc now finds no point over the bound, but no check of ours covers every arc that densely.
 
 The non-physical slew rule only sees a slew that falls as load grows, so a high outlier at a
 middle load is kept and the good row above it is dropped
