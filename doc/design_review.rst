@@ -84,7 +84,9 @@ comes from a run of the six first cells and signoff's arcs check on it.
      - A knot is added only when the fit stays full rank with at least 4 more kept rows than
        coefficients. While any point has leverage 1, stop times come from the nearest measured
        point.
-     - ``tests/test_sampler.py`` (a knot refused one row short, the stop-time source).
+     - ``tests/test_sampler.py`` (a knot refused one row short, the stop-time source, found in
+       whole grid steps with ties to the lower index); ``tests/test_surrogate.py`` (leverage 1
+       judged on the rows without the penalty).
    * - A hung or crashed ngspice had no limit, and a time limit hit only on a slow machine would
        change the written library.
      - minor
