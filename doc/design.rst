@@ -74,15 +74,20 @@ and tie only by chance.
 
 The last of each round's four picks is not scored. It is the free node farthest, in whole grid
 steps, from every sampled point and from the round's other picks, with ties to the lower slew
-index, then load index. The LOO change stays small in a gap whose neighbours fit well, so picks
+index, then load index, and like every pick of a round it keeps more than one grid step from
+the others. A short round near the cap also ends with its farthest pick (with room for one point
+that is the only pick), and a round whose free nodes all touch its picks ends short. The LOO change stays small in a gap whose neighbours fit well, so picks
 by score alone can leave such a gap empty until the cap. In a six-cell run at tt that is what
 happened to mux2i_1 A0 to Y: the sampler put no point between slews of 0.59 and 1.1 ns and loads
 of 8 and 15 fF, the eight held-out points fell elsewhere, and the surrogate missed ngspice there
 by up to 1.60 times the bound, which signoff's arcs check found at one table node. A 33 x 33
-ngspice grid of that arc (both states and edges, 4,356 transients through our decks) found 98
-points over the bound on the delay and slew surfaces of that run. With the farthest-node pick and
-the same 64-point cap, the same grid found none, the worst at 0.72 times the bound. The cost is
-one of four picks a round that no longer follows the score.
+ngspice grid of that arc (both states and edges, 4,356 transients through our decks, run by a
+probe script that is not part of the project) found 98 surface values over the bound, out of the
+eight delay and slew surfaces of that run. With the farthest-node pick and the same 64-point cap,
+the same grid found none, the worst at 0.72 times the bound. A second reading of the change
+repeated the probe with its own script and found 101 values over the bound at 42 grid points
+before the change and none after it (worst 0.73 times the bound on the surrogate, 0.62 times on
+the written table). The cost is one of four picks a round that no longer follows the score.
 
 The model file records every decision of each arc: per round the point count, the knot count,
 whether a knot was added, whether the stop rule held, whether the fits were saturated, the

@@ -17,8 +17,10 @@ The six rows from the one on the changed delay rule onward are the findings of t
 the design change that keeps negative delays and makes the sampler's decisions independent of
 the BLAS kernel. The last four rows come from a review of the built change, by a reviewer who
 saw only the specification, the design and "Design as built", and who ran the characterisation
-under three BLAS kernels and replayed the sampler's fits to show each case. The very last row
-comes from a run of the six first cells and signoff's arcs check on it.
+under three BLAS kernels and replayed the sampler's fits to show each case. The row on eight
+held-out points comes from a run of the six first cells and signoff's arcs check on it, and the
+last three rows from a review of the farthest-node pick that fixed it, by a reviewer who saw only
+the specification, the design and "Design as built".
 
 .. list-table::
    :header-rows: 1
@@ -266,3 +268,20 @@ comes from a run of the six first cells and signoff's arcs check on it.
        (worst 0.72 times the bound), at the same 64-point cap.
      - ``tests/test_sampler.py`` (the farthest pick and its ties); the 33 x 33 probe recorded in
        "Design as built"; mux2i_1 back in the CI sample under signoff's arcs check.
+   * - Once the grid fills up (a user cap of 120), the farthest free node can lie one diagonal
+       step from a pick of the same round, against the spacing rule.
+     - minor
+     - The farthest pick skips nodes within one step of the round's picks, and the round ends
+       short when none is left. The default cap of 64 never reaches this.
+     - ``tests/test_sampler.py`` (a farthest pick next to a round pick is refused).
+   * - Short rounds near the cap were not described: with room for one point the only pick is
+       the farthest node.
+     - minor
+     - "Design as built" now states it.
+     - ``tests/test_sampler.py`` (a one-point round).
+   * - The probe behind the farthest-node pick is not a command of the project, and its count
+       named points where it counted surface values.
+     - minor
+     - The text now names values, says that the probe script is not part of the project, and
+       gives the second reading's own figures beside ours. No command repeats it.
+     - "Design as built", section on sampler decisions.

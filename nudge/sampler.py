@@ -213,20 +213,23 @@ class Sampler:
                 break
         return picked
 
-    def farthest(self, taken: set) -> list[tuple[int, int]]:
-        """The free node farthest from every taken point, in whole grid steps; ties to the lower
-        slew index, then load index."""
-        free = [(i, j) for i in range(GRID) for j in range(GRID) if (i, j) not in taken]
+    def farthest(self, taken: set, round_picks=()) -> list[tuple[int, int]]:
+        """The free node farthest from every taken point, in whole grid steps, and more than one
+        step from each pick of the round; ties to the lower slew index, then load index."""
+        free = [(i, j) for i in range(GRID) for j in range(GRID) if (i, j) not in taken
+                and all(max(abs(i - p[0]), abs(j - p[1])) > 1 for p in round_picks)]
         if not free:
             return []
         return [max(free, key=lambda c: (grid_distance(c, taken), -c[0], -c[1]))]
 
     def batch_points(self, count: int) -> list[tuple[int, int]]:
         """A round's picks: the largest predicted LOO errors, and the last EXPLORE picks by grid
-        distance, because the LOO change stays small in a gap whose neighbours fit well."""
+        distance, because the LOO change stays small in a gap whose neighbours fit well. A short
+        round (near the cap) also ends with its farthest pick, and a round whose free nodes all
+        touch its picks ends short."""
         batch = self.pick(max(count - EXPLORE, 0))
         while len(batch) < count:
-            far = self.farthest(set(self.points) | set(batch))
+            far = self.farthest(set(self.points) | set(batch), batch)
             if not far:
                 break
             batch += far

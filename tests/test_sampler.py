@@ -184,6 +184,13 @@ def test_farthest_node_ties_fall_to_the_lower_index(taken, farthest):
     assert new_sampler().farthest(taken) == [farthest]
 
 
+def test_farthest_pick_keeps_the_round_spacing():
+    sampler = new_sampler()
+    taken = {(i, j) for i in range(GRID) for j in range(GRID)} - {(5, 1), (9, 9)}
+    assert sampler.farthest(taken, [(6, 0)]) == [(9, 9)]
+    assert sampler.farthest(taken | {(9, 9)}, [(6, 0)]) == []
+
+
 def test_one_point_round_is_the_farthest_node(monkeypatch):
     sampler = new_sampler()
     measure(sampler, [(i, j) for i in (0, 4, 8, 12, 16) for j in (0, 4, 8, 12, 16)])
