@@ -37,21 +37,21 @@ the sign-off with its fault, measures our decks against signoff's (`nudge budget
 reference report and prints the pending list.
 
 Stage times of one `.ci/run` on a fresh clone on this machine (8 cores), with two workers and
-the five-cell CI sample:
+the six-cell CI sample:
 
 | Stage | Time (s) |
 |---|---|
-| setup | 81 |
+| setup | 80 |
 | test | 27 |
-| extract | 31 |
-| characterise | 1020 |
-| kernel | 107 |
-| identity | 171 |
+| extract | 30 |
+| characterise | 1004 |
+| kernel | 111 |
+| identity | 149 |
 | sampling | 1 |
-| signoff | 64 |
+| signoff | 49 |
 | budget | 8 |
-| reference | 6 |
-| total | 1516 |
+| reference | 5 |
+| total | 1465 |
 
 ## Tools
 
@@ -124,9 +124,10 @@ this: after the CI sample is characterised it runs `.ci/kernel`, which character
 under another OpenBLAS kernel type (`OPENBLAS_CORETYPE`) with numpy's dispatch held to its
 baseline (`NPY_DISABLE_CPU_FEATURES`), and `nudge compare-models` must find the same decisions
 and every written value within 1e-6 relative. In the `.ci/run` of this change on a fresh clone
-(this machine's SkylakeX kernel against Sandybridge, on the five-cell CI sample) the decisions
-were equal, the largest relative difference of a table value was 3.0e-13, and the two Liberty
-files were byte-identical. A run of inv_1 and nand2_4 under Haswell agreed as well (5.9e-14).
+(this machine's SkylakeX kernel against Sandybridge, on the six-cell CI sample) the decisions
+were equal, the largest relative difference of a table value was 3.7e-12, and the two Liberty
+files were byte-identical. An earlier run of inv_1 and nand2_4 under Haswell agreed as well
+(5.9e-14).
 
 ## Negative delays
 
