@@ -121,6 +121,14 @@ def _worst_ratios(r) -> tuple[float, float]:
     return held, node
 
 
+def _against_pending(listed, corner: str, cells: list[str], measured: dict) -> int:
+    from . import pending
+    problems = pending.compare_misses(listed, corner, cells, measured)
+    for problem in problems:
+        print(f"nudge: {problem}", file=sys.stderr)
+    return 1 if problems else 0
+
+
 def command_characterise(args) -> int:
     from . import characterise, liberty, pending, surrogate
     from .runner import ngspice_version
@@ -174,10 +182,7 @@ def command_characterise(args) -> int:
     print(f"decks simulated {runner.simulated}, taken from the cache {runner.cached}")
     print(f"Liberty written: {lib_path}")
 
-    problems = pending.compare_misses(listed, args.corner, cells, measured)
-    for problem in problems:
-        print(f"nudge: {problem}", file=sys.stderr)
-    return 1 if problems else 0
+    return _against_pending(listed, args.corner, cells, measured)
 
 
 def command_verify(args) -> int:
@@ -203,10 +208,7 @@ def command_verify(args) -> int:
         print(f"MISS {key}: {text}")
     print(f"decks simulated {runner.simulated}, taken from the cache {runner.cached}")
 
-    problems = pending.compare_misses(listed, args.corner, cells, measured)
-    for problem in problems:
-        print(f"nudge: {problem}", file=sys.stderr)
-    return 1 if problems else 0
+    return _against_pending(listed, args.corner, cells, measured)
 
 
 def command_report_sampling(args) -> int:

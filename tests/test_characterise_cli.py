@@ -80,7 +80,7 @@ def test_missing_pending_list_fails_before_any_run(monkeypatch, tmp_path, capsys
 # nudge verify
 
 @pytest.fixture
-def verified(monkeypatch, tmp_path):
+def verify_run(monkeypatch, tmp_path):
     def run(ratio, pending_text):
         results = fake_results(ratio)
         arc = results[0].arcs[0]
@@ -94,30 +94,30 @@ def verified(monkeypatch, tmp_path):
     return run
 
 
-def test_verify_fails_on_an_unlisted_miss_and_names_it(verified, capsys):
-    assert verified(1.01, "# nothing listed\n") == 1
+def test_verify_fails_on_an_unlisted_miss_and_names_it(verify_run, capsys):
+    assert verify_run(1.01, "# nothing listed\n") == 1
     captured = capsys.readouterr()
     assert f"MISS {KEY}: 3.03 ps" in captured.out
     assert f"{KEY} misses and is not listed" in captured.err
 
 
-def test_verify_fails_on_a_listed_miss_that_passes(verified, capsys):
-    assert verified(0.99, f"{KEY}  3.03 ps at 0.2 ns\n") == 1
+def test_verify_fails_on_a_listed_miss_that_passes(verify_run, capsys):
+    assert verify_run(0.99, f"{KEY}  3.03 ps at 0.2 ns\n") == 1
     assert "now passes" in capsys.readouterr().err
 
 
-def test_verify_passes_when_the_list_agrees(verified):
-    assert verified(1.01, f"{KEY}  3.03 ps at 0.2 ns\n") == 0
-    assert verified(0.99, "# nothing listed\n") == 0
+def test_verify_passes_when_the_list_agrees(verify_run):
+    assert verify_run(1.01, f"{KEY}  3.03 ps at 0.2 ns\n") == 0
+    assert verify_run(0.99, "# nothing listed\n") == 0
 
 
-def test_verify_fails_without_a_pending_list(verified, capsys):
-    assert verified(0.99, None) == 1
+def test_verify_fails_without_a_pending_list(verify_run, capsys):
+    assert verify_run(0.99, None) == 1
     assert "pending list not found" in capsys.readouterr().err
 
 
-def test_verify_fails_on_a_garbled_pending_list(verified, capsys):
-    assert verified(0.99, "miss-without-a-reason\n") == 1
+def test_verify_fails_on_a_garbled_pending_list(verify_run, capsys):
+    assert verify_run(0.99, "miss-without-a-reason\n") == 1
     assert "a row is a key" in capsys.readouterr().err
 
 
