@@ -407,6 +407,7 @@ def _model_arc(arc: logic.Arc, data: dict, where: str) -> ArcResult:
         result.table_loads = np.array(table["index_2"], dtype=float)
         result.tables = {(sense, name): np.array(values, dtype=float)
                          for sense, named in table["values"].items() for name, values in named.items()}
+        result.grid_errors = {sense: float(ratio) for sense, ratio in table["grid_ratio"].items()}
     except (KeyError, TypeError, ValueError) as error:
         raise CharacteriseError(f"{where}: the model file is garbled ({type(error).__name__}: {error})") from None
     for sense in arc.senses:

@@ -271,6 +271,16 @@ def test_model_file_gives_back_what_was_judged(tmp_path, monkeypatch):
         assert np.array_equal(back.tables[key], table)
     for key, surface in result.played.items():
         assert float(back.played[key].predict(0.3, 0.02)) == float(surface.predict(0.3, 0.02))
+    assert back.grid_errors == result.grid_errors and set(back.grid_errors) == {NEGATIVE}
+
+
+def test_grid_miss_of_the_model_file_is_a_miss_of_verify(tmp_path, monkeypatch):
+    def over(data):
+        data["cells"][0]["arcs"][0]["table"]["grid_ratio"]["negative_unate"] = 1.2
+    path, _ = model_file(tmp_path, monkeypatch, over)
+    [(_, back)] = characterise.results_from_model(path, [CELL], "tt", None)
+    back.held_out = [{"sense": NEGATIVE, "ratio": 0.5, "what": "delay"}]
+    assert back.missed == [NEGATIVE]
 
 
 @pytest.mark.parametrize("damage, message", [
