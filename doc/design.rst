@@ -41,10 +41,11 @@ surfaces as rebuilt from the model file's text.
 Leverage 1 is judged on the sampled rows without the penalty. A point has leverage 1 there
 when leaving it out lowers the rank of the rows, and its LOO error is then undefined and counts
 as infinite. While the rows are short of full rank every point counts. The penalised
-leverage cannot tell these points apart: with the 1e-8 penalty an interpolating point sits
-between 1 - 1.7e-5 and 1 - 2.2e-6, a point that does not interpolate can sit at 1 - 1.15e-6
-(nand2_4 A to Y, 33 points), and a point that alone reaches one basis function with a weight
-of 6e-5 sits near 0.3. Rank and leverage use fixed margins (a singular value below 1e-9 of the
+leverage cannot tell these points apart. The review of this change replayed every round's fits
+of a ``nudge characterise`` run of inv_1 and nand2_4 at tt (before this rule) and found, with the
+1e-8 penalty, interpolating points between 1 - 1.7e-5 and 1 - 2.2e-6 and a point that does not
+interpolate at 1 - 1.15e-6 (nand2_4 A to Y, 33 points). In a made-up 1-knot case a point that
+alone reaches one basis function with a weight of 6e-5 sits near 0.3. Rank and leverage use fixed margins (a singular value below 1e-9 of the
 largest is zero, a leverage above 1 - 1e-9 is 1), because in exact arithmetic these are zero
 and one, and the last-bit differences between kernels are near 1e-16.
 

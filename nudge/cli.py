@@ -121,6 +121,15 @@ def _worst_ratios(r) -> tuple[float, float]:
     return held, node
 
 
+def _cells_and_list(args) -> tuple[list[str], list]:
+    """The cells to judge (default: the corner's CI sample) and the pending list, read before any run."""
+    from . import pending
+    cells = checked_cells(args.cells or ci_sample(args.corner))
+    if not cells:
+        raise NetlistError(f"no cells given and no CI sample at {args.corner}")
+    return cells, pending.read(args.pending)
+
+
 def _against_pending(listed, corner: str, cells: list[str], measured: dict) -> int:
     from . import pending
     problems = pending.compare_misses(listed, corner, cells, measured)
@@ -130,13 +139,9 @@ def _against_pending(listed, corner: str, cells: list[str], measured: dict) -> i
 
 
 def command_characterise(args) -> int:
-    from . import characterise, liberty, pending, surrogate
+    from . import characterise, liberty, surrogate
     from .runner import ngspice_version
-    cells = checked_cells(args.cells or ci_sample(args.corner))
-    if not cells:
-        print(f"nudge: no cells given and no CI sample at {args.corner}", file=sys.stderr)
-        return 2
-    listed = pending.read(args.pending)
+    cells, listed = _cells_and_list(args)
     runner = _runner(args)
     results = characterise.characterise(cells, args.corner, runner, args.cap, args.held_out)
 
@@ -165,9 +170,9 @@ def command_characterise(args) -> int:
     print()
     print(f"{'arc':40} {'points':>6} {'knots':>5} {'dropped':>7} {'negative':>8} {'table':>5} "
           f"{'held-out worst':>16} {'node worst':>12}  written")
-    for row in rows:
-        held = max(row["worst"]["held-out/surrogate"]["ratio"], row["worst"]["held-out/table"]["ratio"])
-        node = max(row["worst"]["sampled node/surrogate"]["ratio"], row["worst"]["sampled node/table"]["ratio"])
+    arcs = [r for cell_result in results for r in cell_result.arcs]
+    for row, r in zip(rows, arcs):
+        held, node = _worst_ratios(r)
         print(f"{row['arc']:40} {row['points']:>6} {row['knots']:>5} {row['dropped']:>7} "
               f"{row['negative_delays_kept']:>8} {row['table']:>5}{held:>15.2f}x {node:>11.2f}x  "
               f"{'yes' if row['written'] else 'NO'}")
@@ -176,7 +181,7 @@ def command_characterise(args) -> int:
           f"rows dropped as non-physical: {sum(row['dropped'] for row in rows)}; "
           f"negative delays, kept: {sum(row['negative_delays_kept'] for row in rows)}")
     print("held-out and node errors are given as a multiple of the bound (5 % or 2 ps, whichever is larger)")
-    measured = measured_misses([r for cell_result in results for r in cell_result.arcs], args.corner)
+    measured = measured_misses(arcs, args.corner)
     for key, text in measured.items():
         print(f"MISS {key}: {text}; the arc is left out of the Liberty")
     print(f"decks simulated {runner.simulated}, taken from the cache {runner.cached}")
@@ -186,12 +191,8 @@ def command_characterise(args) -> int:
 
 
 def command_verify(args) -> int:
-    from . import characterise, pending
-    cells = checked_cells(args.cells or ci_sample(args.corner))
-    if not cells:
-        print(f"nudge: no cells given and no CI sample at {args.corner}", file=sys.stderr)
-        return 2
-    listed = pending.read(args.pending)
+    from . import characterise
+    cells, listed = _cells_and_list(args)
     path = Path(args.model) if args.model else _build(args) / "lib" / args.corner / f"effort_{args.corner}.surrogate.json"
     runner = _runner(args)
     work = characterise.results_from_model(path, cells, args.corner, runner)
