@@ -9,7 +9,7 @@ NUDGE_HERE = PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m nudge.cli
 
 LOCK_VENV = build/lock-venv
 
-.PHONY: setup lock characterise sample test check-extract verify fault-model signoff pending clean
+.PHONY: setup lock characterise sample test check-extract verify fault-model effort playback signoff pending clean
 
 setup: $(VENV)/.installed
 
@@ -52,6 +52,13 @@ verify:
 # failed run leaves the copied model files, which verify passes, so it cannot pass for a catch.
 fault-model:
 	$(NUDGE_HERE) characterise --corner $(CORNER) --workers $(WORKERS) $(CELLS) || test $$? -eq 1
+
+# logical effort from the model file; playback simulates the stage delays and the second methods
+effort:
+	$(NUDGE_HERE) effort --corner $(CORNER) $(CELLS)
+
+playback:
+	$(NUDGE_HERE) effort --corner $(CORNER) --workers $(WORKERS) --playback $(CELLS)
 
 check-extract: setup
 	$(NUDGE) extract --check

@@ -2,6 +2,6 @@
 alter @vin[pulse] = [ {v_start} {v_end} {start} {ramp} {ramp} 1 2 ]
 {side_alters}
 tran {max_step} {stop} 0 {max_step}
-meas tran charge integ i(vin) from=0 to={stop}
+meas tran charge integ i(vin) from={start} to={ramp_end}
 echo "row {index} $&charge"
 destroy all

@@ -194,3 +194,140 @@ for both the surrogate and the written table, and by the table grid rule above. 
 Liberty whole. ``nudge characterise`` compares its misses with the ``miss:`` rows of the
 pending list for the cells it ran and fails on a miss that is not listed or a listed miss that
 passes.
+
+Pin capacitance
+---------------
+
+An input's capacitance is the charge drawn from its source from the start to the end of the
+input ramp, over the swing, with the outputs loaded at the middle of their range and the input
+at the middle slew, averaged over the side states that sensitise the pin. The first build
+integrated until the end of the transient. Charge is conserved over a full swing, so that gave
+equal rise and fall values (inv_1 A 2.4231 fF and 2.4230 fF), and it counted the Miller charge
+that flows back while the output finishes its swing after the input has settled, which no
+driver's delay sees. A probe of three pins at 0.1 ns (inv_1 driving the pin, ngspice at tt)
+compared three windows with the capacitor that gives the inv_1 driver the same 50 % delay:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin, edge
+     - Whole transient (fF)
+     - Ramp (fF)
+     - Ramp start to 50 % (fF)
+     - Same-delay capacitor (fF)
+   * - inv_1 A, rise
+     - 2.423
+     - 2.223
+     - 2.218
+     - 2.211
+   * - inv_1 A, fall
+     - 2.423
+     - 2.070
+     - 1.943
+     - 1.946
+   * - nand2_4 A, rise
+     - 9.393
+     - 8.404
+     - 8.360
+     - 8.428
+   * - nand2_4 A, fall
+     - 9.402
+     - 8.145
+     - 7.312
+     - 7.320
+   * - fa_1 A, rise
+     - 7.595
+     - 7.121
+     - 6.712
+     - 6.733
+   * - fa_1 A, fall
+     - 7.559
+     - 6.770
+     - 6.636
+     - 6.622
+
+The whole transient missed the design's 15 % agreement on the falling edge of inv_1 (24 %) and
+nand2_4 (28 %). We take the ramp, which is what the design's "charge drawn during a ramp" says,
+gives rise and fall values that differ in the same direction as the kit's (inv_1 A 2.265 fF
+and 2.086 fF at the middle slew), and stays nearer signoff's charge over swing, which its arcs
+check holds to a factor of 1.35. The window that ends at 50 % matches the same-delay capacitor
+best, but it leaves out the charge the driver still supplies during the second half of its
+output slew. These values are the Liberty's ``rise_capacitance`` and ``fall_capacitance``, and
+their mean is ``capacitance``.
+
+Each output's own capacitance is measured by a one-point AC analysis at 1 MHz, with the inputs
+held at each vector of the truth table and an AC source on the output at the level the cell
+drives there, so no DC current flows. The imaginary part of the source current gives the
+capacitance. It is averaged per output level over the vectors that give it, and the mean of the
+two levels is stored in the model file and the effort table, never in the Liberty. At 1 MHz
+every node behind a conducting device follows the output. nand2_4 Y reads the same to four
+digits at 100 MHz (8.83 fF). A test measures a known 5 fF and 10 fF capacitor behind a resistor
+within 1 %.
+
+Logical effort
+--------------
+
+``nudge effort`` derives the effort table from the model file, so it needs no simulation. inv_1's
+alternating fixed point at fanout 4 (load four times inv_1's input capacitance of the edge the
+next stage sees) settles within 1e-9 ns in five steps to 108.1 ps for a rising input and 53.3 ps for a falling
+one at tt. For every written arc, sense and output edge, the slowest state of that sense is
+evaluated at the reference slew of the causing input edge and loads of 1 to 8 times that edge's
+input capacitance, and a line d = a + b C is fitted to the eight delays. The line minimises the
+squared relative error rather than the plain error, because the playback judges relative error
+and a plain fit gives the small delays at h = 1 the least weight: on inv_1's falling output it
+left 7.5 % at h = 1, the relative fit 4.4 %. tau of an output edge is inv_1's b for that edge
+times inv_1's capacitance of the causing edge, g is b C_in / tau and p is a / tau, so inv_1's g
+is exactly 1. The slew term is the derivative of the slowest state's delay with respect to input
+slew at the reference slew and h = 4.
+
+The table ``build/effort/effort_CORNER.csv`` holds one row per arc, sense and output edge with
+times in ps and capacitances in fF, numbers to six significant digits: ``cell``, ``pin``,
+``output``, ``timing_sense``, ``output_edge``, ``input_edge``, ``s_ref_ps``, ``c_in_ff``,
+``c_out_ff``, ``tau_ps``, ``g``, ``p``, ``slew_term``, ``line_error_pct`` (the line's worst
+relative distance from the surrogate over h = 1 to 8), then ``playback_worst_pct`` and
+``playback_worst_h``. A reader refuses a file with another header, a missing or extra field, a
+value that is no finite number, a non-positive time or capacitance, an edge that does not
+belong to the sense, or a repeated row, and names the line.
+
+h is computed in one function, ``effort.electrical_effort``, from a load in fF and the row's
+``c_in_ff``, and the stage delay tau (g h + p) in one other. The playback and the calculator
+both call them.
+
+Playback and second simulations
+-------------------------------
+
+``nudge effort --playback`` simulates, for every row, loads of 1, 2, 4 and 8 times ``c_in_ff``
+at the reference slew of the row's input edge, every state of the row's sense, through the same
+decks as the sampler (stop time and step from the stored surfaces). The slowest state's
+delay is compared with the LE delay computed from the simulated load. It judges the table as
+written, after rounding to six digits. An arc with any row past 10 % is a miss. Its rows are
+left out of the published table, and it must stand on the pending list as
+``le-miss:CELL/CORNER/PIN-OUTPUT`` with its error. The command fails on a miss that is not
+listed and on a listed miss that passes.
+
+Two second simulations check the figures that signoff does not simulate, with their own
+pending keys:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Run
+     - Bound
+   * - ``tau:direct-fanout``
+     - inv_1 driven by an ideal ramp at the reference slew and loaded by 2 to 6 real inv_1
+       gates, each loaded with four times inv_1's input capacitance. The slope of delay per
+       gate, rescaled from the load gate's capacitance (the output edge's) to the causing edge's,
+       is tau. The run at 4 gates is compared with the LE delay at 4 gates' capacitance.
+     - 10 % each
+   * - ``pincap:second-method``
+     - inv_1 drives inv_1 A at the middle slew with the middle load on Y, the conditions of the
+       charge measurement, and a bisection over 0.1 to 200 fF (12 halvings in log space) finds
+       the capacitor that gives the driver the same 50 % delay, for each edge.
+     - 15 % each, and each edge's value nearer its own capacitor than the other edge's value
+       is, so that swapped values fail
+
+A swap of tau between the edges moves it by 70 % (15.6 ps rising and 9.2 ps falling at tt), and
+a factor of 2 by 100 %, so both fail the 10 % bound. inv_1 A is the pin for the capacitance
+check because its capacitance sets tau and the reference slews. Its edges differ by 8.6 %, which
+the swap rule needs, although other pins differ more (nor2_8 B by 23 %, a22oi_2 B2 by 19 %).

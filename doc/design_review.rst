@@ -54,7 +54,12 @@ the specification, the design and "Design as built".
      - serious
      - g, p and tau are stored as numbers, h is computed in one function from a load in fF, and
        output capacitance is measured so the fault has a real value to read.
-     - Comes with the logical-effort part (its fault entry and a hand calculation of h).
+     - The ``[[fault]]`` ``h_output_cap`` (LE playback of inv_1 and nand2_4): inv_1 A to Y misses
+       by +18.0 % rising and +26.6 % falling at h = 8, because inv_1's Y measures 1.69 fF against
+       2.27 and 2.09 fF at A. On our extracted nand2_4, Y (8.83 fF) is close to A (8.74 and
+       8.27 fF), so nand2_4 alone would not catch the fault, unlike the design's kit-netlist
+       figures. ``tests/test_effort.py::test_h_by_hand_at_nand2_4_a`` checks h by hand with
+       unequal rise and fall capacitances.
    * - The slew share of the logical-effort error could pass 100 % when it was a linear slope
        times the slew difference.
      - serious
@@ -113,7 +118,10 @@ the specification, the design and "Design as built".
      - serious
      - Each input edge gets its own reference slew from inv_1's alternating fixed point. Chains
        keep every stage's h within 1 to 8 and start at the reference slew.
-     - Comes with the logical-effort part (fixed-point pair) and the chains part (h range).
+     - ``tests/test_effort.py`` (the fixed-point pair by hand, and each slew the output slew of
+       the other). With the two reference slews (108.1 and 53.3 ps at tt) and the line fitted by
+       relative error, the LE playback in CI stays within 4.9 % on every arc of the CI sample
+       (``reports/effort_tt.md``). The h range of chain stages comes with the chains part.
    * - The design counted 16 arcs for the six cells. They have 18, which with non-unate arcs
        split by sense gives 22 timing groups and 41 side states.
      - minor
@@ -130,14 +138,25 @@ the specification, the design and "Design as built".
    * - The second capacitance method, run for one edge at 15 %, cannot catch swapped rise and
        fall values that differ by 6 %.
      - serious
-     - Our charge-over-swing values differ far less than 6 % between edges (inv_1 A 2.4231 fF
-       rising and 2.4230 fF falling, nand2_4 B 9.496 fF and 9.391 fF, from ``make characterise``
-       at tt), so a swap can only be caught at a pin where the edges clearly
-       differ. The second method is not built yet. Its rule, both edges at such a pin with
-       agreement within half their difference and a test that swapped values fail, stands in
-       its pending row.
-     - Comes with the logical-effort part; the rule is in the pending row
-       ``pincap:second-method``.
+     - Charge over the whole transient gives equal edges (inv_1 A 2.4231 and 2.4230 fF), because
+       charge is conserved over a full swing. The charge is now taken over the input ramp
+       (see the next row), which gives inv_1 A 2.265 fF rising and 2.086 fF falling. The check
+       runs both edges at inv_1 A and requires each edge within 15 % of its same-delay capacitor
+       and nearer to it than the other edge's value is, which is exactly the condition under
+       which swapped values fail. The earlier wording, agreement within half the edge
+       difference, would also bound the error at 4.3 % and is not met: the falling edge is
+       7.2 % (0.14 fF) off, against half the difference of 0.09 fF.
+     - ``tests/test_second.py`` (each edge just inside and just past 15 %, swapped values that
+       lie within 15 % failing); ``nudge effort --playback`` in CI (+2.2 % rising, +7.2 %
+       falling).
+   * - Charge over the whole transient made pins 9 to 28 % heavier than the capacitor that
+       gives an inv_1 driver the same delay, so the second method missed 15 % on the falling
+       edges of inv_1 A (24 %) and nand2_4 A (28 %).
+     - serious
+     - The charge is integrated over the input ramp only, as the design's wording says. That
+       brought all three probed pins within 15 % (at most 11 %, nand2_4 A falling).
+     - ``tests/test_pincap.py`` (the deck's integration window); the probe table in "Design as
+       built"; the ``pincap:second-method`` check in CI.
    * - The seed step was not short enough on strong cells. buf_8 (kit netlist, tt) at 5 ns and
        50 fF got a 150 ps step for a 146 ps edge and read its rising slew 35 % high. nor2_8 and
        nand2_4 nodes read 1.4 to 3.5 % high, and those rows are also what the node check judges.

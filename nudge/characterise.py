@@ -1,4 +1,4 @@
-"""Characterisation of cells at one corner: sampling, held-out points, tables and pin capacitance.
+"""Characterisation of cells at one corner: sampling, held-out points, tables and pin capacitances.
 
 Every arc of every cell runs its own sampler. A round gathers one deck per
 active arc, runs them on the worker pool and hands each sampler its rows, so
@@ -16,6 +16,7 @@ import numpy as np
 from . import kit, liberty, logic
 from .measure import EDGES, CellContext, Row, Thresholds, measure_rows, output_edge, pin_capacitance
 from .netlist import extracted_netlist, subckt_ports
+from .outcap import output_capacitance
 from .runner import Runner
 from .sampler import Sampler, log_grid
 from .surrogate import Surface
@@ -107,6 +108,7 @@ class CellResult:
     capacitance: dict = field(default_factory=dict)
     load_range: tuple = ()
     slew_range: tuple = ()
+    output_capacitance: dict = field(default_factory=dict)
 
 
 # sensing
@@ -459,6 +461,12 @@ def capacitances(runner: Runner, context: CellContext, slew_range, load_ranges: 
     return dict(zip(pins, values))
 
 
+def output_capacitances(runner: Runner, context: CellContext) -> dict:
+    outputs = context.logic.ports.outputs
+    values = _pool_map(runner, lambda output: output_capacitance(runner, context, output), list(outputs))
+    return dict(zip(outputs, values))
+
+
 # whole cells
 
 def characterise(cells: list[str], corner_name: str, runner: Runner, cap: int, held_out: int = HELD_OUT,
@@ -494,6 +502,7 @@ def characterise(cells: list[str], corner_name: str, runner: Runner, cap: int, h
         cell_result.slew_range = next(iter(slew_ranges))
         cell_result.load_range = load_ranges
         cell_result.capacitance = capacitances(runner, context, cell_result.slew_range, load_ranges)
+        cell_result.output_capacitance = output_capacitances(runner, context)
     return results
 
 
@@ -527,7 +536,8 @@ def surrogate_json(results: list[CellResult], corner: str) -> str:
                                    "grid_ratio": r.grid_errors, "values": tables}})
         cells.append({"cell": cell_result.context.cell, "arcs": arcs,
                       "capacitance": {pin: {"rise": rise, "fall": fall}
-                                      for pin, (rise, fall) in cell_result.capacitance.items()}})
+                                      for pin, (rise, fall) in cell_result.capacitance.items()},
+                      "output_capacitance": cell_result.output_capacitance})
     return json.dumps({"corner": corner, "units": {"time": "ns", "capacitance": "pF"}, "cells": cells},
                       indent=1, sort_keys=True) + "\n"
 

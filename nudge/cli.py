@@ -212,6 +212,76 @@ def command_verify(args) -> int:
     return _against_pending(listed, args.corner, cells, measured)
 
 
+def command_effort(args) -> int:
+    from . import effort, pending
+    cells, listed = _cells_and_list(args)
+    corner = args.corner
+    model_path = Path(args.model) if args.model else _build(args) / "lib" / corner / f"effort_{corner}.surrogate.json"
+    model = effort.read_model(model_path, corner)
+    absent = [cell for cell in cells if cell not in model.capacitance]
+    if absent:
+        raise effort.EffortError(f"{model_path} does not hold {', '.join(absent)}; run nudge characterise on them")
+    slews, entries = effort.derive(model, cells)
+    entries = effort.published(entries)
+    names = " ".join(cell.removeprefix("sky130_fd_sc_hd__") for cell in cells)
+    command = f"nudge effort --corner {corner}{' --playback' if args.playback else ''} {names}"
+    print(f"effort: reference slews {1e3 * slews['rise']:.2f} ps rising and {1e3 * slews['fall']:.2f} ps falling; "
+          f"{len(entries)} rows from {model_path}")
+
+    worst, measured, checks = {}, {}, []
+    if args.playback:
+        from . import characterise, playback, second
+        runner = _runner(args)
+        work = characterise.results_from_model(model_path, cells, corner, runner)
+        points = playback.playback(runner, work, entries)
+        worst = {key: playback.worst(found) for key, found in points.items()}
+        measured = playback.arc_misses(points, corner)
+        checks = second.checks(runner, model, corner, slews, entries)
+        print(f"decks simulated {runner.simulated}, taken from the cache {runner.cached}")
+
+    left_out = {key for key in measured}
+    published = [e for e in entries if pending.effort_miss_key(e.cell, corner, e.pin, e.output) not in left_out]
+    extra = {e.key: {"playback_worst_pct": 100 * worst[e.key].error if e.key in worst else "not run",
+                     "playback_worst_h": worst[e.key].h if e.key in worst else "not run"} for e in published}
+    out = _build(args) / "effort"
+    out.mkdir(parents=True, exist_ok=True)
+    table = out / f"effort_{corner}.csv"
+    table.write_text(effort.table_text(published, extra))
+
+    print(f"{'arc':40} {'sense':>8} {'out':>4} {'tau ps':>7} {'g':>6} {'p':>6} {'slew':>6}  playback")
+    for e in entries:
+        point = worst.get(e.key)
+        played = f"{100 * point.error:+6.1f} % at h = {point.h:g}" if point else "not run"
+        print(f"{e.cell + ' ' + e.pin + '-' + e.output:40} {e.timing_sense[:8]:>8} {e.output_edge:>4} "
+              f"{e.tau_ps:7.2f} {e.g:6.3f} {e.p:6.3f} {e.slew_term:6.3f}  {played}")
+    for check in checks:
+        print(f"{check['what']}: ours {check['ours']}, second simulation {check['second']}, "
+              f"{100 * check['difference']:+.1f} % (bound {100 * check['bound']:.0f} %), "
+              f"{'miss' if check['problem'] else 'pass'}")
+    for key, text in measured.items():
+        print(f"MISS {key}: {text}; its LE figures are left out of the effort table")
+    print(f"effort table written: {table}")
+    if args.report:
+        from . import effort_report
+        report = Path(args.report)
+        source = f"the model file of `nudge characterise --corner {corner}` on {names}, with the kit's tt models"
+        report.write_text(effort_report.render(command, source, slews, entries, worst, measured, checks))
+        print(f"report written: {report}")
+
+    problems = pending.compare_misses(listed, corner, cells, measured, prefix="le-miss:")
+    if args.playback:
+        outcome: dict = {}
+        for check in checks:
+            if check["problem"]:
+                outcome[check["key"]] = "; ".join(filter(None, [outcome.get(check["key"]), check["problem"]]))
+            else:
+                outcome.setdefault(check["key"], None)
+        problems += pending.compare_checks(listed, outcome)
+    for problem in problems:
+        print(f"nudge: {problem}", file=sys.stderr)
+    return 1 if problems else 0
+
+
 def command_report_sampling(args) -> int:
     from . import sampling
     summary = _build(args) / "lib" / args.corner / f"summary_{args.corner}.json"
@@ -324,11 +394,14 @@ ERRORS = {
     "characterise": "CharacteriseError",
     "compare": "CompareError",
     "decks": "DeckError",
+    "effort": "EffortError",
     "kit": "KitError",
     "logic": "LogicError",
     "netlist": "NetlistError",
     "pending": "PendingError",
+    "playback": "PlaybackError",
     "runner": "SimulationError",
+    "second": "SecondError",
     "sampling": "SamplingReportError",
     "surrogate": "FitError",
 }
@@ -382,6 +455,19 @@ def parser() -> Parser:
                      help="list of unmet figures whose miss rows must match the measured misses")
     sub.add_argument("cells", nargs="*")
     sub.set_defaults(function=command_verify)
+
+    sub = commands.add_parser("effort", help="logical effort g, p and tau per arc and output edge from a model "
+                              "file, and its playback against ngspice")
+    simulating(sub)
+    sub.add_argument("--playback", action="store_true",
+                     help="simulate 1, 2, 4 and 8 times C_in at the reference slews (10 %% bound) and the second "
+                          "simulations of tau and of one pin capacitance")
+    sub.add_argument("--model", default=None, help="model file (default: BUILD/lib/CORNER/effort_CORNER.surrogate.json)")
+    sub.add_argument("--report", default=None, help="also write the Markdown copy here")
+    sub.add_argument("--pending", default=str(repository() / "signoff" / "pending"),
+                     help="list of unmet figures whose le-miss rows must match the playback misses")
+    sub.add_argument("cells", nargs="*")
+    sub.set_defaults(function=command_effort)
 
     sub = commands.add_parser("report-sampling", help="points, dropped rows and held-out worst per arc from the "
                               "summary of nudge characterise")

@@ -217,7 +217,8 @@ def pincap_deck(context: CellContext, pin: str, states: list[State], slew: float
             stop, step = seed_settings(max(loads.values()), ramp)
             runs.append(decks.fill(
                 "pincap_run.sp", index=len(rows), state=state.label(), input_edge=edge,
-                **_pulse(th, edge, ramp), side_alters=_side_alters(context, state),
+                **_pulse(th, edge, ramp), ramp_end=f"{decks.number(START_NS + ramp)}n",
+                side_alters=_side_alters(context, state),
                 max_step=f"{decks.number(step)}n", stop=f"{decks.number(stop)}n"))
             rows.append((number, edge))
     load_lines = "\n".join(f"cl{node(out)} {node(out)} 0 {decks.number(load)}p" for out, load in loads.items())
@@ -231,8 +232,14 @@ def pincap_deck(context: CellContext, pin: str, states: list[State], slew: float
 
 def pin_capacitance(runner: Runner, context: CellContext, pin: str, slew: float,
                     loads: dict[str, float]) -> tuple[float, float]:
-    """Rise and fall capacitance in pF: charge drawn from the input source over the swing,
-    averaged over the side states that sensitise the pin to any output."""
+    """Rise and fall capacitance in pF: charge drawn from the input source while it ramps, over
+    the swing, averaged over the side states that sensitise the pin to any output.
+
+    The charge is taken over the ramp only. After the ramp the source still carries the Miller
+    charge of an output that is finishing its swing, which the driver's delay does not see:
+    counted in, it made inv_1, nand2_4 and fa_1 A 9 to 28 % heavier than the capacitor that
+    gives an inv_1 driver the same delay.
+    """
     states: list[State] = []
     seen = set()
     for arc in context.logic.arcs:

@@ -35,18 +35,39 @@ def miss_key(cell: str, corner: str, pin: str, output: str, sense: str) -> str:
     return f"miss:{cell}/{corner}/{pin}-{output}/{sense}"
 
 
-def compare_misses(rows: list[Row], corner: str, cells: list[str], measured: dict[str, str]) -> list[str]:
+def effort_miss_key(cell: str, corner: str, pin: str, output: str) -> str:
+    return f"le-miss:{cell}/{corner}/{pin}-{output}"
+
+
+# row prefix -> the key's form and its number of parts after the prefix
+MISS_FORMS = {"miss:": ("miss:CELL/CORNER/PIN-OUTPUT/SENSE", 4), "le-miss:": ("le-miss:CELL/CORNER/PIN-OUTPUT", 3)}
+
+
+def compare_misses(rows: list[Row], corner: str, cells: list[str], measured: dict[str, str],
+                   prefix: str = "miss:") -> list[str]:
     """Problems between the miss rows of the judged cells at this corner and the measured misses
     (key -> error text): a miss that is not listed, and a listed miss that now passes."""
+    form, count = MISS_FORMS[prefix]
     listed = {}
     for row in rows:
-        if not row.key.startswith("miss:"):
+        if not row.key.startswith(prefix):
             continue
-        parts = row.key[len("miss:"):].split("/")
-        if len(parts) != 4:
-            raise PendingError(f"line {row.line}: a miss row is miss:CELL/CORNER/PIN-OUTPUT/SENSE, got {row.key}")
+        parts = row.key[len(prefix):].split("/")
+        if len(parts) != count:
+            raise PendingError(f"line {row.line}: a miss row is {form}, got {row.key}")
         if parts[1] == corner and parts[0] in cells:
             listed[row.key] = row
+    return _problems(listed, measured)
+
+
+def compare_checks(rows: list[Row], measured: dict[str, str | None]) -> list[str]:
+    """Problems between the listed rows of the named checks and their outcome (key -> error
+    text when the check misses, None when it passes)."""
+    listed = {row.key: row for row in rows if row.key in measured}
+    return _problems(listed, {key: text for key, text in measured.items() if text is not None})
+
+
+def _problems(listed: dict[str, Row], measured: dict[str, str]) -> list[str]:
     problems = []
     for key, text in sorted(measured.items()):
         if key not in listed:

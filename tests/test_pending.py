@@ -64,3 +64,32 @@ def test_garbled_miss_key_fails(tmp_path):
     rows = pending.read(write(tmp_path, f"miss:{CELL}/tt/A-Y  no sense\n"))
     with pytest.raises(pending.PendingError, match="PIN-OUTPUT/SENSE"):
         pending.compare_misses(rows, "tt", [CELL], {})
+
+
+LE_KEY = f"le-miss:{CELL}/tt/A-Y"
+
+
+def test_effort_miss_key():
+    assert pending.effort_miss_key(CELL, "tt", "A", "Y") == LE_KEY
+
+
+def test_effort_misses_are_judged_apart_from_arc_misses(tmp_path):
+    rows = pending.read(write(tmp_path, f"{KEY}  3.1 ps\n{LE_KEY}  12 % at h = 1\n"))
+    assert pending.compare_misses(rows, "tt", [CELL], {LE_KEY: "12 %"}, prefix="le-miss:") == []
+    problems = pending.compare_misses(rows, "tt", [CELL], {}, prefix="le-miss:")
+    assert len(problems) == 1 and LE_KEY in problems[0] and "now passes" in problems[0]
+
+
+def test_garbled_effort_miss_key_fails(tmp_path):
+    rows = pending.read(write(tmp_path, f"le-miss:{CELL}/tt/A-Y/negative_unate  sense given\n"))
+    with pytest.raises(pending.PendingError, match="le-miss:CELL/CORNER/PIN-OUTPUT"):
+        pending.compare_misses(rows, "tt", [CELL], {}, prefix="le-miss:")
+
+
+def test_checks_against_their_rows(tmp_path):
+    rows = pending.read(write(tmp_path, "pincap:second-method  20 % off\n"))
+    assert pending.compare_checks(rows, {"pincap:second-method": "20 %", "tau:direct-fanout": None}) == []
+    stale = pending.compare_checks(rows, {"pincap:second-method": None})
+    assert len(stale) == 1 and "now passes" in stale[0]
+    unlisted = pending.compare_checks(rows, {"tau:direct-fanout": "12 %"})
+    assert len(unlisted) == 1 and "tau:direct-fanout misses and is not listed" in unlisted[0]

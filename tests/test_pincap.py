@@ -74,3 +74,15 @@ def test_rise_and_fall_are_charge_over_vdd_averaged_over_states():
 def test_missing_or_garbled_charge_fails(rewrite, problem):
     with pytest.raises(decks.DeckError, match=re.escape(f"{CELL}/tt pin A capacitance: {problem}")):
         capacitance(Scripted(rewrite))
+
+
+def test_charge_is_integrated_over_the_input_ramp():
+    runner = Scripted()
+    capacitance(runner)
+    deck = runner.jobs[0].deck
+    windows = re.findall(r"^meas tran charge integ i\(vin\) from=(\S+) to=(\S+)$", deck, re.MULTILINE)
+    ramps = re.findall(r"^alter @vin\[pulse\] = \[ \S+ \S+ (\S+) (\S+) ", deck, re.MULTILINE)
+    assert len(windows) == len(ramps) == 4
+    for (start, end), (ramp_start, ramp) in zip(windows, ramps):
+        assert start == ramp_start == "0.01n"
+        assert float(end[:-1]) == pytest.approx(0.01 + float(ramp[:-1]), rel=1e-5)

@@ -1,0 +1,7 @@
+* row {index}: {receiver}, pin {pin_edge}
+alter @vdrive[pulse] = [ {v_start} {v_end} {start} {ramp} {ramp} 1 2 ]
+{alters}
+tran {max_step} {stop} 0 {max_step}
+meas tran delay trig v({drive_node}) val={input_level} {input_edge}=1 targ v({pin_node}) val={output_level} {pin_edge}=1
+echo "row {index} $&delay"
+destroy all

@@ -1,0 +1,355 @@
+"""Logical effort from the fitted surfaces: reference slews, then g, p and tau per arc and output edge.
+
+inv_1 is the reference inverter. The alternating fixed point of an inv_1 chain at fanout 4 gives
+one reference slew per input edge. Every arc's slowest state of a sense is evaluated at the
+reference slew of its input edge over loads of 1 to 8 times the causing input capacitance, and a
+line through those delays gives g and p in units of inv_1's tau.
+"""
+
+import csv
+import io
+import json
+import math
+from dataclasses import dataclass, fields
+from pathlib import Path
+
+import numpy as np
+
+from .measure import EDGES, output_edge
+from .surrogate import Surface
+
+REFERENCE = "sky130_fd_sc_hd__inv_1"
+FANOUT = 4
+FIT_EFFORTS = tuple(range(1, 9))
+SLEW_STEP = 1e-3
+FIXED_POINT_STEPS = 200
+FIXED_POINT_TOLERANCE_NS = 1e-9
+SENSES = ("positive_unate", "negative_unate")
+
+
+class EffortError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Entry:
+    """One arc, sense and output edge. Times in ps, capacitances in fF."""
+    cell: str
+    pin: str
+    output: str
+    timing_sense: str
+    output_edge: str
+    input_edge: str
+    s_ref_ps: float
+    c_in_ff: float
+    c_out_ff: float
+    tau_ps: float
+    g: float
+    p: float
+    slew_term: float
+    line_error_pct: float
+
+    @property
+    def arc(self) -> tuple[str, str, str]:
+        return self.cell, self.pin, self.output
+
+    @property
+    def key(self) -> tuple[str, str, str, str, str]:
+        return self.cell, self.pin, self.output, self.timing_sense, self.output_edge
+
+
+COLUMNS = tuple(f.name for f in fields(Entry))
+TEXT_COLUMNS = COLUMNS[:6]
+
+
+# the one stage function
+
+def electrical_effort(load_ff: float, entry: Entry) -> float:
+    """h of a stage: its load over the capacitance of the input edge that causes this output edge."""
+    return load_ff / entry.c_in_ff
+
+
+def stage_delay(entry: Entry, h: float) -> float:
+    """Logical-effort delay in ps at electrical effort h."""
+    return entry.tau_ps * (entry.g * h + entry.p)
+
+
+def le_delay(entry: Entry, load_ff: float) -> float:
+    return stage_delay(entry, electrical_effort(load_ff, entry))
+
+
+# model file
+
+@dataclass
+class ArcSurfaces:
+    cell: str
+    pin: str
+    output: str
+    written: bool
+    bounds: tuple[float, float, float, float]
+    surfaces: dict
+
+    def of(self, sense: str, input_edge: str, quantity: str) -> list[Surface]:
+        return self.surfaces.get((sense, input_edge, quantity), [])
+
+
+@dataclass
+class Model:
+    path: Path
+    arcs: list[ArcSurfaces]
+    capacitance: dict
+    output_capacitance: dict
+
+
+def _positive(value, where: str) -> float:
+    number = float(value)
+    if not math.isfinite(number) or number <= 0:
+        raise EffortError(f"{where} is {value!r}, not a positive number")
+    return number
+
+
+def read_model(path: Path, corner: str) -> Model:
+    """Surfaces and capacitances of a model file written by nudge characterise."""
+    path = Path(path)
+    if not path.is_file():
+        raise EffortError(f"model file not found: {path}; run nudge characterise first")
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise EffortError(f"{path}: not a model file ({error})") from None
+    try:
+        if data["corner"] != corner:
+            raise EffortError(f"{path} holds corner {data['corner']}, not {corner}")
+        arcs, capacitance, outputs = [], {}, {}
+        for cell in data["cells"]:
+            name = cell["cell"]
+            capacitance[name] = {pin: {edge: _positive(values[edge], f"{path}: {name} pin {pin} {edge} capacitance")
+                                       for edge in EDGES}
+                                 for pin, values in cell["capacitance"].items()}
+            outputs[name] = {pin: _positive(values["capacitance"], f"{path}: {name} output {pin} capacitance")
+                             for pin, values in cell["output_capacitance"].items()}
+            for arc in cell["arcs"]:
+                surfaces: dict = {}
+                for surface in arc["surfaces"]:
+                    if surface["sense"] not in SENSES or surface["input_edge"] not in EDGES:
+                        raise EffortError(f"{path}: {name} {arc['pin']}-{arc['output']} has a surface of sense "
+                                          f"{surface['sense']!r} and edge {surface['input_edge']!r}")
+                    key = (surface["sense"], surface["input_edge"], surface["quantity"])
+                    surfaces.setdefault(key, []).append(Surface.from_json(surface))
+                bounds = tuple(_positive(v, f"{path}: {name} {arc['pin']}-{arc['output']} bound")
+                               for v in arc["bounds"])
+                if len(bounds) != 4:
+                    raise EffortError(f"{path}: {name} {arc['pin']}-{arc['output']} has {len(bounds)} bounds, not 4")
+                arcs.append(ArcSurfaces(name, arc["pin"], arc["output"], bool(arc["written"]), bounds, surfaces))
+    except (KeyError, TypeError, ValueError) as error:
+        raise EffortError(f"{path}: the model file is garbled ({type(error).__name__}: {error})") from None
+    return Model(path, arcs, capacitance, outputs)
+
+
+# slowest state
+
+def _slowest(arc: ArcSurfaces, sense: str, input_edge: str, quantity: str, slew, load) -> np.ndarray:
+    members = arc.of(sense, input_edge, quantity)
+    if not members:
+        raise EffortError(f"{arc.cell} {arc.pin}-{arc.output}: no {sense} {quantity} surface for a "
+                          f"{input_edge} input")
+    return np.max([np.asarray(s.predict(slew, load), dtype=float) for s in members], axis=0)
+
+
+def _inside(arc: ArcSurfaces, slew: float, loads) -> None:
+    low_slew, high_slew, low_load, high_load = arc.bounds
+    if not low_slew <= slew <= high_slew:
+        raise EffortError(f"{arc.cell} {arc.pin}-{arc.output}: reference slew {slew:.4g} ns lies outside the "
+                          f"sampled range {low_slew:.4g} to {high_slew:.4g} ns")
+    if min(loads) < low_load or max(loads) > high_load:
+        raise EffortError(f"{arc.cell} {arc.pin}-{arc.output}: loads {min(loads):.4g} to {max(loads):.4g} pF "
+                          f"leave the sampled range {low_load:.4g} to {high_load:.4g} pF")
+
+
+# reference slews
+
+def reference_arc(model: Model) -> ArcSurfaces:
+    found = [arc for arc in model.arcs if arc.cell == REFERENCE]
+    if len(found) != 1:
+        raise EffortError(f"{model.path}: the reference inverter {REFERENCE} is not in the model file; "
+                          f"characterise it with the other cells")
+    return found[0]
+
+
+def reference_slews(model: Model) -> dict[str, float]:
+    """Input slew in ns per input edge at the fixed point of an inv_1 chain at fanout 4.
+
+    A falling input makes a rising output, which is the next stage's rising input, so the
+    rising slew is inv_1's output slew for a falling input of the falling slew, loaded with
+    four rising input capacitances, and the other way round.
+    """
+    arc = reference_arc(model)
+    cap = model.capacitance[REFERENCE][arc.pin]
+    low, high = arc.bounds[0], arc.bounds[1]
+    slews = {edge: math.sqrt(low * high) for edge in EDGES}
+
+    def produced(edge: str, driving: float) -> float:
+        # an inverter output edge comes from the other input edge
+        cause = "fall" if edge == "rise" else "rise"
+        load = FANOUT * cap[edge]
+        _inside(arc, driving, [load])
+        return float(_slowest(arc, "negative_unate", cause, "slew", driving, load))
+
+    for _ in range(FIXED_POINT_STEPS):
+        rise = produced("rise", slews["fall"])
+        fall = produced("fall", rise)
+        moved = max(abs(rise - slews["rise"]), abs(fall - slews["fall"]))
+        slews = {"rise": rise, "fall": fall}
+        if moved <= FIXED_POINT_TOLERANCE_NS:
+            return slews
+    raise EffortError(f"the inv_1 fanout-4 slews did not settle in {FIXED_POINT_STEPS} steps "
+                      f"(last rise {slews['rise']:.6g} ns, fall {slews['fall']:.6g} ns)")
+
+
+# line fit
+
+def line(x, y, relative: bool = True) -> tuple[float, float]:
+    """Intercept and slope of the least-squares line through the points, of the relative error
+    by default, else of the plain error."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if len(x) < 2 or np.ptp(x) == 0:
+        raise EffortError("a line needs two distinct abscissae")
+    if relative and np.any(y <= 0):
+        raise EffortError(f"a line through delays needs positive delays, got {np.min(y):.4g} ns")
+    weight = 1.0 / (y * y) if relative else np.ones_like(y)
+    mean_x = np.sum(weight * x) / np.sum(weight)
+    mean_y = np.sum(weight * y) / np.sum(weight)
+    dx = x - mean_x
+    slope = float(np.sum(weight * dx * (y - mean_y)) / np.sum(weight * dx * dx))
+    return float(mean_y - slope * mean_x), slope
+
+
+def _slope_and_intercept(arc: ArcSurfaces, sense: str, input_edge: str, slew: float, c_in: float):
+    loads = [h * c_in for h in FIT_EFFORTS]
+    _inside(arc, slew, loads)
+    delays = _slowest(arc, sense, input_edge, "delay", slew, np.array(loads))
+    intercept, slope = line(loads, delays)
+    fitted = intercept + slope * np.array(loads)
+    line_error = float(np.max(np.abs(fitted - delays) / np.abs(delays)))
+    return intercept, slope, line_error
+
+
+def slew_term(arc: ArcSurfaces, sense: str, input_edge: str, slew: float, load: float) -> float:
+    """dd/ds_in of the slowest state at (slew, load), ps per ps."""
+    low, high = slew * (1 - SLEW_STEP), slew * (1 + SLEW_STEP)
+    _inside(arc, low, [load])
+    _inside(arc, high, [load])
+    states = arc.of(sense, input_edge, "delay")
+    slowest = max(states, key=lambda s: float(s.predict(slew, load)))
+    return float((slowest.predict(high, load) - slowest.predict(low, load)) / (high - low))
+
+
+def derive(model: Model, cells: list[str] | None = None) -> tuple[dict[str, float], list[Entry]]:
+    """Reference slews and one entry per written arc, sense and output edge, cells in model order."""
+    slews = reference_slews(model)
+    inverter = reference_arc(model)
+    inverter_cap = model.capacitance[REFERENCE][inverter.pin]
+    tau = {}
+    for out_edge in EDGES:
+        cause = output_edge("negative_unate", out_edge)
+        _, slope, _ = _slope_and_intercept(inverter, "negative_unate", cause, slews[cause], inverter_cap[cause])
+        tau[out_edge] = slope * inverter_cap[cause]
+
+    entries = []
+    for arc in model.arcs:
+        if not arc.written or (cells is not None and arc.cell not in cells):
+            continue
+        for sense in SENSES:
+            for out_edge in EDGES:
+                cause = output_edge(sense, out_edge)
+                if not arc.of(sense, cause, "delay"):
+                    continue
+                try:
+                    c_in = model.capacitance[arc.cell][arc.pin][cause]
+                    c_out = model.output_capacitance[arc.cell][arc.output]
+                except KeyError as error:
+                    raise EffortError(f"{model.path}: no capacitance of {arc.cell} pin {error}") from None
+                s_ref = slews[cause]
+                intercept, slope, line_error = _slope_and_intercept(arc, sense, cause, s_ref, c_in)
+                g = slope * c_in / tau[out_edge]
+                p = intercept / tau[out_edge]
+                entries.append(Entry(
+                    arc.cell, arc.pin, arc.output, sense, out_edge, cause, s_ref * 1e3, c_in * 1e3, c_out * 1e3,
+                    tau[out_edge] * 1e3, g, p, slew_term(arc, sense, cause, s_ref, FANOUT * c_in),
+                    100 * line_error))
+    return slews, entries
+
+
+# effort table
+
+def _number(value: float) -> str:
+    return f"{value:.6g}"
+
+
+def table_text(entries: list[Entry], extra: dict | None = None) -> str:
+    """CSV of the entries, numbers to six significant digits; extra maps a key to more columns."""
+    extra = extra or {}
+    names = list(COLUMNS) + (list(next(iter(extra.values())).keys()) if extra else [])
+    stream = io.StringIO()
+    writer = csv.writer(stream, lineterminator="\n")
+    writer.writerow(names)
+    for entry in entries:
+        values = [getattr(entry, name) for name in COLUMNS]
+        row = [v if isinstance(v, str) else _number(v) for v in values]
+        row += [v if isinstance(v, str) else _number(v) for v in extra.get(entry.key, {}).values()]
+        writer.writerow(row)
+    return stream.getvalue()
+
+
+def parse_table(text: str, where: str) -> list[Entry]:
+    """Entries of an effort table. Every flaw fails with the line it is on."""
+    rows = list(csv.reader(io.StringIO(text)))
+    if not rows:
+        raise EffortError(f"{where}: the effort table is empty")
+    header = rows[0]
+    if tuple(header[:len(COLUMNS)]) != COLUMNS:
+        raise EffortError(f"{where}:1: the header is {','.join(header)}, not {','.join(COLUMNS)} first")
+    entries, seen = [], set()
+    for number, row in enumerate(rows[1:], start=2):
+        if len(row) != len(header):
+            raise EffortError(f"{where}:{number}: {len(row)} fields where the header has {len(header)}")
+        values = dict(zip(header, row))
+        try:
+            numbers = {name: float(values[name]) for name in COLUMNS if name not in TEXT_COLUMNS}
+        except ValueError as error:
+            raise EffortError(f"{where}:{number}: {error}") from None
+        if not all(math.isfinite(v) for v in numbers.values()):
+            raise EffortError(f"{where}:{number}: a value is not a finite number")
+        for name in ("s_ref_ps", "c_in_ff", "c_out_ff", "tau_ps"):
+            if numbers[name] <= 0:
+                raise EffortError(f"{where}:{number}: {name} is {values[name]}, not positive")
+        if values["timing_sense"] not in SENSES or values["output_edge"] not in EDGES \
+                or values["input_edge"] != output_edge(values["timing_sense"], values["output_edge"]):
+            raise EffortError(f"{where}:{number}: sense {values['timing_sense']!r} with output edge "
+                              f"{values['output_edge']!r} and input edge {values['input_edge']!r} is not an arc edge")
+        entry = Entry(**{name: values[name] for name in TEXT_COLUMNS}, **numbers)
+        if entry.key in seen:
+            raise EffortError(f"{where}:{number}: a second row for {' '.join(entry.key)}")
+        seen.add(entry.key)
+        entries.append(entry)
+    return entries
+
+
+def read_table(path: Path) -> list[Entry]:
+    path = Path(path)
+    if not path.is_file():
+        raise EffortError(f"effort table not found: {path}; run nudge effort first")
+    return parse_table(path.read_text(), str(path))
+
+
+def published(entries: list[Entry]) -> list[Entry]:
+    """The entries as the table holds them, rounded the same way, so playback judges what is written."""
+    return parse_table(table_text(entries), "effort table in memory")
+
+
+def by_arc(entries: list[Entry]) -> dict:
+    grouped: dict = {}
+    for entry in entries:
+        grouped.setdefault(entry.arc, []).append(entry)
+    return grouped

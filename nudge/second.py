@@ -1,0 +1,93 @@
+"""Second simulations of the effort figures: tau and the FO4 delay against a direct fanout run of
+inv_1, and inv_1's pin capacitance against the capacitor that loads a driver alike."""
+
+import math
+
+from . import kit
+from .characterise import cell_context
+from .effort import FANOUT, REFERENCE, Entry, Model, le_delay, reference_arc
+from .equivalent import equivalent_capacitance
+from .fanout import fanout_delays
+from .measure import EDGES, output_edge
+
+TAU_KEY = "tau:direct-fanout"
+PINCAP_KEY = "pincap:second-method"
+TAU_SHARE = 0.10
+PINCAP_SHARE = 0.15
+PINCAP_PIN = "A"
+
+
+class SecondError(Exception):
+    pass
+
+
+def _row(key, what, ours, second, bound, unit, extra_problem=None) -> dict:
+    difference = ours / second - 1
+    problem = None
+    if abs(difference) > bound:
+        problem = f"{what}: ours {ours:.4g} {unit} against {second:.4g} {unit}, {100 * difference:+.1f} %"
+    elif extra_problem:
+        problem = f"{what}: {extra_problem}"
+    return {"key": key, "what": what, "ours": f"{ours:.3f} {unit}", "second": f"{second:.3f} {unit}",
+            "difference": difference, "bound": bound, "problem": problem}
+
+
+def tau_rows(direct: dict, entries: list[Entry], cap: dict) -> list[dict]:
+    """tau and the FO4 delay of each output edge against the fanout run. A load gate presents the
+    capacitance of the output's edge, and tau is counted in the causing edge's capacitance."""
+    rows = []
+    for out_edge in EDGES:
+        cause = output_edge("negative_unate", out_edge)
+        found = [e for e in entries if e.cell == REFERENCE and e.output_edge == out_edge]
+        if len(found) != 1:
+            raise SecondError(f"the effort table holds {len(found)} inv_1 rows for a {out_edge} output, not 1")
+        entry = found[0]
+        slope_ps = direct[out_edge]["slope"] * 1e3
+        tau_direct = slope_ps * cap[cause] / cap[out_edge]
+        rows.append(_row(TAU_KEY, f"tau, {out_edge} output", entry.tau_ps, tau_direct, TAU_SHARE, "ps"))
+        fo4 = le_delay(entry, FANOUT * cap[out_edge] * 1e3)
+        rows.append(_row(TAU_KEY, f"inv_1 FO4 delay, {out_edge} output", fo4, direct[out_edge]["fo4"] * 1e3,
+                         TAU_SHARE, "ps"))
+    return rows
+
+
+def pincap_rows(found: dict, cap: dict) -> list[dict]:
+    """Each edge within the bound of its capacitor, and nearer to it than the other edge's value,
+    so that swapped edges fail."""
+    rows = []
+    for edge in EDGES:
+        other = "fall" if edge == "rise" else "rise"
+        swapped = None
+        if abs(cap[edge] - found[edge]) >= abs(cap[other] - found[edge]):
+            swapped = (f"the {other} value {cap[other] * 1e3:.4g} fF lies as near the {edge} capacitor "
+                       f"{found[edge] * 1e3:.4g} fF as the {edge} value {cap[edge] * 1e3:.4g} fF")
+        rows.append(_row(PINCAP_KEY, f"inv_1 {PINCAP_PIN} {edge}_capacitance", cap[edge] * 1e3, found[edge] * 1e3,
+                         PINCAP_SHARE, "fF", swapped))
+    return rows
+
+
+def checks(runner, model: Model, corner_name: str, slews: dict, entries: list[Entry]) -> list[dict]:
+    corner = kit.corner(corner_name)
+    inverter = cell_context(REFERENCE, corner, runner)
+    arc = reference_arc(model)
+    cap = model.capacitance[REFERENCE][PINCAP_PIN]
+
+    load = FANOUT * (cap["rise"] + cap["fall"]) / 2
+    direct = fanout_delays(runner, inverter, slews, load)
+
+    # the conditions of the charge measurement: middle slew and middle load
+    low_slew, high_slew, low_load, high_load = arc.bounds
+    found = equivalent_capacitance(runner, inverter, inverter, PINCAP_PIN, math.sqrt(low_slew * high_slew),
+                                   {arc.output: math.sqrt(low_load * high_load)})
+    return tau_rows(direct, entries, cap) + pincap_rows(found, cap)
+
+
+METHODS = {
+    TAU_KEY: "inv_1 driven by an ideal ramp at the reference slew of each input edge and loaded by 2 to 6 inv_1 "
+             "gates, each of those loaded with four times inv_1's input capacitance. tau is the slope of the "
+             "delay per gate, rescaled from the load gate's capacitance to the causing edge's. The FO4 delay is "
+             "the run at 4 gates against the LE delay at 4 gates' capacitance.",
+    PINCAP_KEY: "inv_1 drives inv_1's A at the middle slew and with the middle load on Y, the conditions of the "
+                "charge measurement. The capacitor that gives the driver the same 50 % delay is found by "
+                "bisection. Each edge must also lie nearer its own capacitor than the other edge's value does.",
+}

@@ -1,0 +1,228 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from nudge import effort
+from nudge.effort import ArcSurfaces, EffortError, Entry, Model
+
+INV = effort.REFERENCE
+NAND = "sky130_fd_sc_hd__nand2_4"
+BOUNDS = (0.01, 1.5, 0.0005, 0.5)
+
+# capacitances in pF; rise and fall differ everywhere, so a swapped edge shows
+CAP = {INV: {"A": {"rise": 0.0024, "fall": 0.0020}}, NAND: {"A": {"rise": 0.0094, "fall": 0.0080}}}
+OUTPUT_CAP = {INV: {"Y": 0.0015}, NAND: {"Y": 0.0048}}
+
+
+class Linear:
+    """A surface that is linear in slew and load: value = base + per_pf * load + per_ns * slew (ns)."""
+
+    def __init__(self, base, per_pf, per_ns):
+        self.base, self.per_pf, self.per_ns = base, per_pf, per_ns
+
+    def predict(self, slew, load):
+        return self.base + self.per_pf * np.asarray(load, dtype=float) + self.per_ns * np.asarray(slew, dtype=float)
+
+
+# inverter: rising output (falling input) slower than falling output
+INV_SURFACES = {
+    ("negative_unate", "fall", "delay"): [Linear(0.010, 7.0, 0.20)],
+    ("negative_unate", "rise", "delay"): [Linear(0.006, 4.0, 0.30)],
+    ("negative_unate", "fall", "slew"): [Linear(0.020, 9.0, 0.10)],
+    ("negative_unate", "rise", "slew"): [Linear(0.012, 5.0, 0.15)],
+}
+# two states a sense; the slowest differs between edges
+NAND_SURFACES = {
+    ("negative_unate", "fall", "delay"): [Linear(0.012, 6.0, 0.25), Linear(0.014, 6.5, 0.25)],
+    ("negative_unate", "rise", "delay"): [Linear(0.009, 3.0, 0.35), Linear(0.008, 3.0, 0.35)],
+    ("negative_unate", "fall", "slew"): [Linear(0.020, 8.0, 0.1)],
+    ("negative_unate", "rise", "slew"): [Linear(0.015, 4.0, 0.1)],
+}
+
+
+def model(inverter=True) -> Model:
+    arcs = [ArcSurfaces(NAND, "A", "Y", True, BOUNDS, NAND_SURFACES)]
+    if inverter:
+        arcs.insert(0, ArcSurfaces(INV, "A", "Y", True, BOUNDS, INV_SURFACES))
+    return Model(Path("model.json"), arcs, CAP, OUTPUT_CAP)
+
+
+def test_reference_slews_by_hand():
+    # s_rise = 0.020 + 9.0 * 4 * 0.0024 + 0.10 * s_fall and s_fall = 0.012 + 5.0 * 4 * 0.0020 + 0.15 * s_rise
+    rise_base, fall_base = 0.020 + 9.0 * 4 * 0.0024, 0.012 + 5.0 * 4 * 0.0020
+    rise = (rise_base + 0.10 * fall_base) / (1 - 0.10 * 0.15)
+    fall = fall_base + 0.15 * rise
+    slews = effort.reference_slews(model())
+    assert slews["rise"] == pytest.approx(rise, rel=1e-9)
+    assert slews["fall"] == pytest.approx(fall, rel=1e-9)
+
+
+def test_reference_slews_are_each_the_output_slew_of_the_other():
+    slews = effort.reference_slews(model())
+    produced_rise = INV_SURFACES[("negative_unate", "fall", "slew")][0].predict(slews["fall"], 4 * 0.0024)
+    produced_fall = INV_SURFACES[("negative_unate", "rise", "slew")][0].predict(slews["rise"], 4 * 0.0020)
+    assert slews["rise"] == pytest.approx(float(produced_rise), abs=1e-9)
+    assert slews["fall"] == pytest.approx(float(produced_fall), abs=1e-9)
+
+
+def test_reference_slews_that_leave_the_range_fail():
+    runaway = dict(INV_SURFACES)
+    runaway[("negative_unate", "fall", "slew")] = [Linear(0.020, 9.0, 1.6)]
+    runaway[("negative_unate", "rise", "slew")] = [Linear(0.012, 5.0, 1.6)]
+    broken = Model(Path("model.json"), [ArcSurfaces(INV, "A", "Y", True, BOUNDS, runaway)], CAP, OUTPUT_CAP)
+    with pytest.raises(EffortError, match="outside the sampled range"):
+        effort.reference_slews(broken)
+
+
+def test_missing_reference_inverter_fails():
+    with pytest.raises(EffortError, match="reference inverter .* is not in the model file"):
+        effort.derive(model(inverter=False))
+
+
+def _entry(entries, cell, out_edge) -> Entry:
+    found = [e for e in entries if e.cell == cell and e.output_edge == out_edge]
+    assert len(found) == 1
+    return found[0]
+
+
+def test_tau_g_p_and_slew_term_by_hand():
+    slews, entries = effort.derive(model())
+    # tau of a rising output: inv_1 slope for a falling input times inv_1's falling capacitance
+    tau_rise = 7.0 * 0.0020
+    tau_fall = 4.0 * 0.0024
+    inverter = _entry(entries, INV, "rise")
+    assert inverter.tau_ps == pytest.approx(tau_rise * 1e3, rel=1e-9)
+    assert inverter.g == pytest.approx(1.0, rel=1e-9)
+    assert inverter.p == pytest.approx((0.010 + 0.20 * slews["fall"]) / tau_rise, rel=1e-9)
+
+    # nand2_4 rising output: falling input, where state 1 is the slowest
+    nand = _entry(entries, NAND, "rise")
+    assert nand.input_edge == "fall"
+    assert nand.c_in_ff == pytest.approx(8.0)
+    assert nand.tau_ps == pytest.approx(tau_rise * 1e3, rel=1e-9)
+    assert nand.g == pytest.approx(6.5 * 0.0080 / tau_rise, rel=1e-9)
+    assert nand.p == pytest.approx((0.014 + 0.25 * slews["fall"]) / tau_rise, rel=1e-9)
+    assert nand.slew_term == pytest.approx(0.25, rel=1e-6)
+    assert nand.line_error_pct == pytest.approx(0.0, abs=1e-9)
+
+    # falling output: rising input, where state 0 is the slowest
+    nand = _entry(entries, NAND, "fall")
+    assert nand.input_edge == "rise"
+    assert nand.c_in_ff == pytest.approx(9.4)
+    assert nand.c_out_ff == pytest.approx(4.8)
+    assert nand.g == pytest.approx(3.0 * 0.0094 / tau_fall, rel=1e-9)
+    assert nand.p == pytest.approx((0.009 + 0.35 * slews["rise"]) / tau_fall, rel=1e-9)
+
+
+def test_h_by_hand_at_nand2_4_a():
+    _, entries = effort.derive(model())
+    rising, falling = _entry(entries, NAND, "rise"), _entry(entries, NAND, "fall")
+    # 20 fF on Y: a rising output is caused by a falling A of 8.0 fF, a falling one by a rising A of 9.4 fF
+    assert effort.electrical_effort(20.0, rising) == pytest.approx(2.5, rel=1e-12)
+    assert effort.electrical_effort(20.0, falling) == pytest.approx(20.0 / 9.4, rel=1e-12)
+    # and the stage delay is tau (g h + p)
+    assert effort.le_delay(rising, 20.0) == pytest.approx(rising.tau_ps * (rising.g * 2.5 + rising.p), rel=1e-12)
+
+
+def test_line_by_hand_on_unequal_points():
+    intercept, slope = effort.line([1.0, 2.0, 4.0], [3.0, 5.0, 9.0])
+    assert (intercept, slope) == (pytest.approx(1.0), pytest.approx(2.0))
+    # relative weights: the point at 1 (value 2) pulls four times harder than the one at 2 (value 4)
+    weight = np.array([1 / 4, 1 / 16, 1 / 100])
+    x, y = np.array([1.0, 2.0, 3.0]), np.array([2.0, 4.0, 10.0])
+    design = np.vstack([np.ones(3), x]).T * np.sqrt(weight)[:, None]
+    expected = np.linalg.lstsq(design, y * np.sqrt(weight), rcond=None)[0]
+    assert effort.line(x, y) == (pytest.approx(expected[0]), pytest.approx(expected[1]))
+
+
+@pytest.mark.parametrize("x, y, problem", [
+    ([1.0], [1.0], "two distinct"),
+    ([2.0, 2.0], [1.0, 3.0], "two distinct"),
+    ([1.0, 2.0], [1.0, -1.0], "positive delays"),
+])
+def test_line_refuses_what_it_cannot_fit(x, y, problem):
+    with pytest.raises(EffortError, match=problem):
+        effort.line(x, y)
+
+
+def test_loads_past_the_sampled_range_fail():
+    small = Model(Path("model.json"), [ArcSurfaces(INV, "A", "Y", True, (0.01, 1.5, 0.0005, 0.015), INV_SURFACES),
+                                       ArcSurfaces(NAND, "A", "Y", True, BOUNDS, NAND_SURFACES)], CAP, OUTPUT_CAP)
+    with pytest.raises(EffortError, match="leave the sampled range"):
+        effort.derive(small)
+
+
+# effort table
+
+def test_table_round_trip_keeps_six_digits():
+    _, entries = effort.derive(model())
+    back = effort.parse_table(effort.table_text(entries), "table")
+    assert [e.key for e in back] == [e.key for e in entries]
+    for written, read in zip(entries, back):
+        assert read.tau_ps == pytest.approx(written.tau_ps, rel=1e-5)
+        assert read.g == pytest.approx(written.g, rel=1e-5)
+
+
+def _text():
+    _, entries = effort.derive(model())
+    return effort.table_text(entries)
+
+
+@pytest.mark.parametrize("change, problem", [
+    (lambda t: "", "empty"),
+    (lambda t: t.replace("tau_ps", "tau"), "header"),
+    (lambda t: t.replace("negative_unate,rise,fall", "negative_unate,rise,rise", 1), "not an arc edge"),
+    (lambda t: t.replace(",A,Y,", ",A,Y,x,", 1), "fields where the header has"),
+    (lambda t: t + t.splitlines()[1] + "\n", "a second row"),
+])
+def test_garbled_table_fails(change, problem):
+    with pytest.raises(EffortError, match=problem):
+        effort.parse_table(change(_text()), "table")
+
+
+def test_non_number_and_non_positive_values_fail():
+    header, first = _text().splitlines()[:2]
+    fields = first.split(",")
+    for index, bad, problem in [(9, "fast", "could not convert"), (9, "-3.1", "tau_ps is -3.1, not positive"),
+                                (7, "0", "c_in_ff is 0"), (10, "nan", "not a finite number")]:
+        changed = list(fields)
+        changed[index] = bad
+        with pytest.raises(EffortError, match=problem):
+            effort.parse_table(f"{header}\n{','.join(changed)}\n", "table")
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(EffortError, match="effort table not found"):
+        effort.read_table(tmp_path / "effort_tt.csv")
+
+
+# model file
+
+def test_missing_or_garbled_model_file_fails(tmp_path):
+    with pytest.raises(EffortError, match="model file not found"):
+        effort.read_model(tmp_path / "none.json", "tt")
+    path = tmp_path / "model.json"
+    path.write_text("{")
+    with pytest.raises(EffortError, match="not a model file"):
+        effort.read_model(path, "tt")
+    path.write_text('{"corner": "tt", "cells": [{"cell": "x", "capacitance": {}}]}')
+    with pytest.raises(EffortError, match="garbled .*output_capacitance"):
+        effort.read_model(path, "tt")
+    path.write_text('{"corner": "tt", "cells": [{"cell": "x", "capacitance": {"A": {"rise": 0.002, '
+                    '"fall": -1}}, "output_capacitance": {}, "arcs": []}]}')
+    with pytest.raises(EffortError, match="x pin A fall capacitance is -1, not a positive number"):
+        effort.read_model(path, "tt")
+    path.write_text('{"corner": "ss", "cells": []}')
+    with pytest.raises(EffortError, match="holds corner ss, not tt"):
+        effort.read_model(path, "tt")
+
+
+def test_unwritten_arcs_get_no_entry():
+    held_back = Model(Path("model.json"), [ArcSurfaces(INV, "A", "Y", True, BOUNDS, INV_SURFACES),
+                                           ArcSurfaces(NAND, "A", "Y", False, BOUNDS, NAND_SURFACES)],
+                      CAP, OUTPUT_CAP)
+    _, entries = effort.derive(held_back)
+    assert {e.cell for e in entries} == {INV}
+    assert not math.isnan(entries[0].tau_ps)

@@ -1,0 +1,128 @@
+import json
+
+import numpy as np
+import pytest
+
+from nudge import characterise, cli, effort, playback, second
+from nudge.playback import Point
+from nudge.surrogate import fit
+
+INV = "sky130_fd_sc_hd__inv_1"
+NAND = "sky130_fd_sc_hd__nand2_4"
+BOUNDS = (0.01, 1.5, 0.0005, 0.18)
+OFFSET = 1 / 1.2
+
+
+def _surface(base, per_pf, per_ns, offset):
+    slews, loads = np.meshgrid(np.geomspace(*BOUNDS[:2], 7), np.geomspace(*BOUNDS[2:], 7))
+    slews, loads = slews.ravel(), loads.ravel()
+    return fit(slews, loads, base + per_pf * loads + per_ns * slews, offset, 2, BOUNDS).surface.to_json()
+
+
+def _arc(pin, per_pf):
+    surfaces = []
+    for edge, base in (("rise", 0.006), ("fall", 0.010)):
+        for quantity, offset in (("delay", OFFSET), ("slew", 0.0)):
+            surface = _surface(base, per_pf, 0.2, offset)
+            surfaces.append({"state": {}, "sense": "negative_unate", "input_edge": edge, "quantity": quantity,
+                             **surface})
+    return {"pin": pin, "output": "Y", "written": True, "bounds": list(BOUNDS), "surfaces": surfaces}
+
+
+def _model(tmp_path, cells=(INV, NAND)):
+    data = {"corner": "tt", "cells": [
+        {"cell": cell, "arcs": [_arc("A", 7.0 if cell == INV else 4.0)],
+         "capacitance": {"A": {"rise": 0.0023, "fall": 0.0021}},
+         "output_capacitance": {"Y": {"low": 0.0016, "high": 0.0018, "capacitance": 0.0017}}}
+        for cell in cells]}
+    path = tmp_path / "model.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+def _run(tmp_path, *options, pending_text="# nothing listed\n"):
+    pending = tmp_path / "pending"
+    pending.write_text(pending_text)
+    return cli.main(["--build", str(tmp_path / "build"), "effort", "--model", str(_model(tmp_path)),
+                     "--pending", str(pending), "--workers", "1", *options, "inv_1", "nand2_4"])
+
+
+def test_table_is_written_without_playback(tmp_path, capsys):
+    assert _run(tmp_path) == 0
+    table = tmp_path / "build" / "effort" / "effort_tt.csv"
+    entries = effort.read_table(table)
+    assert [(e.cell, e.output_edge) for e in entries] == [(INV, "rise"), (INV, "fall"), (NAND, "rise"), (NAND, "fall")]
+    assert table.read_text().splitlines()[1].endswith(",not run,not run")
+    assert "effort table written" in capsys.readouterr().out
+
+
+def test_missing_model_file_fails(tmp_path, capsys):
+    pending = tmp_path / "pending"
+    pending.write_text("# nothing listed\n")
+    assert cli.main(["--build", str(tmp_path / "build"), "effort", "--model", str(tmp_path / "absent.json"),
+                     "--pending", str(pending), "inv_1"]) == 1
+    assert "model file not found" in capsys.readouterr().err
+
+
+def test_cell_missing_from_the_model_fails(tmp_path, capsys):
+    pending = tmp_path / "pending"
+    pending.write_text("# nothing listed\n")
+    path = _model(tmp_path, cells=(INV,))
+    assert cli.main(["--build", str(tmp_path / "build"), "effort", "--model", str(path), "--pending", str(pending),
+                     "inv_1", "nand2_4"]) == 1
+    assert f"does not hold {NAND}" in capsys.readouterr().err
+
+
+# playback outcomes against the pending list, with the simulations scripted
+
+@pytest.fixture
+def played(monkeypatch):
+    def script(errors, check_problem=None):
+        monkeypatch.setattr(characterise, "results_from_model", lambda *args: [])
+
+        def fake_playback(runner, work, entries):
+            return {e.key: [Point(e, 1, e.c_in_ff, 100.0 * (1 + errors.get(e.cell, 0.0)), 100.0)] for e in entries}
+
+        monkeypatch.setattr(playback, "playback", fake_playback)
+        rows = [{"key": second.TAU_KEY, "what": "tau, rise output", "ours": "15 ps", "second": "15 ps",
+                 "difference": 0.0, "bound": 0.1, "problem": check_problem}]
+        monkeypatch.setattr(second, "checks", lambda *args: rows)
+    return script
+
+
+def test_unlisted_playback_miss_fails_and_leaves_the_arc_out(tmp_path, played, capsys):
+    played({NAND: 0.1001})
+    assert _run(tmp_path, "--playback") == 1
+    captured = capsys.readouterr()
+    assert f"le-miss:{NAND}/tt/A-Y misses and is not listed" in captured.err
+    cells = {e.cell for e in effort.read_table(tmp_path / "build" / "effort" / "effort_tt.csv")}
+    assert cells == {INV}
+
+
+def test_listed_playback_miss_passes(tmp_path, played):
+    played({NAND: -0.2})
+    assert _run(tmp_path, "--playback", pending_text=f"le-miss:{NAND}/tt/A-Y  20 % at h = 1\n") == 0
+
+
+def test_listed_playback_miss_that_passes_fails(tmp_path, played, capsys):
+    played({NAND: 0.0999})
+    assert _run(tmp_path, "--playback", pending_text=f"le-miss:{NAND}/tt/A-Y  20 % at h = 1\n") == 1
+    assert "is listed as a miss but now passes" in capsys.readouterr().err
+
+
+def test_second_simulation_miss_must_be_listed(tmp_path, played, capsys):
+    played({}, check_problem="tau, rise output: ours 18 ps against 15 ps, +20.0 %")
+    assert _run(tmp_path, "--playback") == 1
+    assert f"{second.TAU_KEY} misses and is not listed" in capsys.readouterr().err
+    played({}, check_problem="tau, rise output: ours 18 ps against 15 ps, +20.0 %")
+    assert _run(tmp_path, "--playback", pending_text=f"{second.TAU_KEY}  20 % off\n") == 0
+
+
+def test_report_names_its_run(tmp_path, played):
+    played({})
+    report = tmp_path / "effort.md"
+    assert _run(tmp_path, "--playback", "--report", str(report)) == 0
+    text = report.read_text()
+    assert "Generated by `nudge effort --corner tt --playback inv_1 nand2_4`" in text
+    assert "| inv_1 | A-Y | negative | rise |" in text
+    assert "No arc misses the playback bound." in text

@@ -8,8 +8,11 @@ quadratic spline in log-log space, and the Liberty tables are filled from that s
 Every number in the written library comes from our own ngspice runs; the kit's shipped
 Liberty is read only for its header conventions and the range of its table indices.
 
-Logical-effort parameters, the path-delay calculator and the transistor-level chains come
-later and stand on the pending list (`signoff/pending`) until they are built.
+From the same surrogates and pin capacitances that we measure ourselves, `nudge effort` derives
+logical-effort parameters (g, p and tau per arc and output edge, and the slew term that the
+linear form ignores), and `nudge effort --playback` checks them against ngspice. The path-delay
+calculator and the transistor-level chains come later and stand on the pending list
+(`signoff/pending`) until they are built.
 
 ## Set-up on a fresh machine
 
@@ -31,9 +34,10 @@ versions of `requirements.lock`, then nudge itself. `make lock` regenerates the 
 
 CI runs `.ci/run`. Besides the tests it re-extracts the six first cells, characterises the CI
 sample with two workers, characterises it again under another BLAS kernel and compares the two
-runs (`.ci/kernel`), characterises inv_1 and nand2_4 with one and with two workers and empty
+runs (`.ci/kernel`), plays back the logical effort of the CI sample and writes
+`reports/effort_tt.md`, characterises inv_1 and nand2_4 with one and with two workers and empty
 caches and compares the Liberty byte for byte (`.ci/identity`), writes the sampling report, runs
-the sign-off with its fault, measures our decks against signoff's (`nudge budget`), writes the
+the sign-off with its three faults, measures our decks against signoff's (`nudge budget`), writes the
 reference report and prints the pending list.
 
 Stage times of one `.ci/run` on a fresh clone on this machine (8 cores), with two workers and
@@ -83,6 +87,7 @@ on and off the grid, and compares the tables with the kit's. Only a last line of
 | `nudge arcs [CELL ...]` | truth table, function string, arcs and side states from a DC sweep (default: the first cells) |
 | `nudge characterise [CELL ...]` | samples every arc, checks held-out points, measures pin capacitance and writes Liberty, the surrogate model file and a summary (default: the corner's CI sample) |
 | `nudge verify [CELL ...]` | judges the model file again: held-out points simulated afresh and every sampled node, through the surrogate and the written tables; fails on a miss that is not listed and on a listed miss that passes |
+| `nudge effort [CELL ...]` | derives g, p, tau and the slew term per arc, sense and output edge from the model file and writes `build/effort/effort_CORNER.csv`; `--playback` also simulates every row at 1, 2, 4 and 8 times its input capacitance (10 % bound) and the second simulations of tau and of inv_1's pin capacitance, leaves missed arcs out of the table and fails on a miss that is not listed and on a listed miss that passes |
 | `nudge budget` | runs three points of signoff's arcs check through our decks and compares with signoff's values against the 1.5 % or 0.5 ps share; writes `reports/budget_CORNER.md` |
 | `nudge report-sampling` | writes `reports/sampling_CORNER.md`, points, dropped rows and held-out worst per arc, from the summary of the last characterisation |
 | `nudge compare-models FIRST SECOND` | compares two model files: the sampler's decisions exactly, table values, axes and pin capacitances within 1e-6 relative; names the first difference |
@@ -93,13 +98,15 @@ on and off the grid, and compares the tables with the kit's. Only a last line of
 | `--build DIR` | every command (given before it) | build folder, default `build` or `$NUDGE_BUILD` |
 | `--cache DIR` | every command (given before it) | ngspice result cache, default `BUILD/cache` |
 | `-h`, `--help` | every command | prints the command's options |
-| `--corner NAME` | arcs, characterise, verify, budget, report-sampling, report-reference | process corner, `tt` (default) or `ss` |
-| `--workers N` | arcs, characterise, verify, budget | ngspice runs at once, at least 1 (default: the machine's cores) |
-| `--no-cache` | arcs, characterise, verify, budget | simulates every deck afresh |
+| `--corner NAME` | arcs, characterise, verify, effort, budget, report-sampling, report-reference | process corner, `tt` (default) or `ss` |
+| `--workers N` | arcs, characterise, verify, effort, budget | ngspice runs at once, at least 1 (default: the machine's cores) |
+| `--no-cache` | arcs, characterise, verify, effort, budget | simulates every deck afresh |
 | `--cap N` | characterise | point cap per arc, at least 9 (the 3x3 seed grid), default 64 |
 | `--held-out N` | characterise, verify | held-out points per arc, at least 1, default 8 |
-| `--pending FILE` | characterise, verify | list of unmet figures whose miss rows must match the measured misses, default `signoff/pending` |
-| `--model FILE` | verify | model file, default `BUILD/lib/CORNER/effort_CORNER.surrogate.json` |
+| `--pending FILE` | characterise, verify, effort | list of unmet figures whose miss rows (`le-miss` rows and second-simulation keys for effort) must match the measured misses, default `signoff/pending` |
+| `--model FILE` | verify, effort | model file, default `BUILD/lib/CORNER/effort_CORNER.surrogate.json` |
+| `--playback` | effort | simulates the LE stage delays and the second simulations |
+| `--report FILE` | effort | also writes the Markdown copy of the effort table |
 | `--signoff-report FILE` | budget | signoff's report, default `BUILD/signoff/effort/report.json` |
 | `--out FILE` | budget, report-sampling | report file |
 | `--check` | extract | compares fresh netlists with the committed ones instead of writing them |
@@ -113,6 +120,12 @@ An arc whose held-out or sampled-node error exceeds 5 % or 2 ps, or whose table 
 interpolation share at 32 points per axis, is left out of the Liberty and printed with its
 error. It must stand in `signoff/pending` as `miss:CELL/CORNER/PIN-OUTPUT/SENSE`;
 `nudge characterise` fails on a miss that is not listed and on a listed miss that now passes.
+
+A logical-effort row is judged by its playback: the LE stage delay tau (g h + p) against ngspice
+at h = 1, 2, 4 and 8, the reference slew of its input edge and the slowest state of its sense,
+within 10 %. An arc with a row past that is left out of the effort table and must stand in
+`signoff/pending` as `le-miss:CELL/CORNER/PIN-OUTPUT`. The second simulations stand there under
+their own keys (`tau:direct-fanout`, `pincap:second-method`) when they miss.
 
 ## The same library on any machine
 
@@ -168,3 +181,16 @@ an expected failure). Both rows are still judged as sampled nodes.
 
 `tests/test_surrogate.py::test_removed_negative_nodes_predicted` is an expected failure that
 shows what dropping negative delays does on a made-up surface (about 8 ps off).
+
+The playback checks the logical-effort line at the reference slews only. Away from them the
+slew term is the measure, and the chains will judge it over whole paths.
+
+The second capacitance method runs at one pin, inv_1 A. Its falling edge is 7.2 % above the
+capacitor that gives an inv_1 driver the same delay (the rising edge 2.2 %), inside the 15 %
+bound but more than half the 0.18 fF difference between the edges. Across the three pins probed
+when the window was chosen, the ramp window reads up to 11 % above that capacitor on falling
+edges (nand2_4 A), so h is a little low for falling inputs.
+
+On our extracted nand2_4 the output capacitance of Y (8.83 fF) is close to the input capacitance
+of A (8.74 and 8.27 fF), so the fault that takes h from the output pin is caught on inv_1, not on
+nand2_4 as the design expected from the kit's netlists.
