@@ -269,25 +269,33 @@ Logical effort
 
 ``nudge effort`` derives the effort table from the model file, so it needs no simulation. inv_1's
 alternating fixed point at fanout 4 (load four times inv_1's input capacitance of the edge the
-next stage sees) settles within 1e-9 ns in five steps to 108.1 ps for a rising input and 53.3 ps for a falling
-one at tt. For every written arc, sense and output edge, the slowest state of that sense is
-evaluated at the reference slew of the causing input edge and loads of 1 to 8 times that edge's
-input capacitance, and a line d = a + b C is fitted to the eight delays. The line minimises the
-squared relative error rather than the plain error, because the playback judges relative error
-and a plain fit gives the small delays at h = 1 the least weight: on inv_1's falling output it
-left 7.5 % at h = 1, the relative fit 4.4 %. tau of an output edge is inv_1's b for that edge
-times inv_1's capacitance of the causing edge, g is b C_in / tau and p is a / tau, so inv_1's g
-is exactly 1. The slew term is the derivative of the slowest state's delay with respect to input
-slew at the reference slew and h = 4.
+next stage sees) settles within 1e-9 ns in five steps to 108.1 ps for a rising input and 53.3 ps
+for a falling one at tt. For every written arc, every side state and every output edge, the
+state's surrogate delay is evaluated at the reference slew of the causing input edge and loads of
+1 to 8 times that edge's input capacitance, and a line d = a + b C is fitted to the eight delays.
+The line minimises the squared relative error rather than the plain error, because the playback
+judges relative error and a plain fit gives the small delays at h = 1 the least weight: on inv_1's
+falling output it left 7.5 % at h = 1, the relative fit 4.4 %. tau of an output edge is inv_1's b
+for that edge times inv_1's capacitance of the causing edge, g is b C_in / tau and p is a / tau,
+so inv_1's g is exactly 1. The slew term is the derivative of the state's delay with respect to
+input slew at the reference slew and h = 4. A model file in which inv_1 itself missed its bound
+gives no effort table.
 
-The table ``build/effort/effort_CORNER.csv`` holds one row per arc, sense and output edge with
-times in ps and capacitances in fF, numbers to six significant digits: ``cell``, ``pin``,
-``output``, ``timing_sense``, ``output_edge``, ``input_edge``, ``s_ref_ps``, ``c_in_ff``,
-``c_out_ff``, ``tau_ps``, ``g``, ``p``, ``slew_term``, ``line_error_pct`` (the line's worst
-relative distance from the surrogate over h = 1 to 8), then ``playback_worst_pct`` and
-``playback_worst_h``. A reader refuses a file with another header, a missing or extra field, a
-value that is no finite number, a non-positive time or capacitance, an edge that does not
-belong to the sense, or a repeated row, and names the line.
+The design fits one line per arc, sense and edge to the slowest state. The table holds one row per
+state instead, because a stage whose side inputs are tied runs in its own state, and the states of
+one sense differ by up to 42 % in LE delay (fa_1 A to SUM, positive sense, falling output at h = 1,
+found by the review of this change). The calculator takes the tied state's row and, where a side
+input is driven by logic, the largest LE delay of the states that remain.
+
+The table ``build/effort/effort_CORNER.csv`` holds one row per arc, side state and output edge
+with times in ps and capacitances in fF, numbers to six significant digits: ``cell``, ``pin``,
+``output``, ``state`` (the side inputs in name order, such as ``B1=0 B2=1``), ``timing_sense``,
+``output_edge``, ``input_edge``, ``s_ref_ps``, ``c_in_ff``, ``c_out_ff``, ``tau_ps``, ``g``, ``p``,
+``slew_term``, ``line_error_pct`` (the line's worst relative distance from the surrogate over
+h = 1 to 8), then ``playback_worst_pct`` and ``playback_worst_h``. The six first cells give 82
+rows. A reader refuses a file with another header, a missing or extra field, an empty state, a
+value that is no finite number, a non-positive time or capacitance, an edge that does not belong
+to the sense, or a repeated row, and names the line.
 
 h is computed in one function, ``effort.electrical_effort``, from a load in fF and the row's
 ``c_in_ff``, and the stage delay tau (g h + p) in one other. The playback and the calculator
@@ -297,13 +305,12 @@ Playback and second simulations
 -------------------------------
 
 ``nudge effort --playback`` simulates, for every row, loads of 1, 2, 4 and 8 times ``c_in_ff``
-at the reference slew of the row's input edge, every state of the row's sense, through the same
-decks as the sampler (stop time and step from the stored surfaces). The slowest state's
-delay is compared with the LE delay computed from the simulated load. It judges the table as
-written, after rounding to six digits. An arc with any row past 10 % is a miss. Its rows are
-left out of the published table, and it must stand on the pending list as
-``le-miss:CELL/CORNER/PIN-OUTPUT`` with its error. The command fails on a miss that is not
-listed and on a listed miss that passes.
+at the reference slew of the row's input edge in the row's state, through the same decks as the
+sampler (stop time and step from the stored surfaces), and compares the delay with the LE delay
+computed from the simulated load. It judges the table as written, after rounding to six digits.
+An arc with any row past 10 % is a miss. Its rows are left out of the published table, and it
+must stand on the pending list as ``le-miss:CELL/CORNER/PIN-OUTPUT`` with its error. The command
+fails on a miss that is not listed and on a listed miss that passes.
 
 Two second simulations check the figures that signoff does not simulate, with their own
 pending keys:
@@ -321,13 +328,24 @@ pending keys:
        is tau. The run at 4 gates is compared with the LE delay at 4 gates' capacitance.
      - 10 % each
    * - ``pincap:second-method``
-     - inv_1 drives inv_1 A at the middle slew with the middle load on Y, the conditions of the
-       charge measurement, and a bisection over 0.1 to 200 fF (12 halvings in log space) finds
-       the capacitor that gives the driver the same 50 % delay, for each edge.
-     - 15 % each, and each edge's value nearer its own capacitor than the other edge's value
-       is, so that swapped values fail
+     - An ideal ramp at the middle slew drives inv_1, which drives the pin with the cell's outputs
+       at their middle loads, as in the charge measurement. The pin itself sees inv_1's output
+       edge (about 51 ps rising and 34 ps falling), which is faster than the ramp of the charge
+       measurement. A bisection over 0.1 to 200 fF (12 halvings in log space) finds the capacitor
+       that gives the driver the same 50 % delay, for each edge, at inv_1 A, nand2_4 A and
+       nor2_8 A.
+     - 15 % each; at inv_1 A also each edge's value nearer its own capacitor than the other
+       edge's value is, so that swapped values fail
 
 A swap of tau between the edges moves it by 70 % (15.6 ps rising and 9.2 ps falling at tt), and
-a factor of 2 by 100 %, so both fail the 10 % bound. inv_1 A is the pin for the capacitance
-check because its capacitance sets tau and the reference slews. Its edges differ by 8.6 %, which
-the swap rule needs, although other pins differ more (nor2_8 B by 23 %, a22oi_2 B2 by 19 %).
+a factor of 2 by 100 %, so both fail the 10 % bound. The tau check rescales the fanout slope with
+the table's own ``c_in_ff``, so a table whose capacitance column and tau disagree fails too. inv_1 A
+carries the swap rule because its capacitance sets tau and the reference slews, and its edges
+differ by 8.6 %. At nand2_4 A (5.7 %) the rising value is 3.7 % off its capacitor, more than half
+the difference, so the rule cannot hold there. The falling edges of nand2_4 A and nor2_8 A read
+12.8 % above their capacitors, the closest of the six values to the bound.
+
+The fault that takes h from the output pin is caught on inv_1 (Y 1.69 fF against A 2.27 and
+2.09 fF), at +18.0 % rising and +26.6 % falling at h = 8. On our extracted nand2_4, Y (8.83 fF)
+lies within 7 % of A, so nand2_4 alone would not catch it, unlike the design's figures from the
+kit's netlists.

@@ -19,8 +19,11 @@ the BLAS kernel. The last four rows come from a review of the built change, by a
 saw only the specification, the design and "Design as built", and who ran the characterisation
 under three BLAS kernels and replayed the sampler's fits to show each case. The row on eight
 held-out points comes from a run of the six first cells and signoff's arcs check on it, and the
-last three rows from a review of the farthest-node pick that fixed it, by a reviewer who saw only
-the specification, the design and "Design as built".
+three rows after it from a review of the farthest-node pick that fixed it, by a reviewer who saw
+only the specification, the design and "Design as built". The row on the whole-transient charge
+comes from the second-method probe of the logical-effort part, and the last six rows from the
+review of that part, by a reviewer who saw only the specification, the design and "Design as
+built", and who ran ngspice, the fault copies and the tool to show each case.
 
 .. list-table::
    :header-rows: 1
@@ -304,3 +307,46 @@ the specification, the design and "Design as built".
      - The text now names values, says that the probe script is not part of the project, and
        gives the second reading's own figures beside ours. No command repeats it.
      - "Design as built", section on sampler decisions.
+   * - The effort table held one line per arc, sense and edge, fitted to the slowest state, but a
+       stage whose side inputs are tied runs in one state. The falling output of fa_1 A to SUM
+       (positive sense, tied B = CIN = 1) at h = 1 took 383 ps in ngspice against 544 ps from its
+       row (+42 %), and the rising output of mux2i_1 A0 to Y (A1 = 0) was 34 % off.
+     - serious
+     - One row per side state and output edge (82 rows for the six first cells). The playback
+       judges every state against its own ngspice delay, and the calculator takes the tied
+       state's row, or the largest LE delay of the states a logic-driven side input leaves.
+     - ``tests/test_effort.py`` (two states of one sense, each with its own g and p by hand);
+       ``tests/test_playback.py`` (each state against its own delay, in either order);
+       ``nudge effort --playback`` in CI (every state within 4.9 %).
+   * - The ramp-window capacitance was checked at inv_1 A only, where it fits best. At nand2_4 A
+       and nor2_8 A the falling edge reads 12.8 % above the same-delay capacitor, which moves the
+       inv_1 driver's delay by 5.4 to 5.9 %. The value also depends on the slew it is measured at
+       (inv_1 A rising 2.136 fF at 53 ps, 2.265 fF at 122 ps).
+     - medium
+     - The second method now runs at nand2_4 A and nor2_8 A as well, each edge within 15 %. The
+       measurement slew stays the middle of the kit's range, because the reference slews are
+       themselves derived from inv_1's capacitance. The path bounds carry this error, since the
+       chains time the Liberty's capacitances against the bench's real pins. No share of the
+       budget is set aside for it.
+     - ``nudge effort --playback`` in CI (six capacitance rows); the chains report.
+   * - The second method's text said it ran under the conditions of the charge measurement, but
+       the pin sees inv_1's output edge (about 51 ps rising, 34 ps falling), not the 122 ps ramp.
+     - minor
+     - The text now says what the pin sees.
+     - "Design as built", section on playback and second simulations.
+   * - A model file in which inv_1 missed its bound still gave an effort table, with tau and the
+       reference slews of every cell taken from a surrogate that missed.
+     - minor
+     - The derivation stops with the reason.
+     - ``tests/test_effort.py::test_missed_reference_inverter_stops_the_derivation``.
+   * - The fault that takes h from the output pin is caught on inv_1 only, because on our
+       extracted nand2_4 Y lies within 7 % of A. A variant that uses the output capacitance in
+       the derivation as well leaves every LE delay unchanged.
+     - minor
+     - The design as built states where the fault is caught. The tau check rescales the fanout
+       slope with the table's own input capacitance, so that variant fails the tau check.
+     - The ``[[fault]]`` ``h_output_cap``; ``tests/test_second.py::test_tau_by_hand``.
+   * - ``nudge --help`` crashed, because a help text held a bare %.
+     - minor
+     - The % is escaped, and a test prints the help of every command.
+     - ``tests/test_cli.py::test_every_help_text_prints``.

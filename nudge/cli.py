@@ -248,11 +248,11 @@ def command_effort(args) -> int:
     table = out / f"effort_{corner}.csv"
     table.write_text(effort.table_text(published, extra))
 
-    print(f"{'arc':40} {'sense':>8} {'out':>4} {'tau ps':>7} {'g':>6} {'p':>6} {'slew':>6}  playback")
+    print(f"{'arc':36} {'state':18} {'out':>4} {'tau ps':>7} {'g':>6} {'p':>6} {'slew':>6}  playback")
     for e in entries:
         point = worst.get(e.key)
         played = f"{100 * point.error:+6.1f} % at h = {point.h:g}" if point else "not run"
-        print(f"{e.cell + ' ' + e.pin + '-' + e.output:40} {e.timing_sense[:8]:>8} {e.output_edge:>4} "
+        print(f"{e.cell + ' ' + e.pin + '-' + e.output:36} {e.state:18} {e.output_edge:>4} "
               f"{e.tau_ps:7.2f} {e.g:6.3f} {e.p:6.3f} {e.slew_term:6.3f}  {played}")
     for check in checks:
         print(f"{check['what']}: ours {check['ours']}, second simulation {check['second']}, "
@@ -280,6 +280,27 @@ def command_effort(args) -> int:
     for problem in problems:
         print(f"nudge: {problem}", file=sys.stderr)
     return 1 if problems else 0
+
+
+def command_calc(args) -> int:
+    from . import calc, effort, spef
+    build = _build(args)
+    model_path = Path(args.model) if args.model else build / "lib" / args.corner / f"effort_{args.corner}.surrogate.json"
+    table_path = Path(args.effort) if args.effort else build / "effort" / f"effort_{args.corner}.csv"
+    model = effort.read_model(model_path, args.corner)
+    entries = effort.read_table(table_path)
+    design = calc.read_netlist(Path(args.netlist), model)
+    caps = spef.read_spef(Path(args.spef))
+    calculator = calc.Calculator(design, model, caps, entries)
+    slews = None
+    if args.input_slew is not None:
+        slews = {edge: args.input_slew for edge in ("rise", "fall")}
+    found = calc.paths(calculator, slews)
+    print(calc.render(found))
+    if args.out:
+        Path(args.out).write_text(calc.to_json(design, found))
+        print(f"stage table written: {args.out}")
+    return 0
 
 
 def command_report_sampling(args) -> int:
@@ -379,6 +400,16 @@ def point_cap(text: str) -> int:
     return value
 
 
+def slew_ns(text: str) -> float:
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a number of ns") from None
+    if not value > 0 or value == float("inf"):
+        raise argparse.ArgumentTypeError(f"an input slew must be a positive number of ns, got {text}")
+    return value
+
+
 def corner_name(text: str) -> str:
     from .kit import CORNERS
     if text not in CORNERS:
@@ -391,6 +422,7 @@ def corner_name(text: str) -> str:
 ERRORS = {
     "budget": "BudgetError",
     "cache": "CacheError",
+    "calc": "CalcError",
     "characterise": "CharacteriseError",
     "compare": "CompareError",
     "decks": "DeckError",
@@ -402,6 +434,7 @@ ERRORS = {
     "playback": "PlaybackError",
     "runner": "SimulationError",
     "second": "SecondError",
+    "spef": "SpefError",
     "sampling": "SamplingReportError",
     "surrogate": "FitError",
 }
@@ -456,7 +489,7 @@ def parser() -> Parser:
     sub.add_argument("cells", nargs="*")
     sub.set_defaults(function=command_verify)
 
-    sub = commands.add_parser("effort", help="logical effort g, p and tau per arc and output edge from a model "
+    sub = commands.add_parser("effort", help="logical effort g, p and tau per arc, state and output edge from a model "
                               "file, and its playback against ngspice")
     simulating(sub)
     sub.add_argument("--playback", action="store_true",
@@ -469,6 +502,18 @@ def parser() -> Parser:
     sub.add_argument("cells", nargs="*")
     sub.set_defaults(function=command_effort)
 
+    sub = commands.add_parser("calc", help="stage and path delays of a gate-level netlist from the surrogate and "
+                              "from logical effort")
+    sub.add_argument("netlist", help="flat gate-level Verilog netlist of characterised cells")
+    sub.add_argument("--spef", required=True, help="lumped capacitance of every net")
+    sub.add_argument("--corner", type=corner_name, default="tt")
+    sub.add_argument("--input-slew", type=slew_ns, default=None,
+                     help="input transition of the primary inputs in ns (default: the reference slew of each edge)")
+    sub.add_argument("--model", default=None, help="model file (default: BUILD/lib/CORNER/effort_CORNER.surrogate.json)")
+    sub.add_argument("--effort", default=None, help="effort table (default: BUILD/effort/effort_CORNER.csv)")
+    sub.add_argument("--out", default=None, help="also write the stages and paths as JSON here")
+    sub.set_defaults(function=command_calc)
+
     sub = commands.add_parser("report-sampling", help="points, dropped rows and held-out worst per arc from the "
                               "summary of nudge characterise")
     sub.add_argument("--corner", type=corner_name, default="tt")
@@ -476,7 +521,7 @@ def parser() -> Parser:
     sub.set_defaults(function=command_report_sampling)
 
     sub = commands.add_parser("budget", help="three points of signoff's arcs check through our own decks, against "
-                              "the 1.5 % or 0.5 ps share")
+                              "the 1.5 %% or 0.5 ps share")
     simulating(sub)
     sub.add_argument("--signoff-report", default=None, help="signoff report.json (default: BUILD/signoff/effort/report.json)")
     sub.add_argument("--out", default=None, help="report file (default: reports/budget_CORNER.md)")

@@ -1,16 +1,17 @@
-"""Logical effort from the fitted surfaces: reference slews, then g, p and tau per arc and output edge.
+"""Logical effort from the fitted surfaces: reference slews, then g, p and tau per arc, state and edge.
 
 inv_1 is the reference inverter. The alternating fixed point of an inv_1 chain at fanout 4 gives
-one reference slew per input edge. Every arc's slowest state of a sense is evaluated at the
-reference slew of its input edge over loads of 1 to 8 times the causing input capacitance, and a
-line through those delays gives g and p in units of inv_1's tau.
+one reference slew per input edge. Every state of every arc is evaluated at the reference slew
+of its input edge over loads of 1 to 8 times the causing input capacitance, and a
+line fitted to those delays by relative error gives g and p in units of inv_1's tau. Every side
+state of an arc gets its own row, so that a stage whose side inputs are tied uses its own state.
 """
 
 import csv
 import io
 import json
 import math
-from dataclasses import dataclass, fields
+from dataclasses import dataclass, field, fields
 from pathlib import Path
 
 import numpy as np
@@ -33,10 +34,11 @@ class EffortError(Exception):
 
 @dataclass(frozen=True)
 class Entry:
-    """One arc, sense and output edge. Times in ps, capacitances in fF."""
+    """One arc, side state and output edge. Times in ps, capacitances in fF."""
     cell: str
     pin: str
     output: str
+    state: str
     timing_sense: str
     output_edge: str
     input_edge: str
@@ -55,11 +57,16 @@ class Entry:
 
     @property
     def key(self) -> tuple[str, str, str, str, str]:
-        return self.cell, self.pin, self.output, self.timing_sense, self.output_edge
+        return self.cell, self.pin, self.output, self.state, self.output_edge
 
 
 COLUMNS = tuple(f.name for f in fields(Entry))
-TEXT_COLUMNS = COLUMNS[:6]
+TEXT_COLUMNS = COLUMNS[:7]
+
+
+def state_label(side) -> str:
+    """A side state as the effort table and the calculator name it, pins in name order."""
+    return " ".join(f"{pin}={level}" for pin, level in sorted(side)) or "no side inputs"
 
 
 # the one stage function
@@ -88,6 +95,7 @@ class ArcSurfaces:
     written: bool
     bounds: tuple[float, float, float, float]
     surfaces: dict
+    states: dict = field(default_factory=dict)
 
     def of(self, sense: str, input_edge: str, quantity: str) -> list[Surface]:
         return self.surfaces.get((sense, input_edge, quantity), [])
@@ -130,17 +138,26 @@ def read_model(path: Path, corner: str) -> Model:
                              for pin, values in cell["output_capacitance"].items()}
             for arc in cell["arcs"]:
                 surfaces: dict = {}
+                states: dict = {}
                 for surface in arc["surfaces"]:
                     if surface["sense"] not in SENSES or surface["input_edge"] not in EDGES:
                         raise EffortError(f"{path}: {name} {arc['pin']}-{arc['output']} has a surface of sense "
                                           f"{surface['sense']!r} and edge {surface['input_edge']!r}")
+                    fitted = Surface.from_json(surface)
                     key = (surface["sense"], surface["input_edge"], surface["quantity"])
-                    surfaces.setdefault(key, []).append(Surface.from_json(surface))
+                    surfaces.setdefault(key, []).append(fitted)
+                    side = tuple(sorted((pin, int(level)) for pin, level in surface["state"].items()))
+                    state = states.setdefault(side, {"sense": surface["sense"]})
+                    if state["sense"] != surface["sense"]:
+                        raise EffortError(f"{path}: {name} {arc['pin']}-{arc['output']} gives one side state "
+                                          f"two senses")
+                    state[(surface["input_edge"], surface["quantity"])] = fitted
                 bounds = tuple(_positive(v, f"{path}: {name} {arc['pin']}-{arc['output']} bound")
                                for v in arc["bounds"])
                 if len(bounds) != 4:
                     raise EffortError(f"{path}: {name} {arc['pin']}-{arc['output']} has {len(bounds)} bounds, not 4")
-                arcs.append(ArcSurfaces(name, arc["pin"], arc["output"], bool(arc["written"]), bounds, surfaces))
+                arcs.append(ArcSurfaces(name, arc["pin"], arc["output"], bool(arc["written"]), bounds, surfaces,
+                                        states))
     except (KeyError, TypeError, ValueError) as error:
         raise EffortError(f"{path}: the model file is garbled ({type(error).__name__}: {error})") from None
     return Model(path, arcs, capacitance, outputs)
@@ -225,59 +242,67 @@ def line(x, y, relative: bool = True) -> tuple[float, float]:
     return float(mean_y - slope * mean_x), slope
 
 
-def _slope_and_intercept(arc: ArcSurfaces, sense: str, input_edge: str, slew: float, c_in: float):
-    loads = [h * c_in for h in FIT_EFFORTS]
+def _line_through(arc: ArcSurfaces, surfaces: list[Surface], slew: float, c_in: float):
+    """Intercept and slope of the delay line of the slowest of the surfaces over h = 1 to 8,
+    and the line's worst relative distance from it."""
+    loads = np.array([h * c_in for h in FIT_EFFORTS])
     _inside(arc, slew, loads)
-    delays = _slowest(arc, sense, input_edge, "delay", slew, np.array(loads))
+    delays = np.max([np.asarray(s.predict(slew, loads), dtype=float) for s in surfaces], axis=0)
     intercept, slope = line(loads, delays)
-    fitted = intercept + slope * np.array(loads)
-    line_error = float(np.max(np.abs(fitted - delays) / np.abs(delays)))
-    return intercept, slope, line_error
+    fitted = intercept + slope * loads
+    return intercept, slope, float(np.max(np.abs(fitted - delays) / np.abs(delays)))
 
 
-def slew_term(arc: ArcSurfaces, sense: str, input_edge: str, slew: float, load: float) -> float:
-    """dd/ds_in of the slowest state at (slew, load), ps per ps."""
+def slew_term(arc: ArcSurfaces, surface: Surface, slew: float, load: float) -> float:
+    """dd/ds_in of one state's delay at (slew, load), ps per ps."""
     low, high = slew * (1 - SLEW_STEP), slew * (1 + SLEW_STEP)
     _inside(arc, low, [load])
     _inside(arc, high, [load])
-    states = arc.of(sense, input_edge, "delay")
-    slowest = max(states, key=lambda s: float(s.predict(slew, load)))
-    return float((slowest.predict(high, load) - slowest.predict(low, load)) / (high - low))
+    return float((surface.predict(high, load) - surface.predict(low, load)) / (high - low))
 
 
 def derive(model: Model, cells: list[str] | None = None) -> tuple[dict[str, float], list[Entry]]:
-    """Reference slews and one entry per written arc, sense and output edge, cells in model order."""
-    slews = reference_slews(model)
+    """Reference slews and one entry per written arc, side state and output edge, in model order."""
     inverter = reference_arc(model)
+    if not inverter.written:
+        raise EffortError(f"{model.path}: the reference inverter {REFERENCE} missed its bound, so no tau or "
+                          f"reference slew can be derived from it")
+    slews = reference_slews(model)
     inverter_cap = model.capacitance[REFERENCE][inverter.pin]
     tau = {}
     for out_edge in EDGES:
         cause = output_edge("negative_unate", out_edge)
-        _, slope, _ = _slope_and_intercept(inverter, "negative_unate", cause, slews[cause], inverter_cap[cause])
+        surfaces = inverter.of("negative_unate", cause, "delay")
+        _, slope, _ = _line_through(inverter, surfaces, slews[cause], inverter_cap[cause])
         tau[out_edge] = slope * inverter_cap[cause]
 
     entries = []
     for arc in model.arcs:
         if not arc.written or (cells is not None and arc.cell not in cells):
             continue
-        for sense in SENSES:
+        if not arc.states:
+            raise EffortError(f"{model.path}: {arc.cell} {arc.pin}-{arc.output} has no side state")
+        for side, state in arc.states.items():
+            sense = state["sense"]
             for out_edge in EDGES:
                 cause = output_edge(sense, out_edge)
-                if not arc.of(sense, cause, "delay"):
-                    continue
+                surface = state.get((cause, "delay"))
+                if surface is None:
+                    raise EffortError(f"{model.path}: {arc.cell} {arc.pin}-{arc.output} {state_label(side)} has no "
+                                      f"delay surface for a {cause} input")
                 try:
                     c_in = model.capacitance[arc.cell][arc.pin][cause]
                     c_out = model.output_capacitance[arc.cell][arc.output]
                 except KeyError as error:
                     raise EffortError(f"{model.path}: no capacitance of {arc.cell} pin {error}") from None
                 s_ref = slews[cause]
-                intercept, slope, line_error = _slope_and_intercept(arc, sense, cause, s_ref, c_in)
+                intercept, slope, line_error = _line_through(arc, [surface], s_ref, c_in)
                 g = slope * c_in / tau[out_edge]
                 p = intercept / tau[out_edge]
                 entries.append(Entry(
-                    arc.cell, arc.pin, arc.output, sense, out_edge, cause, s_ref * 1e3, c_in * 1e3, c_out * 1e3,
-                    tau[out_edge] * 1e3, g, p, slew_term(arc, sense, cause, s_ref, FANOUT * c_in),
-                    100 * line_error))
+                    arc.cell, arc.pin, arc.output, state_label(side), sense, out_edge, cause, s_ref * 1e3,
+                    c_in * 1e3, c_out * 1e3, tau[out_edge] * 1e3, g, p,
+                    slew_term(arc, surface, s_ref, FANOUT * c_in), 100 * line_error))
     return slews, entries
 
 
@@ -324,6 +349,8 @@ def parse_table(text: str, where: str) -> list[Entry]:
         for name in ("s_ref_ps", "c_in_ff", "c_out_ff", "tau_ps"):
             if numbers[name] <= 0:
                 raise EffortError(f"{where}:{number}: {name} is {values[name]}, not positive")
+        if not values["state"].strip():
+            raise EffortError(f"{where}:{number}: the state is empty")
         if values["timing_sense"] not in SENSES or values["output_edge"] not in EDGES \
                 or values["input_edge"] != output_edge(values["timing_sense"], values["output_edge"]):
             raise EffortError(f"{where}:{number}: sense {values['timing_sense']!r} with output edge "

@@ -24,19 +24,19 @@ def render(command: str, source: str, slews: dict, entries: list[Entry], worst: 
         f"falling one. tau is {tau.get('rise', float('nan')):.2f} ps for a rising output and "
         f"{tau.get('fall', float('nan')):.2f} ps for a falling one.",
         "",
-        "Each row is one arc, sense and output edge. The line d = tau (g h + p) is fitted to the surrogate delay "
-        "of the slowest state at h = 1 to 8, with h the load over C_in of the causing input edge. The slew term "
-        "is dd/ds_in at the reference slew and h = 4. Playback is the worst error of the LE delay against ngspice "
-        "at h = 1, 2, 4 and 8 (bound 10 %).",
+        "Each row is one arc, side state and output edge. The line d = tau (g h + p) is fitted by relative "
+        "error to the state's surrogate delay at h = 1 to 8, with h the load over C_in of the causing input "
+        "edge. The slew term is dd/ds_in at the reference slew and h = 4. Playback is the worst error of the LE "
+        "delay against ngspice in that state at h = 1, 2, 4 and 8 (bound 10 %).",
         "",
-        "| Cell | Arc | Sense | Output | s_ref (ps) | C_in (fF) | C_out (fF) | tau (ps) | g | p | Slew term "
-        "| Line error | Playback worst |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+        "| Cell | Arc | State | Sense | Output | s_ref (ps) | C_in (fF) | C_out (fF) | tau (ps) | g | p "
+        "| Slew term | Line error | Playback worst |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for e in entries:
         point = worst.get(e.key)
         played = f"{100 * point.error:+.1f} % at h = {point.h:g}" if point else "not run"
-        lines.append(f"| {_cell(e.cell)} | {e.pin}-{e.output} | {SHORT[e.timing_sense]} | {e.output_edge} | "
+        lines.append(f"| {_cell(e.cell)} | {e.pin}-{e.output} | {e.state} | {SHORT[e.timing_sense]} | {e.output_edge} | "
                      f"{e.s_ref_ps:.1f} | {e.c_in_ff:.3f} | {e.c_out_ff:.3f} | {e.tau_ps:.2f} | {e.g:.3f} | "
                      f"{e.p:.3f} | {e.slew_term:.3f} | {e.line_error_pct:.1f} % | {played} |")
     lines += ["", "## Misses", ""]

@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 from .characterise import _played_predictor, _pool_map
-from .effort import Entry, by_arc, le_delay
+from .effort import Entry, by_arc, le_delay, state_label
 from .measure import Row, measure_rows
 from .pending import effort_miss_key
 
@@ -45,22 +45,21 @@ def misses(point: Point) -> bool:
 
 
 def _rows(result, entries: list[Entry]) -> tuple[list[Row], list[tuple]]:
+    numbers = {state_label(state.side): n for n, state in enumerate(result.arc.states)}
     rows, owners = [], []
     for entry in entries:
-        states = [n for n, state in enumerate(result.arc.states) if state.sense == entry.timing_sense]
-        if not states:
-            raise PlaybackError(f"{result.arc.name}: no {entry.timing_sense} state for the effort table's row")
+        if entry.state not in numbers:
+            raise PlaybackError(f"{result.arc.name}: the effort table's state {entry.state} is not a state of the arc")
         for h in EFFORTS:
-            for number in states:
-                rows.append(Row(("playback", h), entry.s_ref_ps * 1e-3, h * entry.c_in_ff * 1e-3, number,
-                                entry.input_edge))
-                owners.append((entry.key, h))
+            rows.append(Row(("playback", h), entry.s_ref_ps * 1e-3, h * entry.c_in_ff * 1e-3, numbers[entry.state],
+                            entry.input_edge))
+            owners.append((entry.key, h))
     return rows, owners
 
 
 def playback(runner, work, entries: list[Entry]) -> dict[tuple, list[Point]]:
     """Playback points per entry key: for every entry of the judged arcs, ngspice at 1, 2, 4 and
-    8 times its input capacitance and the reference slew of its input edge, slowest state of its sense."""
+    8 times its input capacitance and the reference slew of its input edge, in the entry's state."""
     grouped = by_arc(entries)
     jobs = []
     for context, result in work:
@@ -78,15 +77,13 @@ def playback(runner, work, entries: list[Entry]) -> dict[tuple, list[Point]]:
 
     points: dict[tuple, list[Point]] = {}
     for (_, _, arc_entries), (rows, owners, values) in zip(jobs, _pool_map(runner, run, jobs)):
-        slowest: dict = {}
-        for owner, (delay, _) in zip(owners, values):
-            slowest[owner] = max(slowest.get(owner, delay), delay)
+        measured = {owner: delay for owner, (delay, _) in zip(owners, values)}
         for entry in arc_entries:
             points[entry.key] = []
             for h in EFFORTS:
                 load_ff = h * entry.c_in_ff
                 points[entry.key].append(Point(entry, h, load_ff, le_delay(entry, load_ff),
-                                               slowest[(entry.key, h)] * 1e3))
+                                               measured[(entry.key, h)] * 1e3))
     return points
 
 
@@ -109,5 +106,5 @@ def _arcs(points: dict) -> dict:
 
 def describe(point: Point) -> str:
     entry = point.entry
-    return (f"{entry.timing_sense} {entry.output_edge} output {100 * point.error:+.1f} % at h = {point.h:g} "
+    return (f"{entry.state} {entry.output_edge} output {100 * point.error:+.1f} % at h = {point.h:g} "
             f"(LE {point.le_ps:.2f} ps, ngspice {point.ngspice_ps:.2f} ps)")

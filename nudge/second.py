@@ -1,5 +1,5 @@
 """Second simulations of the effort figures: tau and the FO4 delay against a direct fanout run of
-inv_1, and inv_1's pin capacitance against the capacitor that loads a driver alike."""
+inv_1, and three pin capacitances against the capacitor that loads a driver alike."""
 
 import math
 
@@ -14,7 +14,10 @@ TAU_KEY = "tau:direct-fanout"
 PINCAP_KEY = "pincap:second-method"
 TAU_SHARE = 0.10
 PINCAP_SHARE = 0.15
-PINCAP_PIN = "A"
+
+# inv_1 A carries the swap rule: its edges differ by 8.6 %, and it sets tau and the reference
+# slews. At the other two pins the rise and fall values lie too close for it.
+PINS = ((REFERENCE, "A", True), ("sky130_fd_sc_hd__nand2_4", "A", False), ("sky130_fd_sc_hd__nor2_8", "A", False))
 
 
 class SecondError(Exception):
@@ -43,7 +46,7 @@ def tau_rows(direct: dict, entries: list[Entry], cap: dict) -> list[dict]:
             raise SecondError(f"the effort table holds {len(found)} inv_1 rows for a {out_edge} output, not 1")
         entry = found[0]
         slope_ps = direct[out_edge]["slope"] * 1e3
-        tau_direct = slope_ps * cap[cause] / cap[out_edge]
+        tau_direct = slope_ps * entry.c_in_ff * 1e-3 / cap[out_edge]
         rows.append(_row(TAU_KEY, f"tau, {out_edge} output", entry.tau_ps, tau_direct, TAU_SHARE, "ps"))
         fo4 = le_delay(entry, FANOUT * cap[out_edge] * 1e3)
         rows.append(_row(TAU_KEY, f"inv_1 FO4 delay, {out_edge} output", fo4, direct[out_edge]["fo4"] * 1e3,
@@ -51,17 +54,18 @@ def tau_rows(direct: dict, entries: list[Entry], cap: dict) -> list[dict]:
     return rows
 
 
-def pincap_rows(found: dict, cap: dict) -> list[dict]:
-    """Each edge within the bound of its capacitor, and nearer to it than the other edge's value,
-    so that swapped edges fail."""
+def pincap_rows(cell: str, pin: str, found: dict, cap: dict, swap_rule: bool) -> list[dict]:
+    """Each edge within the bound of its capacitor and, with the swap rule, nearer to it than the
+    other edge's value, so that swapped edges fail."""
     rows = []
     for edge in EDGES:
         other = "fall" if edge == "rise" else "rise"
         swapped = None
-        if abs(cap[edge] - found[edge]) >= abs(cap[other] - found[edge]):
+        if swap_rule and abs(cap[edge] - found[edge]) >= abs(cap[other] - found[edge]):
             swapped = (f"the {other} value {cap[other] * 1e3:.4g} fF lies as near the {edge} capacitor "
                        f"{found[edge] * 1e3:.4g} fF as the {edge} value {cap[edge] * 1e3:.4g} fF")
-        rows.append(_row(PINCAP_KEY, f"inv_1 {PINCAP_PIN} {edge}_capacitance", cap[edge] * 1e3, found[edge] * 1e3,
+        name = cell.removeprefix("sky130_fd_sc_hd__")
+        rows.append(_row(PINCAP_KEY, f"{name} {pin} {edge}_capacitance", cap[edge] * 1e3, found[edge] * 1e3,
                          PINCAP_SHARE, "fF", swapped))
     return rows
 
@@ -69,17 +73,21 @@ def pincap_rows(found: dict, cap: dict) -> list[dict]:
 def checks(runner, model: Model, corner_name: str, slews: dict, entries: list[Entry]) -> list[dict]:
     corner = kit.corner(corner_name)
     inverter = cell_context(REFERENCE, corner, runner)
-    arc = reference_arc(model)
-    cap = model.capacitance[REFERENCE][PINCAP_PIN]
-
+    cap = model.capacitance[REFERENCE]["A"]
     load = FANOUT * (cap["rise"] + cap["fall"]) / 2
-    direct = fanout_delays(runner, inverter, slews, load)
+    rows = tau_rows(fanout_delays(runner, inverter, slews, load), entries, cap)
 
-    # the conditions of the charge measurement: middle slew and middle load
-    low_slew, high_slew, low_load, high_load = arc.bounds
-    found = equivalent_capacitance(runner, inverter, inverter, PINCAP_PIN, math.sqrt(low_slew * high_slew),
-                                   {arc.output: math.sqrt(low_load * high_load)})
-    return tau_rows(direct, entries, cap) + pincap_rows(found, cap)
+    # the charge measurement's input slew and output loads, at the driver
+    for cell, pin, swap_rule in PINS:
+        arcs = [arc for arc in model.arcs if arc.cell == cell]
+        if not arcs:
+            raise SecondError(f"{model.path} does not hold {cell}, whose pin {pin} the second method checks")
+        low_slew, high_slew = arcs[0].bounds[:2]
+        loads = {arc.output: math.sqrt(arc.bounds[2] * arc.bounds[3]) for arc in arcs}
+        context = inverter if cell == REFERENCE else cell_context(cell, corner, runner)
+        found = equivalent_capacitance(runner, inverter, context, pin, math.sqrt(low_slew * high_slew), loads)
+        rows += pincap_rows(cell, pin, found, model.capacitance[cell][pin], swap_rule)
+    return rows
 
 
 METHODS = {
@@ -87,7 +95,9 @@ METHODS = {
              "gates, each of those loaded with four times inv_1's input capacitance. tau is the slope of the "
              "delay per gate, rescaled from the load gate's capacitance to the causing edge's. The FO4 delay is "
              "the run at 4 gates against the LE delay at 4 gates' capacitance.",
-    PINCAP_KEY: "inv_1 drives inv_1's A at the middle slew and with the middle load on Y, the conditions of the "
-                "charge measurement. The capacitor that gives the driver the same 50 % delay is found by "
-                "bisection. Each edge must also lie nearer its own capacitor than the other edge's value does.",
+    PINCAP_KEY: "an ideal ramp at the middle slew drives inv_1, which drives the pin with the cell's outputs at "
+                "their middle loads, as in the charge measurement. The pin itself sees inv_1's output edge, "
+                "which is faster than the ramp. The capacitor that gives the driver the same 50 % delay is found "
+                "by bisection for each edge. At inv_1 A each edge must also lie nearer its own capacitor than "
+                "the other edge's value does.",
 }

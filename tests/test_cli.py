@@ -1,3 +1,5 @@
+import argparse
+
 import pytest
 
 from nudge import cli, kit
@@ -143,3 +145,17 @@ def test_interrupt(monkeypatch, tmp_path, capsys):
     code, lines = run(["arcs"], tmp_path, capsys)
     assert code == 130
     assert lines == ["nudge: interrupted"]
+
+
+def test_every_help_text_prints(capsys):
+    # argparse formats help with %, so a bare % in a help string crashes --help
+    top = cli.parser()
+    with pytest.raises(SystemExit) as done:
+        top.parse_args(["--help"])
+    assert done.value.code == 0
+    commands = next(action for action in top._actions if isinstance(action, argparse._SubParsersAction))
+    for name in commands.choices:
+        with pytest.raises(SystemExit) as done:
+            top.parse_args([name, "--help"])
+        assert done.value.code == 0, name
+    assert "effort" in capsys.readouterr().out

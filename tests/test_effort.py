@@ -27,25 +27,45 @@ class Linear:
 
 
 # inverter: rising output (falling input) slower than falling output
-INV_SURFACES = {
-    ("negative_unate", "fall", "delay"): [Linear(0.010, 7.0, 0.20)],
-    ("negative_unate", "rise", "delay"): [Linear(0.006, 4.0, 0.30)],
-    ("negative_unate", "fall", "slew"): [Linear(0.020, 9.0, 0.10)],
-    ("negative_unate", "rise", "slew"): [Linear(0.012, 5.0, 0.15)],
+INV_STATES = {(): {
+    "sense": "negative_unate",
+    ("fall", "delay"): Linear(0.010, 7.0, 0.20),
+    ("rise", "delay"): Linear(0.006, 4.0, 0.30),
+    ("fall", "slew"): Linear(0.020, 9.0, 0.10),
+    ("rise", "slew"): Linear(0.012, 5.0, 0.15),
+}}
+# two side states of one sense; each is the slowest for one output edge
+NAND_STATES = {
+    (("B", 1), ("C", 0)): {
+        "sense": "negative_unate",
+        ("fall", "delay"): Linear(0.012, 6.0, 0.25),
+        ("rise", "delay"): Linear(0.009, 3.0, 0.35),
+        ("fall", "slew"): Linear(0.020, 8.0, 0.1),
+        ("rise", "slew"): Linear(0.015, 4.0, 0.1),
+    },
+    (("B", 1), ("C", 1)): {
+        "sense": "negative_unate",
+        ("fall", "delay"): Linear(0.014, 6.5, 0.25),
+        ("rise", "delay"): Linear(0.008, 3.0, 0.35),
+        ("fall", "slew"): Linear(0.020, 8.0, 0.1),
+        ("rise", "slew"): Linear(0.015, 4.0, 0.1),
+    },
 }
-# two states a sense; the slowest differs between edges
-NAND_SURFACES = {
-    ("negative_unate", "fall", "delay"): [Linear(0.012, 6.0, 0.25), Linear(0.014, 6.5, 0.25)],
-    ("negative_unate", "rise", "delay"): [Linear(0.009, 3.0, 0.35), Linear(0.008, 3.0, 0.35)],
-    ("negative_unate", "fall", "slew"): [Linear(0.020, 8.0, 0.1)],
-    ("negative_unate", "rise", "slew"): [Linear(0.015, 4.0, 0.1)],
-}
+
+
+def arc(cell, states, written=True, bounds=BOUNDS) -> ArcSurfaces:
+    surfaces: dict = {}
+    for state in states.values():
+        for key, surface in state.items():
+            if key != "sense":
+                surfaces.setdefault((state["sense"], *key), []).append(surface)
+    return ArcSurfaces(cell, "A", "Y", written, bounds, surfaces, states)
 
 
 def model(inverter=True) -> Model:
-    arcs = [ArcSurfaces(NAND, "A", "Y", True, BOUNDS, NAND_SURFACES)]
+    arcs = [arc(NAND, NAND_STATES)]
     if inverter:
-        arcs.insert(0, ArcSurfaces(INV, "A", "Y", True, BOUNDS, INV_SURFACES))
+        arcs.insert(0, arc(INV, INV_STATES))
     return Model(Path("model.json"), arcs, CAP, OUTPUT_CAP)
 
 
@@ -61,17 +81,17 @@ def test_reference_slews_by_hand():
 
 def test_reference_slews_are_each_the_output_slew_of_the_other():
     slews = effort.reference_slews(model())
-    produced_rise = INV_SURFACES[("negative_unate", "fall", "slew")][0].predict(slews["fall"], 4 * 0.0024)
-    produced_fall = INV_SURFACES[("negative_unate", "rise", "slew")][0].predict(slews["rise"], 4 * 0.0020)
+    produced_rise = INV_STATES[()][("fall", "slew")].predict(slews["fall"], 4 * 0.0024)
+    produced_fall = INV_STATES[()][("rise", "slew")].predict(slews["rise"], 4 * 0.0020)
     assert slews["rise"] == pytest.approx(float(produced_rise), abs=1e-9)
     assert slews["fall"] == pytest.approx(float(produced_fall), abs=1e-9)
 
 
 def test_reference_slews_that_leave_the_range_fail():
-    runaway = dict(INV_SURFACES)
-    runaway[("negative_unate", "fall", "slew")] = [Linear(0.020, 9.0, 1.6)]
-    runaway[("negative_unate", "rise", "slew")] = [Linear(0.012, 5.0, 1.6)]
-    broken = Model(Path("model.json"), [ArcSurfaces(INV, "A", "Y", True, BOUNDS, runaway)], CAP, OUTPUT_CAP)
+    runaway = {(): dict(INV_STATES[()])}
+    runaway[()][("fall", "slew")] = Linear(0.020, 9.0, 1.6)
+    runaway[()][("rise", "slew")] = Linear(0.012, 5.0, 1.6)
+    broken = Model(Path("model.json"), [arc(INV, runaway)], CAP, OUTPUT_CAP)
     with pytest.raises(EffortError, match="outside the sampled range"):
         effort.reference_slews(broken)
 
@@ -81,10 +101,13 @@ def test_missing_reference_inverter_fails():
         effort.derive(model(inverter=False))
 
 
-def _entry(entries, cell, out_edge) -> Entry:
-    found = [e for e in entries if e.cell == cell and e.output_edge == out_edge]
+def _entry(entries, cell, out_edge, state=None) -> Entry:
+    found = [e for e in entries if e.cell == cell and e.output_edge == out_edge and state in (None, e.state)]
     assert len(found) == 1
     return found[0]
+
+
+SLOW_RISE, SLOW_FALL = "B=1 C=1", "B=1 C=0"
 
 
 def test_tau_g_p_and_slew_term_by_hand():
@@ -93,37 +116,46 @@ def test_tau_g_p_and_slew_term_by_hand():
     tau_rise = 7.0 * 0.0020
     tau_fall = 4.0 * 0.0024
     inverter = _entry(entries, INV, "rise")
+    assert inverter.state == "no side inputs"
     assert inverter.tau_ps == pytest.approx(tau_rise * 1e3, rel=1e-9)
     assert inverter.g == pytest.approx(1.0, rel=1e-9)
     assert inverter.p == pytest.approx((0.010 + 0.20 * slews["fall"]) / tau_rise, rel=1e-9)
 
-    # nand2_4 rising output: falling input, where state 1 is the slowest
-    nand = _entry(entries, NAND, "rise")
-    assert nand.input_edge == "fall"
-    assert nand.c_in_ff == pytest.approx(8.0)
-    assert nand.tau_ps == pytest.approx(tau_rise * 1e3, rel=1e-9)
-    assert nand.g == pytest.approx(6.5 * 0.0080 / tau_rise, rel=1e-9)
-    assert nand.p == pytest.approx((0.014 + 0.25 * slews["fall"]) / tau_rise, rel=1e-9)
-    assert nand.slew_term == pytest.approx(0.25, rel=1e-6)
-    assert nand.line_error_pct == pytest.approx(0.0, abs=1e-9)
+    # every state has its own row: rising output, falling input
+    for state, base, per_pf in ((SLOW_FALL, 0.012, 6.0), (SLOW_RISE, 0.014, 6.5)):
+        nand = _entry(entries, NAND, "rise", state)
+        assert nand.input_edge == "fall"
+        assert nand.c_in_ff == pytest.approx(8.0)
+        assert nand.tau_ps == pytest.approx(tau_rise * 1e3, rel=1e-9)
+        assert nand.g == pytest.approx(per_pf * 0.0080 / tau_rise, rel=1e-9)
+        assert nand.p == pytest.approx((base + 0.25 * slews["fall"]) / tau_rise, rel=1e-9)
+        assert nand.slew_term == pytest.approx(0.25, rel=1e-6)
+        assert nand.line_error_pct == pytest.approx(0.0, abs=1e-9)
 
-    # falling output: rising input, where state 0 is the slowest
-    nand = _entry(entries, NAND, "fall")
-    assert nand.input_edge == "rise"
-    assert nand.c_in_ff == pytest.approx(9.4)
-    assert nand.c_out_ff == pytest.approx(4.8)
-    assert nand.g == pytest.approx(3.0 * 0.0094 / tau_fall, rel=1e-9)
-    assert nand.p == pytest.approx((0.009 + 0.35 * slews["rise"]) / tau_fall, rel=1e-9)
+    # falling output, rising input
+    for state, base in ((SLOW_FALL, 0.009), (SLOW_RISE, 0.008)):
+        nand = _entry(entries, NAND, "fall", state)
+        assert nand.input_edge == "rise"
+        assert nand.c_in_ff == pytest.approx(9.4)
+        assert nand.c_out_ff == pytest.approx(4.8)
+        assert nand.g == pytest.approx(3.0 * 0.0094 / tau_fall, rel=1e-9)
+        assert nand.p == pytest.approx((base + 0.35 * slews["rise"]) / tau_fall, rel=1e-9)
 
 
 def test_h_by_hand_at_nand2_4_a():
     _, entries = effort.derive(model())
-    rising, falling = _entry(entries, NAND, "rise"), _entry(entries, NAND, "fall")
+    rising, falling = _entry(entries, NAND, "rise", SLOW_RISE), _entry(entries, NAND, "fall", SLOW_FALL)
     # 20 fF on Y: a rising output is caused by a falling A of 8.0 fF, a falling one by a rising A of 9.4 fF
     assert effort.electrical_effort(20.0, rising) == pytest.approx(2.5, rel=1e-12)
     assert effort.electrical_effort(20.0, falling) == pytest.approx(20.0 / 9.4, rel=1e-12)
     # and the stage delay is tau (g h + p)
     assert effort.le_delay(rising, 20.0) == pytest.approx(rising.tau_ps * (rising.g * 2.5 + rising.p), rel=1e-12)
+
+
+def test_missed_reference_inverter_stops_the_derivation():
+    missed = Model(Path("model.json"), [arc(INV, INV_STATES, written=False), arc(NAND, NAND_STATES)], CAP, OUTPUT_CAP)
+    with pytest.raises(EffortError, match="reference inverter .* missed its bound"):
+        effort.derive(missed)
 
 
 def test_line_by_hand_on_unequal_points():
@@ -148,8 +180,8 @@ def test_line_refuses_what_it_cannot_fit(x, y, problem):
 
 
 def test_loads_past_the_sampled_range_fail():
-    small = Model(Path("model.json"), [ArcSurfaces(INV, "A", "Y", True, (0.01, 1.5, 0.0005, 0.015), INV_SURFACES),
-                                       ArcSurfaces(NAND, "A", "Y", True, BOUNDS, NAND_SURFACES)], CAP, OUTPUT_CAP)
+    small = Model(Path("model.json"), [arc(INV, INV_STATES, bounds=(0.01, 1.5, 0.0005, 0.015)),
+                                       arc(NAND, NAND_STATES)], CAP, OUTPUT_CAP)
     with pytest.raises(EffortError, match="leave the sampled range"):
         effort.derive(small)
 
@@ -174,6 +206,7 @@ def _text():
     (lambda t: "", "empty"),
     (lambda t: t.replace("tau_ps", "tau"), "header"),
     (lambda t: t.replace("negative_unate,rise,fall", "negative_unate,rise,rise", 1), "not an arc edge"),
+    (lambda t: t.replace(",no side inputs,", ", ,", 1), "the state is empty"),
     (lambda t: t.replace(",A,Y,", ",A,Y,x,", 1), "fields where the header has"),
     (lambda t: t + t.splitlines()[1] + "\n", "a second row"),
 ])
@@ -185,10 +218,11 @@ def test_garbled_table_fails(change, problem):
 def test_non_number_and_non_positive_values_fail():
     header, first = _text().splitlines()[:2]
     fields = first.split(",")
-    for index, bad, problem in [(9, "fast", "could not convert"), (9, "-3.1", "tau_ps is -3.1, not positive"),
-                                (7, "0", "c_in_ff is 0"), (10, "nan", "not a finite number")]:
+    column = {name: number for number, name in enumerate(header.split(","))}
+    for name, bad, problem in [("tau_ps", "fast", "could not convert"), ("tau_ps", "-3.1", "tau_ps is -3.1, not positive"),
+                               ("c_in_ff", "0", "c_in_ff is 0"), ("g", "nan", "not a finite number")]:
         changed = list(fields)
-        changed[index] = bad
+        changed[column[name]] = bad
         with pytest.raises(EffortError, match=problem):
             effort.parse_table(f"{header}\n{','.join(changed)}\n", "table")
 
@@ -220,8 +254,7 @@ def test_missing_or_garbled_model_file_fails(tmp_path):
 
 
 def test_unwritten_arcs_get_no_entry():
-    held_back = Model(Path("model.json"), [ArcSurfaces(INV, "A", "Y", True, BOUNDS, INV_SURFACES),
-                                           ArcSurfaces(NAND, "A", "Y", False, BOUNDS, NAND_SURFACES)],
+    held_back = Model(Path("model.json"), [arc(INV, INV_STATES), arc(NAND, NAND_STATES, written=False)],
                       CAP, OUTPUT_CAP)
     _, entries = effort.derive(held_back)
     assert {e.cell for e in entries} == {INV}

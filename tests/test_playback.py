@@ -11,9 +11,9 @@ CELL = "sky130_fd_sc_hd__nand2_4"
 RUNNER = SimpleNamespace(workers=1)
 
 
-def entry(out_edge="rise", tau=18.0, g=1.0, p=2.0, c_in=9.0) -> Entry:
+def entry(out_edge="rise", tau=18.0, g=1.0, p=2.0, c_in=9.0, state="B=1") -> Entry:
     cause = "fall" if out_edge == "rise" else "rise"
-    return Entry(CELL, "A", "Y", NEGATIVE, out_edge, cause, 115.0 if cause == "rise" else 59.0, c_in, 4.8,
+    return Entry(CELL, "A", "Y", state, NEGATIVE, out_edge, cause, 115.0 if cause == "rise" else 59.0, c_in, 4.8,
                  tau, g, p, 0.4, 1.0)
 
 
@@ -76,25 +76,32 @@ def _scripted(monkeypatch, delay_of):
     return calls
 
 
-@pytest.mark.parametrize("slow", [0, 1])
-def test_playback_takes_the_slowest_state_of_the_sense(monkeypatch, slow):
-    states = [State((("B", 1),), NEGATIVE), State((("B", 0),), NEGATIVE)]
-    # delay in ns grows with the load; the slow state is 10 ps later
-    calls = _scripted(monkeypatch, lambda row: 0.05 + 2.0 * row.load + (0.010 if row.state == slow else 0.0))
-    rising = entry("rise")
-    points = playback.playback(RUNNER, _work(states), [rising])
+@pytest.mark.parametrize("order", [0, 1])
+def test_playback_compares_each_state_with_its_own_delay(monkeypatch, order):
+    states = [State((("B", 1),), NEGATIVE), State((("B", 0),), NEGATIVE)][::1 if order == 0 else -1]
+    # delay in ns grows with the load; the state B=0 is 10 ps later
+    calls = _scripted(monkeypatch, lambda row: 0.05 + 2.0 * row.load + (0.010 if states[row.state].side == (("B", 0),) else 0.0))
+    fast, slow = entry("rise", state="B=1"), entry("rise", state="B=0")
+    points = playback.playback(RUNNER, _work(states), [fast, slow])
 
     label, rows = calls[0]
     assert label == "playback"
     assert sorted({row.point[1] for row in rows}) == [1, 2, 4, 8]
     assert {row.input_edge for row in rows} == {"fall"}
     assert all(row.slew == pytest.approx(0.059) for row in rows)
-    found = points[rising.key]
-    assert [p.h for p in found] == [1, 2, 4, 8]
-    for p in found:
-        assert p.load_ff == pytest.approx(9.0 * p.h)
-        assert p.ngspice_ps == pytest.approx(1e3 * (0.05 + 2.0 * p.load_ff * 1e-3 + 0.010))
-        assert p.le_ps == pytest.approx(le_delay(rising, p.load_ff))
+    for chosen, extra in ((fast, 0.0), (slow, 0.010)):
+        found = points[chosen.key]
+        assert [p.h for p in found] == [1, 2, 4, 8]
+        for p in found:
+            assert p.load_ff == pytest.approx(9.0 * p.h)
+            assert p.ngspice_ps == pytest.approx(1e3 * (0.05 + 2.0 * p.load_ff * 1e-3 + extra))
+            assert p.le_ps == pytest.approx(le_delay(chosen, p.load_ff))
+
+
+def test_state_that_the_arc_lacks_fails(monkeypatch):
+    _scripted(monkeypatch, lambda row: 0.05)
+    with pytest.raises(PlaybackError, match="state B=0 is not a state of the arc"):
+        playback.playback(RUNNER, _work([State((("B", 1),), NEGATIVE)]), [entry(state="B=0")])
 
 
 def test_arc_misses_name_the_arc_and_its_worst_edge(monkeypatch):
@@ -106,12 +113,12 @@ def test_arc_misses_name_the_arc_and_its_worst_edge(monkeypatch):
     points = playback.playback(RUNNER, _work(states), [good, bad])
     measured = playback.arc_misses(points, "tt")
     assert list(measured) == [f"le-miss:{CELL}/tt/A-Y"]
-    assert "negative_unate rise output +42.1 % at h = 1" in measured[f"le-miss:{CELL}/tt/A-Y"]
+    assert "B=1 rise output +42.1 % at h = 1" in measured[f"le-miss:{CELL}/tt/A-Y"]
     assert "fall output" not in measured[f"le-miss:{CELL}/tt/A-Y"]
 
 
 def test_table_arc_missing_from_the_model_fails(monkeypatch):
     _scripted(monkeypatch, lambda row: 0.05)
-    other = Entry(CELL, "B", "Y", NEGATIVE, "rise", "fall", 59.0, 9.0, 4.8, 18.0, 1.0, 2.0, 0.4, 1.0)
+    other = Entry(CELL, "B", "Y", "A=1", NEGATIVE, "rise", "fall", 59.0, 9.0, 4.8, 18.0, 1.0, 2.0, 0.4, 1.0)
     with pytest.raises(PlaybackError, match="holds arcs that the model file does not"):
         playback.playback(RUNNER, _work([State((("B", 1),), NEGATIVE)]), [other])

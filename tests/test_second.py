@@ -8,8 +8,8 @@ CAP = {"rise": 0.00225, "fall": 0.00205}
 
 def entry(out_edge, tau, p=2.5):
     cause = "fall" if out_edge == "rise" else "rise"
-    return Entry(REFERENCE, "A", "Y", "negative_unate", out_edge, cause, 100.0, CAP[cause] * 1e3, 1.7, tau, 1.0, p,
-                 0.4, 1.0)
+    return Entry(REFERENCE, "A", "Y", "no side inputs", "negative_unate", out_edge, cause, 100.0, CAP[cause] * 1e3,
+                 1.7, tau, 1.0, p, 0.4, 1.0)
 
 
 # fanout run: slopes in ns per gate, FO4 delays in ns
@@ -21,7 +21,7 @@ def by_what(rows):
 
 
 def test_tau_by_hand():
-    # a rising output loads gates that rise (2.25 fF each); tau counts the falling cause (2.05 fF)
+    # a rising output loads gates that rise (2.25 fF each); tau counts the falling cause, as the table holds it
     rows = by_what(second.tau_rows(DIRECT, [entry("rise", 14.6), entry("fall", 9.9)], CAP))
     assert rows["tau, rise output"]["difference"] == pytest.approx(14.6 / (16.0 * 2.05 / 2.25) - 1)
     assert rows["tau, fall output"]["difference"] == pytest.approx(9.9 / (9.0 * 2.25 / 2.05) - 1)
@@ -51,7 +51,7 @@ def test_missing_inverter_row_fails():
 
 
 def test_pincap_within_the_bound_passes():
-    rows = second.pincap_rows({"rise": 0.00220, "fall": 0.00195}, CAP)
+    rows = second.pincap_rows(REFERENCE, "A", {"rise": 0.00220, "fall": 0.00195}, CAP, True)
     assert [row["problem"] for row in rows] == [None, None]
     assert rows[0]["difference"] == pytest.approx(2.25 / 2.20 - 1)
 
@@ -60,13 +60,20 @@ def test_pincap_within_the_bound_passes():
 def test_pincap_just_past_the_bound(factor, fails):
     apart = {"rise": 0.00225, "fall": 0.00150}
     found = {"rise": apart["rise"] / factor, "fall": 0.00150}
-    problem = second.pincap_rows(found, apart)[0]["problem"]
+    problem = second.pincap_rows(REFERENCE, "A", found, apart, True)[0]["problem"]
     assert (problem is not None) == fails
 
 
 def test_swapped_pincap_edges_fail_though_within_the_bound():
     found = {"rise": 0.00218, "fall": 0.00200}
-    assert [row["problem"] for row in second.pincap_rows(found, CAP)] == [None, None]
-    rows = second.pincap_rows(found, {"rise": CAP["fall"], "fall": CAP["rise"]})
+    assert [row["problem"] for row in second.pincap_rows(REFERENCE, "A", found, CAP, True)] == [None, None]
+    rows = second.pincap_rows(REFERENCE, "A", found, {"rise": CAP["fall"], "fall": CAP["rise"]}, True)
     assert all(abs(row["difference"]) <= 0.15 for row in rows)
     assert all("lies as near" in row["problem"] for row in rows)
+
+
+def test_without_the_swap_rule_only_the_bound_counts():
+    found = {"rise": 0.00218, "fall": 0.00200}
+    rows = second.pincap_rows("sky130_fd_sc_hd__nand2_4", "A", found, {"rise": CAP["fall"], "fall": CAP["rise"]}, False)
+    assert [row["problem"] for row in rows] == [None, None]
+    assert rows[0]["what"] == "nand2_4 A rise_capacitance"

@@ -9,7 +9,7 @@ Every number in the written library comes from our own ngspice runs; the kit's s
 Liberty is read only for its header conventions and the range of its table indices.
 
 From the same surrogates and pin capacitances that we measure ourselves, `nudge effort` derives
-logical-effort parameters (g, p and tau per arc and output edge, and the slew term that the
+logical-effort parameters (g, p and tau per arc, side state and output edge, and the slew term that the
 linear form ignores), and `nudge effort --playback` checks them against ngspice. The path-delay
 calculator and the transistor-level chains come later and stand on the pending list
 (`signoff/pending`) until they are built.
@@ -87,7 +87,7 @@ on and off the grid, and compares the tables with the kit's. Only a last line of
 | `nudge arcs [CELL ...]` | truth table, function string, arcs and side states from a DC sweep (default: the first cells) |
 | `nudge characterise [CELL ...]` | samples every arc, checks held-out points, measures pin capacitance and writes Liberty, the surrogate model file and a summary (default: the corner's CI sample) |
 | `nudge verify [CELL ...]` | judges the model file again: held-out points simulated afresh and every sampled node, through the surrogate and the written tables; fails on a miss that is not listed and on a listed miss that passes |
-| `nudge effort [CELL ...]` | derives g, p, tau and the slew term per arc, sense and output edge from the model file and writes `build/effort/effort_CORNER.csv`; `--playback` also simulates every row at 1, 2, 4 and 8 times its input capacitance (10 % bound) and the second simulations of tau and of inv_1's pin capacitance, leaves missed arcs out of the table and fails on a miss that is not listed and on a listed miss that passes |
+| `nudge effort [CELL ...]` | derives g, p, tau and the slew term per arc, side state and output edge from the model file and writes `build/effort/effort_CORNER.csv`; `--playback` also simulates every row at 1, 2, 4 and 8 times its input capacitance (10 % bound) and the second simulations of tau and of three pin capacitances, leaves missed arcs out of the table and fails on a miss that is not listed and on a listed miss that passes |
 | `nudge budget` | runs three points of signoff's arcs check through our decks and compares with signoff's values against the 1.5 % or 0.5 ps share; writes `reports/budget_CORNER.md` |
 | `nudge report-sampling` | writes `reports/sampling_CORNER.md`, points, dropped rows and held-out worst per arc, from the summary of the last characterisation |
 | `nudge compare-models FIRST SECOND` | compares two model files: the sampler's decisions exactly, table values, axes and pin capacitances within 1e-6 relative; names the first difference |
@@ -122,8 +122,8 @@ error. It must stand in `signoff/pending` as `miss:CELL/CORNER/PIN-OUTPUT/SENSE`
 `nudge characterise` fails on a miss that is not listed and on a listed miss that now passes.
 
 A logical-effort row is judged by its playback: the LE stage delay tau (g h + p) against ngspice
-at h = 1, 2, 4 and 8, the reference slew of its input edge and the slowest state of its sense,
-within 10 %. An arc with a row past that is left out of the effort table and must stand in
+at h = 1, 2, 4 and 8, at the reference slew of its input edge and in its own side state, within
+10 %. An arc with a row past that is left out of the effort table and must stand in
 `signoff/pending` as `le-miss:CELL/CORNER/PIN-OUTPUT`. The second simulations stand there under
 their own keys (`tau:direct-fanout`, `pincap:second-method`) when they miss.
 
@@ -185,11 +185,12 @@ shows what dropping negative delays does on a made-up surface (about 8 ps off).
 The playback checks the logical-effort line at the reference slews only. Away from them the
 slew term is the measure, and the chains will judge it over whole paths.
 
-The second capacitance method runs at one pin, inv_1 A. Its falling edge is 7.2 % above the
-capacitor that gives an inv_1 driver the same delay (the rising edge 2.2 %), inside the 15 %
-bound but more than half the 0.18 fF difference between the edges. Across the three pins probed
-when the window was chosen, the ramp window reads up to 11 % above that capacitor on falling
-edges (nand2_4 A), so h is a little low for falling inputs.
+The second capacitance method runs at three pins (inv_1 A, nand2_4 A and nor2_8 A). The falling
+edges of nand2_4 A and nor2_8 A read 12.8 % above the capacitor that gives an inv_1 driver the
+same delay, inside the 15 % bound, so h is a little low for falling inputs and a driver into
+these pins looks about 5 % slower in the Liberty than at the real pin. At inv_1 A the falling edge
+is 7.2 % above, more than half the 0.18 fF difference between its edges, so only the swap rule
+described in the design, not a tighter bound, guards its edges against being swapped.
 
 On our extracted nand2_4 the output capacitance of Y (8.83 fF) is close to the input capacitance
 of A (8.74 and 8.27 fF), so the fault that takes h from the output pin is caught on inv_1, not on
