@@ -9,7 +9,7 @@ NUDGE_HERE = PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m nudge.cli
 
 LOCK_VENV = build/lock-venv
 
-.PHONY: setup lock characterise sample test check-extract verify fault-model effort playback signoff pending clean
+.PHONY: setup lock characterise sample test check-extract verify fault-model effort playback chains map signoff pending clean
 
 setup: $(VENV)/.installed
 
@@ -59,6 +59,13 @@ effort:
 
 playback:
 	$(NUDGE_HERE) effort --corner $(CORNER) --workers $(WORKERS) --playback $(CELLS)
+
+# the chains against their benches, the calculator and OpenSTA; Yosys mapping on every written Liberty
+chains:
+	$(NUDGE_HERE) chains --corner $(CORNER) --workers $(WORKERS)
+
+map:
+	$(NUDGE_HERE) map
 
 check-extract: setup
 	$(NUDGE) extract --check

@@ -349,3 +349,97 @@ The fault that takes h from the output pin is caught on inv_1 (Y 1.69 fF against
 2.09 fF), at +18.0 % rising and +26.6 % falling at h = 8. On our extracted nand2_4, Y (8.83 fF)
 lies within 7 % of A, so nand2_4 alone would not catch it, unlike the design's figures from the
 kit's netlists.
+
+Calculator
+----------
+
+``nudge calc NETLIST.v --spef LOADS.spef`` reads a flat Verilog netlist with verilog-parser, the
+model file, the effort table and the SPEF. Every instance must be a cell of the model file with
+named connections, every input pin connected, every net driven once, and no loop; side inputs
+may be tied with one-bit constants. An error names the file and the line of the instance, found
+in the file's text because verilog-parser keeps no positions. verilog-parser leaves a
+declaration of several ports (``input a, c;``) as one parse tree, which the reader unfolds.
+
+The load of a net for an edge is its SPEF capacitance plus the capacitance of that edge at every
+input pin on it, so a rising output sees the readers' ``rise_capacitance``, as OpenSTA does. The
+SPEF must name exactly the nets of the netlist. Each primary input edge is launched alone, at
+the reference slew of that edge unless ``--input-slew`` is given. Instances are visited in
+topological order. For each stage the compatible side states (those that agree with the ties)
+are evaluated through their own surfaces, and for each output edge the stage takes the slowest
+delay and, apart from it, the largest slew, as the Liberty's pointwise maximum does. The latest
+arrival at each net and edge sets the slew passed on, and each path is traced back from it. The
+LE delay of a stage is the largest LE delay of the compatible states' rows. Beside it the
+calculator reports h, the slew part (the surrogate at the stage's input slew less the surrogate
+at the reference slew, at the stage's load) and the line part (the LE delay less the surrogate
+at the reference slew). A load or slew outside the sampled range stops with the stage's line,
+and so does an arc left out of the library, as "not timed".
+
+SPEF and OpenSTA
+----------------
+
+The SPEF writer puts each net's lumped capacitance on its driver pin and joins every other pin to
+the driver through a 0 ohm resistor. With the capacitance alone, OpenSTA reads the file without a
+warning but finds the load pins unconnected and drops their pin capacitance, so its loads would
+be the wire capacitance only. The SPEF reader is strict and checks each ``*D_NET`` total against
+its ``*CAP`` entries, which OpenSTA ignores.
+
+``sta/chains.tcl`` reads the Liberty, the chain's Verilog and SPEF, sets the input transition of
+each edge, and prints ``report_checks -unconstrained`` for a rising and a falling input and
+``report_dcalc`` for every arc on those paths. OpenSTA propagates the tied constants and times
+only the sense they select (mux2i_1 S to Y with A0=0 A1=1 is timed negative unate only).
+``nudge.sta`` fails on any line that holds "warning" or "error", on a missing section and on a line
+it cannot parse.
+
+Chains
+------
+
+The three chains of ``tests/cases/chains`` are built from the six first cells with every stage's
+h between 1.47 and 4.87:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Chain
+     - Stages
+     - Multi-state or non-unate stage
+   * - chain1
+     - inv_1, a22oi_2 B1, nand2_4 A, nor2_8 A, inv_1, nand2_4 B
+     - a22oi_2 B1 to Y tied to A1=1 A2=0 B2=1
+   * - chain2
+     - inv_1, mux2i_1 S, nand2_4 A, nor2_8 B, inv_1
+     - mux2i_1 S to Y tied to A0=0 A1=1 (negative sense)
+   * - chain3
+     - inv_1, fa_1 CIN, nand2_4 A, nor2_8 A, inv_1, a22oi_2 B2
+     - fa_1 CIN to COUT tied to A=0 B=1, a22oi_2 B2 tied to A1=1 A2=0 B1=1
+
+Each multi-state stage is tied to the state that is slowest for both edges at the stage's
+operating point, so the Liberty's table and the bench see the same state. Arcs whose slowest
+state differs by edge (a22oi_2 A1 and A2, mux2i_1 A0 and A1, fa_1 A to SUM) were left out of the
+chains for that reason. The wire capacitance of each net is in ``tests/cases/chains/wires.toml``,
+and ``write_spef.py`` beside it writes the SPEF files from it.
+
+``nudge chains`` times each chain with the calculator first, which prints the LE error predicted
+from the surrogate, then builds one bench deck per chain from the extracted netlists and the SPEF
+capacitances (ties to VPWR or VGND), drives the input with a linear ramp at the reference slew
+of each edge, and measures every stage output's 50 % crossing and 20 to 80 % slew in the
+direction the calculator expects. A stage's bench delay is the difference of consecutive
+crossings. OpenSTA times the same files. The surrogate and OpenSTA path delays must lie within
+10 % of the bench and the LE path delay within 20 %, printed with the slew share and the LE error
+with the slew parts added back. The stage with the largest slew part is simulated alone at both
+slews, and each delay must hold the point bound. A chain that misses, or is not timed, must stand
+on the pending list as ``chain-miss:CHAIN/CORNER``, and the command fails unless three chains of 5
+to 7 stages were timed. The report is ``reports/chains_tt.md``.
+
+Mapping
+-------
+
+``nudge map`` runs ``map/map.tcl`` in Yosys on every written Liberty: generic synthesis of the
+4-bit adder with a mux on its result (``tests/cases/map/adder_mux.v``), ``abc -liberty``, then a SAT
+proof on a miter of the RTL against the mapped netlist, whose cells take their logic from the
+Liberty's functions. The mapped netlist may hold our cells only. abc's default script calls the
+``&nf`` mapper, which crashes on a library without a buffer (ours has none, and the kit's Liberty
+cut to the same six cells crashes the same way), so the script asks abc for its classic ``map``.
+Yosys caches a converted Liberty on disk and handed back the old contents of a file rewritten
+within the same second, so the script turns that cache off. On the CI sample the design maps to
+54 cells (inv_1, nand2_4, nor2_8 and mux2i_1). A library that lacks what abc needs fails with a
+message naming what is missing.

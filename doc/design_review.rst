@@ -50,8 +50,11 @@ built", and who ran ngspice, the fault copies and the tool to show each case.
        state the Liberty holds.
      - ``tests/test_measure.py`` (pointwise maximum over states, both orders);
        ``tests/test_judge.py`` (a written table is the pointwise slowest of two crossing states, in
-       either order); a22oi_2 and fa_1 are in the CI sample. The chains that pass a multi-state and a
-       non-unate arc come with the chains part.
+       either order); a22oi_2 and fa_1 are in the CI sample. ``reports/chains_tt.md``: chain1 passes
+       a22oi_2 B1 to Y tied to A1=1 A2=0 B2=1, the slowest state for both edges, and chain2 the
+       non-unate mux2i_1 S to Y tied to A0=0 A1=1, whose other sense OpenSTA then disables; both are
+       within 5.6 % for the surrogate and OpenSTA. ``tests/test_calc.py`` (a tied side input selects
+       its state, a logic-driven one the slowest, for each edge).
    * - Taking h from the output pin capacitance could not fail, because C_in cancels in
        tau (g h + p) when g is derived through C_in.
      - serious
@@ -68,8 +71,10 @@ built", and who ran ngspice, the fault copies and the tool to show each case.
      - serious
      - Each stage's slew part is the surrogate's own change between the two slews at the
        stage's load, and the share is taken over absolute parts, so it lies in 0 to 1.
-     - Comes with the chains part (stage errors that cancel, in both orders, and one ngspice
-       confirmation).
+     - ``tests/test_chains.py::test_slew_share_counts_parts_that_cancel`` (parts that cancel, in
+       both orders); ``nudge chains`` in CI simulates the stage with the largest slew part alone at
+       both slews (chain2 u3, nand2_4 A to Y: 41.4 ps in ngspice against 44.9 ps from the
+       surrogate, each delay within the point bound).
    * - The accuracy budget did not close: a 1.9 ps LOO residual at a 14 ps point plus 1 ps of
        table interpolation exceeds the 2 ps bound.
      - serious
@@ -124,7 +129,10 @@ built", and who ran ngspice, the fault copies and the tool to show each case.
      - ``tests/test_effort.py`` (the fixed-point pair by hand, and each slew the output slew of
        the other). With the two reference slews (108.1 and 53.3 ps at tt) and the line fitted by
        relative error, the LE playback in CI stays within 4.9 % on every arc of the CI sample
-       (``reports/effort_tt.md``). The h range of chain stages comes with the chains part.
+       (``reports/effort_tt.md``). ``tests/test_chains.py::test_stage_h_outside_one_to_eight_fails``
+       (h just outside the range on either side); ``nudge chains`` refuses a chain stage outside 1
+       to 8, and the three chains span 1.47 to 4.87. Each chain's LE error predicted from the
+       surrogate stands beside the measured one in ``reports/chains_tt.md``.
    * - The design counted 16 arcs for the six cells. They have 18, which with non-unate arcs
        split by sense gives 22 timing groups and 41 side states.
      - minor
@@ -134,10 +142,10 @@ built", and who ran ngspice, the fault copies and the tool to show each case.
        pending list, so CI could pass with two timed chains, or none, although the path bound
        is an accuracy gate.
      - serious
-     - An untimed chain stays a listed case, but CI must fail unless three chains of 5 to 7
-       stages are compared with the bench, the calculator and OpenSTA. The chains part is not
-       built yet, so the rule stands in its pending row.
-     - Comes with the chains part; the rule is in the pending row ``chains:paths``.
+     - An untimed chain stays a listed case, but ``nudge chains`` fails unless three chains of 5 to
+       7 stages are compared with the bench, the calculator and OpenSTA.
+     - ``tests/test_chains.py::test_command_fails_with_fewer_than_three_timed_chains`` and the stage
+       count tests beside it.
    * - The second capacitance method, run for one edge at 15 %, cannot catch swapped rise and
        fall values that differ by 6 %.
      - serious

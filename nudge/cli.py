@@ -303,6 +303,59 @@ def command_calc(args) -> int:
     return 0
 
 
+def command_chains(args) -> int:
+    from . import chains, effort, kit, pending
+    listed = pending.read(args.pending)
+    build = _build(args)
+    corner = kit.corner(args.corner)
+    model = effort.read_model(build / "lib" / corner.name / f"effort_{corner.name}.surrogate.json", corner.name)
+    entries = effort.read_table(build / "effort" / f"effort_{corner.name}.csv")
+    liberty = build / "lib" / corner.name / f"effort_{corner.name}.lib"
+    if not liberty.is_file():
+        raise chains.ChainError(f"Liberty not found: {liberty}; run nudge characterise first")
+    runner = _runner(args)
+    result = chains.compare(runner, model, entries, liberty, corner, Path(args.cases))
+
+    for (name, edge), f in result["figures"].items():
+        print(f"{name} {edge}: bench {f.bench:.1f} ps, surrogate {100 * f.surrogate_error:+.1f} %, OpenSTA "
+              f"{100 * f.sta_error:+.1f} %, logical effort {100 * f.le_error:+.1f} % (slew share "
+              f"{100 * f.slew_share:.0f} %, {100 * f.le_error_without_slew:+.1f} % with the slew parts added back)")
+    for chain in result["untimed"]:
+        print(f"{chain.name}: not timed, {chain.untimed}")
+    confirmed = result["confirmed"]
+    if confirmed:
+        print(f"slew part of {confirmed['chain']} {confirmed['stage'].instance}: {confirmed['ngspice_part_ps']:.2f} ps "
+              f"in ngspice, {confirmed['surrogate_part_ps']:.2f} ps from the surrogate")
+    for key, text in result["measured"].items():
+        if text:
+            print(f"MISS {key}: {text}")
+    print(f"decks simulated {runner.simulated}, taken from the cache {runner.cached}")
+    if args.report:
+        command = f"nudge chains --corner {corner.name} --report {args.report}"
+        Path(args.report).write_text(chains.render(command, result["timed"], result["untimed"], result["figures"],
+                                                   confirmed, result["measured"]))
+        print(f"report written: {args.report}")
+
+    problems = pending.compare_checks(listed, result["measured"])
+    if len(result["timed"]) < chains.CHAINS_NEEDED:
+        problems.append(f"only {len(result['timed'])} chains were timed against the bench, the calculator and "
+                        f"OpenSTA; {chains.CHAINS_NEEDED} are needed")
+    for problem in problems:
+        print(f"nudge: {problem}", file=sys.stderr)
+    return 1 if problems else 0
+
+
+def command_map(args) -> int:
+    from . import mapping
+    libraries = [Path(path) for path in args.liberty] or mapping.libraries(_build(args))
+    for liberty in libraries:
+        out = _build(args) / "map" / liberty.parent.name
+        result = mapping.map_library(liberty, out)
+        cells = ", ".join(f"{cell.removeprefix('sky130_fd_sc_hd__')} {count}" for cell, count in result.cells.items())
+        print(f"{liberty}: mapped with {sum(result.cells.values())} cells ({cells}); {result.verdict}")
+    return 0
+
+
 def command_report_sampling(args) -> int:
     from . import sampling
     summary = _build(args) / "lib" / args.corner / f"summary_{args.corner}.json"
@@ -423,18 +476,21 @@ ERRORS = {
     "budget": "BudgetError",
     "cache": "CacheError",
     "calc": "CalcError",
+    "chains": "ChainError",
     "characterise": "CharacteriseError",
     "compare": "CompareError",
     "decks": "DeckError",
     "effort": "EffortError",
     "kit": "KitError",
     "logic": "LogicError",
+    "mapping": "MappingError",
     "netlist": "NetlistError",
     "pending": "PendingError",
     "playback": "PlaybackError",
     "runner": "SimulationError",
     "second": "SecondError",
     "spef": "SpefError",
+    "sta": "StaError",
     "sampling": "SamplingReportError",
     "surrogate": "FitError",
 }
@@ -513,6 +569,21 @@ def parser() -> Parser:
     sub.add_argument("--effort", default=None, help="effort table (default: BUILD/effort/effort_CORNER.csv)")
     sub.add_argument("--out", default=None, help="also write the stages and paths as JSON here")
     sub.set_defaults(function=command_calc)
+
+    sub = commands.add_parser("chains", help="the chains of tests/cases/chains against a transistor-level bench, "
+                              "timed by the calculator and OpenSTA")
+    simulating(sub)
+    sub.add_argument("--cases", default=str(repository() / "tests" / "cases" / "chains"),
+                     help="folder of chain netlists, each NAME.v with NAME.spef")
+    sub.add_argument("--report", default=None, help="also write the Markdown report here")
+    sub.add_argument("--pending", default=str(repository() / "signoff" / "pending"),
+                     help="list of unmet figures whose chain-miss rows must match the chains that miss")
+    sub.set_defaults(function=command_chains)
+
+    sub = commands.add_parser("map", help="map the small adder-and-mux design with Yosys on every written Liberty "
+                              "and prove it equal to the RTL")
+    sub.add_argument("liberty", nargs="*", help="Liberty files (default: every BUILD/lib/*/effort_*.lib)")
+    sub.set_defaults(function=command_map)
 
     sub = commands.add_parser("report-sampling", help="points, dropped rows and held-out worst per arc from the "
                               "summary of nudge characterise")

@@ -1,0 +1,396 @@
+"""Stage and path delays of a gate-level netlist, from the surrogate and from logical effort.
+
+A flat Verilog netlist of characterised cells is read with verilog-parser and the lumped net
+capacitances from SPEF. Each primary input edge is launched alone; arrival times and slews
+propagate stage by stage through the surrogate of each stage's state, latest arrival per net
+and edge, and the logical-effort delay of the same stage is computed beside it from the
+effort table, through the one stage function.
+"""
+
+import json
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from lark import Tree
+from lark.exceptions import LarkError, VisitError
+from verilog_parser.parser import Number, parse_verilog
+
+from .effort import Entry, Model, electrical_effort, le_delay, state_label
+from .measure import EDGES, output_edge
+
+
+class CalcError(Exception):
+    pass
+
+
+class NotTimed(CalcError):
+    """A stage whose arc the library or the effort table does not hold."""
+
+
+# netlist
+
+@dataclass
+class Instance:
+    name: str
+    cell: str
+    pins: dict
+    line: int
+
+
+@dataclass
+class Design:
+    path: Path
+    name: str
+    inputs: list
+    outputs: list
+    instances: list
+    drivers: dict = field(default_factory=dict)
+    readers: dict = field(default_factory=dict)
+
+
+def _line_of(text: str, position: int) -> int:
+    return text.count("\n", 0, position) + 1
+
+
+def _instance_line(text: str, cell: str, name: str) -> int:
+    found = re.search(rf"(?<![\w$\\]){re.escape(cell)}\s+\\?{re.escape(name)}(?![\w$])", text)
+    return _line_of(text, found.start()) if found else 0
+
+
+def _constant(value, where: str):
+    if isinstance(value, Number):
+        bits = value.as_bits_lsb_first() or [0]
+        if value.length not in (None, 1) or len(bits) != 1 and any(bits[1:]):
+            raise CalcError(f"{where}: constant {value!r} is not one bit")
+        return int(bits[0])
+    if isinstance(value, str):
+        return value
+    raise CalcError(f"{where}: connection {value!r} is not a net or a one-bit constant")
+
+
+def read_netlist(path: Path, model: Model) -> Design:
+    """The one module of a flat netlist, with every name checked against the model file."""
+    path = Path(path)
+    if not path.is_file():
+        raise CalcError(f"netlist not found: {path}")
+    text = path.read_text()
+    try:
+        parsed = parse_verilog(text)
+    except VisitError as error:
+        raise CalcError(f"{path}: {error.orig_exc}") from None
+    except LarkError as error:
+        line = getattr(error, "line", None)
+        where = f"{path}:{line}" if line else str(path)
+        raise CalcError(f"{where}: not a structural Verilog netlist ({type(error).__name__})") from None
+    if len(parsed.modules) != 1:
+        raise CalcError(f"{path}: {len(parsed.modules)} modules, where a flat netlist has one")
+    module = parsed.modules[0]
+    for declaration in module.input_declarations + module.output_declarations + module.net_declarations:
+        if declaration.range is not None:
+            raise CalcError(f"{path}: bus {declaration.net_name}{declaration.range} is not supported; "
+                            f"name each bit as a net")
+    if module.inout_declarations or module.assignments:
+        raise CalcError(f"{path}: inout ports and assign statements are not supported")
+
+    cells = _cells(model)
+    design = Design(path, module.module_name, _names(module.input_declarations),
+                    _names(module.output_declarations), [])
+    names = set()
+    for item in module.module_instances:
+        line = _instance_line(text, item.module_name, item.instance_name)
+        where = f"{path}:{line}"
+        if item.instance_name in names:
+            raise CalcError(f"{where}: a second instance named {item.instance_name}")
+        names.add(item.instance_name)
+        if item.module_name not in cells:
+            raise CalcError(f"{where}: {item.module_name} is not a characterised cell of the model file")
+        if not isinstance(item.ports, dict):
+            raise CalcError(f"{where}: {item.instance_name} connects by position; name every pin")
+        inputs, outputs = cells[item.module_name]
+        for pin in item.ports:
+            if pin not in inputs and pin not in outputs:
+                raise CalcError(f"{where}: {item.module_name} has no pin {pin}")
+        missing = [pin for pin in inputs if pin not in item.ports]
+        if missing:
+            raise CalcError(f"{where}: input {', '.join(missing)} of {item.instance_name} is not connected")
+        pins = {pin: _constant(value, where) for pin, value in item.ports.items()}
+        for pin in outputs:
+            net = pins.get(pin)
+            if isinstance(net, int):
+                raise CalcError(f"{where}: output {pin} of {item.instance_name} is tied to a constant")
+            if net is None:
+                continue
+            if net in design.drivers or net in design.inputs:
+                raise CalcError(f"{where}: net {net} has a second driver, {item.instance_name} {pin}")
+            design.drivers[net] = (item.instance_name, pin)
+        design.instances.append(Instance(item.instance_name, item.module_name, pins, line))
+
+    for instance in design.instances:
+        inputs, _ = cells[instance.cell]
+        for pin in inputs:
+            net = instance.pins[pin]
+            if isinstance(net, int):
+                continue
+            if net not in design.drivers and net not in design.inputs:
+                raise CalcError(f"{path}:{instance.line}: net {net} at {instance.name} {pin} has no driver")
+            design.readers.setdefault(net, []).append((instance.name, pin))
+    for net in design.outputs:
+        if net not in design.drivers and net not in design.inputs:
+            raise CalcError(f"{path}: output {net} has no driver")
+    _order(design, cells)
+    return design
+
+
+def _names(declarations) -> list[str]:
+    # verilog-parser leaves "input a, b;" as one declaration holding a parse tree of the names
+    names = []
+    for declaration in declarations:
+        found = declaration.net_name
+        names += [str(name) for name in found.children] if isinstance(found, Tree) else [str(found)]
+    return names
+
+
+def _cells(model: Model) -> dict:
+    cells = {}
+    for cell, pins in model.capacitance.items():
+        outputs = tuple(dict.fromkeys(arc.output for arc in model.arcs if arc.cell == cell))
+        cells[cell] = (tuple(pins), outputs)
+    return cells
+
+
+def _order(design: Design, cells: dict) -> None:
+    """Instances in topological order; a loop stops with the line of an instance on it."""
+    by_name = {instance.name: instance for instance in design.instances}
+    state: dict = {}
+    ordered = []
+
+    def visit(instance, trail):
+        mark = state.get(instance.name)
+        if mark == "done":
+            return
+        if mark == "open":
+            loop = trail[trail.index(instance.name):] + [instance.name]
+            raise CalcError(f"{design.path}:{instance.line}: combinational loop through {' -> '.join(loop)}")
+        state[instance.name] = "open"
+        inputs, _ = cells[instance.cell]
+        for pin in inputs:
+            net = instance.pins[pin]
+            if isinstance(net, str) and net in design.drivers:
+                visit(by_name[design.drivers[net][0]], trail + [instance.name])
+        state[instance.name] = "done"
+        ordered.append(instance)
+
+    for instance in design.instances:
+        visit(instance, [])
+    design.instances = ordered
+
+
+# stages
+
+@dataclass
+class Stage:
+    instance: str
+    cell: str
+    pin: str
+    output: str
+    state: str
+    sense: str
+    input_edge: str
+    output_edge: str
+    load_ff: float
+    input_slew_ps: float
+    surrogate_ps: float
+    output_slew_ps: float
+    h: float | None = None
+    le_ps: float | None = None
+    reference_ps: float | None = None
+    slew_part_ps: float | None = None
+    line_part_ps: float | None = None
+
+
+def compatible(states: dict, ties: dict) -> list:
+    """The side states of an arc that agree with the constant ties, in model order."""
+    chosen = []
+    for side, state in states.items():
+        if all(ties.get(pin, level) == level for pin, level in side):
+            chosen.append((side, state))
+    return chosen
+
+
+class Calculator:
+    """Loads, states and stage delays of one design."""
+
+    def __init__(self, design: Design, model: Model, caps: dict, effort: list[Entry]):
+        self.design = design
+        self.model = model
+        self.cells = _cells(model)
+        self.arcs = {(arc.cell, arc.pin, arc.output): arc for arc in model.arcs}
+        self.effort = {entry.key: entry for entry in effort}
+        self.reference = reference_slews(effort)
+        cell_of = {instance.name: instance.cell for instance in design.instances}
+        nets = set(design.drivers) | set(design.inputs) | set(design.readers) | set(design.outputs)
+        unknown = sorted(set(caps) - nets)
+        if unknown:
+            raise CalcError(f"the SPEF names nets that {design.path} does not: {', '.join(unknown[:5])}")
+        absent = sorted(nets - set(caps))
+        if absent:
+            raise CalcError(f"the SPEF gives no capacitance for the nets {', '.join(absent[:5])} of {design.path}")
+        self.loads = {}
+        for net in nets:
+            for edge in EDGES:
+                pins = sum(model.capacitance[cell_of[name]][pin][edge] for name, pin in design.readers.get(net, []))
+                self.loads[(net, edge)] = caps[net] + pins
+
+    def stage(self, instance: Instance, pin: str, output: str, input_edge: str, slew: float) -> list[Stage]:
+        """The stage from pin to output for one input edge: one Stage per output edge it can make,
+        the slowest compatible state each, delay and slew taken apart as the Liberty does."""
+        where = f"{self.design.path}:{instance.line}: {instance.name} {pin}-{output}"
+        arc = self.arcs.get((instance.cell, pin, output))
+        if arc is None:
+            raise CalcError(f"{where}: the model file has no such arc")
+        if not arc.written:
+            raise NotTimed(f"{where}: the arc missed its bound and is not in the library")
+        ties = {p: v for p, v in instance.pins.items() if isinstance(v, int)}
+        found: dict = {}
+        for side, state in compatible(arc.states, ties):
+            out_edge = output_edge(state["sense"], input_edge)
+            load = self.loads[(instance.pins[output], out_edge)]
+            low_slew, high_slew, low_load, high_load = arc.bounds
+            if not (low_slew <= slew <= high_slew and low_load <= load <= high_load):
+                raise CalcError(f"{where}: input slew {slew * 1e3:.1f} ps and load {load * 1e3:.2f} fF leave the "
+                                f"characterised range ({low_slew * 1e3:.0f} to {high_slew * 1e3:.0f} ps, "
+                                f"{low_load * 1e3:.2f} to {high_load * 1e3:.1f} fF)")
+            delay = float(state[(input_edge, "delay")].predict(slew, load))
+            out_slew = float(state[(input_edge, "slew")].predict(slew, load))
+            found.setdefault(out_edge, []).append((delay, out_slew, side, state, load))
+
+        stages = []
+        for out_edge in EDGES:
+            if out_edge not in found:
+                continue
+            candidates = found[out_edge]
+            delay, _, side, state, load = max(candidates, key=lambda c: c[0])
+            out_slew = max(c[1] for c in candidates)
+            stage = Stage(instance.name, instance.cell, pin, output, state_label(side), state["sense"], input_edge,
+                          out_edge, load * 1e3, slew * 1e3, delay * 1e3, out_slew * 1e3)
+            entries = [self.effort.get((instance.cell, pin, output, state_label(c[2]), out_edge)) for c in candidates]
+            if all(entry is not None for entry in entries):
+                stage.h = electrical_effort(stage.load_ff, entries[0])
+                stage.le_ps = max(le_delay(entry, stage.load_ff) for entry in entries)
+                reference = entries[0].s_ref_ps * 1e-3
+                stage.reference_ps = float(state[(input_edge, "delay")].predict(reference, load)) * 1e3
+                stage.slew_part_ps = stage.surrogate_ps - stage.reference_ps
+                stage.line_part_ps = stage.le_ps - stage.reference_ps
+            stages.append(stage)
+        return stages
+
+    def launch(self, port: str, edge: str, slew: float) -> dict:
+        """Latest arrival per (net, edge) from one primary input edge alone, with the stage that set it."""
+        arrival = {(port, edge): (0.0, slew, None, None)}
+        for instance in self.design.instances:
+            inputs, outputs = self.cells[instance.cell]
+            for pin in inputs:
+                net = instance.pins[pin]
+                if isinstance(net, int):
+                    continue
+                for in_edge in EDGES:
+                    if (net, in_edge) not in arrival:
+                        continue
+                    time, in_slew, _, _ = arrival[(net, in_edge)]
+                    for output in outputs:
+                        if instance.pins.get(output) is None:
+                            continue
+                        for stage in self.stage(instance, pin, output, in_edge, in_slew):
+                            key = (instance.pins[output], stage.output_edge)
+                            total = time + stage.surrogate_ps * 1e-3
+                            if key not in arrival or total > arrival[key][0]:
+                                arrival[key] = (total, stage.output_slew_ps * 1e-3, stage, (net, in_edge))
+        return arrival
+
+
+@dataclass
+class TimedPath:
+    input: str
+    input_edge: str
+    output: str
+    output_edge: str
+    stages: list
+
+    @property
+    def surrogate_ps(self) -> float:
+        return sum(stage.surrogate_ps for stage in self.stages)
+
+    @property
+    def le_ps(self) -> float | None:
+        if any(stage.le_ps is None for stage in self.stages):
+            return None
+        return sum(stage.le_ps for stage in self.stages)
+
+
+def paths(calculator: Calculator, slews: dict | None = None) -> list[TimedPath]:
+    """The latest path from every primary input edge to every primary output edge it reaches."""
+    design = calculator.design
+    found = []
+    for port in design.inputs:
+        for edge in EDGES:
+            slew = (slews or calculator.reference)[edge]
+            arrival = calculator.launch(port, edge, slew)
+            for output in design.outputs:
+                for out_edge in EDGES:
+                    key = (output, out_edge)
+                    if key not in arrival or arrival[key][2] is None:
+                        continue
+                    stages = []
+                    while arrival[key][2] is not None:
+                        stages.append(arrival[key][2])
+                        key = arrival[key][3]
+                    found.append(TimedPath(port, edge, output, out_edge, stages[::-1]))
+    if not found:
+        raise CalcError(f"{design.path}: no path from an input to an output")
+    return found
+
+
+def reference_slews(effort: list[Entry]) -> dict:
+    slews = {}
+    for entry in effort:
+        slews.setdefault(entry.input_edge, entry.s_ref_ps * 1e-3)
+    if sorted(slews) != sorted(EDGES):
+        raise CalcError("the effort table gives no reference slew for both input edges")
+    return slews
+
+
+# output
+
+COLUMNS = ("instance", "cell", "pin", "output", "state", "sense", "input_edge", "output_edge", "load_ff", "h",
+           "input_slew_ps", "surrogate_ps", "output_slew_ps", "le_ps", "slew_part_ps", "line_part_ps")
+
+
+def _shown(value, digits=2) -> str:
+    return "-" if value is None else f"{value:.{digits}f}"
+
+
+def render(found: list[TimedPath]) -> str:
+    lines = []
+    for path in found:
+        le = path.le_ps
+        lines.append(f"path {path.input} {path.input_edge} -> {path.output} {path.output_edge}: surrogate "
+                     f"{path.surrogate_ps:.2f} ps, logical effort {_shown(le)} ps")
+        lines.append(f"  {'stage':8} {'arc':10} {'state':18} {'edges':10} {'load fF':>8} {'h':>5} {'s_in ps':>8} "
+                     f"{'surr ps':>8} {'s_out ps':>8} {'LE ps':>8} {'slew ps':>8}")
+        for s in path.stages:
+            lines.append(f"  {s.instance:8} {s.pin + '-' + s.output:10} {s.state:18} "
+                         f"{s.input_edge + '/' + s.output_edge:10} {s.load_ff:8.2f} {_shown(s.h):>5} "
+                         f"{s.input_slew_ps:8.1f} {s.surrogate_ps:8.2f} {s.output_slew_ps:8.1f} {_shown(s.le_ps):>8} "
+                         f"{_shown(s.slew_part_ps):>8}")
+    lines.append("LE is tau (g h + p) from the effort table; the slew part is the surrogate's change from the "
+                 "reference slew to the stage's input slew at the stage's load")
+    return "\n".join(lines)
+
+
+def to_json(design: Design, found: list[TimedPath]) -> str:
+    return json.dumps({"netlist": str(design.path), "design": design.name,
+                       "paths": [{"input": p.input, "input_edge": p.input_edge, "output": p.output,
+                                  "output_edge": p.output_edge, "surrogate_ps": p.surrogate_ps, "le_ps": p.le_ps,
+                                  "stages": [{name: getattr(s, name) for name in COLUMNS} for s in p.stages]}
+                                 for p in found]}, indent=1) + "\n"

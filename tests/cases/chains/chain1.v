@@ -1,0 +1,12 @@
+// chain1: a chain of the six first cells for the path comparison; side inputs tied to the state the Liberty holds
+module chain1 (in, out);
+  input in;
+  output out;
+  wire n1, n2, n3, n4, n5;
+  sky130_fd_sc_hd__inv_1 u1 (.A(in), .Y(n1));
+  sky130_fd_sc_hd__a22oi_2 u2 (.A1(1'b1), .A2(1'b0), .B1(n1), .B2(1'b1), .Y(n2));
+  sky130_fd_sc_hd__nand2_4 u3 (.A(n2), .B(1'b1), .Y(n3));
+  sky130_fd_sc_hd__nor2_8 u4 (.A(n3), .B(1'b0), .Y(n4));
+  sky130_fd_sc_hd__inv_1 u5 (.A(n4), .Y(n5));
+  sky130_fd_sc_hd__nand2_4 u6 (.A(1'b1), .B(n5), .Y(out));
+endmodule

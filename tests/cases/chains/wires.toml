@@ -1,0 +1,28 @@
+# Wire capacitance of every chain net in fF, lumped at the driver. write_spef.py turns these
+# into the chains' SPEF files; the values set every stage's h between 2 and 5.
+
+[chain1]
+in = 0.0
+n1 = 3.0
+n2 = 4.0
+n3 = 4.0
+n4 = 35.0
+n5 = 1.0
+out = 25.0
+
+[chain2]
+in = 0.0
+n1 = 3.0
+n2 = 5.0
+n3 = 4.0
+n4 = 30.0
+out = 8.0
+
+[chain3]
+in = 0.0
+n1 = 5.0
+n2 = 4.0
+n3 = 4.0
+n4 = 25.0
+n5 = 3.0
+out = 12.0

@@ -10,9 +10,11 @@ Liberty is read only for its header conventions and the range of its table indic
 
 From the same surrogates and pin capacitances that we measure ourselves, `nudge effort` derives
 logical-effort parameters (g, p and tau per arc, side state and output edge, and the slew term that the
-linear form ignores), and `nudge effort --playback` checks them against ngspice. The path-delay
-calculator and the transistor-level chains come later and stand on the pending list
-(`signoff/pending`) until they are built.
+linear form ignores), and `nudge effort --playback` checks them against ngspice. `nudge calc`
+reads a gate-level Verilog netlist of these cells with a SPEF file of net capacitances and reports
+every stage twice, from the surrogate and from pure logical effort. `nudge chains` checks both,
+and OpenSTA on our Liberty, against three chains simulated at transistor level, and `nudge map`
+maps a small design with Yosys on every Liberty written and proves it equal to its RTL.
 
 ## Set-up on a fresh machine
 
@@ -35,7 +37,8 @@ versions of `requirements.lock`, then nudge itself. `make lock` regenerates the 
 CI runs `.ci/run`. Besides the tests it re-extracts the six first cells, characterises the CI
 sample with two workers, characterises it again under another BLAS kernel and compares the two
 runs (`.ci/kernel`), plays back the logical effort of the CI sample and writes
-`reports/effort_tt.md`, characterises inv_1 and nand2_4 with one and with two workers and empty
+`reports/effort_tt.md`, times the three chains (`reports/chains_tt.md`), maps the small design
+with Yosys, characterises inv_1 and nand2_4 with one and with two workers and empty
 caches and compares the Liberty byte for byte (`.ci/identity`), writes the sampling report, runs
 the sign-off with its three faults, measures our decks against signoff's (`nudge budget`), writes the
 reference report and prints the pending list.
@@ -64,13 +67,14 @@ the six-cell CI sample:
 | Magic 8.3 | extraction from the kit GDS (`extract/extract.tcl`) |
 | netgen | LVS against the kit CDL (`extract/lvs.tcl`) |
 | ngspice 45 | every simulation, one thread a run |
-| OpenSTA (`sta`) | reading the written Liberty |
-| Yosys | reading and mapping with the written Liberty |
+| OpenSTA (`sta`) | reading the written Liberty, timing the chains (`sta/chains.tcl`) |
+| Yosys | mapping the small design on the written Liberty and proving it equal (`map/map.tcl`) |
 | `signoff` | the project's sign-off (`signoff run signoff/effort.toml`) |
 
 The kit is found through `$PDK_ROOT/sky130A`. The Python packages are numpy, scipy,
-scikit-learn, liberty-parser and spicelib, all from PyPI as the specification names them, and
-threadpoolctl, which holds BLAS to one thread.
+scikit-learn, liberty-parser and spicelib, all from PyPI as the specification names them,
+threadpoolctl, which holds BLAS to one thread, and verilog-parser (with lark), which reads the
+calculator's netlists.
 
 ## Sign-off
 
@@ -88,6 +92,9 @@ on and off the grid, and compares the tables with the kit's. Only a last line of
 | `nudge characterise [CELL ...]` | samples every arc, checks held-out points, measures pin capacitance and writes Liberty, the surrogate model file and a summary (default: the corner's CI sample) |
 | `nudge verify [CELL ...]` | judges the model file again: held-out points simulated afresh and every sampled node, through the surrogate and the written tables; fails on a miss that is not listed and on a listed miss that passes |
 | `nudge effort [CELL ...]` | derives g, p, tau and the slew term per arc, side state and output edge from the model file and writes `build/effort/effort_CORNER.csv`; `--playback` also simulates every row at 1, 2, 4 and 8 times its input capacitance (10 % bound) and the second simulations of tau and of three pin capacitances, leaves missed arcs out of the table and fails on a miss that is not listed and on a listed miss that passes |
+| `nudge calc NETLIST.v --spef LOADS.spef` | stage and path delays of a flat gate-level netlist: per stage the cell, arc and state, both output edges, load, h, input slew, surrogate delay and output slew, LE delay and slew part; path totals from each input edge |
+| `nudge chains` | times the chains of `tests/cases/chains` with the calculator and OpenSTA against a transistor-level bench of each; fails on a miss that is not listed, a listed miss that passes, or fewer than three timed chains |
+| `nudge map [LIBERTY ...]` | maps `tests/cases/map/adder_mux.v` with Yosys on every written Liberty (default: `BUILD/lib/*/effort_*.lib`), checks that only our cells are used and proves the result equal to the RTL |
 | `nudge budget` | runs three points of signoff's arcs check through our decks and compares with signoff's values against the 1.5 % or 0.5 ps share; writes `reports/budget_CORNER.md` |
 | `nudge report-sampling` | writes `reports/sampling_CORNER.md`, points, dropped rows and held-out worst per arc, from the summary of the last characterisation |
 | `nudge compare-models FIRST SECOND` | compares two model files: the sampler's decisions exactly, table values, axes and pin capacitances within 1e-6 relative; names the first difference |
@@ -98,17 +105,21 @@ on and off the grid, and compares the tables with the kit's. Only a last line of
 | `--build DIR` | every command (given before it) | build folder, default `build` or `$NUDGE_BUILD` |
 | `--cache DIR` | every command (given before it) | ngspice result cache, default `BUILD/cache` |
 | `-h`, `--help` | every command | prints the command's options |
-| `--corner NAME` | arcs, characterise, verify, effort, budget, report-sampling, report-reference | process corner, `tt` (default) or `ss` |
-| `--workers N` | arcs, characterise, verify, effort, budget | ngspice runs at once, at least 1 (default: the machine's cores) |
-| `--no-cache` | arcs, characterise, verify, effort, budget | simulates every deck afresh |
+| `--corner NAME` | arcs, characterise, verify, effort, calc, chains, budget, report-sampling, report-reference | process corner, `tt` (default) or `ss` |
+| `--workers N` | arcs, characterise, verify, effort, chains, budget | ngspice runs at once, at least 1 (default: the machine's cores) |
+| `--no-cache` | arcs, characterise, verify, effort, chains, budget | simulates every deck afresh |
 | `--cap N` | characterise | point cap per arc, at least 9 (the 3x3 seed grid), default 64 |
 | `--held-out N` | characterise, verify | held-out points per arc, at least 1, default 8 |
-| `--pending FILE` | characterise, verify, effort | list of unmet figures whose miss rows (`le-miss` rows and second-simulation keys for effort) must match the measured misses, default `signoff/pending` |
-| `--model FILE` | verify, effort | model file, default `BUILD/lib/CORNER/effort_CORNER.surrogate.json` |
+| `--pending FILE` | characterise, verify, effort, chains | list of unmet figures whose miss rows (`le-miss` rows and second-simulation keys for effort) must match the measured misses, default `signoff/pending` |
+| `--model FILE` | verify, effort, calc | model file, default `BUILD/lib/CORNER/effort_CORNER.surrogate.json` |
 | `--playback` | effort | simulates the LE stage delays and the second simulations |
-| `--report FILE` | effort | also writes the Markdown copy of the effort table |
+| `--report FILE` | effort, chains | also writes the Markdown report |
+| `--spef FILE` | calc | lumped capacitance of every net |
+| `--input-slew NS` | calc | transition of the primary inputs (default: the reference slew of each edge) |
+| `--effort FILE` | calc | effort table, default `BUILD/effort/effort_CORNER.csv` |
+| `--cases DIR` | chains | folder of chain netlists, each `NAME.v` with `NAME.spef` |
 | `--signoff-report FILE` | budget | signoff's report, default `BUILD/signoff/effort/report.json` |
-| `--out FILE` | budget, report-sampling | report file |
+| `--out FILE` | budget, report-sampling, calc | report file (calc: the stages and paths as JSON) |
 | `--check` | extract | compares fresh netlists with the committed ones instead of writing them |
 
 A command that fails prints one line starting with `nudge:` and exits non-zero (2 for a bad
@@ -125,7 +136,11 @@ A logical-effort row is judged by its playback: the LE stage delay tau (g h + p)
 at h = 1, 2, 4 and 8, at the reference slew of its input edge and in its own side state, within
 10 %. An arc with a row past that is left out of the effort table and must stand in
 `signoff/pending` as `le-miss:CELL/CORNER/PIN-OUTPUT`. The second simulations stand there under
-their own keys (`tau:direct-fanout`, `pincap:second-method`) when they miss.
+their own keys (`tau:direct-fanout`, `pincap:second-method`) when they miss. A chain whose
+surrogate or OpenSTA path delay is more than 10 % from its bench, or whose LE path delay is more
+than 20 % off, or that is not timed because one of its arcs is not in the library, must stand
+there as `chain-miss:CHAIN/CORNER`; the slew part confirmed in ngspice stands as
+`chains:slew-part` when it misses.
 
 ## The same library on any machine
 
@@ -195,3 +210,11 @@ described in the design, not a tighter bound, guards its edges against being swa
 On our extracted nand2_4 the output capacitance of Y (8.83 fF) is close to the input capacitance
 of A (8.74 and 8.27 fF), so the fault that takes h from the output pin is caught on inv_1, not on
 nand2_4 as the design expected from the kit's netlists.
+
+A chain stage can be well off where the whole path is not. In chain1 the falling input of nand2_4
+u3 takes 107.6 ps on the bench against 93.1 ps from the surrogate (-13.5 %), because the real
+input edge from the stage before is no linear ramp. The path bounds hold (at worst -5.6 % for
+the surrogate and OpenSTA, -10.9 % for logical effort), but a single stage is not held to 5 %.
+
+Chains can only be tied to a side state that is slowest for both edges, so arcs whose slowest
+state differs by edge (a22oi_2 A1 and A2, mux2i_1 A0 and A1, fa_1 A to SUM) are in no chain.
