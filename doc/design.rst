@@ -358,7 +358,10 @@ model file, the effort table and the SPEF. Every instance must be a cell of the 
 named connections, every input pin connected, every net driven once, and no loop; side inputs
 may be tied with one-bit constants. An error names the file and the line of the instance, found
 in the file's text because verilog-parser keeps no positions. verilog-parser leaves a
-declaration of several ports (``input a, c;``) as one parse tree, which the reader unfolds.
+declaration of several ports (``input a, c;``) as one parse tree, which the reader unfolds, and it
+crashes on an empty connection such as ``.COUT()``, so the reader blanks those (keeping the line
+count) and leaves the pin open. A pin connected twice, which verilog-parser would quietly merge, is
+found in the text and refused.
 
 The load of a net for an edge is its SPEF capacitance plus the capacitance of that edge at every
 input pin on it, so a rising output sees the readers' ``rise_capacitance``, as OpenSTA does. The
@@ -381,7 +384,11 @@ The SPEF writer puts each net's lumped capacitance on its driver pin and joins e
 the driver through a 0 ohm resistor. With the capacitance alone, OpenSTA reads the file without a
 warning but finds the load pins unconnected and drops their pin capacitance, so its loads would
 be the wire capacitance only. The SPEF reader is strict and checks each ``*D_NET`` total against
-its ``*CAP`` entries, which OpenSTA ignores.
+its ``*CAP`` entries, which OpenSTA ignores. The calculator and the chains also require every net
+to connect exactly the netlist's pins, to hold its capacitance on those pins only, to have no
+resistor other than 0 ohm and to join every pin to its driver, because a file that breaks these
+rules would give OpenSTA other loads than ours without a warning (a 5 kOhm resistor moved a chain's
+OpenSTA delay by 4 % in the review's run).
 
 ``sta/chains.tcl`` reads the Liberty, the chain's Verilog and SPEF, sets the input transition of
 each edge, and prints ``report_checks -unconstrained`` for a rising and a falling input and
@@ -394,7 +401,7 @@ Chains
 ------
 
 The three chains of ``tests/cases/chains`` are built from the six first cells with every stage's
-h between 1.47 and 4.87:
+h between 1.69 and 4.87:
 
 .. list-table::
    :header-rows: 1
@@ -409,14 +416,18 @@ h between 1.47 and 4.87:
      - inv_1, mux2i_1 S, nand2_4 A, nor2_8 B, inv_1
      - mux2i_1 S to Y tied to A0=0 A1=1 (negative sense)
    * - chain3
-     - inv_1, fa_1 CIN, nand2_4 A, nor2_8 A, inv_1, a22oi_2 B2
-     - fa_1 CIN to COUT tied to A=0 B=1, a22oi_2 B2 tied to A1=1 A2=0 B1=1
+     - inv_1, mux2i_1 S, nor2_8 A, inv_1, a22oi_2 B2, nand2_4 B
+     - mux2i_1 S to Y tied to A0=1 A1=0 (positive sense), a22oi_2 B2 tied to A1=1 A2=0 B1=1
 
-Each multi-state stage is tied to the state that is slowest for both edges at the stage's
-operating point, so the Liberty's table and the bench see the same state. Arcs whose slowest
-state differs by edge (a22oi_2 A1 and A2, mux2i_1 A0 and A1, fa_1 A to SUM) were left out of the
-chains for that reason. The wire capacitance of each net is in ``tests/cases/chains/wires.toml``,
-and ``write_spef.py`` beside it writes the SPEF files from it.
+Every stage must be tied to one state, and ``nudge chains`` checks that this state is the slowest of
+its sense in both delay and slew at the stage's operating point, so that the Liberty's tables and
+the bench see the same state. Over slews of 40 to 150 ps and loads of 6 to 25 fF only two
+multi-state arcs have such a state for both edges: a22oi_2 B1 and B2 (A1=1, A2=0 and the other B
+input at 1). fa_1 is in no chain for that reason. Its COUT arcs come closest, but at chain3's first
+design the tied state of CIN to COUT (A=0 B=1) was the slowest in delay and not in slew (126.3 ps
+against 134.1 ps for A=1 B=0, found by the review of the calculator), and A to COUT missed by
+0.3 % in slew. The wire capacitance of each net is in ``tests/cases/chains/wires.toml``, and
+``write_spef.py`` beside it writes the SPEF files from it.
 
 ``nudge chains`` times each chain with the calculator first, which prints the LE error predicted
 from the surrogate, then builds one bench deck per chain from the extracted netlists and the SPEF
@@ -426,9 +437,11 @@ direction the calculator expects. A stage's bench delay is the difference of con
 crossings. OpenSTA times the same files. The surrogate and OpenSTA path delays must lie within
 10 % of the bench and the LE path delay within 20 %, printed with the slew share and the LE error
 with the slew parts added back. The stage with the largest slew part is simulated alone at both
-slews, and each delay must hold the point bound. A chain that misses, or is not timed, must stand
-on the pending list as ``chain-miss:CHAIN/CORNER``, and the command fails unless three chains of 5
-to 7 stages were timed. The report is ``reports/chains_tt.md``.
+slews, and each delay must hold the point bound. The timed-path bound is an accuracy gate, so a
+path or slew part that misses fails the command and cannot be listed. A chain that is not timed
+(an arc left out of the library, or a stage without an effort row) must stand on the pending list
+as ``chain-miss:CHAIN/CORNER``, a listed row must name a chain of the folder, and the command fails
+unless three chains of 5 to 7 stages were timed. The report is ``reports/chains_tt.md``.
 
 Mapping
 -------

@@ -21,9 +21,10 @@ under three BLAS kernels and replayed the sampler's fits to show each case. The 
 held-out points comes from a run of the six first cells and signoff's arcs check on it, and the
 three rows after it from a review of the farthest-node pick that fixed it, by a reviewer who saw
 only the specification, the design and "Design as built". The row on the whole-transient charge
-comes from the second-method probe of the logical-effort part, and the last six rows from the
-review of that part, by a reviewer who saw only the specification, the design and "Design as
-built", and who ran ngspice, the fault copies and the tool to show each case.
+comes from the second-method probe of the logical-effort part, the six rows after it from the
+review of that part, and the last five rows from the review of the calculator, chains, OpenSTA
+and mapping, each by a reviewer who saw only the specification, the design and "Design as built",
+and who ran ngspice, OpenSTA, Yosys or the tool to show each case.
 
 .. list-table::
    :header-rows: 1
@@ -131,7 +132,7 @@ built", and who ran ngspice, the fault copies and the tool to show each case.
        relative error, the LE playback in CI stays within 4.9 % on every arc of the CI sample
        (``reports/effort_tt.md``). ``tests/test_chains.py::test_stage_h_outside_one_to_eight_fails``
        (h just outside the range on either side); ``nudge chains`` refuses a chain stage outside 1
-       to 8, and the three chains span 1.47 to 4.87. Each chain's LE error predicted from the
+       to 8, and the three chains span 1.69 to 4.87. Each chain's LE error predicted from the
        surrogate stands beside the measured one in ``reports/chains_tt.md``.
    * - The design counted 16 arcs for the six cells. They have 18, which with non-unate arcs
        split by sense gives 22 timing groups and 41 side states.
@@ -358,3 +359,39 @@ built", and who ran ngspice, the fault copies and the tool to show each case.
      - minor
      - The % is escaped, and a test prints the help of every command.
      - ``tests/test_cli.py::test_every_help_text_prints``.
+   * - A chain whose path missed its bound could be listed on the pending list and pass, although
+       the timed-path bound is an accuracy gate, and a row naming a chain that does not exist was
+       never found stale.
+     - serious
+     - A path or slew-part miss always fails ``nudge chains``. Only a chain that is not timed may
+       stand on the list, and a ``chain-miss`` row must name a chain of the folder.
+     - ``tests/test_chains.py`` (a listed path miss fails, an unlisted untimed chain fails, a row
+       naming no chain fails).
+   * - chain3 tied fa_1 CIN to COUT to A=0 B=1, the slowest state in delay but not in slew (126.3 ps
+       against 134.1 ps), so OpenSTA passed the next stage another slew than the calculator and the
+       bench.
+     - medium
+     - ``nudge chains`` checks that every tied state is the slowest of its sense in delay and in
+       slew at the stage's operating point. No fa_1 arc passes that, so chain3 now runs through
+       mux2i_1 S in the positive sense and a22oi_2 B2.
+     - The check in every CI run of ``nudge chains``; ``reports/chains_tt.md``.
+   * - The SPEF reader accepted resistors, capacitance on nodes outside the net and pins not
+       joined to their driver, which the calculator ignored and OpenSTA did not (a 5 kOhm resistor
+       moved chain3's OpenSTA delay by 4 %, a stray node drew a warning).
+     - medium
+     - The calculator and the chains refuse a net whose pins differ from the netlist's, whose
+       capacitance sits off its pins, with a resistor other than 0 ohm, or with a pin not joined to
+       its driver.
+     - ``tests/test_calc.py::test_spef_that_disagrees_with_the_netlist_fails`` (four cases).
+   * - ``.COUT()`` crashed the netlist reader with a Python traceback, and a pin connected twice was
+       merged silently.
+     - minor
+     - Empty connections are left open, keeping the line numbers, and a repeated pin is refused
+       with its line.
+     - ``tests/test_calc.py`` (an empty connection, a pin connected twice).
+   * - A stage without an effort row stopped ``nudge chains`` with "no h" instead of reporting the
+       chain as not timed; the wire capacitance file claimed h of 2 to 5 where the chains then went down to
+       1.47; the calculator's printed table left out the cell and the line part.
+     - minor
+     - The chain is reported as not timed, the comment is corrected, and the table prints both.
+     - ``nudge calc`` output; ``reports/chains_tt.md``.

@@ -18,6 +18,7 @@ from verilog_parser.parser import Number, parse_verilog
 
 from .effort import Entry, Model, electrical_effort, le_delay, state_label
 from .measure import EDGES, output_edge
+from .spef import read_nets
 
 
 class CalcError(Exception):
@@ -49,6 +50,24 @@ class Design:
     readers: dict = field(default_factory=dict)
 
 
+# an unconnected pin written as .PIN(), with the comma that joins it to the list
+EMPTY = re.compile(r",\s*\.\s*\\?[\w$]+\s*\(\s*\)|\.\s*\\?[\w$]+\s*\(\s*\)\s*,?")
+PIN = re.compile(r"\.\s*\\?([\w$]+)\s*\(")
+
+
+def _blank(match) -> str:
+    # keep the newlines, so that line numbers stay those of the file
+    return "\n" * match.group(0).count("\n")
+
+
+def _written_pins(text: str, cell: str, name: str) -> list[str]:
+    found = re.search(rf"(?<![\w$\\]){re.escape(cell)}\s+\\?{re.escape(name)}(?![\w$])", text)
+    if not found:
+        return []
+    end = text.find(";", found.end())
+    return PIN.findall(text[found.end():end if end >= 0 else len(text)])
+
+
 def _line_of(text: str, position: int) -> int:
     return text.count("\n", 0, position) + 1
 
@@ -76,13 +95,16 @@ def read_netlist(path: Path, model: Model) -> Design:
         raise CalcError(f"netlist not found: {path}")
     text = path.read_text()
     try:
-        parsed = parse_verilog(text)
+        parsed = parse_verilog(EMPTY.sub(_blank, text))
     except VisitError as error:
         raise CalcError(f"{path}: {error.orig_exc}") from None
     except LarkError as error:
         line = getattr(error, "line", None)
         where = f"{path}:{line}" if line else str(path)
         raise CalcError(f"{where}: not a structural Verilog netlist ({type(error).__name__})") from None
+    except Exception as error:
+        # verilog-parser's own callbacks raise plain Python errors on some inputs
+        raise CalcError(f"{path}: verilog-parser cannot read it ({type(error).__name__}: {error})") from None
     if len(parsed.modules) != 1:
         raise CalcError(f"{path}: {len(parsed.modules)} modules, where a flat netlist has one")
     module = parsed.modules[0]
@@ -107,6 +129,10 @@ def read_netlist(path: Path, model: Model) -> Design:
             raise CalcError(f"{where}: {item.module_name} is not a characterised cell of the model file")
         if not isinstance(item.ports, dict):
             raise CalcError(f"{where}: {item.instance_name} connects by position; name every pin")
+        written = _written_pins(text, item.module_name, item.instance_name)
+        repeated = sorted({pin for pin in written if written.count(pin) > 1})
+        if repeated:
+            raise CalcError(f"{where}: {item.instance_name} connects pin {repeated[0]} twice")
         inputs, outputs = cells[item.module_name]
         for pin in item.ports:
             if pin not in inputs and pin not in outputs:
@@ -186,6 +212,55 @@ def _order(design: Design, cells: dict) -> None:
     design.instances = ordered
 
 
+# loads
+
+def spef_loads(design: Design, path: Path) -> dict:
+    """Lumped capacitance per net from a SPEF file whose nets connect exactly the netlist's pins,
+    each joined to its driver without resistance, so that OpenSTA sees the loads we do."""
+    path = Path(path)
+    nets = read_nets(path)
+    for name, net in nets.items():
+        where = f"{path} line {net.line}: net {name}"
+        expected = set()
+        if name in design.inputs:
+            expected.add(("", name, "I"))
+        elif name in design.drivers:
+            expected.add((*design.drivers[name], "O"))
+        expected |= {(instance, pin, "I") for instance, pin in design.readers.get(name, [])}
+        if name in design.outputs:
+            expected.add(("", name, "O"))
+        if not expected:
+            continue
+        found = set(net.pins)
+        if found != expected:
+            shown = lambda pins: ", ".join(sorted(f"{i}:{p}" if i else p for i, p, _ in pins)) or "nothing"
+            raise CalcError(f"{where} connects {shown(found)}, where {design.path} connects {shown(expected)}")
+        nodes = {f"{i}:{p}" if i else p for i, p, _ in found}
+        strays = [node for node in net.cap_nodes if node not in nodes]
+        if strays:
+            raise CalcError(f"{where} puts capacitance on {strays[0]}, which is not a pin of the net")
+        joined = {(a, b) for a, b, ohms in net.resistors}
+        for a, b, ohms in net.resistors:
+            if ohms != 0:
+                raise CalcError(f"{where} has {ohms:g} ohm between {a} and {b}; only lumped capacitance is modelled")
+            if a not in nodes or b not in nodes:
+                raise CalcError(f"{where} has a resistor on {a if a not in nodes else b}, which is not a pin of the net")
+        driver = next(f"{i}:{p}" if i else p for i, p, d in found if (d == "O") == bool(i))
+        reached, frontier = {driver}, [driver]
+        while frontier:
+            node = frontier.pop()
+            for a, b in joined:
+                for here, there in ((a, b), (b, a)):
+                    if here == node and there not in reached:
+                        reached.add(there)
+                        frontier.append(there)
+        apart = sorted(nodes - reached)
+        if apart:
+            raise CalcError(f"{where}: {apart[0]} is not joined to the driver {driver}, so OpenSTA would drop its "
+                            f"pin capacitance")
+    return {name: net.total for name, net in nets.items()}
+
+
 # stages
 
 @dataclass
@@ -228,6 +303,7 @@ class Calculator:
         self.arcs = {(arc.cell, arc.pin, arc.output): arc for arc in model.arcs}
         self.effort = {entry.key: entry for entry in effort}
         self.reference = reference_slews(effort)
+        self.caps = dict(caps)
         cell_of = {instance.name: instance.cell for instance in design.instances}
         nets = set(design.drivers) | set(design.inputs) | set(design.readers) | set(design.outputs)
         unknown = sorted(set(caps) - nets)
@@ -376,15 +452,16 @@ def render(found: list[TimedPath]) -> str:
         le = path.le_ps
         lines.append(f"path {path.input} {path.input_edge} -> {path.output} {path.output_edge}: surrogate "
                      f"{path.surrogate_ps:.2f} ps, logical effort {_shown(le)} ps")
-        lines.append(f"  {'stage':8} {'arc':10} {'state':18} {'edges':10} {'load fF':>8} {'h':>5} {'s_in ps':>8} "
-                     f"{'surr ps':>8} {'s_out ps':>8} {'LE ps':>8} {'slew ps':>8}")
+        lines.append(f"  {'stage':8} {'cell':10} {'arc':8} {'state':18} {'edges':10} {'load fF':>8} {'h':>5} "
+                     f"{'s_in ps':>8} {'surr ps':>8} {'s_out ps':>8} {'LE ps':>8} {'slew ps':>8} {'line ps':>8}")
         for s in path.stages:
-            lines.append(f"  {s.instance:8} {s.pin + '-' + s.output:10} {s.state:18} "
-                         f"{s.input_edge + '/' + s.output_edge:10} {s.load_ff:8.2f} {_shown(s.h):>5} "
+            lines.append(f"  {s.instance:8} {s.cell.removeprefix('sky130_fd_sc_hd__'):10} {s.pin + '-' + s.output:8} "
+                         f"{s.state:18} {s.input_edge + '/' + s.output_edge:10} {s.load_ff:8.2f} {_shown(s.h):>5} "
                          f"{s.input_slew_ps:8.1f} {s.surrogate_ps:8.2f} {s.output_slew_ps:8.1f} {_shown(s.le_ps):>8} "
-                         f"{_shown(s.slew_part_ps):>8}")
-    lines.append("LE is tau (g h + p) from the effort table; the slew part is the surrogate's change from the "
-                 "reference slew to the stage's input slew at the stage's load")
+                         f"{_shown(s.slew_part_ps):>8} {_shown(s.line_part_ps):>8}")
+    lines.append("LE is tau (g h + p) from the effort table. The slew part is the surrogate at the stage's input slew "
+                 "less the surrogate at the reference slew, and the line part is the LE delay less the latter, both at "
+                 "the stage's load.")
     return "\n".join(lines)
 
 

@@ -10,12 +10,11 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import decks, kit
-from .calc import Calculator, NotTimed, TimedPath, paths, read_netlist
-from .effort import Entry, Model
+from .calc import Calculator, NotTimed, TimedPath, compatible, paths, read_netlist, spef_loads
+from .effort import Entry, Model, state_label
 from .measure import EDGES, MIN_STEP_NS, START_NS, STOP_FACTOR, Thresholds, _pulse
 from .netlist import POWER, extracted_netlist, node, repository, subckt_ports
 from .runner import Job, Runner
-from .spef import read_spef
 
 CASES = repository() / "tests" / "cases" / "chains"
 STAGES = (5, 7)
@@ -60,11 +59,17 @@ def time_with_calculator(chain: Chain, model: Model, effort: list[Entry]) -> Cal
     design = read_netlist(chain.verilog, model)
     if len(design.inputs) != 1 or len(design.outputs) != 1:
         raise ChainError(f"{chain.verilog}: a chain has one input and one output")
-    calculator = Calculator(design, model, read_spef(chain.spef), effort)
+    calculator = Calculator(design, model, spef_loads(design, chain.spef), effort)
     try:
         chain.paths = paths(calculator)
     except NotTimed as reason:
         chain.untimed = str(reason)
+        return calculator
+    unplayed = [stage for path in chain.paths for stage in path.stages if stage.le_ps is None]
+    if unplayed:
+        stage = unplayed[0]
+        chain.untimed = (f"{stage.instance} {stage.cell} {stage.pin}-{stage.output} {stage.state} has no row in "
+                         f"the effort table")
         return calculator
     edges = sorted(path.input_edge for path in chain.paths)
     if edges != sorted(EDGES):
@@ -79,7 +84,35 @@ def time_with_calculator(chain: Chain, model: Model, effort: list[Entry]) -> Cal
                 shown = "no h" if stage.h is None else f"h = {stage.h:.2f}"
                 raise ChainError(f"{chain.verilog}: {stage.instance} has {shown} for a {stage.output_edge} output, "
                                  f"outside {EFFORTS[0]:g} to {EFFORTS[1]:g}")
+    check_ties(chain, calculator)
     return calculator
+
+
+def check_ties(chain: Chain, calculator: Calculator) -> None:
+    """Every stage tied to one state, and that state the slowest of its sense in delay and in slew
+    at the stage's operating point, so that the Liberty's tables and the bench see the same state."""
+    for path in chain.paths:
+        for stage in path.stages:
+            arc = calculator.arcs[(stage.cell, stage.pin, stage.output)]
+            instance = next(i for i in calculator.design.instances if i.name == stage.instance)
+            ties = {pin: value for pin, value in instance.pins.items() if isinstance(value, int)}
+            chosen = compatible(arc.states, ties)
+            where = f"{chain.verilog}: {stage.instance} {stage.pin}-{stage.output}"
+            if len(chosen) != 1:
+                raise ChainError(f"{where}: the ties leave {len(chosen)} side states, where a chain stage has one")
+            tied = chosen[0][1]
+            slew, load = stage.input_slew_ps * 1e-3, stage.load_ff * 1e-3
+            for quantity in ("delay", "slew"):
+                value = float(tied[(stage.input_edge, quantity)].predict(slew, load))
+                for side, other in arc.states.items():
+                    if other["sense"] != tied["sense"]:
+                        continue
+                    rival = float(other[(stage.input_edge, quantity)].predict(slew, load))
+                    if rival > value * (1 + 1e-9):
+                        raise ChainError(f"{where}: the tied state {stage.state} is not the slowest of its sense in "
+                                         f"{quantity} for a {stage.input_edge} input ({state_label(side)} gives "
+                                         f"{rival * 1e3:.1f} ps against {value * 1e3:.1f} ps), so the Liberty's "
+                                         f"table holds another state")
 
 
 # bench
@@ -112,7 +145,7 @@ def bench_job(chain: Chain, calculator: Calculator, corner: kit.Corner) -> tuple
     nets: set = set()
     instances = "\n".join(f"x{instance.name} {_ports(instance, orders[instance.cell], nets)} {instance.cell}"
                           for instance in design.instances)
-    caps = read_spef(chain.spef)
+    caps = calculator.caps
     net_caps = "\n".join(f"cnet_{net} {net} 0 {decks.number(caps[net])}p" for net in sorted(caps) if caps[net] > 0)
 
     by_name = {instance.name: instance for instance in design.instances}
@@ -275,7 +308,7 @@ def _pct(value) -> str:
 
 
 def render(command: str, timed: list[Chain], untimed: list[Chain], found: dict, confirmed: dict | None,
-           problems: dict) -> str:
+           failed: list[str]) -> str:
     """found maps (chain name, input edge) to Figures."""
     names = [chain.name for chain in timed + untimed]
     lines = [
@@ -344,18 +377,18 @@ def render(command: str, timed: list[Chain], untimed: list[Chain], found: dict, 
         lines += ["", f"Slew part: {confirmed['ngspice_part_ps']:.2f} ps in ngspice, "
                       f"{confirmed['surrogate_part_ps']:.2f} ps from the surrogate."]
     lines += ["", "## Misses", ""]
-    shown = {key: text for key, text in problems.items() if text}
-    if shown:
-        lines += [f"- `{key}`: {text}" for key, text in sorted(shown.items())]
+    if failed:
+        lines.append("These misses fail the run; the timed-path bound is an accuracy gate and is never listed.")
+        lines.append("")
+        lines += [f"- {text}" for text in failed]
     else:
         lines.append("No chain misses its path bounds, and the slew part holds the point bound at both slews.")
+    for chain in untimed:
+        lines.append(f"- {chain.name} is not timed and stands on the pending list: {chain.untimed}")
     return "\n".join(lines) + "\n"
 
 
 # all chains
-
-SLEW_PART_KEY = "chains:slew-part"
-
 
 def sta_stages(chain: Chain, path: TimedPath) -> list[dict]:
     """OpenSTA's report_dcalc arc for every stage of the path, with the path report's own edges
@@ -378,7 +411,9 @@ def sta_stages(chain: Chain, path: TimedPath) -> list[dict]:
 
 def compare(runner: Runner, model: Model, effort: list[Entry], liberty: Path, corner: kit.Corner,
             folder: Path = CASES, time_sta=None) -> dict:
-    """Every chain of the folder timed three ways; the figures, the misses and the confirmed slew part."""
+    """Every chain of the folder timed three ways. A path that misses its bound, or a slew part that
+    misses the point bound, is in "failed": the timed-path bound is an accuracy gate, so such a miss
+    can never be listed. Only a chain that is not timed goes on the pending list ("listed")."""
     if time_sta is None:
         from .sta import time_chain as time_sta
     timed, untimed, calculators = [], [], {}
@@ -397,18 +432,17 @@ def compare(runner: Runner, model: Model, effort: list[Entry], liberty: Path, co
         chain.sta = time_sta(liberty, chain.verilog, chain.spef, design.name, design.inputs[0], design.outputs[0],
                              calculator.reference)
 
-    found, measured = {}, {}
+    found, listed, failed = {}, {}, []
     for chain in timed:
-        problems = []
         for path in sorted(chain.paths, key=lambda p: EDGES.index(p.input_edge)):
             stages = sta_stages(chain, path)
             chain.sta[path.input_edge]["stages_ps"] = stages
             f = figures(path, chain.bench[path.input_edge], chain.sta[path.input_edge]["delay"] * 1e3)
             found[(chain.name, path.input_edge)] = f
-            problems += [f"{path.input_edge} input: {text}" for text in misses(f)]
-        measured[chain_miss_key(chain.name, corner.name)] = "; ".join(problems) or None
+            failed += [f"{chain.name} {path.input_edge} input: {text}" for text in misses(f)]
+        listed[chain_miss_key(chain.name, corner.name)] = None
     for chain in untimed:
-        measured[chain_miss_key(chain.name, corner.name)] = f"not timed: {chain.untimed}"
+        listed[chain_miss_key(chain.name, corner.name)] = f"not timed: {chain.untimed}"
 
     confirmed = None
     if timed:
@@ -416,6 +450,8 @@ def compare(runner: Runner, model: Model, effort: list[Entry], liberty: Path, co
         confirmed = confirm_slew_part(runner, stage, calculators[chain.name].reference[stage.input_edge], corner, model)
         confirmed["chain"] = chain.name
         over = [name for name in ("input", "reference") if confirmed[name]["ratio"] > 1.0]
-        measured[SLEW_PART_KEY] = (f"{chain.name} {stage.instance} misses the point bound at the "
-                                   f"{' and '.join(over)} slew" if over else None)
-    return {"timed": timed, "untimed": untimed, "figures": found, "measured": measured, "confirmed": confirmed}
+        if over:
+            failed.append(f"the slew part of {chain.name} {stage.instance} misses the point bound at the "
+                          f"{' and '.join(over)} slew")
+    return {"timed": timed, "untimed": untimed, "figures": found, "listed": listed, "failed": failed,
+            "confirmed": confirmed}

@@ -283,14 +283,14 @@ def command_effort(args) -> int:
 
 
 def command_calc(args) -> int:
-    from . import calc, effort, spef
+    from . import calc, effort
     build = _build(args)
     model_path = Path(args.model) if args.model else build / "lib" / args.corner / f"effort_{args.corner}.surrogate.json"
     table_path = Path(args.effort) if args.effort else build / "effort" / f"effort_{args.corner}.csv"
     model = effort.read_model(model_path, args.corner)
     entries = effort.read_table(table_path)
     design = calc.read_netlist(Path(args.netlist), model)
-    caps = spef.read_spef(Path(args.spef))
+    caps = calc.spef_loads(design, Path(args.spef))
     calculator = calc.Calculator(design, model, caps, entries)
     slews = None
     if args.input_slew is not None:
@@ -326,17 +326,20 @@ def command_chains(args) -> int:
     if confirmed:
         print(f"slew part of {confirmed['chain']} {confirmed['stage'].instance}: {confirmed['ngspice_part_ps']:.2f} ps "
               f"in ngspice, {confirmed['surrogate_part_ps']:.2f} ps from the surrogate")
-    for key, text in result["measured"].items():
-        if text:
-            print(f"MISS {key}: {text}")
+    for text in result["failed"]:
+        print(f"MISS {text}")
     print(f"decks simulated {runner.simulated}, taken from the cache {runner.cached}")
     if args.report:
         command = f"nudge chains --corner {corner.name} --report {args.report}"
         Path(args.report).write_text(chains.render(command, result["timed"], result["untimed"], result["figures"],
-                                                   confirmed, result["measured"]))
+                                                   confirmed, result["failed"]))
         print(f"report written: {args.report}")
 
-    problems = pending.compare_checks(listed, result["measured"])
+    problems = [f"{text}; a timed path that misses fails the run and cannot be listed" for text in result["failed"]]
+    problems += pending.compare_checks(listed, result["listed"])
+    for row in listed:
+        if row.key.startswith("chain-miss:") and row.key.endswith(f"/{corner.name}") and row.key not in result["listed"]:
+            problems.append(f"{row.key} names no chain of {args.cases} (line {row.line})")
     if len(result["timed"]) < chains.CHAINS_NEEDED:
         problems.append(f"only {len(result['timed'])} chains were timed against the bench, the calculator and "
                         f"OpenSTA; {chains.CHAINS_NEEDED} are needed")
@@ -512,6 +515,14 @@ def parser() -> Parser:
     top.add_argument("--cache", default=None, help="ngspice result cache (default: BUILD/cache)")
     commands = top.add_subparsers(dest="command", required=True)
 
+    def model_option(sub):
+        sub.add_argument("--model", default=None,
+                         help="model file (default: BUILD/lib/CORNER/effort_CORNER.surrogate.json)")
+
+    def pending_option(sub, rows):
+        sub.add_argument("--pending", default=str(repository() / "signoff" / "pending"),
+                         help=f"list of unmet figures whose {rows} must match the measured misses")
+
     def simulating(sub):
         sub.add_argument("--corner", type=corner_name, default="tt")
         sub.add_argument("--workers", type=worker_count, default=os.cpu_count() or 1)
@@ -531,17 +542,15 @@ def parser() -> Parser:
     simulating(sub)
     sub.add_argument("--cap", type=point_cap, default=64, help="point cap per arc")
     sub.add_argument("--held-out", type=held_out_count, default=8, help="held-out points per arc")
-    sub.add_argument("--pending", default=str(repository() / "signoff" / "pending"),
-                     help="list of unmet figures whose miss rows must match the measured misses")
+    pending_option(sub, "miss rows")
     sub.add_argument("cells", nargs="*")
     sub.set_defaults(function=command_characterise)
 
     sub = commands.add_parser("verify", help="held-out points and sampled nodes of a model file against ngspice")
     simulating(sub)
     sub.add_argument("--held-out", type=held_out_count, default=8, help="held-out points per arc")
-    sub.add_argument("--model", default=None, help="model file (default: BUILD/lib/CORNER/effort_CORNER.surrogate.json)")
-    sub.add_argument("--pending", default=str(repository() / "signoff" / "pending"),
-                     help="list of unmet figures whose miss rows must match the measured misses")
+    model_option(sub)
+    pending_option(sub, "miss rows")
     sub.add_argument("cells", nargs="*")
     sub.set_defaults(function=command_verify)
 
@@ -550,11 +559,10 @@ def parser() -> Parser:
     simulating(sub)
     sub.add_argument("--playback", action="store_true",
                      help="simulate 1, 2, 4 and 8 times C_in at the reference slews (10 %% bound) and the second "
-                          "simulations of tau and of one pin capacitance")
-    sub.add_argument("--model", default=None, help="model file (default: BUILD/lib/CORNER/effort_CORNER.surrogate.json)")
+                          "simulations of tau and of three pin capacitances")
+    model_option(sub)
     sub.add_argument("--report", default=None, help="also write the Markdown copy here")
-    sub.add_argument("--pending", default=str(repository() / "signoff" / "pending"),
-                     help="list of unmet figures whose le-miss rows must match the playback misses")
+    pending_option(sub, "le-miss rows and second-simulation keys")
     sub.add_argument("cells", nargs="*")
     sub.set_defaults(function=command_effort)
 
@@ -565,7 +573,7 @@ def parser() -> Parser:
     sub.add_argument("--corner", type=corner_name, default="tt")
     sub.add_argument("--input-slew", type=slew_ns, default=None,
                      help="input transition of the primary inputs in ns (default: the reference slew of each edge)")
-    sub.add_argument("--model", default=None, help="model file (default: BUILD/lib/CORNER/effort_CORNER.surrogate.json)")
+    model_option(sub)
     sub.add_argument("--effort", default=None, help="effort table (default: BUILD/effort/effort_CORNER.csv)")
     sub.add_argument("--out", default=None, help="also write the stages and paths as JSON here")
     sub.set_defaults(function=command_calc)
@@ -576,8 +584,7 @@ def parser() -> Parser:
     sub.add_argument("--cases", default=str(repository() / "tests" / "cases" / "chains"),
                      help="folder of chain netlists, each NAME.v with NAME.spef")
     sub.add_argument("--report", default=None, help="also write the Markdown report here")
-    sub.add_argument("--pending", default=str(repository() / "signoff" / "pending"),
-                     help="list of unmet figures whose chain-miss rows must match the chains that miss")
+    pending_option(sub, "chain-miss rows of chains that are not timed")
     sub.set_defaults(function=command_chains)
 
     sub = commands.add_parser("map", help="map the small adder-and-mux design with Yosys on every written Liberty "

@@ -8,6 +8,7 @@ it adds each load's Liberty capacitance to the net's, as the calculator and the 
 
 import math
 import re
+from dataclasses import dataclass, field
 from importlib.metadata import version
 from pathlib import Path
 
@@ -160,8 +161,25 @@ def _half_place(token: str) -> float:
     return 0.5 * 10.0 ** (int(exponent or 0) - decimals)
 
 
+@dataclass
+class Net:
+    """One *D_NET: total capacitance in pF, its pins as (instance, pin, direction) with instance ""
+    for a port, the nodes its *CAP entries sit on, and its resistors as (node, node, ohms)."""
+    name: str
+    total: float
+    line: int
+    pins: list = field(default_factory=list)
+    cap_nodes: list = field(default_factory=list)
+    resistors: list = field(default_factory=list)
+
+
 def read_spef(path) -> dict[str, float]:
     """Total capacitance (pF) of every *D_NET, from a file in the shape write_spef writes."""
+    return {name: net.total for name, net in read_nets(path).items()}
+
+
+def read_nets(path) -> dict[str, Net]:
+    """Every *D_NET with its connections, from a file in the shape write_spef writes."""
     path = Path(path)
     try:
         text = path.read_text(encoding="utf-8")
@@ -195,6 +213,7 @@ def read_spef(path) -> dict[str, float]:
     body = number
 
     caps: dict[str, float] = {}
+    nets: dict[str, Net] = {}
     section = None
     net = None
     for number, line in enumerate(lines[body - 1:], body):
@@ -214,7 +233,8 @@ def read_spef(path) -> dict[str, float]:
             if name in caps:
                 raise reader.fail(number, f"net {name} appears twice")
             total = reader.value(words[2], number, "total capacitance")
-            net = {"name": name, "total": total, "token": words[2], "line": number, "caps": [], "places": []}
+            net = {"name": name, "total": total, "token": words[2], "line": number, "caps": [], "places": [],
+                   "found": Net(name, total * cap_scale, number)}
             section = "net"
         elif net is None:
             if section == "ports" and len(words) == 2 and words[1] in ("I", "O", "B"):
@@ -229,19 +249,26 @@ def read_spef(path) -> dict[str, float]:
                 raise reader.fail(net["line"], f"net {net['name']} totals {net['token']} but its *CAP entries "
                                                f"sum to {found:g}")
             caps[net["name"]] = net["total"] * cap_scale
+            nets[net["name"]] = net["found"]
             net = None
             section = None
         elif section == "*CONN" and keyword in ("*P", "*I") and len(words) == 3 and words[2] in ("I", "O", "B"):
-            continue
+            instance, _, pin = words[1].rpartition(":") if keyword == "*I" else ("", "", words[1])
+            if keyword == "*I" and not instance:
+                raise reader.fail(number, f"*I {words[1]} is not INSTANCE:PIN")
+            net["found"].pins.append((instance, pin, words[2]))
         elif section == "*CAP" and len(words) == 3 and INDEX.match(words[0]):
             value = reader.value(words[2], number, "capacitance")
             if value < 0:
                 raise reader.fail(number, f"capacitance {words[2]} is negative")
             net["caps"].append(value)
             net["places"].append(_half_place(words[2]))
+            net["found"].cap_nodes.append(words[1])
         elif section == "*RES" and len(words) == 4 and INDEX.match(words[0]):
-            if reader.value(words[3], number, "resistance") < 0:
+            ohms = reader.value(words[3], number, "resistance")
+            if ohms < 0:
                 raise reader.fail(number, f"resistance {words[3]} is negative")
+            net["found"].resistors.append((words[1], words[2], ohms))
         else:
             raise reader.fail(number, f"cannot parse {line.strip()!r}")
 
@@ -249,4 +276,4 @@ def read_spef(path) -> dict[str, float]:
         raise reader.fail(len(lines), f"*D_NET {net['name']} has no *END")
     if not caps:
         raise reader.fail(len(lines), "the file holds no *D_NET")
-    return caps
+    return nets

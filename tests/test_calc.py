@@ -232,3 +232,48 @@ def test_arc_left_out_of_the_library_is_not_timed(tmp_path):
 def test_load_past_the_characterised_range_fails(tmp_path):
     with pytest.raises(CalcError, match="leave the characterised range"):
         calc.paths(calculator(tmp_path, CHAIN, {"a": 0.0, "n1": 0.001, "y": 0.9}))
+
+
+# SPEF loads against the netlist
+
+def _spef(tmp_path):
+    from nudge.spef import write_spef
+    pins = {"a": [("", "a", "I"), ("u1", "A", "I")], "n1": [("u1", "Y", "O"), ("u2", "A", "I")],
+            "y": [("u2", "Y", "O"), ("", "y", "O")]}
+    path = tmp_path / "chain.spef"
+    write_spef(path, "chain", {"a": 0.0, "n1": 0.001, "y": 0.004}, pins)
+    return path
+
+
+def test_spef_of_the_netlist_gives_its_loads(tmp_path):
+    design = calc.read_netlist(write(tmp_path, CHAIN), model())
+    assert calc.spef_loads(design, _spef(tmp_path)) == {"a": 0.0, "n1": pytest.approx(0.001), "y": pytest.approx(0.004)}
+
+
+@pytest.mark.parametrize("change, problem", [
+    (lambda t: t.replace("1 u1:Y u2:A 0", "1 u1:Y u2:A 5000"), "5000 ohm between u1:Y and u2:A"),
+    (lambda t: t.replace("1 u1:Y 0.001000", "1 u9:Q 0.001000"), "puts capacitance on u9:Q"),
+    (lambda t: t.replace("*RES\n1 u1:Y u2:A 0\n", ""), "u2:A is not joined to the driver u1:Y"),
+    (lambda t: t.replace("*I u2:A I\n", "*I u3:A I\n"), "connects u1:Y, u3:A, where"),
+])
+def test_spef_that_disagrees_with_the_netlist_fails(tmp_path, change, problem):
+    design = calc.read_netlist(write(tmp_path, CHAIN), model())
+    path = _spef(tmp_path)
+    path.write_text(change(path.read_text()))
+    with pytest.raises(CalcError, match=problem):
+        calc.spef_loads(design, path)
+
+
+def test_unconnected_output_written_empty_is_left_open(tmp_path):
+    text = CHAIN.replace("u1 (.A(a), .Y(n1));", "u1 (.A(a), .Y(n1));\n  sky130_fd_sc_hd__inv_1 u3 (.A(n1),\n    .Y());")
+    design = calc.read_netlist(write(tmp_path, text), model())
+    assert [i.name for i in design.instances if "Y" not in i.pins] == ["u3"]
+    # the blanked connection keeps the lines where they were
+    with pytest.raises(CalcError, match=r"design.v:10: not a structural Verilog netlist"):
+        calc.read_netlist(write(tmp_path, text.replace("endmodule", "  wrong;\nendmodule")), model())
+
+
+def test_pin_connected_twice_fails(tmp_path):
+    path = write(tmp_path, CHAIN.replace("u2 (.A(n1), .Y(y))", "u2 (.A(n1), .A(a), .Y(y))"))
+    with pytest.raises(CalcError, match=":7: u2 connects pin A twice"):
+        calc.read_netlist(path, model())

@@ -91,7 +91,7 @@ def _chain(tmp_path, text, caps):
 
 def _timed(monkeypatch, tmp_path, text, caps):
     chain, found, entries, caps = _chain(tmp_path, text, caps)
-    monkeypatch.setattr(chains, "read_spef", lambda path: caps)
+    monkeypatch.setattr(chains, "spef_loads", lambda design, path: caps)
     return chain, chains.time_with_calculator(chain, found, entries)
 
 
@@ -174,21 +174,52 @@ def test_bench_row_without_a_crossing_fails(monkeypatch, tmp_path):
         chains.run_bench(Scripted(rows), chain, calculator, kit.corner("tt"))
 
 
-# fewer than three timed chains fail the command
+# the command against the pending list
 
-def test_command_fails_with_fewer_than_three_timed_chains(monkeypatch, tmp_path, capsys):
+def _command(monkeypatch, tmp_path, capsys, pending_text, timed=("chain1", "chain2", "chain3"), untimed=(),
+             failed=()):
     build = tmp_path / "build"
-    (build / "lib" / "tt").mkdir(parents=True)
+    (build / "lib" / "tt").mkdir(parents=True, exist_ok=True)
     (build / "lib" / "tt" / "effort_tt.lib").write_text("library (x) {}\n")
     pending = tmp_path / "pending"
-    pending.write_text("chain-miss:chain3/tt  not timed: its arc missed\n")
+    pending.write_text(pending_text)
     monkeypatch.setattr(effort, "read_model", lambda path, corner: None)
     monkeypatch.setattr(effort, "read_table", lambda path: [])
-    untimed = Chain("chain3", None, None, untimed="its arc missed")
-    result = {"timed": [Chain("chain1", None, None), Chain("chain2", None, None)], "untimed": [untimed],
-              "figures": {}, "confirmed": None,
-              "measured": {"chain-miss:chain1/tt": None, "chain-miss:chain2/tt": None,
-                           "chain-miss:chain3/tt": "not timed: its arc missed"}}
+    listed = {f"chain-miss:{name}/tt": None for name in timed}
+    listed.update({f"chain-miss:{name}/tt": "not timed: its arc missed" for name in untimed})
+    result = {"timed": [Chain(name, None, None) for name in timed],
+              "untimed": [Chain(name, None, None, untimed="its arc missed") for name in untimed],
+              "figures": {}, "confirmed": None, "listed": listed, "failed": list(failed)}
     monkeypatch.setattr(chains, "compare", lambda *args: result)
-    assert cli.main(["--build", str(build), "chains", "--workers", "1", "--pending", str(pending)]) == 1
-    assert "only 2 chains were timed" in capsys.readouterr().err
+    code = cli.main(["--build", str(build), "chains", "--workers", "1", "--pending", str(pending)])
+    return code, capsys.readouterr().err
+
+
+def test_command_passes_with_three_timed_chains(monkeypatch, tmp_path, capsys):
+    assert _command(monkeypatch, tmp_path, capsys, "# nothing listed\n") == (0, "")
+
+
+def test_command_fails_with_fewer_than_three_timed_chains(monkeypatch, tmp_path, capsys):
+    code, err = _command(monkeypatch, tmp_path, capsys, "chain-miss:chain3/tt  not timed: its arc missed\n",
+                         timed=("chain1", "chain2"), untimed=("chain3",))
+    assert code == 1 and "only 2 chains were timed" in err
+
+
+def test_untimed_chain_must_be_listed(monkeypatch, tmp_path, capsys):
+    code, err = _command(monkeypatch, tmp_path, capsys, "# nothing listed\n", untimed=("chain4",))
+    assert code == 1 and "chain-miss:chain4/tt misses and is not listed" in err
+    code, _ = _command(monkeypatch, tmp_path, capsys, "chain-miss:chain4/tt  not timed\n", untimed=("chain4",))
+    assert code == 0
+
+
+def test_path_miss_fails_even_when_listed(monkeypatch, tmp_path, capsys):
+    code, err = _command(monkeypatch, tmp_path, capsys, "chain-miss:chain1/tt  surrogate +12 %\n",
+                         failed=["chain1 rise input: surrogate +12.4 %"])
+    assert code == 1
+    assert "surrogate +12.4 %; a timed path that misses fails the run and cannot be listed" in err
+    assert "chain-miss:chain1/tt is listed as a miss but now passes" in err
+
+
+def test_row_naming_no_chain_fails(monkeypatch, tmp_path, capsys):
+    code, err = _command(monkeypatch, tmp_path, capsys, "chain-miss:chain9/tt  not timed\nchain-miss:chain9/ss  x\n")
+    assert code == 1 and "chain-miss:chain9/tt names no chain" in err and "chain9/ss" not in err

@@ -27,62 +27,62 @@ out O
 1 in u1:A 0
 *END
 
-*D_NET n1 0.005000
+*D_NET n1 0.003000
 *CONN
 *I u1:Y O
-*I u2:CIN I
+*I u2:S I
 *CAP
-1 u1:Y 0.005000
+1 u1:Y 0.003000
 *RES
-1 u1:Y u2:CIN 0
+1 u1:Y u2:S 0
 *END
 
-*D_NET n2 0.004000
+*D_NET n2 0.000000
 *CONN
-*I u2:COUT O
+*I u2:Y O
 *I u3:A I
 *CAP
-1 u2:COUT 0.004000
+1 u2:Y 0.000000
 *RES
-1 u2:COUT u3:A 0
+1 u2:Y u3:A 0
 *END
 
-*D_NET n3 0.004000
+*D_NET n3 0.035000
 *CONN
 *I u3:Y O
 *I u4:A I
 *CAP
-1 u3:Y 0.004000
+1 u3:Y 0.035000
 *RES
 1 u3:Y u4:A 0
 *END
 
-*D_NET n4 0.025000
+*D_NET n4 0.003000
 *CONN
 *I u4:Y O
-*I u5:A I
+*I u5:B2 I
 *CAP
-1 u4:Y 0.025000
+1 u4:Y 0.003000
 *RES
-1 u4:Y u5:A 0
+1 u4:Y u5:B2 0
 *END
 
-*D_NET n5 0.003000
+*D_NET n5 0.004000
 *CONN
 *I u5:Y O
-*I u6:B2 I
+*I u6:B I
 *CAP
-1 u5:Y 0.003000
+1 u5:Y 0.004000
 *RES
-1 u5:Y u6:B2 0
+1 u5:Y u6:B 0
 *END
 
-*D_NET out 0.012000
+*D_NET out 0.025000
 *CONN
 *P out O
 *I u6:Y O
 *CAP
-1 u6:Y 0.012000
+1 u6:Y 0.025000
 *RES
 1 u6:Y out 0
 *END

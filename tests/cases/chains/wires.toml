@@ -1,5 +1,5 @@
 # Wire capacitance of every chain net in fF, lumped at the driver. write_spef.py turns these
-# into the chains' SPEF files; the values set every stage's h between 2 and 5.
+# into the chains' SPEF files; the values set every stage's h between 1 and 5.
 
 [chain1]
 in = 0.0
@@ -20,9 +20,9 @@ out = 8.0
 
 [chain3]
 in = 0.0
-n1 = 5.0
-n2 = 4.0
-n3 = 4.0
-n4 = 25.0
-n5 = 3.0
-out = 12.0
+n1 = 3.0
+n2 = 0.0
+n3 = 35.0
+n4 = 3.0
+n5 = 4.0
+out = 25.0

@@ -138,9 +138,9 @@ at h = 1, 2, 4 and 8, at the reference slew of its input edge and in its own sid
 `signoff/pending` as `le-miss:CELL/CORNER/PIN-OUTPUT`. The second simulations stand there under
 their own keys (`tau:direct-fanout`, `pincap:second-method`) when they miss. A chain whose
 surrogate or OpenSTA path delay is more than 10 % from its bench, or whose LE path delay is more
-than 20 % off, or that is not timed because one of its arcs is not in the library, must stand
-there as `chain-miss:CHAIN/CORNER`; the slew part confirmed in ngspice stands as
-`chains:slew-part` when it misses.
+than 20 % off, fails `nudge chains` and cannot be listed, because the timed-path bound is an
+accuracy gate; the same holds for the slew part confirmed in ngspice. A chain that is not timed,
+because one of its arcs is not in the library, must stand there as `chain-miss:CHAIN/CORNER`.
 
 ## The same library on any machine
 
@@ -214,7 +214,9 @@ nand2_4 as the design expected from the kit's netlists.
 A chain stage can be well off where the whole path is not. In chain1 the falling input of nand2_4
 u3 takes 107.6 ps on the bench against 93.1 ps from the surrogate (-13.5 %), because the real
 input edge from the stage before is no linear ramp. The path bounds hold (at worst -5.6 % for
-the surrogate and OpenSTA, -10.9 % for logical effort), but a single stage is not held to 5 %.
+the surrogate and OpenSTA, -10.9 % for logical effort, `reports/chains_tt.md`), but a single
+stage is not held to 5 %.
 
-Chains can only be tied to a side state that is slowest for both edges, so arcs whose slowest
-state differs by edge (a22oi_2 A1 and A2, mux2i_1 A0 and A1, fa_1 A to SUM) are in no chain.
+Chains can only be tied to a side state that is the slowest of its sense in delay and in slew for
+both edges, so only a22oi_2 B1 and B2 of the multi-state arcs can be in a chain, and no fa_1 arc
+is.

@@ -12,8 +12,8 @@ The LE error splits, at each stage's own load, into a slew part (the surrogate a
 | chain1 | fall | 6 | 556.2 | -5.6 % | -5.6 % | +1.7 % | -4.1 % | 51 % | -6.0 % | pass |
 | chain2 | rise | 5 | 724.3 | -1.0 % | -1.2 % | -9.9 % | -10.9 % | 78 % | -1.7 % | pass |
 | chain2 | fall | 5 | 506.8 | -3.8 % | -3.7 % | -2.1 % | -5.8 % | 65 % | -4.2 % | pass |
-| chain3 | rise | 6 | 888.4 | -0.9 % | -0.5 % | -2.2 % | -3.1 % | 71 % | -1.7 % | pass |
-| chain3 | fall | 6 | 893.8 | -2.8 % | -2.8 % | -2.6 % | -5.4 % | 42 % | -3.2 % | pass |
+| chain3 | rise | 6 | 858.5 | -1.1 % | -1.1 % | -8.8 % | -9.8 % | 66 % | -1.8 % | pass |
+| chain3 | fall | 6 | 964.9 | -1.5 % | -1.5 % | -7.9 % | -9.2 % | 68 % | -1.7 % | pass |
 
 ## chain1
 
@@ -69,34 +69,34 @@ Input rise, output fall:
 
 | Stage | Cell | Arc | State | Edges | Load (fF) | h | Input slew (ps) | Bench (ps) | Surrogate (ps) | report_dcalc (ps) | LE (ps) | Slew part (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| u1 | inv_1 | A-Y | no side inputs | rise/fall | 9.64 | 4.26 | 108.1 | 79.6 | 78.9 | 78.9 | 77.2 | +0.0 |
-| u2 | fa_1 | CIN-COUT | A=0 B=1 | fall/fall | 12.27 | 2.64 | 57.8 | 457.1 | 460.3 | 460.0 | 453.5 | +1.7 |
-| u3 | nand2_4 | A-Y | B=1 | fall/rise | 22.48 | 2.72 | 126.3 | 116.2 | 115.3 | 118.6 | 84.1 | +31.1 |
-| u4 | nor2_8 | A-Y | B=0 | rise/fall | 27.09 | 1.47 | 81.4 | 55.2 | 52.9 | 53.0 | 60.0 | -6.9 |
-| u5 | inv_1 | A-Y | no side inputs | fall/rise | 7.48 | 3.59 | 32.1 | 88.8 | 87.8 | 87.9 | 96.8 | -9.3 |
-| u6 | a22oi_2 | B2-Y | A1=1 A2=0 B1=1 | rise/fall | 12.00 | 2.68 | 92.2 | 91.5 | 85.2 | 85.3 | 89.4 | -4.5 |
+| u1 | inv_1 | A-Y | no side inputs | rise/fall | 7.48 | 3.30 | 108.1 | 69.5 | 70.9 | 70.6 | 68.4 | +0.0 |
+| u2 | mux2i_1 | S-Y | A0=1 A1=0 | fall/fall | 16.69 | 3.72 | 50.2 | 189.5 | 197.8 | 197.8 | 198.6 | -1.4 |
+| u3 | nor2_8 | A-Y | B=0 | fall/rise | 37.27 | 2.23 | 140.5 | 192.7 | 180.7 | 181.4 | 144.2 | +36.4 |
+| u4 | inv_1 | A-Y | no side inputs | rise/fall | 6.77 | 2.99 | 131.1 | 77.7 | 74.2 | 74.0 | 65.5 | +6.2 |
+| u5 | a22oi_2 | B2-Y | A1=1 A2=0 B1=1 | fall/rise | 13.17 | 3.49 | 52.9 | 216.9 | 212.4 | 212.5 | 212.4 | -0.1 |
+| u6 | nand2_4 | B-Y | A=1 | rise/fall | 25.00 | 2.73 | 226.3 | 112.2 | 112.9 | 112.8 | 85.2 | +27.6 |
 
 Input fall, output rise:
 
 | Stage | Cell | Arc | State | Edges | Load (fF) | h | Input slew (ps) | Bench (ps) | Surrogate (ps) | report_dcalc (ps) | LE (ps) | Slew part (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| u1 | inv_1 | A-Y | no side inputs | fall/rise | 9.81 | 4.70 | 53.3 | 112.8 | 114.6 | 114.6 | 114.3 | +0.0 |
-| u2 | fa_1 | CIN-COUT | A=0 B=1 | rise/rise | 12.74 | 2.65 | 116.4 | 276.9 | 265.6 | 265.4 | 262.0 | +3.1 |
-| u3 | nand2_4 | A-Y | B=1 | rise/fall | 20.69 | 2.37 | 156.9 | 89.0 | 89.5 | 89.4 | 75.8 | +13.3 |
-| u4 | nor2_8 | A-Y | B=0 | fall/rise | 27.27 | 1.63 | 66.9 | 137.3 | 130.2 | 130.3 | 125.0 | +5.4 |
-| u5 | inv_1 | A-Y | no side inputs | rise/fall | 6.77 | 2.99 | 106.3 | 70.7 | 67.5 | 67.4 | 65.5 | -0.5 |
-| u6 | a22oi_2 | B2-Y | A1=1 A2=0 B1=1 | fall/rise | 12.00 | 3.18 | 47.3 | 207.1 | 201.3 | 201.4 | 203.4 | -2.4 |
+| u1 | inv_1 | A-Y | no side inputs | fall/rise | 7.80 | 3.74 | 53.3 | 96.7 | 99.5 | 99.5 | 99.2 | +0.0 |
+| u2 | mux2i_1 | S-Y | A0=1 A1=0 | rise/rise | 18.48 | 3.85 | 94.6 | 416.2 | 422.8 | 422.6 | 425.4 | -3.0 |
+| u3 | nor2_8 | A-Y | B=0 | rise/fall | 37.09 | 2.01 | 450.3 | 120.0 | 115.1 | 114.6 | 64.8 | +49.4 |
+| u4 | inv_1 | A-Y | no side inputs | fall/rise | 7.48 | 3.59 | 99.8 | 115.6 | 118.6 | 118.5 | 96.8 | +21.5 |
+| u5 | a22oi_2 | B2-Y | A1=1 A2=0 B1=1 | rise/fall | 12.29 | 2.74 | 95.0 | 90.2 | 86.8 | 87.0 | 90.2 | -3.7 |
+| u6 | nand2_4 | B-Y | A=1 | fall/rise | 25.00 | 3.01 | 73.4 | 126.2 | 107.9 | 108.0 | 99.4 | +8.8 |
 
 ## Slew part in ngspice
 
-The largest slew part of any chain stage (chain2 u3, nand2_4 A-Y with B=1, input rise, 19.42 fF) was simulated alone at both slews.
+The largest slew part of any chain stage (chain3 u3, nor2_8 A-Y with B=0, input rise, 37.09 fF) was simulated alone at both slews.
 
 | Input slew | ngspice (ps) | Surrogate (ps) | Error / bound |
 |---|---|---|---|
-| 353.4 ps (input) | 118.33 | 119.25 | 0.16x |
-| 108.1 ps (reference) | 76.93 | 74.31 | 0.68x |
+| 450.3 ps (input) | 114.32 | 115.10 | 0.14x |
+| 108.1 ps (reference) | 66.44 | 65.69 | 0.22x |
 
-Slew part: 41.40 ps in ngspice, 44.95 ps from the surrogate.
+Slew part: 47.88 ps in ngspice, 49.41 ps from the surrogate.
 
 ## Misses
 
