@@ -341,8 +341,9 @@ A swap of tau between the edges moves it by 70 % (15.6 ps rising and 9.2 ps fall
 a factor of 2 by 100 %, so both fail the 10 % bound. The tau check rescales the fanout slope with
 the table's own ``c_in_ff``, so a table whose capacitance column and tau disagree fails too. inv_1 A
 carries the swap rule because its capacitance sets tau and the reference slews, and its edges
-differ by 8.6 %. At nand2_4 A (5.7 %) the rising value is 3.7 % off its capacitor, more than half
-the difference, so the rule cannot hold there. The falling edges of nand2_4 A and nor2_8 A read
+differ by 8.6 %. At nand2_4 A (edges 5.7 % apart) the rising value is 3.7 % off its capacitor, and
+at nor2_8 A (10.7 % apart) 5.9 %, each more than half the difference, so the rule cannot hold
+there. The falling edges of nand2_4 A and nor2_8 A read
 12.8 % above their capacitors, the closest of the six values to the bound.
 
 The fault that takes h from the output pin is caught on inv_1 (Y 1.69 fF against A 2.27 and

@@ -65,8 +65,8 @@ and who ran ngspice, OpenSTA, Yosys or the tool to show each case.
        by +18.0 % rising and +26.6 % falling at h = 8, because inv_1's Y measures 1.69 fF against
        2.27 and 2.09 fF at A. On our extracted nand2_4, Y (8.83 fF) is close to A (8.74 and
        8.27 fF), so nand2_4 alone would not catch the fault, unlike the design's kit-netlist
-       figures. ``tests/test_effort.py::test_h_by_hand_at_nand2_4_a`` checks h by hand with
-       unequal rise and fall capacitances.
+       figures. ``tests/test_effort.py::test_h_against_a_hand_calculation_at_nand2_4_a`` checks h
+       against a hand calculation with unequal rise and fall capacitances.
    * - The slew share of the logical-effort error could pass 100 % when it was a linear slope
        times the slew difference.
      - serious
@@ -127,8 +127,8 @@ and who ran ngspice, OpenSTA, Yosys or the tool to show each case.
      - serious
      - Each input edge gets its own reference slew from inv_1's alternating fixed point. Chains
        keep every stage's h within 1 to 8 and start at the reference slew.
-     - ``tests/test_effort.py`` (the fixed-point pair by hand, and each slew the output slew of
-       the other). With the two reference slews (108.1 and 53.3 ps at tt) and the line fitted by
+     - ``tests/test_effort.py`` (the fixed-point pair against a hand calculation, and each slew the
+       output slew of the other). With the two reference slews (108.1 and 53.3 ps at tt) and the line fitted by
        relative error, the LE playback in CI stays within 4.9 % on every arc of the CI sample
        (``reports/effort_tt.md``). ``tests/test_chains.py::test_stage_h_outside_one_to_eight_fails``
        (h just outside the range on either side); ``nudge chains`` refuses a chain stage outside 1
@@ -324,7 +324,8 @@ and who ran ngspice, OpenSTA, Yosys or the tool to show each case.
      - One row per side state and output edge (82 rows for the six first cells). The playback
        judges every state against its own ngspice delay, and the calculator takes the tied
        state's row, or the largest LE delay of the states a logic-driven side input leaves.
-     - ``tests/test_effort.py`` (two states of one sense, each with its own g and p by hand);
+     - ``tests/test_effort.py`` (two states of one sense, each with its own g and p against a hand
+       calculation);
        ``tests/test_playback.py`` (each state against its own delay, in either order);
        ``nudge effort --playback`` in CI (every state within 4.9 %).
    * - The ramp-window capacitance was checked at inv_1 A only, where it fits best. At nand2_4 A
@@ -354,7 +355,7 @@ and who ran ngspice, OpenSTA, Yosys or the tool to show each case.
      - minor
      - The design as built states where the fault is caught. The tau check rescales the fanout
        slope with the table's own input capacitance, so that variant fails the tau check.
-     - The ``[[fault]]`` ``h_output_cap``; ``tests/test_second.py::test_tau_by_hand``.
+     - The ``[[fault]]`` ``h_output_cap``; ``tests/test_second.py::test_tau_against_a_hand_calculation``.
    * - ``nudge --help`` crashed, because a help text held a bare %.
      - minor
      - The % is escaped, and a test prints the help of every command.

@@ -239,8 +239,7 @@ def command_effort(args) -> int:
         checks = second.checks(runner, model, corner, slews, entries)
         print(f"decks simulated {runner.simulated}, taken from the cache {runner.cached}")
 
-    left_out = {key for key in measured}
-    published = [e for e in entries if pending.effort_miss_key(e.cell, corner, e.pin, e.output) not in left_out]
+    published = [e for e in entries if pending.effort_miss_key(e.cell, corner, e.pin, e.output) not in measured]
     extra = {e.key: {"playback_worst_pct": 100 * worst[e.key].error if e.key in worst else "not run",
                      "playback_worst_h": worst[e.key].h if e.key in worst else "not run"} for e in published}
     out = _build(args) / "effort"
@@ -264,12 +263,14 @@ def command_effort(args) -> int:
     if args.report:
         from . import effort_report
         report = Path(args.report)
-        source = f"the model file of `nudge characterise --corner {corner}` on {names}, with the kit's tt models"
+        source = f"the model file of `nudge characterise --corner {corner}` on {names}, with the kit's {corner} models"
         report.write_text(effort_report.render(command, source, slews, entries, worst, measured, checks))
         print(f"report written: {report}")
 
-    problems = pending.compare_misses(listed, corner, cells, measured, prefix="le-miss:")
+    # without the playback nothing was judged, so the pending list is not compared
+    problems = []
     if args.playback:
+        problems += pending.compare_misses(listed, corner, cells, measured, prefix="le-miss:")
         outcome: dict = {}
         for check in checks:
             if check["problem"]:

@@ -5,7 +5,7 @@ import math
 
 from . import kit
 from .characterise import cell_context
-from .effort import FANOUT, REFERENCE, Entry, Model, le_delay, reference_arc
+from .effort import FANOUT, REFERENCE, Entry, Model, le_delay
 from .equivalent import equivalent_capacitance
 from .fanout import fanout_delays
 from .measure import EDGES, output_edge
@@ -16,7 +16,8 @@ TAU_SHARE = 0.10
 PINCAP_SHARE = 0.15
 
 # inv_1 A carries the swap rule: its edges differ by 8.6 %, and it sets tau and the reference
-# slews. At the other two pins the rise and fall values lie too close for it.
+# slews. At the other two pins one edge lies further from its capacitor than half the difference
+# between the edges, so the rule cannot hold there.
 PINS = ((REFERENCE, "A", True), ("sky130_fd_sc_hd__nand2_4", "A", False), ("sky130_fd_sc_hd__nor2_8", "A", False))
 
 

@@ -121,9 +121,9 @@ def test_spef_and_netlist_must_name_the_same_nets(tmp_path, caps, problem):
         calculator(tmp_path, CHAIN, caps)
 
 
-# stage values by hand
+# stage values against a hand calculation
 
-def test_two_inverters_by_hand(tmp_path):
+def test_two_inverters_against_a_hand_calculation(tmp_path):
     timed = calculator(tmp_path, CHAIN, {"a": 0.0, "n1": 0.001, "y": 0.004})
     found = {path.input_edge: path for path in calc.paths(timed, {"rise": 0.1, "fall": 0.05})}
     rising = found["rise"]

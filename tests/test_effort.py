@@ -69,7 +69,7 @@ def model(inverter=True) -> Model:
     return Model(Path("model.json"), arcs, CAP, OUTPUT_CAP)
 
 
-def test_reference_slews_by_hand():
+def test_reference_slews_against_a_hand_calculation():
     # s_rise = 0.020 + 9.0 * 4 * 0.0024 + 0.10 * s_fall and s_fall = 0.012 + 5.0 * 4 * 0.0020 + 0.15 * s_rise
     rise_base, fall_base = 0.020 + 9.0 * 4 * 0.0024, 0.012 + 5.0 * 4 * 0.0020
     rise = (rise_base + 0.10 * fall_base) / (1 - 0.10 * 0.15)
@@ -110,7 +110,7 @@ def _entry(entries, cell, out_edge, state=None) -> Entry:
 SLOW_RISE, SLOW_FALL = "B=1 C=1", "B=1 C=0"
 
 
-def test_tau_g_p_and_slew_term_by_hand():
+def test_tau_g_p_and_slew_term_against_a_hand_calculation():
     slews, entries = effort.derive(model())
     # tau of a rising output: inv_1 slope for a falling input times inv_1's falling capacitance
     tau_rise = 7.0 * 0.0020
@@ -142,7 +142,7 @@ def test_tau_g_p_and_slew_term_by_hand():
         assert nand.p == pytest.approx((base + 0.35 * slews["rise"]) / tau_fall, rel=1e-9)
 
 
-def test_h_by_hand_at_nand2_4_a():
+def test_h_against_a_hand_calculation_at_nand2_4_a():
     _, entries = effort.derive(model())
     rising, falling = _entry(entries, NAND, "rise", SLOW_RISE), _entry(entries, NAND, "fall", SLOW_FALL)
     # 20 fF on Y: a rising output is caused by a falling A of 8.0 fF, a falling one by a rising A of 9.4 fF
@@ -158,7 +158,7 @@ def test_missed_reference_inverter_stops_the_derivation():
         effort.derive(missed)
 
 
-def test_line_by_hand_on_unequal_points():
+def test_line_against_a_hand_calculation_on_unequal_points():
     intercept, slope = effort.line([1.0, 2.0, 4.0], [3.0, 5.0, 9.0])
     assert (intercept, slope) == (pytest.approx(1.0), pytest.approx(2.0))
     # relative weights: the point at 1 (value 2) pulls four times harder than the one at 2 (value 4)

@@ -20,7 +20,7 @@ def by_what(rows):
     return {row["what"]: row for row in rows}
 
 
-def test_tau_by_hand():
+def test_tau_against_a_hand_calculation():
     # a rising output loads gates that rise (2.25 fF each); tau counts the falling cause, as the table holds it
     rows = by_what(second.tau_rows(DIRECT, [entry("rise", 14.6), entry("fall", 9.9)], CAP))
     assert rows["tau, rise output"]["difference"] == pytest.approx(14.6 / (16.0 * 2.05 / 2.25) - 1)
