@@ -312,7 +312,7 @@ An arc with any row past 10 % is a miss. Its rows are left out of the published 
 must stand on the pending list as ``le-miss:CELL/CORNER/PIN-OUTPUT`` with its error. The command
 fails on a miss that is not listed and on a listed miss that passes.
 
-Two second simulations check the figures that signoff does not simulate, with their own
+Three second simulations check the figures that signoff does not simulate, with their own
 pending keys:
 
 .. list-table::
@@ -326,6 +326,11 @@ pending keys:
        gates, each loaded with four times inv_1's input capacitance. The slope of delay per
        gate, rescaled from the load gate's capacitance (the output edge's) to the causing edge's,
        is tau. The run at 4 gates is compared with the LE delay at 4 gates' capacitance.
+     - 10 % each
+   * - ``slew-term:direct``
+     - inv_1 alone at 0.9 and 1.1 times the reference slew of each input edge, loaded with four
+       times its input capacitance. The secant of the two ngspice delays is compared with the slew
+       term, the surrogate's derivative at the reference slew.
      - 10 % each
    * - ``pincap:second-method``
      - An ideal ramp at the middle slew drives inv_1, which drives the pin with the cell's outputs

@@ -560,7 +560,7 @@ def parser() -> Parser:
     simulating(sub)
     sub.add_argument("--playback", action="store_true",
                      help="simulate 1, 2, 4 and 8 times C_in at the reference slews (10 %% bound) and the second "
-                          "simulations of tau and of three pin capacitances")
+                          "simulations of tau, the slew term and three pin capacitances")
     model_option(sub)
     sub.add_argument("--report", default=None, help="also write the Markdown copy here")
     pending_option(sub, "le-miss rows and second-simulation keys")

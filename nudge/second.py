@@ -1,5 +1,6 @@
 """Second simulations of the effort figures: tau and the FO4 delay against a direct fanout run of
-inv_1, and three pin capacitances against the capacitor that loads a driver alike."""
+inv_1, inv_1's slew term against ngspice at two slews, and three pin capacitances against the
+capacitor that loads a driver alike."""
 
 import math
 
@@ -8,11 +9,14 @@ from .characterise import cell_context
 from .effort import FANOUT, REFERENCE, Entry, Model, le_delay
 from .equivalent import equivalent_capacitance
 from .fanout import fanout_delays
-from .measure import EDGES, output_edge
+from .measure import EDGES, Row, measure_rows, output_edge
 
 TAU_KEY = "tau:direct-fanout"
 PINCAP_KEY = "pincap:second-method"
+SLEW_KEY = "slew-term:direct"
 TAU_SHARE = 0.10
+SLEW_SHARE = 0.10
+SLEW_SPAN = 0.10
 PINCAP_SHARE = 0.15
 
 # inv_1 A carries the swap rule: its edges differ by 8.6 %, and it sets tau and the reference
@@ -71,12 +75,35 @@ def pincap_rows(cell: str, pin: str, found: dict, cap: dict, swap_rule: bool) ->
     return rows
 
 
+def slew_term_rows(runner, inverter, entries: list[Entry]) -> list[dict]:
+    """inv_1's slew term against the secant of ngspice delays at 0.9 and 1.1 times the reference
+    slew, at h = 4, for each output edge."""
+    arc = inverter.logic.arcs[0]
+    rows, owners = [], []
+    for entry in sorted((e for e in entries if e.cell == REFERENCE), key=lambda e: EDGES.index(e.output_edge)):
+        for factor in (1 - SLEW_SPAN, 1 + SLEW_SPAN):
+            slew = entry.s_ref_ps * 1e-3 * factor
+            rows.append(Row(("slew term", factor), slew, FANOUT * entry.c_in_ff * 1e-3, 0, entry.input_edge))
+        owners.append(entry)
+    if len(owners) != len(EDGES):
+        raise SecondError(f"the effort table holds {len(owners)} inv_1 rows, not one per output edge")
+    delays = [delay for delay, _ in measure_rows(runner, inverter, arc, rows, "slew term", lambda row: None)]
+    found = []
+    for number, entry in enumerate(owners):
+        low, high = delays[2 * number], delays[2 * number + 1]
+        secant = (high - low) / (rows[2 * number + 1].slew - rows[2 * number].slew)
+        found.append(_row(SLEW_KEY, f"inv_1 slew term, {entry.output_edge} output", entry.slew_term, secant,
+                          SLEW_SHARE, "ps/ps"))
+    return found
+
+
 def checks(runner, model: Model, corner_name: str, slews: dict, entries: list[Entry]) -> list[dict]:
     corner = kit.corner(corner_name)
     inverter = cell_context(REFERENCE, corner, runner)
     cap = model.capacitance[REFERENCE]["A"]
     load = FANOUT * (cap["rise"] + cap["fall"]) / 2
     rows = tau_rows(fanout_delays(runner, inverter, slews, load), entries, cap)
+    rows += slew_term_rows(runner, inverter, entries)
 
     # the charge measurement's input slew and output loads, at the driver
     for cell, pin, swap_rule in PINS:
@@ -96,6 +123,9 @@ METHODS = {
              "gates, each of those loaded with four times inv_1's input capacitance. tau is the slope of the "
              "delay per gate, rescaled from the load gate's capacitance to the causing edge's. The FO4 delay is "
              "the run at 4 gates against the LE delay at 4 gates' capacitance.",
+    SLEW_KEY: "inv_1 alone in ngspice at 0.9 and 1.1 times the reference slew of each input edge, loaded with "
+              "four times its input capacitance; the secant of the two delays against the slew term, the "
+              "surrogate's derivative at the reference slew.",
     PINCAP_KEY: "an ideal ramp at the middle slew drives inv_1, which drives the pin with the cell's outputs at "
                 "their middle loads, as in the charge measurement. The pin itself sees inv_1's output edge, "
                 "which is faster than the ramp. The capacitor that gives the driver the same 50 % delay is found "

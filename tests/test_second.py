@@ -77,3 +77,35 @@ def test_without_the_swap_rule_only_the_bound_counts():
     rows = second.pincap_rows("sky130_fd_sc_hd__nand2_4", "A", found, {"rise": CAP["fall"], "fall": CAP["rise"]}, False)
     assert [row["problem"] for row in rows] == [None, None]
     assert rows[0]["what"] == "nand2_4 A rise_capacitance"
+
+
+# slew term against ngspice at two slews
+
+def _scripted_slews(monkeypatch, per_edge):
+    def measure_rows(runner, context, arc, rows, label, predictor):
+        return [(0.05 + per_edge[row.input_edge] * row.slew, 0.04) for row in rows]
+    monkeypatch.setattr(second, "measure_rows", measure_rows)
+
+
+INVERTER = type("Context", (), {"logic": type("Logic", (), {"arcs": [None]})()})()
+
+
+def slewed(out_edge, term):
+    return Entry(REFERENCE, "A", "Y", "no side inputs", "negative_unate", out_edge,
+                 "fall" if out_edge == "rise" else "rise", 100.0, 2.0, 1.7, 15.0, 1.0, 2.5, term, 1.0)
+
+
+@pytest.mark.parametrize("term, fails", [(0.40 * 1.0999, False), (0.40 * 1.1001, True), (0.40 * 0.8999, True)])
+def test_slew_term_just_past_the_bound(monkeypatch, term, fails):
+    # a falling input moves the rising output 0.40 ps per ps of slew, a rising input 0.30
+    _scripted_slews(monkeypatch, {"fall": 0.40, "rise": 0.30})
+    rows = second.slew_term_rows(None, INVERTER, [slewed("rise", term), slewed("fall", 0.30)])
+    assert rows[0]["difference"] == pytest.approx(term / 0.40 - 1)
+    assert (rows[0]["problem"] is not None) == fails
+    assert rows[1]["problem"] is None
+
+
+def test_swapped_slew_terms_fail(monkeypatch):
+    _scripted_slews(monkeypatch, {"fall": 0.40, "rise": 0.30})
+    rows = second.slew_term_rows(None, INVERTER, [slewed("rise", 0.30), slewed("fall", 0.40)])
+    assert all(row["problem"] for row in rows)

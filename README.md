@@ -91,7 +91,7 @@ on and off the grid, and compares the tables with the kit's. Only a last line of
 | `nudge arcs [CELL ...]` | truth table, function string, arcs and side states from a DC sweep (default: the first cells) |
 | `nudge characterise [CELL ...]` | samples every arc, checks held-out points, measures pin capacitance and writes Liberty, the surrogate model file and a summary (default: the corner's CI sample) |
 | `nudge verify [CELL ...]` | judges the model file again: held-out points simulated afresh and every sampled node, through the surrogate and the written tables; fails on a miss that is not listed and on a listed miss that passes |
-| `nudge effort [CELL ...]` | derives g, p, tau and the slew term per arc, side state and output edge from the model file and writes `build/effort/effort_CORNER.csv`; `--playback` also simulates every row at 1, 2, 4 and 8 times its input capacitance (10 % bound) and the second simulations of tau and of three pin capacitances, leaves missed arcs out of the table and fails on a miss that is not listed and on a listed miss that passes |
+| `nudge effort [CELL ...]` | derives g, p, tau and the slew term per arc, side state and output edge from the model file and writes `build/effort/effort_CORNER.csv`; `--playback` also simulates every row at 1, 2, 4 and 8 times its input capacitance (10 % bound) and the second simulations of tau, of inv_1's slew term and of three pin capacitances, leaves missed arcs out of the table and fails on a miss that is not listed and on a listed miss that passes |
 | `nudge calc NETLIST.v --spef LOADS.spef` | stage and path delays of a flat gate-level netlist: per stage the cell, arc and state, both output edges, load, h, input slew, surrogate delay and output slew, LE delay and slew part; path totals from each input edge |
 | `nudge chains` | times the chains of `tests/cases/chains` with the calculator and OpenSTA against a transistor-level bench of each; fails on a miss that is not listed, a listed miss that passes, or fewer than three timed chains |
 | `nudge map [LIBERTY ...]` | maps `tests/cases/map/adder_mux.v` with Yosys on every written Liberty (default: `BUILD/lib/*/effort_*.lib`), checks that only our cells are used and proves the result equal to the RTL |
@@ -133,10 +133,10 @@ error. It must stand in `signoff/pending` as `miss:CELL/CORNER/PIN-OUTPUT/SENSE`
 `nudge characterise` fails on a miss that is not listed and on a listed miss that now passes.
 
 A logical-effort row is judged by its playback: the LE stage delay tau (g h + p) against ngspice
-at h = 1, 2, 4 and 8, at the reference slew of its input edge and in its own side state, within
-10 %. An arc with a row past that is left out of the effort table and must stand in
-`signoff/pending` as `le-miss:CELL/CORNER/PIN-OUTPUT`. The second simulations stand there under
-their own keys (`tau:direct-fanout`, `pincap:second-method`) when they miss. A chain whose
+at h = 1, 2, 4 and 8, at the reference slew of its input edge and in its own side state, within 10
+%. An arc with a row past that is left out of the effort table and must stand in `signoff/pending`
+as `le-miss:CELL/CORNER/PIN-OUTPUT`. The second simulations stand there under their own keys
+(`tau:direct-fanout`, `slew-term:direct`, `pincap:second-method`) when they miss. A chain whose
 surrogate or OpenSTA path delay is more than 10 % from its bench, or whose LE path delay is more
 than 20 % off, fails `nudge chains` and cannot be listed, because the timed-path bound is an
 accuracy gate; the same holds for the slew part confirmed in ngspice. A chain that is not timed,

@@ -103,6 +103,8 @@ No arc misses the playback bound.
 | inv_1 FO4 delay, rise output | 108.635 ps | 107.676 ps | +0.9 % | 10 % | pass |
 | tau, fall output | 9.224 ps | 8.828 ps | +4.5 % | 10 % | pass |
 | inv_1 FO4 delay, fall output | 71.933 ps | 73.030 ps | -1.5 % | 10 % | pass |
+| inv_1 slew term, rise output | 0.451 ps/ps | 0.447 ps/ps | +0.8 % | 10 % | pass |
+| inv_1 slew term, fall output | 0.321 ps/ps | 0.318 ps/ps | +1.1 % | 10 % | pass |
 | inv_1 A rise_capacitance | 2.265 fF | 2.216 fF | +2.2 % | 15 % | pass |
 | inv_1 A fall_capacitance | 2.086 fF | 1.946 fF | +7.2 % | 15 % | pass |
 | nand2_4 A rise_capacitance | 8.740 fF | 8.428 fF | +3.7 % | 15 % | pass |
@@ -113,4 +115,5 @@ No arc misses the playback bound.
 How they were run:
 
 - `tau:direct-fanout`: inv_1 driven by an ideal ramp at the reference slew of each input edge and loaded by 2 to 6 inv_1 gates, each of those loaded with four times inv_1's input capacitance. tau is the slope of the delay per gate, rescaled from the load gate's capacitance to the causing edge's. The FO4 delay is the run at 4 gates against the LE delay at 4 gates' capacitance.
+- `slew-term:direct`: inv_1 alone in ngspice at 0.9 and 1.1 times the reference slew of each input edge, loaded with four times its input capacitance; the secant of the two delays against the slew term, the surrogate's derivative at the reference slew.
 - `pincap:second-method`: an ideal ramp at the middle slew drives inv_1, which drives the pin with the cell's outputs at their middle loads, as in the charge measurement. The pin itself sees inv_1's output edge, which is faster than the ramp. The capacitor that gives the driver the same 50 % delay is found by bisection for each edge. At inv_1 A each edge must also lie nearer its own capacitor than the other edge's value does.
