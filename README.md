@@ -133,9 +133,9 @@ error. It must stand in `signoff/pending` as `miss:CELL/CORNER/PIN-OUTPUT/SENSE`
 `nudge characterise` fails on a miss that is not listed and on a listed miss that now passes.
 
 A logical-effort row is judged by its playback: the LE stage delay tau (g h + p) against ngspice
-at h = 1, 2, 4 and 8, at the reference slew of its input edge and in its own side state, within 10
-%. An arc with a row past that is left out of the effort table and must stand in `signoff/pending`
-as `le-miss:CELL/CORNER/PIN-OUTPUT`. The second simulations stand there under their own keys
+at h = 1, 2, 4 and 8, at the reference slew of its input edge and in its own side state, within
+10 %. An arc with a row past that is left out of the effort table and must stand in
+`signoff/pending` as `le-miss:CELL/CORNER/PIN-OUTPUT`. The second simulations stand there under their own keys
 (`tau:direct-fanout`, `slew-term:direct`, `pincap:second-method`) when they miss. A chain whose
 surrogate or OpenSTA path delay is more than 10 % from its bench, or whose LE path delay is more
 than 20 % off, fails `nudge chains` and cannot be listed, because the timed-path bound is an
