@@ -44,21 +44,25 @@ the sign-off with its three faults, measures our decks against signoff's (`nudge
 reference report and prints the pending list.
 
 Stage times of one `.ci/run` on a fresh clone on this machine (8 cores), with two workers and
-the six-cell CI sample:
+the six-cell CI sample, at the commit that added the chains' pending rules (before the slew-term
+check, which adds two decks to the effort stage):
 
 | Stage | Time (s) |
 |---|---|
-| setup | 80 |
-| test | 27 |
-| extract | 30 |
-| characterise | 1004 |
-| kernel | 111 |
-| identity | 149 |
+| setup | 91 |
+| test | 40 |
+| extract | 29 |
+| characterise | 947 |
+| effort | 88 |
+| chains | 21 |
+| map | 3 |
+| kernel | 107 |
+| identity | 152 |
 | sampling | 1 |
-| signoff | 49 |
-| budget | 8 |
-| reference | 5 |
-| total | 1465 |
+| signoff | 60 |
+| budget | 7 |
+| reference | 7 |
+| total | 1553 |
 
 ## Tools
 
