@@ -74,8 +74,8 @@ and who ran ngspice, OpenSTA, Yosys or the tool to show each case.
        stage's load, and the share is taken over absolute parts, so it lies in 0 to 1.
      - ``tests/test_chains.py::test_slew_share_counts_parts_that_cancel`` (parts that cancel, in
        both orders); ``nudge chains`` in CI simulates the stage with the largest slew part alone at
-       both slews (chain2 u3, nand2_4 A to Y: 41.4 ps in ngspice against 44.9 ps from the
-       surrogate, each delay within the point bound).
+       both slews (chain3 u3, nor2_8 A to Y: 47.9 ps in ngspice against 49.4 ps from the
+       surrogate, each delay within the point bound, ``reports/chains_tt.md``).
    * - The accuracy budget did not close: a 1.9 ps LOO residual at a 14 ps point plus 1 ps of
        table interpolation exceeds the 2 ps bound.
      - serious

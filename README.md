@@ -44,25 +44,24 @@ the sign-off with its three faults, measures our decks against signoff's (`nudge
 reference report and prints the pending list.
 
 Stage times of one `.ci/run` on a fresh clone on this machine (8 cores), with two workers and
-the six-cell CI sample, at the commit that added the chains' pending rules (before the slew-term
-check, which adds two decks to the effort stage):
+the six-cell CI sample, at commit 6da916e:
 
 | Stage | Time (s) |
 |---|---|
-| setup | 91 |
-| test | 40 |
+| setup | 84 |
+| test | 42 |
 | extract | 29 |
-| characterise | 947 |
-| effort | 88 |
-| chains | 21 |
+| characterise | 987 |
+| effort | 104 |
+| chains | 24 |
 | map | 3 |
-| kernel | 107 |
-| identity | 152 |
+| kernel | 121 |
+| identity | 148 |
 | sampling | 1 |
-| signoff | 60 |
-| budget | 7 |
-| reference | 7 |
-| total | 1553 |
+| signoff | 62 |
+| budget | 6 |
+| reference | 9 |
+| total | 1621 |
 
 ## Tools
 
