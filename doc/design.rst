@@ -204,8 +204,8 @@ at the middle slew, averaged over the side states that sensitise the pin. The fi
 integrated until the end of the transient. Charge is conserved over a full swing, so that gave
 equal rise and fall values (inv_1 A 2.4231 fF and 2.4230 fF), and it counted the Miller charge
 that flows back while the output finishes its swing after the input has settled, which no
-driver's delay sees. A probe of three pins at 0.1 ns (inv_1 driving the pin, ngspice at tt)
-compared three windows with the capacitor that gives the inv_1 driver the same 50 % delay:
+driver's delay sees. A probe of three pins at 0.1 ns (inv_1 driving the pin, ngspice at tt, run by
+probe scripts outside the project while the window was chosen) compared three windows with the capacitor that gives the inv_1 driver the same 50 % delay:
 
 .. list-table::
    :header-rows: 1
@@ -249,7 +249,7 @@ compared three windows with the capacitor that gives the inv_1 driver the same 5
 The whole transient missed the design's 15 % agreement on the falling edge of inv_1 (24 %) and
 nand2_4 (28 %). We take the ramp, which is what the design's "charge drawn during a ramp" says,
 gives rise and fall values that differ in the same direction as the kit's (inv_1 A 2.265 fF
-and 2.086 fF at the middle slew), and stays nearer signoff's charge over swing, which its arcs
+and 2.086 fF at the middle slew, in the model file of ``nudge characterise`` on the CI sample), and stays nearer signoff's charge over swing, which its arcs
 check holds to a factor of 1.35. The window that ends at 50 % matches the same-delay capacitor
 best, but it leaves out the charge the driver still supplies during the second half of its
 output slew. These values are the Liberty's ``rise_capacitance`` and ``fall_capacitance``, and
@@ -261,7 +261,7 @@ drives there, so no DC current flows. The imaginary part of the source current g
 capacitance. It is averaged per output level over the vectors that give it, and the mean of the
 two levels is stored in the model file and the effort table, never in the Liberty. At 1 MHz
 every node behind a conducting device follows the output. nand2_4 Y reads the same to four
-digits at 100 MHz (8.83 fF). A test measures a known 5 fF and 10 fF capacitor behind a resistor
+digits at 100 MHz (8.83 fF, a probe script outside the project). A test measures a known 5 fF and 10 fF capacitor behind a resistor
 within 1 %.
 
 Logical effort
@@ -270,12 +270,13 @@ Logical effort
 ``nudge effort`` derives the effort table from the model file, so it needs no simulation. inv_1's
 alternating fixed point at fanout 4 (load four times inv_1's input capacitance of the edge the
 next stage sees) settles within 1e-9 ns in five steps to 108.1 ps for a rising input and 53.3 ps
-for a falling one at tt. For every written arc, every side state and every output edge, the
+for a falling one at tt (``reports/effort_tt.md``). For every written arc, every side state and every output edge, the
 state's surrogate delay is evaluated at the reference slew of the causing input edge and loads of
 1 to 8 times that edge's input capacitance, and a line d = a + b C is fitted to the eight delays.
 The line minimises the squared relative error rather than the plain error, because the playback
 judges relative error and a plain fit gives the small delays at h = 1 the least weight: on inv_1's
-falling output it left 7.5 % at h = 1, the relative fit 4.4 %. tau of an output edge is inv_1's b
+falling output it left 7.5 % at h = 1, the relative fit 4.4 % (both fits of the same surrogate,
+in a probe script outside the project). tau of an output edge is inv_1's b
 for that edge times inv_1's capacitance of the causing edge, g is b C_in / tau and p is a / tau,
 so inv_1's g is exactly 1. The slew term is the derivative of the state's delay with respect to
 input slew at the reference slew and h = 4. A model file in which inv_1 itself missed its bound
@@ -342,17 +343,20 @@ pending keys:
      - 15 % each; at inv_1 A also each edge's value nearer its own capacitor than the other
        edge's value is, so that swapped values fail
 
-A swap of tau between the edges moves it by 70 % (15.6 ps rising and 9.2 ps falling at tt), and
+A swap of tau between the edges moves it by 70 % (15.6 ps rising and 9.2 ps falling at tt, in
+``reports/effort_tt.md``), and
 a factor of 2 by 100 %, so both fail the 10 % bound. The tau check rescales the fanout slope with
 the table's own ``c_in_ff``, so a table whose capacitance column and tau disagree fails too. inv_1 A
 carries the swap rule because its capacitance sets tau and the reference slews, and its edges
 differ by 8.6 %. At nand2_4 A (edges 5.7 % apart) the rising value is 3.7 % off its capacitor, and
 at nor2_8 A (10.7 % apart) 5.9 %, each more than half the difference, so the rule cannot hold
 there. The falling edges of nand2_4 A and nor2_8 A read
-12.8 % above their capacitors, the closest of the six values to the bound.
+12.8 % above their capacitors, the closest of the six values to the bound (``nudge effort
+--playback`` in CI, ``reports/effort_tt.md``).
 
 The fault that takes h from the output pin is caught on inv_1 (Y 1.69 fF against A 2.27 and
-2.09 fF), at +18.0 % rising and +26.6 % falling at h = 8. On our extracted nand2_4, Y (8.83 fF)
+2.09 fF), at +18.0 % rising and +26.6 % falling at h = 8 (``make playback`` on a patched copy,
+the fault's own command). On our extracted nand2_4, Y (8.83 fF)
 lies within 7 % of A, so nand2_4 alone would not catch it, unlike the design's figures from the
 kit's netlists.
 
@@ -432,7 +436,7 @@ multi-state arcs have such a state for both edges: a22oi_2 B1 and B2 (A1=1, A2=0
 input at 1). fa_1 is in no chain for that reason. Its COUT arcs come closest, but at chain3's first
 design the tied state of CIN to COUT (A=0 B=1) was the slowest in delay and not in slew (126.3 ps
 against 134.1 ps for A=1 B=0, found by the review of the calculator), and A to COUT missed by
-0.3 % in slew. The wire capacitance of each net is in ``tests/cases/chains/wires.toml``, and
+0.3 % in slew (a ``nudge chains`` run of a trial chain3). The wire capacitance of each net is in ``tests/cases/chains/wires.toml``, and
 ``write_spef.py`` beside it writes the SPEF files from it.
 
 ``nudge chains`` times each chain with the calculator first, which prints the LE error predicted
@@ -460,5 +464,5 @@ Liberty's functions. The mapped netlist may hold our cells only. abc's default s
 cut to the same six cells crashes the same way), so the script asks abc for its classic ``map``.
 Yosys caches a converted Liberty on disk and handed back the old contents of a file rewritten
 within the same second, so the script turns that cache off. On the CI sample the design maps to
-54 cells (inv_1, nand2_4, nor2_8 and mux2i_1). A library that lacks what abc needs fails with a
+54 cells (inv_1, nand2_4, nor2_8 and mux2i_1) in the ``nudge map`` stage of CI. A library that lacks what abc needs fails with a
 message naming what is missing.

@@ -222,6 +222,9 @@ def command_effort(args) -> int:
     if absent:
         raise effort.EffortError(f"{model_path} does not hold {', '.join(absent)}; run nudge characterise on them")
     slews, entries = effort.derive(model, cells)
+    if not entries:
+        raise effort.EffortError(f"{model_path} holds no written arc of {', '.join(cells)}, so there is no effort "
+                                 f"table to derive or play back")
     entries = effort.published(entries)
     names = " ".join(cell.removeprefix("sky130_fd_sc_hd__") for cell in cells)
     command = f"nudge effort --corner {corner}{' --playback' if args.playback else ''} {names}"

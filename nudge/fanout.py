@@ -3,7 +3,7 @@
 from . import decks
 from .effort import line
 from .measure import EDGES, START_NS, STOP_FACTOR, CellContext, _pulse, output_edge
-from .netlist import instance_ports, node
+from .netlist import instance_ports
 from .runner import Job, Runner, SimulationError
 
 FANOUTS = (2, 3, 4, 5, 6)

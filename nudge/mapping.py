@@ -6,11 +6,9 @@ functions. A mapping passes only when the netlist holds nothing but the Liberty'
 the solver reports the proof finished.
 """
 
-import argparse
 import re
 import shutil
 import subprocess
-import sys
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -18,9 +16,10 @@ from pathlib import Path
 from liberty.parser import LibertyParserError, parse_liberty
 from liberty.types import EscapedString
 
-REPO = Path(__file__).resolve().parents[1]
-MAP_TCL = REPO / "map" / "map.tcl"
-DESIGN = REPO / "tests" / "cases" / "map" / "adder_mux.v"
+from .netlist import repository
+
+MAP_TCL = repository() / "map" / "map.tcl"
+DESIGN = repository() / "tests" / "cases" / "map" / "adder_mux.v"
 TOP = "adder_mux"
 
 # a hang guard only; a whole run takes about a second
@@ -50,7 +49,6 @@ class MapResult:
     netlist: Path
     log: Path
     cells: dict[str, int]
-    proved: bool
     verdict: str
     seconds: float
 
@@ -317,7 +315,7 @@ def map_library(liberty: Path, out_dir: Path, rtl: Path = DESIGN, top: str = TOP
     cells = netlist_cells(netlist.read_text())
     check_cells(cells, functions, liberty)
     verdict = proof_verdict(log, liberty)
-    return MapResult(liberty, netlist, log_path, cells, True, verdict, seconds)
+    return MapResult(liberty, netlist, log_path, cells, verdict, seconds)
 
 
 def libraries(build: Path) -> list[Path]:
@@ -327,30 +325,3 @@ def libraries(build: Path) -> list[Path]:
         raise MappingError(f"{build}: no Liberty matches lib/*/effort_*.lib")
     return found
 
-
-def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m nudge.mapping",
-                                     description="Map the adder-and-mux RTL onto every Liberty under a build folder.")
-    parser.add_argument("--build", type=Path, default=REPO / "build")
-    arguments = parser.parse_args(argv)
-
-    failed = 0
-    try:
-        found = libraries(arguments.build)
-    except MappingError as error:
-        print(error, file=sys.stderr)
-        return 2
-    for liberty in found:
-        try:
-            result = map_library(liberty, arguments.build / "map" / liberty.parent.name)
-        except MappingError as error:
-            print(error, file=sys.stderr)
-            failed += 1
-            continue
-        used = ", ".join(f"{cell} x{count}" for cell, count in result.cells.items())
-        print(f"{liberty}: {used}; {result.verdict} ({result.seconds:.2f} s)")
-    return 1 if failed else 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -13,8 +13,9 @@ import shutil
 import subprocess
 from pathlib import Path
 
-REPO = Path(__file__).resolve().parents[1]
-CHAINS_TCL = REPO / "sta" / "chains.tcl"
+from .netlist import repository
+
+CHAINS_TCL = repository() / "sta" / "chains.tcl"
 STA_TIMEOUT = 300
 EDGES = ("rise", "fall")
 EDGE_OF = {"^": "rise", "v": "fall"}

@@ -168,7 +168,7 @@ def test_libraries_lists_every_corner(tmp_path):
 def test_sample_maps_with_own_cells_and_proves_equal(tmp_path):
     result = mapping.map_library(SAMPLE, tmp_path)
 
-    assert result.proved
+    assert result.verdict == mapping.PROVED
     assert result.verdict == "SAT proof finished - no model found: SUCCESS!"
     assert result.cells and all(count > 0 for count in result.cells.values())
     assert set(result.cells) <= set(mapping.read_functions(SAMPLE))

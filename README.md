@@ -201,17 +201,19 @@ an expected failure). Both rows are still judged as sampled nodes.
 shows what dropping negative delays does on a made-up surface (about 8 ps off).
 
 The playback checks the logical-effort line at the reference slews only. Away from them the
-slew term is the measure, and the chains will judge it over whole paths.
+slew term is the measure; it is checked in ngspice at inv_1 only, and the chains judge the LE
+estimate with its slew error over whole paths.
 
 The second capacitance method runs at three pins (inv_1 A, nand2_4 A and nor2_8 A). The falling
 edges of nand2_4 A and nor2_8 A read 12.8 % above the capacitor that gives an inv_1 driver the
-same delay, inside the 15 % bound, so h is a little low for falling inputs and a driver into
-these pins looks about 5 % slower in the Liberty than at the real pin. At inv_1 A the falling edge
+same delay (`reports/effort_tt.md`), inside the 15 % bound, so h is a little low for falling
+inputs, and a driver into these pins looked 5.4 to 5.9 % slower with the Liberty's capacitance than
+with the real pin in the review's ngspice runs. At inv_1 A the falling edge
 is 7.2 % above, more than half the 0.18 fF difference between its edges, so only the swap rule
 described in the design, not a tighter bound, guards its edges against being swapped.
 
 On our extracted nand2_4 the output capacitance of Y (8.83 fF) is close to the input capacitance
-of A (8.74 and 8.27 fF), so the fault that takes h from the output pin is caught on inv_1, not on
+of A (8.74 and 8.27 fF, `reports/effort_tt.md`), so the fault that takes h from the output pin is caught on inv_1, not on
 nand2_4 as the design expected from the kit's netlists.
 
 A chain stage can be well off where the whole path is not. In chain1 the falling input of nand2_4
