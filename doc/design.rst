@@ -149,6 +149,49 @@ after it parses. A failed deck and its log are copied to ``build/failed/`` under
 and the hash of the deck, so the next run does not overwrite them, and the message names the
 netlist and quotes ngspice's first error line.
 
+Run folders and interrupts
+--------------------------
+
+A runner makes its run folders as workers first need them, never more than the worker count, so
+``--workers`` costs nothing before a deck runs. The count is refused above four workers a core:
+each worker runs one single-threaded ngspice, so more would only queue.
+
+Ctrl-C reaches ngspice and nudge together. ngspice 45 exits 130 on SIGINT, and nudge's handler
+stops every runner before the KeyboardInterrupt unwinds. A runner that is stopped starts no
+further deck, and a deck that ends with exit 130 or a signal, or fails while its runner is
+stopped, is an interruption: it is not filed under ``build/failed/`` and not cached. A deck that
+finished before the stop is cached as usual, so the same command resumes from it. The exit code
+alone is not enough, because ngspice can exit 1 on its own, and the handler alone is not enough,
+because a worker thread can see ngspice's exit before the main thread runs the handler.
+
+Adding cells to a build
+-----------------------
+
+A ``nudge characterise`` run on some cells adds them to the library of its build folder. The model
+file of the earlier run is read and checked before anything is simulated, its cells that this
+run does not name are kept as they are, and the model file, the Liberty and the summary are
+written with every cell in the order of the cell list. The Liberty's comment line names the cells
+kept. Because every table comes from the model file, the Liberty of a build that gained its cells
+in two runs is byte for byte the one a single run writes, apart from that comment line (checked
+on the CI sample: inv_1 characterised alone into a build of the six first cells gave the same
+Liberty body and model file, from the cache). A model file or summary that cannot be read stops
+the run before any deck, because writing over it would lose the cells it holds.
+
+Reading our own files
+---------------------
+
+Every reader of the model file (calc, effort, chains, verify, compare-models, and characterise
+for the cells it keeps) takes it through one schema check, which names the first wrong field by
+its path, for example ``cells[0] (sky130_fd_sc_hd__inv_1) arcs[0] (A-Y) surfaces[2]
+coefficients[4]``. Besides types and shapes it checks that every surface's exponential is finite
+and positive on a 5 x 5 grid over the arc's bounds, since coefficients that are numbers can still
+overflow. Every reader of a Liberty (map, chains, report-reference) takes it through one strict
+reader first: each table's rows and columns must match its indices and hold finite numbers, every
+template named must exist, every output's function must parse and name inputs of the cell, and
+every related pin must be an input. A fault is reported with its line where the source text
+confirms the place, and with the cell, pin, arc and table in every case. Yosys would otherwise map
+a Liberty whose table holds a word, and abc fails on a missing row with only its status code.
+
 Locked packages
 ---------------
 

@@ -12,6 +12,7 @@ from pathlib import Path
 from . import decks, kit
 from .calc import Calculator, NotTimed, TimedPath, compatible, paths, read_netlist, spef_loads
 from .effort import Entry, Model, state_label
+from .liberty import read_library
 from .measure import EDGES, MIN_STEP_NS, START_NS, STOP_FACTOR, Thresholds, _pulse
 from .netlist import POWER, extracted_netlist, node, repository, subckt_ports
 from .runner import Job, Runner
@@ -416,6 +417,9 @@ def compare(runner: Runner, model: Model, effort: list[Entry], liberty: Path, co
     can never be listed. Only a chain that is not timed goes on the pending list ("listed")."""
     if time_sta is None:
         from .sta import time_chain as time_sta
+
+    # read the Liberty before any bench runs, so a damaged one stops the run at once rather than at OpenSTA
+    read_library(liberty)
     timed, untimed, calculators = [], [], {}
     for chain in cases(folder):
         calculator = time_with_calculator(chain, model, effort)

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, liberty, logic
+from . import kit, liberty, logic, modelfile
 from .measure import EDGES, CellContext, Row, Thresholds, measure_rows, output_edge, pin_capacitance
 from .netlist import extracted_netlist, subckt_ports
 from .outcap import output_capacitance
@@ -184,6 +184,8 @@ def sample(runner: Runner, work: list[tuple[CellContext, ArcResult]], log=progre
             context, result, points = item
             rows = _rows(result.arc, result.sampler, points)
             label = f"round {result.sampler.rounds + 1}"
+            if result.sampler.rounds == 0:
+                log(f"  {result.arc.name} round 1: {len(points)} points, {len(rows)} transients started")
             return rows, measure_rows(runner, context, result.arc, rows, label, _predictor(result.sampler))
 
         outcomes = _pool_map(runner, run, batch)
@@ -388,37 +390,36 @@ def verify(runner: Runner, work: list[tuple[CellContext, ArcResult]], count: int
 # model file read back
 
 def _model_arc(arc: logic.Arc, data: dict, where: str) -> ArcResult:
-    try:
-        states = {tuple(sorted(state.side)): number for number, state in enumerate(arc.states)}
-        result = ArcResult(arc, None)
-        for surface in data["surfaces"]:
-            side = tuple(sorted((pin, int(level)) for pin, level in surface["state"].items()))
-            if side not in states:
-                raise CharacteriseError(f"{where}: side state {surface['state']} is not a state of the arc")
-            key = (states[side], surface["input_edge"], surface["quantity"])
-            result.played[key] = Surface.from_json(surface)
-        expected = {(n, e, q) for n, e in _keys(arc) for q in QUANTITIES}
-        if set(result.played) != expected:
-            raise CharacteriseError(f"{where}: {len(result.played)} surfaces, not the {len(expected)} of the arc")
-        result.bounds = tuple(float(v) for v in data["bounds"])
-        result.nodes = [(tuple(node["point"]), float(node["slew"]), float(node["load"]),
-                         {(int(v["state"]), v["input_edge"], v["quantity"]): float(v["value"]) for v in node["values"]})
-                        for node in data["nodes"]]
-        table = data["table"]
-        result.table_slews = np.array(table["index_1"], dtype=float)
-        result.table_loads = np.array(table["index_2"], dtype=float)
-        result.tables = {(sense, name): np.array(values, dtype=float)
-                         for sense, named in table["values"].items() for name, values in named.items()}
-        result.grid_errors = {sense: float(ratio) for sense, ratio in table["grid_ratio"].items()}
-    except (KeyError, TypeError, ValueError) as error:
-        raise CharacteriseError(f"{where}: the model file is garbled ({type(error).__name__}: {error})") from None
-    for sense in arc.senses:
-        for names in QUANTITIES.values():
-            for name in names:
-                if (sense, name) not in result.tables:
-                    raise CharacteriseError(f"{where}: no {sense} {name} table in the model file")
-    if len(result.bounds) != 4 or not result.nodes:
-        raise CharacteriseError(f"{where}: the model file holds no bounds or no sampled nodes")
+    """One arc of a checked model file, its states numbered as the cell's logic numbers them."""
+    states = {tuple(sorted(state.side)): number for number, state in enumerate(arc.states)}
+    result = ArcResult(arc, None)
+
+    # the file numbers its states in the order its surfaces give them
+    order = []
+    for surface in data["surfaces"]:
+        side = tuple(sorted(surface["state"].items()))
+        if side not in states:
+            raise CharacteriseError(f"{where}: side state {modelfile.state_text(side)} is not a state of the arc")
+        if states[side] not in order:
+            order.append(states[side])
+        result.played[(states[side], surface["input_edge"], surface["quantity"])] = Surface.from_json(surface)
+    expected = {(n, e, q) for n, e in _keys(arc) for q in QUANTITIES}
+    if set(result.played) != expected:
+        raise CharacteriseError(f"{where}: {len(result.played)} surfaces, not the {len(expected)} of the arc")
+    if set(data["senses"]) != set(arc.senses):
+        raise CharacteriseError(f"{where}: senses {', '.join(data['senses'])}, where the arc has "
+                                f"{', '.join(arc.senses)}")
+
+    result.bounds = tuple(float(v) for v in data["bounds"])
+    result.nodes = [(tuple(node["point"]), float(node["slew"]), float(node["load"]),
+                     {(order[v["state"]], v["input_edge"], v["quantity"]): float(v["value"]) for v in node["values"]})
+                    for node in data["nodes"]]
+    table = data["table"]
+    result.table_slews = np.array(table["index_1"], dtype=float)
+    result.table_loads = np.array(table["index_2"], dtype=float)
+    result.tables = {(sense, name): np.array(values, dtype=float)
+                     for sense, named in table["values"].items() for name, values in named.items()}
+    result.grid_errors = {sense: float(ratio) for sense, ratio in table["grid_ratio"].items()}
     return result
 
 
@@ -426,15 +427,8 @@ def results_from_model(path: Path, cells: list[str], corner_name: str,
                        runner: Runner) -> list[tuple[CellContext, ArcResult]]:
     """The arcs of the named cells as a model file holds them, with each cell's logic found afresh."""
     path = Path(path)
-    if not path.is_file():
-        raise CharacteriseError(f"model file not found: {path}; run nudge characterise first")
-    try:
-        data = json.loads(path.read_text())
-        by_cell = {cell["cell"]: cell for cell in data["cells"]}
-    except (json.JSONDecodeError, KeyError, TypeError) as error:
-        raise CharacteriseError(f"{path}: not a model file ({error})") from None
-    if data.get("corner") != corner_name:
-        raise CharacteriseError(f"{path} holds corner {data.get('corner')}, not {corner_name}")
+    data = modelfile.load(path, corner_name)
+    by_cell = {cell["cell"]: cell for cell in data["cells"]}
     corner = kit.corner(corner_name)
     work = []
     for cell in cells:
@@ -442,8 +436,8 @@ def results_from_model(path: Path, cells: list[str], corner_name: str,
             raise CharacteriseError(f"{cell} is not in the model file {path}; run nudge characterise {cell}")
         context = cell_context(cell, corner, runner)
         arcs = {(arc.pin, arc.output): arc for arc in context.logic.arcs}
-        stored = by_cell[cell].get("arcs") or []
-        if sorted((a.get("pin"), a.get("output")) for a in stored) != sorted(arcs):
+        stored = by_cell[cell]["arcs"]
+        if sorted((a["pin"], a["output"]) for a in stored) != sorted(arcs):
             raise CharacteriseError(f"{path}: the arcs of {cell} differ from the cell's logic")
         for data_arc in stored:
             arc = arcs[(data_arc["pin"], data_arc["output"])]
@@ -472,6 +466,7 @@ def output_capacitances(runner: Runner, context: CellContext) -> dict:
 def characterise(cells: list[str], corner_name: str, runner: Runner, cap: int, held_out: int = HELD_OUT,
                  log=progress) -> list[CellResult]:
     corner = kit.corner(corner_name)
+    log(f"finding the arcs and side states of {len(cells)} cells at {corner.name} from a DC sweep of each")
     contexts = _pool_map(runner, lambda cell: cell_context(cell, corner, runner), cells)
     results = []
     work = []
@@ -522,7 +517,7 @@ def surrogate_json(results: list[CellResult], corner: str) -> str:
             tables = {sense: {name: r.tables[(sense, name)].tolist() for names in QUANTITIES.values()
                               for name in names}
                       for sense in r.arc.senses}
-            arcs.append({"pin": r.arc.pin, "output": r.arc.output, "written": r.passed,
+            arcs.append({"pin": r.arc.pin, "output": r.arc.output, "written": r.passed, "senses": list(r.arc.senses),
                          "knots": r.sampler.knots, "points": len(r.sampler.points), "surfaces": surfaces,
                          "negative_delays_kept": r.sampler.negative_count(),
                          "decisions": r.sampler.decisions(), "bounds": list(r.bounds),
@@ -534,7 +529,11 @@ def surrogate_json(results: list[CellResult], corner: str) -> str:
                                    "index_1": [float(v) for v in r.table_slews],
                                    "index_2": [float(v) for v in r.table_loads],
                                    "grid_ratio": r.grid_errors, "values": tables}})
-        cells.append({"cell": cell_result.context.cell, "arcs": arcs,
+        recognised = cell_result.context.logic
+        outputs = [{"pin": output, "function": recognised.functions[output],
+                    "max_capacitance": cell_result.load_range[output][1]} for output in recognised.ports.outputs]
+        cells.append({"cell": cell_result.context.cell, "arcs": arcs, "inputs": list(recognised.ports.inputs),
+                      "outputs": outputs,
                       "capacitance": {pin: {"rise": rise, "fall": fall}
                                       for pin, (rise, fall) in cell_result.capacitance.items()},
                       "output_capacitance": cell_result.output_capacitance})
@@ -542,31 +541,28 @@ def surrogate_json(results: list[CellResult], corner: str) -> str:
                       indent=1, sort_keys=True) + "\n"
 
 
-def library_model(results: list[CellResult], corner_name: str) -> liberty.LibraryModel:
+def library_model(cells: list[dict], corner_name: str) -> liberty.LibraryModel:
+    """The Liberty of the cells of a model file, each arc that passed with one timing group a sense."""
     corner = kit.corner(corner_name)
     conventions = kit.read_conventions(corner)
-    cells = []
-    for cell_result in results:
-        written = [r for r in cell_result.arcs if r.passed]
+    written_cells = []
+    for cell in cells:
+        written = [arc for arc in cell["arcs"] if arc["written"]]
         if not written:
             continue
-        context = cell_result.context
-        pins: list = []
-        for pin in context.logic.ports.inputs:
-            rise, fall = cell_result.capacitance[pin]
-            pins.append(liberty.InputPin(pin, rise, fall))
-        for output in context.logic.ports.outputs:
+        pins: list = [liberty.InputPin(pin, cell["capacitance"][pin]["rise"], cell["capacitance"][pin]["fall"])
+                      for pin in cell["inputs"]]
+        for output in cell["outputs"]:
             timings = []
-            for r in written:
-                if r.arc.output != output:
+            for arc in written:
+                if arc["output"] != output["pin"]:
                     continue
-                for sense in r.arc.senses:
+                table = arc["table"]
+                for sense in arc["senses"]:
+                    values = {name: np.array(rows, dtype=float) for name, rows in table["values"][sense].items()}
                     timings.append(liberty.TimingModel(
-                        r.arc.pin, sense, list(r.table_slews), list(r.table_loads),
-                        r.tables[(sense, "cell_rise")], r.tables[(sense, "cell_fall")],
-                        r.tables[(sense, "rise_transition")], r.tables[(sense, "fall_transition")]))
-            pins.append(liberty.OutputPin(output, context.logic.functions[output],
-                                          cell_result.load_range[output][1], timings))
-        cells.append(liberty.CellModel(context.cell, kit.cell_area(context.cell), pins))
-    name = f"effort_{corner.name}"
-    return liberty.LibraryModel(name, conventions, corner, cells)
+                        arc["pin"], sense, list(table["index_1"]), list(table["index_2"]), values["cell_rise"],
+                        values["cell_fall"], values["rise_transition"], values["fall_transition"]))
+            pins.append(liberty.OutputPin(output["pin"], output["function"], output["max_capacitance"], timings))
+        written_cells.append(liberty.CellModel(cell["cell"], kit.cell_area(cell["cell"]), pins))
+    return liberty.LibraryModel(f"effort_{corner.name}", conventions, corner, written_cells)

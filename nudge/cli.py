@@ -3,8 +3,10 @@
 import argparse
 import json
 import os
+import signal
 import statistics
 import sys
+import tempfile
 import tomllib
 from pathlib import Path
 
@@ -35,24 +37,50 @@ def full_name(cell: str) -> str:
 def checked_cells(names: list[str]) -> list[str]:
     # check every cell before the first simulation, so a typo costs no run time
     listed = set(all_cells())
-    cells = []
+    cells, given = [], {}
     for name in names:
         cell = full_name(name)
         if cell not in listed:
             raise NetlistError(f"unknown cell {name}: not on the cell list {cell_list_path()}")
+        if cell in given:
+            raise NetlistError(f"{cell} is named twice ({given[cell]} and {name}); name each cell once")
+        given[cell] = name
         require_extracted(cell)
         cells.append(cell)
     return cells
+
+
+def writable(folder: Path, what: str) -> Path:
+    """The folder, made if need be, after a probe file shows that it takes writes."""
+    folder = Path(folder)
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        with tempfile.TemporaryFile(dir=folder, prefix=".probe-"):
+            pass
+    except OSError as error:
+        raise NetlistError(f"the {what} {folder} cannot be written ({error.strerror or error}); "
+                           f"nothing was run") from None
+    return folder
 
 
 def _build(args) -> Path:
     return Path(args.build).resolve()
 
 
+def _write(path: Path, text: str) -> None:
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+
+
 def _runner(args):
     from .runner import Runner
-    cache = Path(args.cache).resolve() if args.cache else None
-    return Runner(_build(args), workers=args.workers, use_cache=not args.no_cache, cache=cache)
+    build = _build(args)
+    cache = Path(args.cache).resolve() if args.cache else build / "cache"
+    if not args.no_cache:
+        writable(cache, "cache folder")
+    writable(build / "runs", "run folder")
+    return Runner(build, workers=args.workers, use_cache=not args.no_cache, cache=cache)
 
 
 # arcs
@@ -138,34 +166,80 @@ def _against_pending(listed, corner: str, cells: list[str], measured: dict) -> i
     return 1 if problems else 0
 
 
+def _kept_cells(model_path: Path, summary_path: Path, cells: list[str], corner: str) -> tuple[list, list, dict]:
+    """The model-file entries and summary rows of the cells an earlier run in this build holds and
+    this run does not characterise, so that a run on a few cells adds to the library instead of
+    replacing it. Both files are checked before anything is simulated."""
+    from . import modelfile
+    if not model_path.is_file():
+        return [], [], {}
+    try:
+        data = modelfile.load(model_path, corner)
+    except modelfile.ModelFileError as error:
+        raise NetlistError(f"{error}; this run would replace the cells of that earlier run without reading them, "
+                           f"so nothing was run (remove the file or use another --build)") from None
+    kept = [cell for cell in data["cells"] if cell["cell"] not in cells]
+    if not kept:
+        return [], [], {}
+    unknown = [cell["cell"] for cell in kept if cell["cell"] not in all_cells()]
+    if unknown:
+        raise NetlistError(f"{model_path} holds {', '.join(unknown)}, which is not on the cell list "
+                           f"{cell_list_path()}; use another --build")
+    names = [cell["cell"] for cell in kept]
+    try:
+        summary = json.loads(summary_path.read_text())
+        rows = [row for row in summary["arcs"] if row["arc"].split("/")[0] in names]
+        capacitance = summary["capacitance_pf"]
+    except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
+        raise NetlistError(f"{summary_path} cannot be read ({error}), so the summary of {', '.join(names)}, which "
+                           f"{model_path} keeps from an earlier run, would be lost; nothing was run") from None
+    described = {row["arc"].split("/")[0] for row in rows}
+    if described != set(names) or not set(names) <= set(capacitance):
+        raise NetlistError(f"{summary_path} does not describe every cell that {model_path} keeps from an earlier "
+                           f"run ({', '.join(names)}); nothing was run")
+    return kept, rows, {name: capacitance[name] for name in names}
+
+
 def command_characterise(args) -> int:
     from . import characterise, liberty, surrogate
     from .runner import ngspice_version
     cells, listed = _cells_and_list(args)
+    out = writable(_build(args) / "lib" / args.corner, "Liberty folder")
+    model_path = out / f"effort_{args.corner}.surrogate.json"
+    summary_path = out / f"summary_{args.corner}.json"
+    kept, kept_rows, kept_capacitance = _kept_cells(model_path, summary_path, cells, args.corner)
     runner = _runner(args)
     results = characterise.characterise(cells, args.corner, runner, args.cap, args.held_out)
 
-    out = _build(args) / "lib" / args.corner
-    out.mkdir(parents=True, exist_ok=True)
-    model = characterise.library_model(results, args.corner)
-    lib_path = out / f"effort_{args.corner}.lib"
+    # this run's cells with the ones kept, in the order of the cell list
+    order = {cell: number for number, cell in enumerate(all_cells())}
+    fresh = json.loads(characterise.surrogate_json(results, args.corner))
+    model = {**fresh, "cells": sorted(fresh["cells"] + kept, key=lambda cell: order[cell["cell"]])}
+    library = [cell["cell"] for cell in model["cells"]]
     names = " ".join(cell.removeprefix("sky130_fd_sc_hd__") for cell in cells)
     comment = (f"Generated by nudge characterise --corner {args.corner} --cap {args.cap} --held-out "
                f"{args.held_out} {names}, with {ngspice_version().split(' :')[0]} on the extracted netlists. "
                f"Every table is filled from the surrogate fitted to these runs.")
-    liberty.write_liberty(model, lib_path, comment=comment)
-    (out / f"effort_{args.corner}.surrogate.json").write_text(characterise.surrogate_json(results, args.corner))
+    if kept:
+        comment += (" Kept from an earlier run in this build: "
+                    + " ".join(cell["cell"].removeprefix("sky130_fd_sc_hd__") for cell in kept) + ".")
+    lib_path = out / f"effort_{args.corner}.lib"
+    liberty.write_liberty(characterise.library_model(model["cells"], args.corner), lib_path, comment=comment)
+    model_path.write_text(json.dumps(model, indent=1, sort_keys=True) + "\n")
+
     rows = _summary_rows(results)
-    summary = {"corner": args.corner, "cells": cells, "workers": args.workers, "cap": args.cap,
-               "held_out": args.held_out,
+    capacitance = {r.context.cell: {pin: {"rise": v[0], "fall": v[1]} for pin, v in r.capacitance.items()}
+                   for r in results}
+    capacitance.update(kept_capacitance)
+    every_row = sorted(rows + kept_rows, key=lambda row: order[row["arc"].split("/")[0]])
+    summary = {"corner": args.corner, "cells": library, "kept_cells": [cell["cell"] for cell in kept],
+               "workers": args.workers, "cap": args.cap, "held_out": args.held_out,
                "command": f"nudge characterise --corner {args.corner} --cap {args.cap} --held-out {args.held_out} "
                           f"--workers {args.workers} {names}",
                "simulated_decks": runner.simulated, "cached_decks": runner.cached,
                "numeric_environment": surrogate.numeric_environment(),
-               "capacitance_pf": {r.context.cell: {pin: {"rise": v[0], "fall": v[1]} for pin, v in r.capacitance.items()}
-                                  for r in results},
-               "arcs": rows}
-    (out / f"summary_{args.corner}.json").write_text(json.dumps(summary, indent=1, sort_keys=True) + "\n")
+               "capacitance_pf": capacitance, "arcs": every_row}
+    summary_path.write_text(json.dumps(summary, indent=1, sort_keys=True) + "\n")
 
     print()
     print(f"{'arc':40} {'points':>6} {'knots':>5} {'dropped':>7} {'negative':>8} {'table':>5} "
@@ -185,7 +259,9 @@ def command_characterise(args) -> int:
     for key, text in measured.items():
         print(f"MISS {key}: {text}; the arc is left out of the Liberty")
     print(f"decks simulated {runner.simulated}, taken from the cache {runner.cached}")
-    print(f"Liberty written: {lib_path}")
+    if kept:
+        print(f"kept from an earlier run in this build: {', '.join(cell['cell'] for cell in kept)}")
+    print(f"Liberty written: {lib_path} ({len(library)} cells)")
 
     return _against_pending(listed, args.corner, cells, measured)
 
@@ -215,6 +291,7 @@ def command_verify(args) -> int:
 def command_effort(args) -> int:
     from . import effort, pending
     cells, listed = _cells_and_list(args)
+    out = writable(_build(args) / "effort", "effort folder")
     corner = args.corner
     model_path = Path(args.model) if args.model else _build(args) / "lib" / corner / f"effort_{corner}.surrogate.json"
     model = effort.read_model(model_path, corner)
@@ -245,8 +322,6 @@ def command_effort(args) -> int:
     published = [e for e in entries if pending.effort_miss_key(e.cell, corner, e.pin, e.output) not in measured]
     extra = {e.key: {"playback_worst_pct": 100 * worst[e.key].error if e.key in worst else "not run",
                      "playback_worst_h": worst[e.key].h if e.key in worst else "not run"} for e in published}
-    out = _build(args) / "effort"
-    out.mkdir(parents=True, exist_ok=True)
     table = out / f"effort_{corner}.csv"
     table.write_text(effort.table_text(published, extra))
 
@@ -267,7 +342,7 @@ def command_effort(args) -> int:
         from . import effort_report
         report = Path(args.report)
         source = f"the model file of `nudge characterise --corner {corner}` on {names}, with the kit's {corner} models"
-        report.write_text(effort_report.render(command, source, slews, entries, worst, measured, checks))
+        _write(report, effort_report.render(command, source, slews, entries, worst, measured, checks))
         print(f"report written: {report}")
 
     # without the playback nothing was judged, so the pending list is not compared
@@ -302,7 +377,7 @@ def command_calc(args) -> int:
     found = calc.paths(calculator, slews)
     print(calc.render(found))
     if args.out:
-        Path(args.out).write_text(calc.to_json(design, found))
+        _write(args.out, calc.to_json(design, found))
         print(f"stage table written: {args.out}")
     return 0
 
@@ -335,7 +410,7 @@ def command_chains(args) -> int:
     print(f"decks simulated {runner.simulated}, taken from the cache {runner.cached}")
     if args.report:
         command = f"nudge chains --corner {corner.name} --report {args.report}"
-        Path(args.report).write_text(chains.render(command, result["timed"], result["untimed"], result["figures"],
+        _write(args.report, chains.render(command, result["timed"], result["untimed"], result["figures"],
                                                    confirmed, result["failed"]))
         print(f"report written: {args.report}")
 
@@ -354,9 +429,10 @@ def command_chains(args) -> int:
 
 def command_map(args) -> int:
     from . import mapping
+    folder = writable(_build(args) / "map", "map folder")
     libraries = [Path(path) for path in args.liberty] or mapping.libraries(_build(args))
     for liberty in libraries:
-        out = _build(args) / "map" / liberty.parent.name
+        out = folder / liberty.parent.name
         result = mapping.map_library(liberty, out)
         cells = ", ".join(f"{cell.removeprefix('sky130_fd_sc_hd__')} {count}" for cell, count in result.cells.items())
         print(f"{liberty}: mapped with {sum(result.cells.values())} cells ({cells}); {result.verdict}")
@@ -366,7 +442,8 @@ def command_map(args) -> int:
 def command_report_sampling(args) -> int:
     from . import sampling
     summary = _build(args) / "lib" / args.corner / f"summary_{args.corner}.json"
-    out = Path(args.out) if args.out else repository() / "reports" / f"sampling_{args.corner}.md"
+    out = Path(args.out) if args.out else _build(args) / "reports" / f"sampling_{args.corner}.md"
+    out.parent.mkdir(parents=True, exist_ok=True)
     sampling.write_report(summary, out)
     print(f"report written: {out}")
     return 0
@@ -393,7 +470,8 @@ def command_budget(args) -> int:
     for point in points:
         delay, slew = budget.measure(runner, point, args.corner, index[(point.cell, point.pin, point.output)])
         results.append((point, budget.compare(point, delay, slew)))
-    out = Path(args.out) if args.out else repository() / "reports" / f"budget_{args.corner}.md"
+    out = Path(args.out) if args.out else build / "reports" / f"budget_{args.corner}.md"
+    out.parent.mkdir(parents=True, exist_ok=True)
     shown = lambda path: str(path.relative_to(Path.cwd())) if path.is_relative_to(Path.cwd()) else str(path)
     out.write_text(budget.render(results, shown(report_path), shown(build / "lib" / args.corner / f"effort_{args.corner}.lib")))
     print(out.read_text())
@@ -426,7 +504,7 @@ def command_report_reference(args) -> int:
 
 class Parser(argparse.ArgumentParser):
     def error(self, message):
-        self.exit(2, f"{self.prog}: {message} (see {self.prog} --help)\n")
+        self.exit(2, f"nudge: {message} (see {self.prog} --help)\n")
 
 
 def _whole(text: str) -> int:
@@ -436,11 +514,28 @@ def _whole(text: str) -> int:
         raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
 
 
+WORKERS_PER_CORE = 4
+
+
 def worker_count(text: str) -> int:
     value = _whole(text)
     if value < 1:
         raise argparse.ArgumentTypeError(f"at least 1 worker is needed, got {value}")
+    most = WORKERS_PER_CORE * (os.cpu_count() or 1)
+    if value > most:
+        raise argparse.ArgumentTypeError(f"{value} workers is more than {most}, {WORKERS_PER_CORE} for each of this "
+                                         f"machine's {os.cpu_count() or 1} cores; each worker runs one single-threaded "
+                                         f"ngspice, so more would only queue")
     return value
+
+
+def output_file(text: str) -> Path:
+    path = Path(text)
+    if path.is_dir():
+        raise argparse.ArgumentTypeError(f"{text} is a folder; give the file to write")
+    if path.parent.exists() and not path.parent.is_dir():
+        raise argparse.ArgumentTypeError(f"{path.parent} is not a folder, so {text} cannot be written")
+    return path
 
 
 def held_out_count(text: str) -> int:
@@ -485,12 +580,13 @@ ERRORS = {
     "calc": "CalcError",
     "chains": "ChainError",
     "characterise": "CharacteriseError",
-    "compare": "CompareError",
     "decks": "DeckError",
     "effort": "EffortError",
     "kit": "KitError",
+    "liberty": "LibertyError",
     "logic": "LogicError",
     "mapping": "MappingError",
+    "modelfile": "ModelFileError",
     "netlist": "NetlistError",
     "pending": "PendingError",
     "playback": "PlaybackError",
@@ -565,7 +661,7 @@ def parser() -> Parser:
                      help="simulate 1, 2, 4 and 8 times C_in at the reference slews (10 %% bound) and the second "
                           "simulations of tau, the slew term and three pin capacitances")
     model_option(sub)
-    sub.add_argument("--report", default=None, help="also write the Markdown copy here")
+    sub.add_argument("--report", type=output_file, default=None, help="also write the Markdown copy here")
     pending_option(sub, "le-miss rows and second-simulation keys")
     sub.add_argument("cells", nargs="*")
     sub.set_defaults(function=command_effort)
@@ -579,7 +675,7 @@ def parser() -> Parser:
                      help="input transition of the primary inputs in ns (default: the reference slew of each edge)")
     model_option(sub)
     sub.add_argument("--effort", default=None, help="effort table (default: BUILD/effort/effort_CORNER.csv)")
-    sub.add_argument("--out", default=None, help="also write the stages and paths as JSON here")
+    sub.add_argument("--out", type=output_file, default=None, help="also write the stages and paths as JSON here")
     sub.set_defaults(function=command_calc)
 
     sub = commands.add_parser("chains", help="the chains of tests/cases/chains against a transistor-level bench, "
@@ -587,7 +683,7 @@ def parser() -> Parser:
     simulating(sub)
     sub.add_argument("--cases", default=str(repository() / "tests" / "cases" / "chains"),
                      help="folder of chain netlists, each NAME.v with NAME.spef")
-    sub.add_argument("--report", default=None, help="also write the Markdown report here")
+    sub.add_argument("--report", type=output_file, default=None, help="also write the Markdown report here")
     pending_option(sub, "chain-miss rows of chains that are not timed")
     sub.set_defaults(function=command_chains)
 
@@ -599,14 +695,16 @@ def parser() -> Parser:
     sub = commands.add_parser("report-sampling", help="points, dropped rows and held-out worst per arc from the "
                               "summary of nudge characterise")
     sub.add_argument("--corner", type=corner_name, default="tt")
-    sub.add_argument("--out", default=None, help="report file (default: reports/sampling_CORNER.md)")
+    sub.add_argument("--out", type=output_file, default=None,
+                     help="report file (default: BUILD/reports/sampling_CORNER.md)")
     sub.set_defaults(function=command_report_sampling)
 
     sub = commands.add_parser("budget", help="three points of signoff's arcs check through our own decks, against "
                               "the 1.5 %% or 0.5 ps share")
     simulating(sub)
     sub.add_argument("--signoff-report", default=None, help="signoff report.json (default: BUILD/signoff/effort/report.json)")
-    sub.add_argument("--out", default=None, help="report file (default: reports/budget_CORNER.md)")
+    sub.add_argument("--out", type=output_file, default=None,
+                     help="report file (default: BUILD/reports/budget_CORNER.md)")
     sub.set_defaults(function=command_budget)
 
     sub = commands.add_parser("compare-models", help="two model files: decisions exactly, written values "
@@ -618,21 +716,36 @@ def parser() -> Parser:
     sub = commands.add_parser("report-reference", help="per-class errors against the kit from signoff's reference csv",
                               description=reference.DESCRIPTION)
     sub.add_argument("--build", default=argparse.SUPPRESS, help="build folder, as nudge --build")
-    reference.add_options(sub)
+    reference.add_options(sub, corner=corner_name, output=output_file)
     sub.set_defaults(function=command_report_reference)
     return top
 
 
+def _interrupt(number, frame):
+    # Stop every runner before the KeyboardInterrupt unwinds, so that queued decks are not
+    # started and a deck that ngspice gave up on is not filed as a simulator failure.
+    running = sys.modules.get(f"{__package__}.runner")
+    if running is not None:
+        running.stop_all()
+    raise KeyboardInterrupt
+
+
 def main(argv=None) -> int:
+    previous = signal.signal(signal.SIGINT, _interrupt)
     try:
         args = parser().parse_args(argv)
         return args.function(args)
     except KeyboardInterrupt:
-        print("nudge: interrupted", file=sys.stderr)
+        print("nudge: interrupted; the ngspice runs that finished stay in the cache", file=sys.stderr)
         return 130
     except _project_errors() as error:
         print(f"nudge: {error}", file=sys.stderr)
         return 1
+    except OSError as error:
+        print(f"nudge: {error}", file=sys.stderr)
+        return 1
+    finally:
+        signal.signal(signal.SIGINT, previous)
 
 
 if __name__ == "__main__":

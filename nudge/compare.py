@@ -6,49 +6,15 @@ they write may differ in the last bits, so values are compared to 1e-6 relative.
 """
 
 import json
+import sys
 from pathlib import Path
 
 import numpy as np
 
+from . import modelfile
+
 RELATIVE = 1e-6
 SURFACE_KEYS = ("state", "sense", "input_edge", "output_edge", "quantity")
-
-
-class CompareError(Exception):
-    pass
-
-
-def load(path: Path) -> dict:
-    path = Path(path)
-    if not path.is_file():
-        raise CompareError(f"model file not found: {path}")
-    try:
-        data = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise CompareError(f"{path}: not a model file ({error})") from None
-    if not isinstance(data, dict) or not isinstance(data.get("cells"), list):
-        raise CompareError(f"{path}: not a model file (no list of cells)")
-    return data
-
-
-def complete(data: dict, name: str) -> None:
-    """A model file that could compare equal without holding anything is refused."""
-    if not data["cells"]:
-        raise CompareError(f"{name}: no cells")
-    for cell in data["cells"]:
-        label = f"{name}: {cell.get('cell')}"
-        if not cell.get("arcs"):
-            raise CompareError(f"{label} has no arcs")
-        for arc in cell["arcs"]:
-            where = f"{label}/{arc.get('pin')}-{arc.get('output')}"
-            rounds = (arc.get("decisions") or {}).get("rounds")
-            if not rounds or any("picks" not in entry for entry in rounds):
-                raise CompareError(f"{where} has no decision record")
-            values = (arc.get("table") or {}).get("values")
-            if not values or not all(values.values()):
-                raise CompareError(f"{where} has no table values")
-            if not arc.get("surfaces"):
-                raise CompareError(f"{where} has no surfaces")
 
 
 def _walk(first, second, where: str, leaf) -> list[str]:
@@ -79,9 +45,6 @@ def _equal(first, second, where: str) -> list[str]:
 
 def _near(relative: float):
     def leaf(first, second, where: str) -> list[str]:
-        if isinstance(first, bool) or isinstance(second, bool) or \
-                not isinstance(first, (int, float)) or not isinstance(second, (int, float)):
-            raise CompareError(f"{where}: {first!r} and {second!r} are not numbers")
         if abs(first - second) > relative * max(abs(first), abs(second)):
             return [f"{where}: {first!r} against {second!r} "
                     f"({abs(first - second) / max(abs(first), abs(second)):.2e} relative)"]
@@ -108,25 +71,23 @@ def fitted_values(surface: dict, slews, loads) -> list:
 
 def _surfaces(arc: dict, other: dict, slews, loads, where: str, relative: float) -> list[str]:
     found = []
-    first, second = arc["surfaces"], other.get("surfaces") or []
+    first, second = arc["surfaces"], other["surfaces"]
     if len(first) != len(second):
         return [f"{where}: {len(first)} surfaces against {len(second)}"]
     for surface, twin in zip(first, second):
-        label = "/".join(str(surface.get(key)) for key in SURFACE_KEYS)
-        found += _exact({key: surface.get(key) for key in SURFACE_KEYS},
-                        {key: twin.get(key) for key in SURFACE_KEYS}, f"{where} surface {label}")
+        label = "/".join(str(surface[key]) for key in SURFACE_KEYS)
+        found += _exact({key: surface[key] for key in SURFACE_KEYS},
+                        {key: twin[key] for key in SURFACE_KEYS}, f"{where} surface {label}")
         found += _close(fitted_values(surface, slews, loads), fitted_values(twin, slews, loads),
                         f"{where} surface {label} at the table nodes", relative)
     return found
 
 
 def compare(first: dict, second: dict, relative: float = RELATIVE) -> list[str]:
-    """Every difference, in the order of the cells and arcs of the first file."""
-    complete(first, "first model file")
-    complete(second, "second model file")
-    found = _exact(first.get("corner"), second.get("corner"), "corner")
-    names = [cell.get("cell") for cell in first["cells"]]
-    other = [cell.get("cell") for cell in second["cells"]]
+    """Every difference between two checked model files, in the order of the cells and arcs of the first."""
+    found = _exact(first["corner"], second["corner"], "corner")
+    names = [cell["cell"] for cell in first["cells"]]
+    other = [cell["cell"] for cell in second["cells"]]
     if names != other:
         return found + [f"cells {names} against {other}"]
     for cell, twin in zip(first["cells"], second["cells"]):
@@ -138,25 +99,22 @@ def compare(first: dict, second: dict, relative: float = RELATIVE) -> list[str]:
         for arc, other_arc in zip(cell["arcs"], twin["arcs"]):
             where = f"{name}/{arc['pin']}-{arc['output']}"
             for key in ("decisions", "written", "points", "knots", "negative_delays_kept"):
-                found += _exact(arc.get(key), other_arc.get(key), f"{where} {key}")
-            table, other_table = arc.get("table"), other_arc.get("table")
-            if table is None or other_table is None:
-                found.append(f"{where}: a run wrote no table")
-                continue
-            found += _exact(table.get("size"), other_table.get("size"), f"{where} table size")
+                found += _exact(arc[key], other_arc[key], f"{where} {key}")
+            table, other_table = arc["table"], other_arc["table"]
+            found += _exact(table["size"], other_table["size"], f"{where} table size")
             for key in ("index_1", "index_2", "values"):
-                found += _close(table.get(key), other_table.get(key), f"{where} table {key}", relative)
+                found += _close(table[key], other_table[key], f"{where} table {key}", relative)
             found += _surfaces(arc, other_arc, table["index_1"], table["index_2"], where, relative)
-        found += _close(cell.get("capacitance"), twin.get("capacitance"), f"{name} capacitance", relative)
+        found += _close(cell["capacitance"], twin["capacitance"], f"{name} capacitance", relative)
     return found
 
 
 def main(first: Path, second: Path) -> int:
-    differences = compare(load(first), load(second))
+    differences = compare(modelfile.load(first), modelfile.load(second))
     if differences:
-        print(f"nudge: the model files differ in {len(differences)} places; first: {differences[0]}")
         for line in differences[1:10]:
             print(f"  also: {line}")
+        print(f"nudge: the model files differ in {len(differences)} places; first: {differences[0]}", file=sys.stderr)
         return 1
     print(f"the model files take the same decisions and agree within {RELATIVE:g} relative: {first} and {second}")
     return 0

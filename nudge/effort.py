@@ -9,13 +9,13 @@ state of an arc gets its own row, so that a stage whose side inputs are tied use
 
 import csv
 import io
-import json
 import math
 from dataclasses import dataclass, field, fields
 from pathlib import Path
 
 import numpy as np
 
+from . import modelfile
 from .measure import EDGES, output_edge
 from .surrogate import Surface
 
@@ -109,57 +109,28 @@ class Model:
     output_capacitance: dict
 
 
-def _positive(value, where: str) -> float:
-    number = float(value)
-    if not math.isfinite(number) or number <= 0:
-        raise EffortError(f"{where} is {value!r}, not a positive number")
-    return number
-
-
 def read_model(path: Path, corner: str) -> Model:
     """Surfaces and capacitances of a model file written by nudge characterise."""
     path = Path(path)
-    if not path.is_file():
-        raise EffortError(f"model file not found: {path}; run nudge characterise first")
-    try:
-        data = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise EffortError(f"{path}: not a model file ({error})") from None
-    try:
-        if data["corner"] != corner:
-            raise EffortError(f"{path} holds corner {data['corner']}, not {corner}")
-        arcs, capacitance, outputs = [], {}, {}
-        for cell in data["cells"]:
-            name = cell["cell"]
-            capacitance[name] = {pin: {edge: _positive(values[edge], f"{path}: {name} pin {pin} {edge} capacitance")
-                                       for edge in EDGES}
-                                 for pin, values in cell["capacitance"].items()}
-            outputs[name] = {pin: _positive(values["capacitance"], f"{path}: {name} output {pin} capacitance")
-                             for pin, values in cell["output_capacitance"].items()}
-            for arc in cell["arcs"]:
-                surfaces: dict = {}
-                states: dict = {}
-                for surface in arc["surfaces"]:
-                    if surface["sense"] not in SENSES or surface["input_edge"] not in EDGES:
-                        raise EffortError(f"{path}: {name} {arc['pin']}-{arc['output']} has a surface of sense "
-                                          f"{surface['sense']!r} and edge {surface['input_edge']!r}")
-                    fitted = Surface.from_json(surface)
-                    key = (surface["sense"], surface["input_edge"], surface["quantity"])
-                    surfaces.setdefault(key, []).append(fitted)
-                    side = tuple(sorted((pin, int(level)) for pin, level in surface["state"].items()))
-                    state = states.setdefault(side, {"sense": surface["sense"]})
-                    if state["sense"] != surface["sense"]:
-                        raise EffortError(f"{path}: {name} {arc['pin']}-{arc['output']} gives one side state "
-                                          f"two senses")
-                    state[(surface["input_edge"], surface["quantity"])] = fitted
-                bounds = tuple(_positive(v, f"{path}: {name} {arc['pin']}-{arc['output']} bound")
-                               for v in arc["bounds"])
-                if len(bounds) != 4:
-                    raise EffortError(f"{path}: {name} {arc['pin']}-{arc['output']} has {len(bounds)} bounds, not 4")
-                arcs.append(ArcSurfaces(name, arc["pin"], arc["output"], bool(arc["written"]), bounds, surfaces,
-                                        states))
-    except (KeyError, TypeError, ValueError) as error:
-        raise EffortError(f"{path}: the model file is garbled ({type(error).__name__}: {error})") from None
+    data = modelfile.load(path, corner)
+    arcs, capacitance, outputs = [], {}, {}
+    for cell in data["cells"]:
+        name = cell["cell"]
+        capacitance[name] = {pin: {edge: float(values[edge]) for edge in EDGES}
+                             for pin, values in cell["capacitance"].items()}
+        outputs[name] = {pin: float(values["capacitance"]) for pin, values in cell["output_capacitance"].items()}
+        for arc in cell["arcs"]:
+            surfaces: dict = {}
+            states: dict = {}
+            for surface in arc["surfaces"]:
+                fitted = Surface.from_json(surface)
+                key = (surface["sense"], surface["input_edge"], surface["quantity"])
+                surfaces.setdefault(key, []).append(fitted)
+                side = tuple(sorted(surface["state"].items()))
+                state = states.setdefault(side, {"sense": surface["sense"]})
+                state[(surface["input_edge"], surface["quantity"])] = fitted
+            bounds = tuple(float(value) for value in arc["bounds"])
+            arcs.append(ArcSurfaces(name, arc["pin"], arc["output"], arc["written"], bounds, surfaces, states))
     return Model(path, arcs, capacitance, outputs)
 
 

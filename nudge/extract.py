@@ -448,22 +448,22 @@ def main(argv: list[str] | None = None) -> int:
         kit = kit_files()
         tools = find_tools()
     except ExtractError as error:
-        print(f"nudge extract: {error}", file=sys.stderr)
-        return 2
+        print(f"nudge: {error}", file=sys.stderr)
+        return 1
 
     failures = 0
     for cell in cells:
         try:
             result = extract_cell(cell, kit, tools, RUN_ROOT / cell)
         except ExtractError as error:
-            print(f"nudge extract: {error}", file=sys.stderr)
+            print(f"nudge: {error}", file=sys.stderr)
             failures += 1
             continue
         verdict = result.report.splitlines()[-1].removeprefix("Final result: ")
         print(f"{cell}: {verdict} ({result.devices} devices, {result.capacitors} capacitors, "
               f"{result.seconds:.1f} s)")
         if not result.matched:
-            print(f"nudge extract: {cell}: netgen does not report a unique match, "
+            print(f"nudge: {cell}: netgen does not report a unique match, "
                   f"see {RUN_ROOT / cell / 'comp.out'}", file=sys.stderr)
             failures += 1
             continue
@@ -471,13 +471,13 @@ def main(argv: list[str] | None = None) -> int:
         committed = EXTRACTED / f"{cell}.spice"
         if options.check:
             if not committed.is_file():
-                print(f"nudge extract: {cell}: no committed netlist {committed.relative_to(REPO)}", file=sys.stderr)
+                print(f"nudge: {cell}: no committed netlist {committed.relative_to(REPO)}", file=sys.stderr)
                 failures += 1
                 continue
             difference = first_difference(committed.read_text(), result.netlist)
             if difference is not None:
                 number, before, after = difference
-                print(f"nudge extract: {cell}: fresh netlist differs from {committed.relative_to(REPO)} "
+                print(f"nudge: {cell}: fresh netlist differs from {committed.relative_to(REPO)} "
                       f"at line {number}: committed '{before}', fresh '{after}'", file=sys.stderr)
                 failures += 1
             continue

@@ -13,9 +13,9 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from liberty.parser import LibertyParserError, parse_liberty
 from liberty.types import EscapedString
 
+from .liberty import FunctionError, function_pins, parse_function, read_library
 from .netlist import repository
 
 MAP_TCL = repository() / "map" / "map.tcl"
@@ -55,81 +55,6 @@ class MapResult:
 
 # Liberty functions
 
-def _tokens(expression: str, where: str) -> list[str]:
-    """Tokens of a Liberty function with its implied ANDs written out."""
-    found = re.findall(r"[A-Za-z_][\w.\[\]]*|[01]|[!'^&*|+()]|\S", expression)
-    tokens: list[str] = []
-    for token in found:
-        if not re.fullmatch(r"[A-Za-z_][\w.\[\]]*|[01]|[!'^&*|+()]", token):
-            raise MappingError(f"{where}: unknown symbol {token!r} in function {expression!r}")
-        ends_operand = tokens and (tokens[-1] in (")", "'") or re.fullmatch(r"\w[\w.\[\]]*", tokens[-1]))
-        starts_operand = token in ("(", "!") or re.fullmatch(r"\w[\w.\[\]]*", token)
-        if ends_operand and starts_operand:
-            tokens.append("&")
-        tokens.append(token)
-    return tokens
-
-
-def parse_function(expression: str, where: str):
-    """A Liberty function as nested tuples; NOT binds first, then XOR, then AND, then OR."""
-    tokens = _tokens(expression, where)
-    position = 0
-
-    def peek() -> str | None:
-        return tokens[position] if position < len(tokens) else None
-
-    def take() -> str:
-        nonlocal position
-        if position >= len(tokens):
-            raise MappingError(f"{where}: function {expression!r} ends early")
-        position += 1
-        return tokens[position - 1]
-
-    def binary(operators: tuple[str, ...], operand, symbol: str):
-        node = operand()
-        while peek() in operators:
-            take()
-            node = (symbol, node, operand())
-        return node
-
-    def either():
-        return binary(("|", "+"), both, "|")
-
-    def both():
-        return binary(("&", "*"), differ, "&")
-
-    def differ():
-        return binary(("^",), negated, "^")
-
-    def negated():
-        if peek() == "!":
-            take()
-            return ("!", negated())
-        node = atom()
-        while peek() == "'":
-            take()
-            node = ("!", node)
-        return node
-
-    def atom():
-        token = take()
-        if token == "(":
-            node = either()
-            if take() != ")":
-                raise MappingError(f"{where}: unbalanced brackets in function {expression!r}")
-            return node
-        if token in ("0", "1"):
-            return ("const", int(token))
-        if re.fullmatch(r"[A-Za-z_][\w.\[\]]*", token):
-            return ("pin", token)
-        raise MappingError(f"{where}: unexpected {token!r} in function {expression!r}")
-
-    tree = either()
-    if peek() is not None:
-        raise MappingError(f"{where}: unexpected {peek()!r} in function {expression!r}")
-    return tree
-
-
 def _evaluate(node, values: dict[str, int]) -> int:
     kind = node[0]
     if kind == "const":
@@ -142,16 +67,13 @@ def _evaluate(node, values: dict[str, int]) -> int:
     return {"&": first & second, "|": first | second, "^": first ^ second}[kind]
 
 
-def _pins(node) -> set[str]:
-    if node[0] == "pin":
-        return {node[1]}
-    return set().union(*(_pins(child) for child in node[1:] if isinstance(child, tuple)))
-
-
 def truth_table(expression: str, where: str) -> tuple[tuple[str, ...], int]:
     """The function's pins in name order, and its outputs as bits, row i at bit i."""
-    tree = parse_function(expression, where)
-    pins = tuple(sorted(_pins(tree)))
+    try:
+        tree = parse_function(expression)
+    except FunctionError as error:
+        raise MappingError(f"{where}: {error}") from None
+    pins = tuple(sorted(function_pins(tree)))
     table = 0
     for row in range(1 << len(pins)):
         values = {pin: (row >> (len(pins) - 1 - index)) & 1 for index, pin in enumerate(pins)}
@@ -187,17 +109,9 @@ def _text(value) -> str:
 
 
 def read_functions(liberty: Path) -> dict[str, dict[str, str]]:
-    """Every cell of the Liberty, each with its output pins' functions (none for a cell without)."""
-    if not liberty.is_file():
-        raise MappingError(f"{liberty}: no such Liberty file")
-    try:
-        library = parse_liberty(liberty.read_text(encoding="utf-8", errors="replace"))
-    except LibertyParserError as error:
-        reason = str(error).splitlines()[0] if str(error) else type(error).__name__
-        raise MappingError(f"{liberty}: unreadable Liberty: {reason}") from error
-    if library.group_name != "library":
-        raise MappingError(f"{liberty}: unreadable Liberty: the top group is {library.group_name}, not library")
-
+    """Every cell of the Liberty, each with its output pins' functions (none for a cell without).
+    The strict reader refuses a damaged Liberty here, since abc would map some of them silently."""
+    library = read_library(liberty)
     functions: dict[str, dict[str, str]] = {}
     for cell in library.get_groups("cell"):
         outputs = {}

@@ -14,10 +14,10 @@ from collections import Counter, defaultdict
 from dataclasses import dataclass
 from pathlib import Path
 
-from liberty.parser import LibertyParserError, parse_liberty
 from liberty.types import EscapedString
 
 from . import kit
+from .liberty import read_library, table_numbers
 from .netlist import joined_lines, repository
 
 COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
@@ -168,13 +168,10 @@ def _text(value) -> str:
 
 
 def read_liberty(path: Path):
-    _existing(path, "Liberty")
-    text = path.read_text(encoding="utf-8", errors="replace")
-    try:
-        library = parse_liberty(text)
-    except LibertyParserError as error:
-        raise ReportError(f"{shown(path)}: cannot parse: {error}") from error
-    first = text.splitlines()[0] if text else ""
+    # LibertyError is left to the command line, which prints it as one "nudge:" line
+    library = read_library(path)
+    with open(path, encoding="utf-8", errors="replace") as stream:
+        first = stream.readline().rstrip("\r\n")
     match = re.match(r"^\s*/\*\s*(.*?)\s*(\*/)?\s*$", first)
     comment = match.group(1) if match else ""
     return library, comment
@@ -204,6 +201,12 @@ class Table:
     values_ps: tuple[tuple[float, ...], ...]
 
 
+def _own_numbers(group, name: str) -> list[list[float]]:
+    if name not in group:
+        raise ValueError(f"it has no {name} of its own")
+    return table_numbers(group[name])
+
+
 def read_arcs(library, path: Path) -> tuple[dict[tuple[str, str, str], list[str]], dict[tuple, Table]]:
     time_scale, load_scale = _unit(library, path)
     senses: dict[tuple[str, str, str], list[str]] = defaultdict(list)
@@ -226,16 +229,16 @@ def read_arcs(library, path: Path) -> tuple[dict[tuple[str, str, str], list[str]
                         if group.group_name not in TABLES or not group.get_attributes("values"):
                             continue
                         try:
-                            values = group.get_array("values")
-                            slews = group.get_array("index_1")[0]
-                            loads = group.get_array("index_2")[0]
-                        except (KeyError, IndexError, ValueError, TypeError):
+                            values = _own_numbers(group, "values")
+                            slews = _own_numbers(group, "index_1")[0]
+                            loads = _own_numbers(group, "index_2")[0]
+                        except (IndexError, ValueError) as error:
                             raise ReportError(f"{shown(path)}: cannot read {group.group_name} of {cell_name} "
-                                              f"{arc}") from None
+                                              f"{arc}: {error}") from None
                         tables[(cell_name, arc, kind, sense, group.group_name)] = Table(
-                            tuple(float(slew) * time_scale for slew in slews),
-                            tuple(float(load) * load_scale for load in loads),
-                            tuple(tuple(float(value) * time_scale for value in row) for row in values))
+                            tuple(slew * time_scale for slew in slews),
+                            tuple(load * load_scale for load in loads),
+                            tuple(tuple(value * time_scale for value in row) for row in values))
     return senses, tables
 
 
@@ -745,8 +748,8 @@ def render(corner: kit.Corner, inputs: dict, comment: str, signoff: Signoff, ent
 DESCRIPTION = "report our tables against the kit's from the signoff comparison"
 
 
-def add_options(parser) -> None:
-    parser.add_argument("--corner", default="tt")
+def add_options(parser, corner=str, output=Path) -> None:
+    parser.add_argument("--corner", type=corner, default="tt")
     parser.add_argument("--csv", type=Path, help="signoff reference csv")
     parser.add_argument("--liberty", type=Path, help="our Liberty")
     parser.add_argument("--signoff-report", type=Path, help="signoff report.json")
@@ -755,7 +758,8 @@ def add_options(parser) -> None:
     parser.add_argument("--kit-netlist", type=Path)
     parser.add_argument("--netlists", type=Path, help="folder of extracted netlists")
     parser.add_argument("--decks", type=Path, help="folder of deck templates")
-    parser.add_argument("--output", type=Path)
+    parser.add_argument("--out", dest="output", type=output,
+                        help="report file (default: BUILD/reports/reference_CORNER.md)")
 
 
 def _arguments(argv):
@@ -774,9 +778,12 @@ def _run(args) -> int:
     limits = args.limits or repository() / "signoff" / "effort.limits.toml"
     netlists = args.netlists or repository() / "tests" / "cases" / "extracted"
     decks = args.decks or repository() / "decks"
-    output = args.output or repository() / "reports" / f"reference_{corner.name}.md"
+    output = args.output or args.build / "reports" / f"reference_{corner.name}.md"
 
     # inputs and agreement
+    if args.signoff_report is None and not report_path.is_file():
+        raise ReportError(f"signoff report not found: {shown(report_path)}; run signoff run signoff/effort.toml "
+                          f"first, which writes it and the reference csv")
     signoff = read_signoff(report_path, corner.name)
     entries = read_entries(csv_path)
     library, comment = read_liberty(liberty)
@@ -803,7 +810,7 @@ def _run(args) -> int:
           f"limit {limit:g} %); report written: {shown(output)}")
     failed = [check for check in checks if not check.passed]
     for check in failed:
-        print(f"nudge report-reference: check {check.label} failed: {check.result}", file=sys.stderr)
+        print(f"nudge: check {check.label} failed: {check.result}", file=sys.stderr)
     return 1 if failed else 0
 
 
@@ -811,8 +818,8 @@ def run(args) -> int:
     try:
         return _run(args)
     except (ReportError, kit.KitError) as error:
-        print(f"nudge report-reference: {error}", file=sys.stderr)
-        return 2
+        print(f"nudge: {error}", file=sys.stderr)
+        return 1
 
 
 def main(argv=None) -> int:

@@ -4,8 +4,10 @@ import hashlib
 import queue
 import re
 import shutil
+import signal
 import subprocess
 import threading
+import weakref
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -36,12 +38,27 @@ ERROR = re.compile(r"^\s*error|error:|no such command|could not set", re.IGNOREC
 WATCHDOG_FACTOR = 20
 WATCHDOG_FLOOR = 60.0
 
+# ngspice 45 exits 130 on SIGINT; a run stopped before its handler is set dies of the signal
+INTERRUPTED_CODES = {130, -signal.SIGINT, -signal.SIGTERM}
+
+_runners: "weakref.WeakSet[Runner]" = weakref.WeakSet()
+
 _version_lock = threading.Lock()
 _version: list[str] = []
 
 
 class SimulationError(Exception):
     pass
+
+
+class Interrupted(KeyboardInterrupt):
+    """A run stopped by Ctrl-C or a signal: no ngspice failure, and nothing is filed under failed/."""
+
+
+def stop_all() -> None:
+    """Start no further deck in any runner; called from the SIGINT handler."""
+    for runner in list(_runners):
+        runner.stopped.set()
 
 
 def ngspice_version() -> str:
@@ -114,18 +131,33 @@ class Runner:
         self.simulator = simulator
         self.simulator.set_compatibility_mode(None)
         self.folders: queue.Queue[Path] = queue.Queue()
-        for index in range(workers):
-            folder = self.build / "runs" / f"w{index}"
-            folder.mkdir(parents=True, exist_ok=True)
-            (folder / ".spiceinit").write_text(SPICEINIT)
-            self.folders.put(folder)
+        self.made = 0
         self.simulated = 0
         self.cached = 0
+        self.stopped = threading.Event()
         self._count_lock = threading.Lock()
+        _runners.add(self)
+
+    def _folder(self) -> Path:
+        # run folders are made as workers first need them, never more than the worker count
+        try:
+            return self.folders.get_nowait()
+        except queue.Empty:
+            pass
+        with self._count_lock:
+            if self.made < self.workers:
+                folder = self.build / "runs" / f"w{self.made}"
+                folder.mkdir(parents=True, exist_ok=True)
+                (folder / ".spiceinit").write_text(SPICEINIT)
+                self.made += 1
+                return folder
+        return self.folders.get()
 
     def run(self, job: Job) -> list[str]:
         """The lines the deck printed that start with 'row '."""
-        folder = self.folders.get()
+        if self.stopped.is_set():
+            raise Interrupted(f"{job.name}: not started, the run was interrupted")
+        folder = self._folder()
         try:
             return self._run_in(folder, job)
         finally:
@@ -155,10 +187,15 @@ class Runner:
         try:
             code = self.simulator.run(deck, timeout=watchdog, cwd=folder, exe_log=True)
         except subprocess.TimeoutExpired:
+            if self.stopped.is_set():
+                raise Interrupted(f"{job.name}: stopped by the interrupt") from None
             raise self._failure(folder, job, f"ran past the watchdog of {watchdog:.3g} s ({WATCHDOG_FACTOR} times the "
                                              f"estimated {job.estimate_seconds:.1f} s)")
         except Exception as error:
             raise self._failure(folder, job, f"could not be started: {error}") from error
+        if code != 0 and (code in INTERRUPTED_CODES or self.stopped.is_set()):
+            self.stopped.set()
+            raise Interrupted(f"{job.name}: ngspice was interrupted (exit code {code})")
         if not log.is_file():
             raise self._failure(folder, job, f"wrote no log (exit code {code})")
         text = log.read_text(errors="replace")

@@ -1,3 +1,5 @@
+import json
+
 import numpy as np
 import pytest
 
@@ -39,8 +41,8 @@ def fake_results(ratio):
 def characterised(monkeypatch, tmp_path):
     def run(ratio, listed):
         monkeypatch.setattr(characterise, "characterise", lambda *args, **kwargs: fake_results(ratio))
-        monkeypatch.setattr(characterise, "library_model", lambda results, corner: None)
-        monkeypatch.setattr(characterise, "surrogate_json", lambda results, corner: "{}\n")
+        monkeypatch.setattr(characterise, "library_model", lambda cells, corner: None)
+        monkeypatch.setattr(characterise, "surrogate_json", lambda results, corner: '{"cells": []}\n')
         monkeypatch.setattr(liberty, "write_liberty", lambda model, path, comment=None: "")
         monkeypatch.setattr(runner, "ngspice_version", lambda: "ngspice-45 : test")
         pending = tmp_path / "pending"
@@ -127,3 +129,84 @@ def test_verify_fails_without_a_model_file(tmp_path, capsys):
     code = cli.main(["--build", str(tmp_path / "build"), "verify", "--pending", str(pending), "inv_1"])
     assert code == 1
     assert "model file not found" in capsys.readouterr().err
+
+
+# a run on some cells adds to the build's library
+
+def earlier_run(build, cells=("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_4")):
+    from test_effort_cli import model_data
+    folder = build / "lib" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "effort_tt.surrogate.json").write_text(json.dumps(model_data(cells)))
+    rows = [{"arc": f"{cell}/A-Y", "points": 49} for cell in cells]
+    capacitance = {cell: {"A": {"rise": 0.0023, "fall": 0.0021}} for cell in cells}
+    (folder / "summary_tt.json").write_text(json.dumps({"cells": list(cells), "arcs": rows,
+                                                         "capacitance_pf": capacitance}))
+    return folder
+
+
+@pytest.fixture
+def added(monkeypatch, tmp_path):
+    from test_effort_cli import model_data
+
+    def run(fresh_cell=CELL):
+        fresh = model_data([fresh_cell])
+        fresh["cells"][0]["capacitance"]["A"]["rise"] = 0.0031
+        monkeypatch.setattr(characterise, "characterise", lambda *args, **kwargs: fake_results(0.5))
+        monkeypatch.setattr(characterise, "surrogate_json", lambda results, corner: json.dumps(fresh))
+        monkeypatch.setattr(runner, "ngspice_version", lambda: "ngspice-45 : test")
+        pending = tmp_path / "pending"
+        pending.write_text("# nothing listed\n")
+        return cli.main(["--build", str(tmp_path / "build"), "characterise", "--workers", "1",
+                         "--pending", str(pending), fresh_cell.removeprefix("sky130_fd_sc_hd__")])
+    return run
+
+
+def test_characterising_one_cell_keeps_the_others(added, tmp_path, capsys):
+    folder = earlier_run(tmp_path / "build")
+    kept = json.loads((folder / "effort_tt.surrogate.json").read_text())["cells"][1]
+    assert added() == 0
+    model = json.loads((folder / "effort_tt.surrogate.json").read_text())
+    assert [cell["cell"] for cell in model["cells"]] == [CELL, "sky130_fd_sc_hd__nand2_4"]
+    assert model["cells"][0]["capacitance"]["A"]["rise"] == 0.0031
+    assert model["cells"][1] == kept
+    text = (folder / "effort_tt.lib").read_text()
+    assert text.splitlines()[0].endswith("Kept from an earlier run in this build: nand2_4. */")
+    assert 'cell ("sky130_fd_sc_hd__inv_1")' in text and 'cell ("sky130_fd_sc_hd__nand2_4")' in text
+    summary = json.loads((folder / "summary_tt.json").read_text())
+    assert summary["kept_cells"] == ["sky130_fd_sc_hd__nand2_4"]
+    assert [row["arc"] for row in summary["arcs"]] == [f"{CELL}/A-Y", "sky130_fd_sc_hd__nand2_4/A-Y"]
+    assert "kept from an earlier run in this build: sky130_fd_sc_hd__nand2_4" in capsys.readouterr().out
+
+
+def test_a_cell_listed_later_goes_after_in_the_library(added, tmp_path):
+    folder = earlier_run(tmp_path / "build", cells=("sky130_fd_sc_hd__nand2_4",))
+    assert added(CELL) == 0
+    model = json.loads((folder / "effort_tt.surrogate.json").read_text())
+    assert [cell["cell"] for cell in model["cells"]] == [CELL, "sky130_fd_sc_hd__nand2_4"]
+
+
+def test_the_same_cells_again_keep_nothing(added, tmp_path):
+    folder = earlier_run(tmp_path / "build", cells=(CELL,))
+    assert added() == 0
+    assert json.loads((folder / "summary_tt.json").read_text())["kept_cells"] == []
+    assert "Kept" not in (folder / "effort_tt.lib").read_text().splitlines()[0]
+
+
+@pytest.mark.parametrize("damage, words", [
+    (lambda folder: (folder / "effort_tt.surrogate.json").write_text('{"corner": "tt"'), "not a model file"),
+    (lambda folder: (folder / "summary_tt.json").unlink(), "cannot be read"),
+    (lambda folder: (folder / "summary_tt.json").write_text('{"arcs": [], "capacitance_pf": {}}'),
+     "does not describe every cell"),
+])
+def test_an_earlier_run_that_cannot_be_read_stops_before_any_run(damage, words, monkeypatch, tmp_path, capsys):
+    folder = earlier_run(tmp_path / "build")
+    damage(folder)
+    monkeypatch.setattr(characterise, "characterise", lambda *args, **kwargs: pytest.fail("ran"))
+    pending = tmp_path / "pending"
+    pending.write_text("# nothing listed\n")
+    code = cli.main(["--build", str(tmp_path / "build"), "characterise", "--pending", str(pending), "inv_1"])
+    lines = capsys.readouterr().err.splitlines()
+    assert code == 1
+    assert len(lines) == 1 and lines[0].startswith("nudge: ") and words in lines[0]
+    assert "nothing was run" in lines[0]

@@ -94,6 +94,7 @@ def test_report_reference_honours_build(tmp_path, capsys):
     code, lines = run(["report-reference"], tmp_path, capsys)
     assert code != 0
     assert len(lines) == 1 and str(tmp_path / "build" / "signoff") in lines[0]
+    assert "run signoff run signoff/effort.toml first" in lines[0]
 
 
 # kit Liberty
@@ -144,7 +145,7 @@ def test_interrupt(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(cli, "command_arcs", interrupted)
     code, lines = run(["arcs"], tmp_path, capsys)
     assert code == 130
-    assert lines == ["nudge: interrupted"]
+    assert lines == ["nudge: interrupted; the ngspice runs that finished stay in the cache"]
 
 
 def test_every_help_text_prints(capsys):

@@ -1,17 +1,22 @@
-import copy
 import json
 
 import numpy as np
 import pytest
 
-from nudge import compare
+from nudge import compare, modelfile
+from nudge.modelfile import ModelFileError, check
 from nudge.surrogate import Surface
 
 
-def surface():
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def surface(edge="rise", quantity="delay"):
     coefficients = np.linspace(-3.0, -2.0, 9)
-    data = Surface(np.log([0.01, 1.5]), np.log([0.0005, 0.16]), coefficients, 1 / 1.2).to_json()
-    data.update(state={}, sense="negative_unate", input_edge="rise", output_edge="fall", quantity="delay")
+    offset = 1 / 1.2 if quantity == "delay" else 0.0
+    data = Surface(np.log([0.01, 1.5]), np.log([0.0005, 0.16]), coefficients, offset).to_json()
+    data.update(state={}, sense="negative_unate", input_edge=edge, output_edge="fall" if edge == "rise" else "rise",
+                quantity=quantity)
     return data
 
 
@@ -19,13 +24,22 @@ def model():
     decisions = {"rounds": [{"round": 1, "points": 9, "knots": 0, "knot_added": False, "stop_rule_met": False,
                              "saturated": True, "dropped": {}, "picks": [[4, 4], [4, 12], [12, 4], [12, 12]]}],
                  "knots": 0, "points": [[0, 0], [4, 4]], "stop": "point cap"}
+    values = {name: [[0.02, 0.5], [-0.01, 0.9]] for name in TABLES}
     table = {"size": [2, 2], "index_1": [0.01, 1.5], "index_2": [0.0005, 0.16],
-             "grid_ratio": {"negative_unate": 0.5},
-             "values": {"negative_unate": {"cell_rise": [[0.02, 0.5], [-0.01, 0.9]]}}}
-    arc = {"pin": "A", "output": "Y", "written": True, "points": 2, "knots": 0, "decisions": decisions,
-           "table": table, "negative_delays_kept": 1, "surfaces": [surface()]}
-    return {"corner": "tt", "cells": [{"cell": "sky130_fd_sc_hd__inv_1", "arcs": [arc],
-                                        "capacitance": {"A": {"rise": 0.0024, "fall": 0.0023}}}]}
+             "grid_ratio": {"negative_unate": 0.5}, "values": {"negative_unate": values}}
+    surfaces = [surface(edge, quantity) for edge in ("rise", "fall") for quantity in ("delay", "slew")]
+    nodes = [{"point": [i, i], "slew": slew, "load": load,
+              "values": [{"state": 0, "input_edge": s["input_edge"], "quantity": s["quantity"], "value": 0.05}
+                         for s in surfaces]}
+             for i, slew, load in ((0, 0.01, 0.0005), (4, 0.03, 0.0021))]
+    arc = {"pin": "A", "output": "Y", "written": True, "senses": ["negative_unate"], "points": 2, "knots": 0,
+           "decisions": decisions, "table": table, "negative_delays_kept": 1, "surfaces": surfaces,
+           "bounds": [0.01, 1.5, 0.0005, 0.16], "nodes": nodes}
+    cell = {"cell": "sky130_fd_sc_hd__inv_1", "inputs": ["A"], "arcs": [arc],
+            "outputs": [{"pin": "Y", "function": "!A", "max_capacitance": 0.16}],
+            "capacitance": {"A": {"rise": 0.0024, "fall": 0.0023}},
+            "output_capacitance": {"Y": {"capacitance": 0.0017, "low": 0.0016, "high": 0.0018}}}
+    return {"corner": "tt", "units": {"time": "ns", "capacitance": "pF"}, "cells": [cell]}
 
 
 def arc(data):
@@ -81,48 +95,52 @@ def test_first_difference_is_printed(tmp_path, capsys):
     arc(other)["knots"] = 1
     second.write_text(json.dumps(other))
     assert compare.main(first, second) == 1
-    assert "first: sky130_fd_sc_hd__inv_1/A-Y knots: 0 against 1" in capsys.readouterr().out
+    lines = capsys.readouterr().err.splitlines()
+    assert len(lines) == 1 and lines[0].startswith("nudge: ")
+    assert "first: sky130_fd_sc_hd__inv_1/A-Y knots: 0 against 1" in lines[0]
     assert compare.main(first, first) == 0
 
 
 def test_missing_file_fails(tmp_path):
-    with pytest.raises(compare.CompareError, match="not found"):
-        compare.load(tmp_path / "none.json")
+    with pytest.raises(ModelFileError, match="not found"):
+        modelfile.load(tmp_path / "none.json")
 
 
 def test_garbled_file_fails(tmp_path):
     path = tmp_path / "cut.json"
     path.write_text(json.dumps(model())[:-20])
-    with pytest.raises(compare.CompareError, match="not a model file"):
-        compare.load(path)
+    with pytest.raises(ModelFileError, match="not a model file"):
+        modelfile.load(path)
 
 
-def test_value_that_is_not_a_number_fails():
-    other = model()
-    arc(other)["table"]["values"]["negative_unate"]["cell_rise"][0][0] = "nan"
-    with pytest.raises(compare.CompareError):
-        compare.compare(model(), other)
+def test_model_is_a_valid_model_file():
+    check(model(), "model")
 
 
-@pytest.mark.parametrize("damage, message", [
-    (lambda data: data["cells"].clear(), "no cells"),
-    (lambda data: arc(data).pop("table"), "no table values"),
-    (lambda data: data["cells"][0]["arcs"].clear(), "has no arcs"),
-    (lambda data: arc(data).pop("decisions"), "no decision record"),
-    (lambda data: arc(data)["decisions"]["rounds"].clear(), "no decision record"),
-    (lambda data: arc(data)["decisions"]["rounds"][0].pop("picks"), "no decision record"),
-    (lambda data: arc(data)["table"]["values"]["negative_unate"].clear(), "no table values"),
-    (lambda data: arc(data)["surfaces"].clear(), "no surfaces"),
+@pytest.mark.parametrize("damage, field", [
+    (lambda data: data["cells"].clear(), "cells is empty"),
+    (lambda data: arc(data).pop("table"), "arcs[0] (A-Y) table is missing"),
+    (lambda data: data["cells"][0]["arcs"].clear(), "arcs is empty"),
+    (lambda data: arc(data).pop("decisions"), "arcs[0] (A-Y) decisions is missing"),
+    (lambda data: arc(data)["decisions"]["rounds"].clear(), "decisions rounds is empty"),
+    (lambda data: arc(data)["decisions"]["rounds"][0].pop("picks"), "decisions rounds[0] picks is missing"),
+    (lambda data: arc(data)["table"]["values"]["negative_unate"].clear(), "values negative_unate cell_rise is missing"),
+    (lambda data: arc(data)["surfaces"].clear(), "arcs[0] (A-Y) surfaces is empty"),
+    (lambda data: arc(data)["table"]["values"]["negative_unate"]["cell_rise"][0].__setitem__(0, "nan"),
+     'cell_rise[0][0] is "nan", not a number'),
 ])
 @pytest.mark.parametrize("damaged_first", [True, False])
-def test_file_that_holds_nothing_to_compare_fails(damage, message, damaged_first):
-    damaged, whole = model(), model()
+def test_file_that_holds_nothing_to_compare_fails(tmp_path, capsys, damage, field, damaged_first):
+    damaged = model()
     damage(damaged)
-    pair = (damaged, whole) if damaged_first else (whole, damaged)
-    with pytest.raises(compare.CompareError, match=message):
-        compare.compare(*pair)
-    with pytest.raises(compare.CompareError, match=message):
-        compare.compare(damaged, copy.deepcopy(damaged))
+    first, second = tmp_path / "first.json", tmp_path / "second.json"
+    first.write_text(json.dumps(damaged if damaged_first else model()))
+    second.write_text(json.dumps(model() if damaged_first else damaged))
+    with pytest.raises(ModelFileError) as error:
+        compare.main(first, second)
+    assert str(error.value).startswith(f"{first if damaged_first else second}: cells")
+    assert field in str(error.value)
+    assert capsys.readouterr().out == ""
 
 
 def test_surface_off_by_one_percent_fails():

@@ -6,6 +6,9 @@ import pytest
 
 from nudge import effort
 from nudge.effort import ArcSurfaces, EffortError, Entry, Model
+from nudge.modelfile import ModelFileError
+
+from test_effort_cli import model_data, write_model
 
 INV = effort.REFERENCE
 NAND = "sky130_fd_sc_hd__nand2_4"
@@ -235,22 +238,32 @@ def test_missing_table_fails(tmp_path):
 # model file
 
 def test_missing_or_garbled_model_file_fails(tmp_path):
-    with pytest.raises(EffortError, match="model file not found"):
+    with pytest.raises(ModelFileError, match="model file not found"):
         effort.read_model(tmp_path / "none.json", "tt")
     path = tmp_path / "model.json"
     path.write_text("{")
-    with pytest.raises(EffortError, match="not a model file"):
+    with pytest.raises(ModelFileError, match="not a model file"):
         effort.read_model(path, "tt")
-    path.write_text('{"corner": "tt", "cells": [{"cell": "x", "capacitance": {}}]}')
-    with pytest.raises(EffortError, match="garbled .*output_capacitance"):
+    data = model_data()
+    data["cells"][0]["capacitance"]["A"]["fall"] = -1
+    write_model(tmp_path, data)
+    with pytest.raises(ModelFileError, match=r"\) capacitance A fall is -1, not a positive number"):
         effort.read_model(path, "tt")
-    path.write_text('{"corner": "tt", "cells": [{"cell": "x", "capacitance": {"A": {"rise": 0.002, '
-                    '"fall": -1}}, "output_capacitance": {}, "arcs": []}]}')
-    with pytest.raises(EffortError, match="x pin A fall capacitance is -1, not a positive number"):
+    data = model_data()
+    data["corner"] = "ss"
+    write_model(tmp_path, data)
+    with pytest.raises(ModelFileError, match="holds corner ss, not tt"):
         effort.read_model(path, "tt")
-    path.write_text('{"corner": "ss", "cells": []}')
-    with pytest.raises(EffortError, match="holds corner ss, not tt"):
-        effort.read_model(path, "tt")
+
+
+def test_model_file_gives_its_surfaces_and_capacitances(tmp_path):
+    found = effort.read_model(write_model(tmp_path, model_data()), "tt")
+    assert found.capacitance[NAND] == {"A": {"rise": 0.0023, "fall": 0.0021}, "B": {"rise": 0.0023, "fall": 0.0021}}
+    assert found.output_capacitance[INV] == {"Y": 0.0017}
+    nand = found.arcs[1]
+    assert (nand.cell, nand.pin, nand.output, nand.written) == (NAND, "A", "Y", True)
+    assert list(nand.states) == [(("B", 1),)] and nand.states[(("B", 1),)]["sense"] == "negative_unate"
+    assert len(nand.of("negative_unate", "rise", "delay")) == 1
 
 
 def test_unwritten_arcs_get_no_entry():

@@ -11,6 +11,8 @@ INV = "sky130_fd_sc_hd__inv_1"
 NAND = "sky130_fd_sc_hd__nand2_4"
 BOUNDS = (0.01, 1.5, 0.0005, 0.18)
 OFFSET = 1 / 1.2
+NEG = "negative_unate"
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
 def _surface(base, per_pf, per_ns, offset):
@@ -19,25 +21,45 @@ def _surface(base, per_pf, per_ns, offset):
     return fit(slews, loads, base + per_pf * loads + per_ns * slews, offset, 2, BOUNDS).surface.to_json()
 
 
-def _arc(pin, per_pf):
+def _arc(pin, per_pf, side):
     surfaces = []
     for edge, base in (("rise", 0.006), ("fall", 0.010)):
         for quantity, offset in (("delay", OFFSET), ("slew", 0.0)):
             surface = _surface(base, per_pf, 0.2, offset)
-            surfaces.append({"state": {}, "sense": "negative_unate", "input_edge": edge, "quantity": quantity,
-                             **surface})
-    return {"pin": pin, "output": "Y", "written": True, "bounds": list(BOUNDS), "surfaces": surfaces}
+            surfaces.append({"state": side, "sense": NEG, "input_edge": edge,
+                             "output_edge": "fall" if edge == "rise" else "rise", "quantity": quantity, **surface})
+    node = {"point": [0, 0], "slew": BOUNDS[0], "load": BOUNDS[2],
+            "values": [{"state": 0, "input_edge": s["input_edge"], "quantity": s["quantity"], "value": 0.02}
+                       for s in surfaces]}
+    table = {"size": [2, 2], "index_1": list(BOUNDS[:2]), "index_2": list(BOUNDS[2:]), "grid_ratio": {NEG: 0.5},
+             "values": {NEG: {name: [[0.01, 0.05], [0.2, 0.3]] for name in TABLES}}}
+    return {"pin": pin, "output": "Y", "written": True, "senses": [NEG], "knots": 2, "points": 49,
+            "negative_delays_kept": 0, "bounds": list(BOUNDS), "surfaces": surfaces, "nodes": [node], "table": table,
+            "decisions": {"rounds": [{"round": 1, "picks": [[4, 4], [4, 12]]}], "knots": 2, "stop": "point cap"}}
+
+
+def model_data(cells=(INV, NAND)) -> dict:
+    """A model file as nudge characterise writes it, of an inverter and a NAND timed from A."""
+    data = {"corner": "tt", "units": {"time": "ns", "capacitance": "pF"}, "cells": []}
+    for cell in cells:
+        inputs = ["A"] if cell == INV else ["A", "B"]
+        data["cells"].append({
+            "cell": cell, "inputs": inputs,
+            "outputs": [{"pin": "Y", "function": "!A" if cell == INV else "!A | !B", "max_capacitance": BOUNDS[3]}],
+            "arcs": [_arc("A", 7.0 if cell == INV else 4.0, {} if cell == INV else {"B": 1})],
+            "capacitance": {pin: {"rise": 0.0023, "fall": 0.0021} for pin in inputs},
+            "output_capacitance": {"Y": {"low": 0.0016, "high": 0.0018, "capacitance": 0.0017}}})
+    return data
+
+
+def write_model(tmp_path, data, name="model.json"):
+    path = tmp_path / name
+    path.write_text(json.dumps(data))
+    return path
 
 
 def _model(tmp_path, cells=(INV, NAND)):
-    data = {"corner": "tt", "cells": [
-        {"cell": cell, "arcs": [_arc("A", 7.0 if cell == INV else 4.0)],
-         "capacitance": {"A": {"rise": 0.0023, "fall": 0.0021}},
-         "output_capacitance": {"Y": {"low": 0.0016, "high": 0.0018, "capacitance": 0.0017}}}
-        for cell in cells]}
-    path = tmp_path / "model.json"
-    path.write_text(json.dumps(data))
-    return path
+    return write_model(tmp_path, model_data(cells))
 
 
 def _run(tmp_path, *options, pending_text="# nothing listed\n"):

@@ -139,7 +139,7 @@ def test_missing_kit_file(tmp_path):
 
 def test_missing_pdk_root(monkeypatch, capsys):
     monkeypatch.delenv("PDK_ROOT", raising=False)
-    assert extract.main(["sky130_fd_sc_hd__inv_1"]) == 2
+    assert extract.main(["sky130_fd_sc_hd__inv_1"]) == 1
     assert "PDK_ROOT is not set" in capsys.readouterr().err
 
 

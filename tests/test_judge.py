@@ -1,9 +1,12 @@
+import json
+
 import numpy as np
 import pytest
 
 from nudge import characterise, liberty
 from nudge.characterise import ArcResult, CellResult
-from nudge.logic import NEGATIVE, Arc, CellLogic, State
+from nudge.logic import NEGATIVE, POSITIVE, Arc, CellLogic, State
+from nudge.modelfile import ModelFileError, check
 from nudge.netlist import Ports
 
 SLEWS = np.array([0.01, 0.1, 1.5])
@@ -140,35 +143,6 @@ def test_held_out_points_avoid_the_written_table_grid():
             assert np.min(np.abs(np.log(axis) - np.log(value))) >= characterise.REDRAW_SHARE * step
 
 
-# written library
-
-class Context:
-    cell = CELL
-    logic = CellLogic(CELL, Ports(CELL, ("A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"), ("A", "B"), ("Y",)),
-                      {}, {"Y": "!A | !B"})
-
-
-def test_missed_arc_is_left_out_of_the_library():
-    passing = ArcResult(Arc(CELL, "A", "Y", [State((("B", 1),), NEGATIVE)]), None)
-    missing = ArcResult(Arc(CELL, "B", "Y", [State((("A", 1),), NEGATIVE)]), None)
-    for result, error in ((passing, 0.5), (missing, 1.2)):
-        result.table_slews, result.table_loads = SLEWS, LOADS
-        result.tables = {(NEGATIVE, name): np.full((3, 3), 0.1) for name in TABLE_NAMES}
-        result.held_out = [{"sense": NEGATIVE, "ratio": error, "what": "delay"}]
-    cell = CellResult(Context(), [missing, passing], {"A": (0.0046, 0.0045), "B": (0.0047, 0.0046)},
-                      {"Y": (0.0005, 0.16)}, (0.01, 1.5))
-    model = characterise.library_model([cell], "tt")
-    timings = [t for pin in model.cells[0].pins if isinstance(pin, liberty.OutputPin) for t in pin.timings]
-    assert [t.related_pin for t in timings] == ["A"]
-
-
-def test_cell_with_no_arc_left_is_left_out_whole():
-    missing = ArcResult(Arc(CELL, "B", "Y", [State((("A", 1),), NEGATIVE)]), None)
-    missing.held_out = [{"sense": NEGATIVE, "ratio": 1.01, "what": "delay"}]
-    cell = CellResult(Context(), [missing], {"A": (0.0046, 0.0045), "B": (0.0047, 0.0046)}, {"Y": (0.0005, 0.16)})
-    assert characterise.library_model([cell], "tt").cells == []
-
-
 # verify against a stand-in for ngspice
 
 def delay_at(input_slew, load):
@@ -179,16 +153,18 @@ def slew_at(input_slew, load):
     return 0.01 + 8.0 * load + 0.05 * input_slew
 
 
-def sampled_result():
+def sampled_result(arc=None):
     from nudge.sampler import Sampler
-    arc = Arc(CELL, "A", "Y", [State((("B", 1),), NEGATIVE)])
-    keys = [(0, "rise"), (0, "fall")]
+    arc = arc or Arc(CELL, "A", "Y", [State((("B", 1),), NEGATIVE)])
+    keys = [(n, edge) for n in range(len(arc.states)) for edge in ("rise", "fall")]
     sampler = Sampler((0.01, 1.5), (0.0005, 0.16), keys, {key: 1 / 1.2 for key in keys})
     for point in [(i, j) for i in range(0, 17, 2) for j in range(0, 17, 2)]:
         s, c = sampler.at(point)
-        sampler.add(point, {key: (delay_at(s, c), slew_at(s, c)) for key in keys})
+        # each state a little slower than the one before, so that a swapped state shows
+        sampler.add(point, {key: ((1 + 0.1 * key[0]) * delay_at(s, c), slew_at(s, c)) for key in keys})
+    # at the most knots and past the point cap, so the round that closes the run adds neither
     sampler.knots = 3
-    sampler.refit()
+    assert sampler.next_points() == []
     result = ArcResult(arc, sampler)
     characterise.choose_table(result)
     result.take_model()
@@ -235,30 +211,49 @@ def test_verify_reads_delay_and_slew_in_their_order(monkeypatch):
     assert result.missed == [NEGATIVE]
 
 
-# the model file read back
+# the model file, written and read back
 
-def model_file(tmp_path, monkeypatch, damage=None):
-    import json
-    result = sampled_result()
+PORTS = Ports(CELL, ("A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"), ("A", "B"), ("Y",))
+
+
+class Context:
+    cell = CELL
+
+    def __init__(self, arcs):
+        self.logic = CellLogic(CELL, PORTS, {}, {"Y": "!A | !B"}, arcs)
+
+
+def cell_result(results) -> CellResult:
+    return CellResult(Context([r.arc for r in results]), results, {"A": (0.0046, 0.0045), "B": (0.0047, 0.0046)},
+                      {"Y": (0.0005, 0.16)}, (0.01, 1.5), {"Y": {"capacitance": 0.0017, "low": 0.0016, "high": 0.0018}})
+
+
+def written(results) -> dict:
+    return json.loads(characterise.surrogate_json([cell_result(results)], "tt"))
+
+
+def model_file(tmp_path, monkeypatch, damage=None, logic=None, result=None):
+    """The model file of one judged arc; logic, when given, is the arc the cell's logic gives on reading."""
+    result = result or sampled_result()
     result.held_out = [{"sense": NEGATIVE, "ratio": 0.5, "what": "delay"}]
-
-    class Logic:
-        arcs = [result.arc]
-
-    class Context:
-        cell = CELL
-        logic = Logic()
-        capacitance = {}
-
-    cell = CellResult(Context(), [result], {})
-    text = characterise.surrogate_json([cell], "tt")
-    data = json.loads(text)
+    data = written([result])
     if damage:
         damage(data)
     path = tmp_path / "model.json"
     path.write_text(json.dumps(data))
-    monkeypatch.setattr(characterise, "cell_context", lambda cell, corner, runner: Context())
+    context = Context([logic or result.arc])
+    monkeypatch.setattr(characterise, "cell_context", lambda cell, corner, runner: context)
     return path, result
+
+
+def test_model_file_as_written_passes_the_check():
+    result = sampled_result()
+    result.held_out = [{"sense": NEGATIVE, "ratio": 0.5, "what": "delay"}]
+    data = written([result])
+    check(data, "model.json")
+    cell = data["cells"][0]
+    assert cell["inputs"] == ["A", "B"] and cell["arcs"][0]["senses"] == [NEGATIVE]
+    assert cell["outputs"] == [{"pin": "Y", "function": "!A | !B", "max_capacitance": 0.16}]
 
 
 def test_model_file_gives_back_what_was_judged(tmp_path, monkeypatch):
@@ -274,6 +269,17 @@ def test_model_file_gives_back_what_was_judged(tmp_path, monkeypatch):
     assert back.grid_errors == result.grid_errors and set(back.grid_errors) == {NEGATIVE}
 
 
+def test_states_are_numbered_as_the_logic_numbers_them(tmp_path, monkeypatch):
+    first, second = State((("B", 1),), NEGATIVE), State((("B", 0),), NEGATIVE)
+    result = sampled_result(Arc(CELL, "A", "Y", [first, second]))
+    path, _ = model_file(tmp_path, monkeypatch, logic=Arc(CELL, "A", "Y", [second, first]), result=result)
+    [(_, back)] = characterise.results_from_model(path, [CELL], "tt", None)
+    swapped = {(1 - n, edge, quantity): value for (n, edge, quantity), value in result.nodes[7][3].items()}
+    assert back.nodes[7][3] == swapped
+    assert float(back.played[(1, "rise", "delay")].predict(0.3, 0.02)) == \
+        float(result.played[(0, "rise", "delay")].predict(0.3, 0.02))
+
+
 def test_grid_miss_of_the_model_file_is_a_miss_of_verify(tmp_path, monkeypatch):
     def over(data):
         data["cells"][0]["arcs"][0]["table"]["grid_ratio"]["negative_unate"] = 1.2
@@ -283,25 +289,67 @@ def test_grid_miss_of_the_model_file_is_a_miss_of_verify(tmp_path, monkeypatch):
     assert back.missed == [NEGATIVE]
 
 
+ARC = "cells[0] (sky130_fd_sc_hd__nand2_4) arcs[0] (A-Y)"
+
+
 @pytest.mark.parametrize("damage, message", [
-    (lambda data: data["cells"][0]["arcs"][0].pop("nodes"), "garbled"),
-    (lambda data: data["cells"][0]["arcs"][0]["nodes"].clear(), "no sampled nodes"),
-    (lambda data: data["cells"][0]["arcs"][0]["surfaces"].pop(), "surfaces, not the 4"),
-    (lambda data: data["cells"][0]["arcs"][0]["table"]["values"]["negative_unate"].pop("cell_fall"), "no negative_unate cell_fall"),
-    (lambda data: data.update(corner="ss"), "not tt"),
-    (lambda data: data["cells"].clear(), "is not in the model file"),
+    (lambda data: data["cells"][0]["arcs"][0].pop("nodes"), f"{ARC} nodes is missing"),
+    (lambda data: data["cells"][0]["arcs"][0]["nodes"].clear(), f"{ARC} nodes is empty"),
+    (lambda data: data["cells"][0]["arcs"][0]["surfaces"].pop(), f"{ARC} surfaces hold no B=1, input fall, slew"),
+    (lambda data: data["cells"][0]["arcs"][0]["table"]["values"]["negative_unate"].pop("cell_fall"),
+     f"{ARC} table values negative_unate cell_fall is missing"),
+    (lambda data: data.update(corner="ss"), "holds corner ss, not tt"),
+    (lambda data: data["cells"].clear(), "cells is empty"),
 ])
 def test_damaged_model_file_fails(tmp_path, monkeypatch, damage, message):
     path, _ = model_file(tmp_path, monkeypatch, damage)
+    with pytest.raises(ModelFileError) as error:
+        characterise.results_from_model(path, [CELL], "tt", None)
+    assert str(error.value).startswith(str(path)) and message in str(error.value)
+
+
+@pytest.mark.parametrize("logic, message", [
+    (Arc(CELL, "A", "Y", [State((("B", 0),), NEGATIVE)]), "side state B=1 is not a state of the arc"),
+    (Arc(CELL, "A", "Y", [State((("B", 1),), NEGATIVE), State((("B", 0),), NEGATIVE)]),
+     "4 surfaces, not the 8 of the arc"),
+    (Arc(CELL, "A", "Y", [State((("B", 1),), POSITIVE)]), "senses negative_unate, where the arc has positive_unate"),
+    (Arc(CELL, "B", "Y", [State((("A", 1),), NEGATIVE)]), "the arcs of sky130_fd_sc_hd__nand2_4 differ"),
+])
+def test_model_file_that_differs_from_the_logic_fails(tmp_path, monkeypatch, logic, message):
+    path, _ = model_file(tmp_path, monkeypatch, logic=logic)
     with pytest.raises(characterise.CharacteriseError, match=message):
         characterise.results_from_model(path, [CELL], "tt", None)
+
+
+def test_cell_missing_from_the_model_file_fails(tmp_path, monkeypatch):
+    path, _ = model_file(tmp_path, monkeypatch)
+    with pytest.raises(characterise.CharacteriseError, match="sky130_fd_sc_hd__inv_1 is not in the model file"):
+        characterise.results_from_model(path, ["sky130_fd_sc_hd__inv_1"], "tt", None)
 
 
 def test_cut_model_file_fails(tmp_path, monkeypatch):
     path, _ = model_file(tmp_path, monkeypatch)
     path.write_text(path.read_text()[:-40])
-    with pytest.raises(characterise.CharacteriseError, match="not a model file"):
+    with pytest.raises(ModelFileError, match="not a model file"):
         characterise.results_from_model(path, [CELL], "tt", None)
+
+
+# written library
+
+def test_missed_arc_is_left_out_of_the_library():
+    passing = sampled_result()
+    missing = sampled_result(Arc(CELL, "B", "Y", [State((("A", 1),), NEGATIVE)]))
+    for result, error in ((passing, 0.5), (missing, 1.2)):
+        result.held_out = [{"sense": NEGATIVE, "ratio": error, "what": "delay"}]
+    model = characterise.library_model(written([missing, passing])["cells"], "tt")
+    timings = [t for pin in model.cells[0].pins if isinstance(pin, liberty.OutputPin) for t in pin.timings]
+    assert [t.related_pin for t in timings] == ["A"]
+
+
+def test_cell_with_no_arc_left_is_left_out_whole():
+    missing = sampled_result(Arc(CELL, "B", "Y", [State((("A", 1),), NEGATIVE)]))
+    missing.held_out = [{"sense": NEGATIVE, "ratio": 1.01, "what": "delay"}]
+    assert characterise.library_model(written([missing])["cells"], "tt").cells == []
 
 
 # a multi-state arc's table

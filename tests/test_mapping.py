@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from nudge import mapping
+from nudge.liberty import LibertyError
 from nudge.mapping import MappingError
 
 REPO = Path(__file__).resolve().parents[1]
@@ -127,7 +128,7 @@ def test_proven_verdict():
 
 def test_missing_liberty_fails(tmp_path):
     liberty = tmp_path / "effort_tt.lib"
-    with pytest.raises(MappingError, match=rf"^{re.escape(str(liberty))}: no such Liberty file$"):
+    with pytest.raises(LibertyError, match=rf"^{re.escape(str(liberty))}: no such Liberty file$"):
         mapping.map_library(liberty, tmp_path / "map")
 
 
@@ -135,8 +136,17 @@ def test_garbled_liberty_fails(tmp_path):
     liberty = tmp_path / "effort_tt.lib"
     text = SAMPLE.read_text()
     liberty.write_text(text[:len(text) // 2] + "\n  ) garbled {\n")
-    with pytest.raises(MappingError, match=rf"^{re.escape(str(liberty))}: unreadable Liberty: "):
+    with pytest.raises(LibertyError, match=rf"^{re.escape(str(liberty))}, line \d+: .*cannot parse: "):
         mapping.map_library(liberty, tmp_path / "map")
+    assert not (tmp_path / "map").exists()
+
+
+def test_output_without_function_is_refused_before_yosys(tmp_path):
+    liberty = tmp_path / "effort_cut.lib"
+    liberty.write_text(strip_functions(SAMPLE.read_text(), {"nor2_8"}))
+    with pytest.raises(LibertyError, match=r"cell sky130_fd_sc_hd__nor2_8, pin Y: output pin has no function$"):
+        mapping.map_library(liberty, tmp_path / "map")
+    assert not (tmp_path / "map").exists()
 
 
 def test_yosys_missing(tmp_path, monkeypatch):
@@ -182,12 +192,9 @@ def test_sample_maps_with_own_cells_and_proves_equal(tmp_path):
     (lambda text: keep_cells(text, {"inv_1", "fa_1"}),
      "has no two-input AND, NAND, OR or NOR cell and has single-output cells of only 1 distinct function "
      "where abc needs 3"),
-    (lambda text: strip_functions(text, {"nor2_8", "nand2_4", "a22oi_2", "mux2i_1"}),
-     "has no two-input AND, NAND, OR or NOR cell and has single-output cells of only 1 distinct function "
-     "where abc needs 3"),
     (lambda text: keep_cells(text, {"inv_1", "a22oi_2", "mux2i_1"}),
      "has no two-input AND, NAND, OR or NOR cell"),
-], ids=["inv_and_fa_only", "functions_removed", "no_two_input_gate"])
+], ids=["inv_and_fa_only", "no_two_input_gate"])
 def test_missing_function_is_named(tmp_path, cut, message):
     liberty = tmp_path / "effort_cut.lib"
     liberty.write_text(cut(SAMPLE.read_text()))

@@ -4,7 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from nudge import reference
+from nudge import cli, reference
+from nudge.liberty import LibertyError
 
 HEADER = """
     time_unit : "1ns";
@@ -102,10 +103,13 @@ def table_text(name: str, values) -> str:
 
 def cell_text(cell: str, output: str, sense: str) -> str:
     tables = "".join(table_text(table, TABLES[(cell, table)]) for table in ("cell_rise", "cell_fall"))
+    function = "!A" if sense == "negative_unate" else "A"
     return (f'  cell ("{cell}") {{\n'
+            f'    area : 1.0;\n'
             f'    pin ("A") {{ direction : "input"; }}\n'
             f'    pin ("{output}") {{\n'
             f'      direction : "output";\n'
+            f'      function : "{function}";\n'
             f'      timing () {{\n'
             f'        related_pin : "A";\n'
             f'        timing_sense : "{sense}";\n'
@@ -164,7 +168,7 @@ def write_inputs(folder: Path, csv_text: str = CSV, median: float = 5.0, extract
     return ["--corner", "tt", "--csv", str(folder / "reference.csv"), "--liberty", str(ours),
             "--signoff-report", str(folder / "report.json"), "--limits", str(folder / "limits.toml"),
             "--kit-liberty", str(kit_lib), "--kit-netlist", str(kit_netlist), "--netlists", str(netlists),
-            "--decks", str(decks), "--output", str(folder / "reference_tt.md")]
+            "--decks", str(decks), "--out", str(folder / "reference_tt.md")]
 
 
 def read(folder: Path) -> list[reference.Entry]:
@@ -263,6 +267,30 @@ def test_swapped_columns_fail(tmp_path, capsys):
     assert "line 2" in capsys.readouterr().err
 
 
+def test_damaged_liberty_stops_the_report_with_one_line(tmp_path, capsys):
+    argv = write_inputs(tmp_path)
+    ours = tmp_path / "ours.lib"
+    ours.write_text(ours.read_text().replace("0.097", "abc", 1))
+    line = next(number for number, text in enumerate(ours.read_text().splitlines(), 1) if "abc" in text)
+
+    code = cli.main(["--build", str(tmp_path / "build"), "report-reference"] + argv)
+
+    lines = capsys.readouterr().err.splitlines()
+    assert code == 1
+    assert lines == [f"nudge: {ours}, line {line}: cell probe_inv, pin Y, arc A-Y negative_unate, cell_rise: "
+                     f"values row 1 holds 'abc' where a number belongs"]
+    assert not (tmp_path / "reference_tt.md").exists()
+
+
+def test_table_without_a_row_is_refused(tmp_path):
+    write_inputs(tmp_path)
+    ours = tmp_path / "ours.lib"
+    ours.write_text(ours.read_text().replace('"0.11, 0.097", ', "", 1))
+    with pytest.raises(LibertyError, match=r"cell probe_inv, pin Y, arc A-Y negative_unate, cell_rise: "
+                                           r"values has 1 row where index_1 has 2 entries$"):
+        reference.read_liberty(ours)
+
+
 # conventions
 
 def test_device_mismatch_is_reported(tmp_path, capsys):
@@ -291,7 +319,7 @@ def test_reference_item_without_count_fails(tmp_path, capsys):
     report = json.loads((tmp_path / "report.json").read_text())
     report["checks"]["reference"]["items"][0]["text"] = "5.000 % (at most 10)"
     (tmp_path / "report.json").write_text(json.dumps(report))
-    assert reference.main(argv) == 2
+    assert reference.main(argv) == 1
     assert "no entry count" in capsys.readouterr().err
 
 
@@ -317,7 +345,7 @@ def non_unate_library(path: Path, order) -> None:
                     f"  lu_table_template (probe_2x2) {{\n    variable_1 : input_net_transition;\n"
                     f"    variable_2 : total_output_net_capacitance;\n    index_1 (\"0.01, 0.1\");\n"
                     f"    index_2 (\"0.001, 0.01\");\n  }}\n"
-                    f"  cell (probe_xor) {{\n    pin (A) {{ direction : input; capacitance : 0.002; }}\n"
+                    f"  cell (probe_xor) {{\n    area : 1.0;\n    pin (A) {{ direction : input; capacitance : 0.002; }}\n"
                     f"    pin (Y) {{\n      direction : output;\n      function : \"A\";\n{groups}    }}\n  }}\n}}\n")
 
 

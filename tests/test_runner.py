@@ -76,10 +76,20 @@ def entries(build):
 # worker folders
 
 def test_every_worker_folder_has_spiceinit(tmp_path):
-    Runner(tmp_path, workers=3, simulator=simulator())
-    for index in range(3):
-        text = (tmp_path / "runs" / f"w{index}" / ".spiceinit").read_text()
-        assert "set num_threads=1" in text.splitlines()
+    pool = Runner(tmp_path, workers=3, simulator=simulator())
+    pool.run_all([job(f"probe {n}", deck=DECK + f"* {n}\n") for n in range(12)])
+    folders = sorted((tmp_path / "runs").iterdir())
+    assert 1 <= len(folders) <= 3
+    for folder in folders:
+        assert "set num_threads=1" in (folder / ".spiceinit").read_text().splitlines()
+
+
+def test_run_folders_are_made_only_as_workers_start(tmp_path):
+    pool = Runner(tmp_path, workers=1_000_000, simulator=simulator())
+    assert not (tmp_path / "runs").exists()
+    pool.run(job())
+    pool.run(job("second probe", deck=DECK + "* second\n"))
+    assert [folder.name for folder in (tmp_path / "runs").iterdir()] == ["w0"]
 
 
 def test_no_workers(tmp_path):
@@ -127,6 +137,49 @@ def test_timeout_names_job(tmp_path):
     with pytest.raises(SimulationError, match="stuck arc"):
         pool.run(job("stuck arc"))
     assert not entries(tmp_path)
+
+
+# interruption
+
+@pytest.mark.parametrize("code", [130, -2, -15])
+def test_interrupted_ngspice_is_not_filed_as_a_failure(tmp_path, code):
+    pool = Runner(tmp_path, simulator=simulator(log="Note: probe deck\n", code=code))
+    with pytest.raises(runner.Interrupted, match="interrupted"):
+        pool.run(job("cut arc"))
+    assert not (tmp_path / "failed").exists()
+    assert not entries(tmp_path)
+    with pytest.raises(runner.Interrupted, match="not started"):
+        pool.run(job("next arc"))
+
+
+def test_exit_code_one_is_still_a_failure(tmp_path):
+    pool = Runner(tmp_path, simulator=simulator(log="Note: probe deck\n", code=1))
+    with pytest.raises(SimulationError, match="exit code 1"):
+        pool.run(job("broken arc"))
+    assert list((tmp_path / "failed").glob("broken_arc-*.sp"))
+
+
+def test_stopped_runner_files_a_failed_deck_as_interrupted(tmp_path):
+    pool = Runner(tmp_path, simulator=simulator(log="Note: probe deck\n", code=1))
+    runner.stop_all()
+    with pytest.raises(runner.Interrupted):
+        pool.run(job("cut arc"))
+    assert not (tmp_path / "failed").exists()
+
+
+def test_deck_that_finished_before_the_stop_is_cached(tmp_path):
+    fake = simulator()
+    pool = Runner(tmp_path, simulator=fake)
+    original = fake.run
+
+    def finish_then_stop(deck, timeout, cwd, exe_log):
+        code = original(deck, timeout, cwd, exe_log)
+        pool.stopped.set()
+        return code
+
+    fake.run = finish_then_stop
+    assert pool.run(job()) == ["row 0 1.5e-11 2.5e-11", "row 1 1.6e-11 2.6e-11"]
+    assert len(entries(tmp_path)) == 1
 
 
 class Hanging:

@@ -1,0 +1,173 @@
+import os
+import signal
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from nudge import cli
+from nudge.netlist import repository
+
+SAMPLE = repository() / "libs" / "effort_tt_sample.lib"
+
+
+def refused(argv, capsys) -> tuple[int, str, str]:
+    """Exit code, the one stderr line and stdout of a command that must fail."""
+    try:
+        code = cli.main(argv)
+    except SystemExit as stop:
+        code = stop.code
+    captured = capsys.readouterr()
+    lines = captured.err.splitlines()
+    assert code not in (0, None)
+    assert len(lines) == 1 and lines[0].startswith("nudge: "), lines
+    return code, lines[0], captured.out
+
+
+# worker count
+
+def test_absurd_worker_count_is_refused_before_any_folder_is_made(tmp_path, capsys):
+    build = tmp_path / "build"
+    code, line, _ = refused(["--build", str(build), "arcs", "--workers", "1000000", "inv_1"], capsys)
+    assert code == 2
+    assert "1000000 workers is more than" in line
+    assert not build.exists()
+
+
+def test_worker_bound_just_past_the_limit():
+    most = cli.WORKERS_PER_CORE * (os.cpu_count() or 1)
+    assert cli.worker_count(str(most)) == most
+    with pytest.raises(Exception, match=f"{most + 1} workers is more than {most}"):
+        cli.worker_count(str(most + 1))
+
+
+# cell names
+
+@pytest.mark.parametrize("names", [["inv_1", "sky130_fd_sc_hd__inv_1"], ["sky130_fd_sc_hd__inv_1", "inv_1"]])
+def test_a_cell_named_twice_is_refused_before_any_run(names, tmp_path, capsys):
+    build = tmp_path / "build"
+    code, line, _ = refused(["--build", str(build), "characterise", "--workers", "1"] + names, capsys)
+    assert code == 1
+    assert "sky130_fd_sc_hd__inv_1 is named twice" in line
+    assert not (build / "runs").exists()
+
+
+# output files
+
+@pytest.mark.parametrize("argv", [
+    ["calc", "chain.v", "--spef", "chain.spef", "--out", "{folder}"],
+    ["report-sampling", "--out", "{folder}"],
+    ["budget", "--out", "{folder}"],
+    ["effort", "--report", "{folder}"],
+    ["chains", "--report", "{folder}"],
+    ["report-reference", "--out", "{folder}"],
+])
+def test_output_that_is_a_folder_is_refused_before_any_work(argv, tmp_path, capsys):
+    folder = tmp_path / "reports"
+    folder.mkdir()
+    argv = [word.format(folder=folder) for word in argv]
+    code, line, out = refused(["--build", str(tmp_path / "build")] + argv, capsys)
+    assert code == 2
+    assert f"{folder} is a folder" in line
+    assert out == ""
+
+
+def test_reports_go_to_the_build_folder_by_default(tmp_path, capsys):
+    summary = tmp_path / "build" / "lib" / "tt" / "summary_tt.json"
+    summary.parent.mkdir(parents=True)
+    summary.write_text('{"corner": "tt", "cells": [], "arcs": []}\n')
+    code, line, _ = refused(["--build", str(tmp_path / "build"), "report-sampling"], capsys)
+    assert code == 1 and "no arcs" in line
+    assert cli.parser().parse_args(["report-sampling"]).out is None
+
+
+# read-only folders
+
+def read_only(folder: Path, command: list[str]) -> subprocess.CompletedProcess:
+    """Run the command with the folder read-only: a read-only bind mount in a mount namespace of
+    its own as root, who writes through permission bits, else the bits."""
+    folder.mkdir(parents=True, exist_ok=True)
+    if os.geteuid() == 0:
+        script = 'mount --bind "$1" "$1" && mount -o remount,bind,ro "$1" && shift && exec "$@"'
+        command = ["unshare", "--mount", "sh", "-c", script, "sh", str(folder)] + command
+        return subprocess.run(command, capture_output=True, text=True, timeout=120)
+    folder.chmod(0o555)
+    try:
+        return subprocess.run(command, capture_output=True, text=True, timeout=120)
+    finally:
+        folder.chmod(0o755)
+
+
+def nudge(*argv) -> list[str]:
+    return [sys.executable, "-m", "nudge.cli", *argv]
+
+
+@pytest.mark.parametrize("argv", [
+    ["characterise", "--workers", "1", "inv_1"],
+    ["arcs", "--workers", "1", "inv_1"],
+    ["effort", "inv_1"],
+    ["map", str(SAMPLE)],
+])
+def test_read_only_build_folder(argv, tmp_path):
+    build = tmp_path / "build"
+    done = read_only(build, nudge("--build", str(build), *argv))
+    lines = done.stderr.splitlines()
+    assert done.returncode == 1, done.stderr
+    assert len(lines) == 1 and lines[0].startswith("nudge: "), lines
+    assert "cannot be written" in lines[0] and "Traceback" not in done.stderr
+    assert not list(build.iterdir())
+
+
+def test_read_only_cache_folder(tmp_path):
+    cache = tmp_path / "cache"
+    done = read_only(cache, nudge("--build", str(tmp_path / "build"), "--cache", str(cache), "arcs",
+                                  "--workers", "1", "inv_1"))
+    lines = done.stderr.splitlines()
+    assert done.returncode == 1, done.stderr
+    assert lines == [f"nudge: the cache folder {cache} cannot be written (Read-only file system); nothing was run"] \
+        or (os.geteuid() != 0 and len(lines) == 1 and "cannot be written" in lines[0])
+    assert not (tmp_path / "build" / "runs").exists()
+
+
+# Ctrl-C
+
+def ngspice_children(pid: int) -> int:
+    count = 0
+    for task in Path(f"/proc/{pid}/task").iterdir():
+        for child in (task / "children").read_text().split():
+            try:
+                count += Path(f"/proc/{child}/comm").read_text().strip() == "ngspice"
+            except FileNotFoundError:
+                pass
+    return count
+
+
+@pytest.mark.tools
+def test_interrupt_during_characterise_files_no_failure(tmp_path):
+    # nand2_4 has two arcs, so its decks run in worker threads, where ngspice's exit can come
+    # before the main thread has seen the interrupt
+    build = tmp_path / "build"
+    (tmp_path / "pending").write_text("# nothing listed\n")
+    process = subprocess.Popen(nudge("--build", str(build), "characterise", "--workers", "2", "--pending",
+                                     str(tmp_path / "pending"), "nand2_4"),
+                               stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, start_new_session=True)
+    try:
+        # wait until both sampling decks of the first round are in ngspice, polled by count
+        for line in process.stdout:
+            if line.startswith("sampling "):
+                break
+        for _ in range(200_000):
+            if ngspice_children(process.pid) == 2 or process.poll() is not None:
+                break
+        assert process.poll() is None, "characterise ended before its sampling decks ran"
+        os.killpg(process.pid, signal.SIGINT)
+        out, err = process.communicate(timeout=120)
+    finally:
+        if process.poll() is None:
+            os.killpg(process.pid, signal.SIGKILL)
+    lines = err.splitlines()
+    assert process.returncode == 130, err
+    assert len(lines) == 1 and lines[0].startswith("nudge: interrupted"), lines
+    assert not (build / "failed").exists(), list((build / "failed").iterdir())
+    assert list((build / "cache").rglob("*.out")), "the truth-table decks that finished were not cached"

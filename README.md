@@ -20,9 +20,7 @@ maps a small design with Yosys on every Liberty written and proves it equal to i
 
 The tools in the table below must be on `PATH` and the sky130A kit must be installed under
 `$PDK_ROOT` before anything else, with Python 3.11 as `python3` and its `venv` module. Then run
-the main job on the default sample (the six first cells at tt). It prints a
-line per arc and sampling round, a summary per arc and the path of the Liberty it wrote,
-`build/lib/tt/effort_tt.lib`:
+the main job on the default sample (the six first cells at tt):
 
     make characterise
 
@@ -30,9 +28,17 @@ Pass the tests:
 
     make test
 
-Both create a virtual environment in `.venv` first and install into it the exact package
-versions of `requirements.lock`, then nudge itself. `make lock` regenerates the lock file from
-`pyproject.toml` in a fresh virtual environment; commit the result.
+Both run `make setup` first, which creates a virtual environment in `.venv` and installs into it
+the exact package versions of `requirements.lock`, then nudge itself. The `nudge` command is not
+put on `PATH`: call it as `.venv/bin/nudge`, or run `. .venv/bin/activate` once in a shell and
+call `nudge`. `make lock` regenerates the lock file from `pyproject.toml` in a fresh virtual
+environment; commit the result.
+
+The main job first prints a line as it finds the arcs of the cells, then a line as each arc's
+first sampling deck starts. On two workers that first round of the six cells takes several
+minutes, because every arc simulates its 3x3 seed grid in every side state. After it come a line
+per arc and sampling round, a summary per arc and the path of the Liberty it wrote,
+`build/lib/tt/effort_tt.lib`.
 
 CI runs `.ci/run`. Besides the tests it re-extracts the six first cells, characterises the CI
 sample with two workers, characterises it again under another BLAS kernel and compares the two
@@ -65,19 +71,52 @@ the six-cell CI sample, at commit 6da916e:
 
 ## Tools
 
-| Tool | Used for |
-|---|---|
-| Magic 8.3 | extraction from the kit GDS (`extract/extract.tcl`) |
-| netgen | LVS against the kit CDL (`extract/lvs.tcl`) |
-| ngspice 45 | every simulation, one thread a run |
-| OpenSTA (`sta`) | reading the written Liberty, timing the chains (`sta/chains.tcl`) |
-| Yosys | mapping the small design on the written Liberty and proving it equal (`map/map.tcl`) |
-| `signoff` | the project's sign-off (`signoff run signoff/effort.toml`) |
+| Tool | Known to work | Where it comes from | Used for |
+|---|---|---|---|
+| Magic | 8.3.629 | opencircuitdesign.com | extraction from the kit GDS (`extract/extract.tcl`) |
+| netgen | 1.5.321 | opencircuitdesign.com | LVS against the kit CDL (`extract/lvs.tcl`) |
+| ngspice | 45 | ngspice.sourceforge.io | every simulation, one thread a run |
+| OpenSTA (`sta`) | 3.1.0 | The OpenROAD project | reading the written Liberty, timing the chains (`sta/chains.tcl`) |
+| Yosys | 0.69 | YosysHQ | mapping the small design on the written Liberty and proving it equal (`map/map.tcl`) |
+| `signoff` | 1.6c | installed on the machine, with its manual (`signoff help`) | the project's sign-off (`signoff run signoff/effort.toml`) |
 
-The kit is found through `$PDK_ROOT/sky130A`. The Python packages are numpy, scipy,
-scikit-learn, liberty-parser and spicelib, all from PyPI as the specification names them,
-threadpoolctl, which holds BLAS to one thread, and verilog-parser (with lark), which reads the
-calculator's netlists.
+"Known to work" gives the versions that the CI runs named in this file were made with. The tools
+come with the machine. `.ci/run` checks that they are on `PATH` and installs none of them.
+
+The kit is sky130A as built by open_pdks 1.0.493 (`$PDK_ROOT/sky130A/.config/nodeinfo.json` gives
+the commits of sky130_fd_sc_hd and sky130_fd_pr). nudge reads the combined ngspice models
+(`libs.tech/combined/sky130.lib.spice`), the Magic technology and netgen set-up files in
+`libs.tech`, and the GDS, CDL, LEF and Liberty of sky130_fd_sc_hd in `libs.ref`.
+
+The Python packages are numpy, scipy, scikit-learn, liberty-parser and spicelib, all from PyPI as
+the specification names them, threadpoolctl, which holds BLAS to one thread, and verilog-parser (with
+lark), which reads the calculator's netlists.
+
+## Make targets
+
+| Target | What it runs |
+|---|---|
+| `setup` | the virtual environment in `.venv` with the locked packages and nudge |
+| `characterise` | `nudge characterise` on `CELLS` (default: the corner's CI sample) |
+| `test` | the unit tests (`pytest`) |
+| `check-extract` | `nudge extract --check` on the first cells |
+| `verify` | `nudge verify` on `CELLS` |
+| `effort` | `nudge effort` on `CELLS`, without playback |
+| `playback` | `nudge effort --playback` on `CELLS` |
+| `chains` | `nudge chains` |
+| `map` | `nudge map` on every written Liberty |
+| `signoff` | `signoff run signoff/effort.toml` |
+| `sample` | characterises, then copies the Liberty to the committed sample `libs/effort_CORNER_sample.lib` |
+| `pending` | prints `signoff/pending` |
+| `lock` | regenerates `requirements.lock` |
+| `clean` | removes `build/` |
+
+| Variable | Meaning | Default |
+|---|---|---|
+| `CELLS` | cells, short (`inv_1`) or full names, separated by spaces | the corner's CI sample |
+| `WORKERS` | ngspice runs at once | the machine's cores (`nproc`) |
+| `CORNER` | process corner, `tt` or `ss` | `tt` |
+| `PYTHON` | the Python that makes `.venv` | `python3` |
 
 ## Sign-off
 
@@ -98,10 +137,10 @@ on and off the grid, and compares the tables with the kit's. Only a last line of
 | `nudge calc NETLIST.v --spef LOADS.spef` | stage and path delays of a flat gate-level netlist: per stage the cell, arc and state, both output edges, load, h, input slew, surrogate delay and output slew, LE delay and slew part; path totals from each input edge |
 | `nudge chains` | times the chains of `tests/cases/chains` with the calculator and OpenSTA against a transistor-level bench of each; fails on a miss that is not listed, a listed miss that passes, or fewer than three timed chains |
 | `nudge map [LIBERTY ...]` | maps `tests/cases/map/adder_mux.v` with Yosys on every written Liberty (default: `BUILD/lib/*/effort_*.lib`), checks that only our cells are used and proves the result equal to the RTL |
-| `nudge budget` | runs three points of signoff's arcs check through our decks and compares with signoff's values against the 1.5 % or 0.5 ps share; writes `reports/budget_CORNER.md` |
-| `nudge report-sampling` | writes `reports/sampling_CORNER.md`, points, dropped rows and held-out worst per arc, from the summary of the last characterisation |
+| `nudge budget` | runs three points of signoff's arcs check through our decks and compares with signoff's values against the 1.5 % or 0.5 ps share; writes `BUILD/reports/budget_CORNER.md` |
+| `nudge report-sampling` | writes `BUILD/reports/sampling_CORNER.md`, points, dropped rows and held-out worst per arc, from the summary of the last characterisation |
 | `nudge compare-models FIRST SECOND` | compares two model files: the sampler's decisions exactly, table values, axes and pin capacitances within 1e-6 relative; names the first difference |
-| `nudge report-reference` | writes `reports/reference_CORNER.md`, our tables against the kit's, from signoff's reference csv |
+| `nudge report-reference` | writes `BUILD/reports/reference_CORNER.md`, our tables against the kit's, from the reference csv of the last `signoff run signoff/effort.toml` |
 
 | Option | Applies to | Meaning |
 |---|---|---|
@@ -109,26 +148,70 @@ on and off the grid, and compares the tables with the kit's. Only a last line of
 | `--cache DIR` | every command (given before it) | ngspice result cache, default `BUILD/cache` |
 | `-h`, `--help` | every command | prints the command's options |
 | `--corner NAME` | arcs, characterise, verify, effort, calc, chains, budget, report-sampling, report-reference | process corner, `tt` (default) or `ss` |
-| `--workers N` | arcs, characterise, verify, effort, chains, budget | ngspice runs at once, at least 1 (default: the machine's cores) |
+| `--workers N` | arcs, characterise, verify, effort, chains, budget | ngspice runs at once, at least 1 and at most 4 a core (default: the machine's cores) |
 | `--no-cache` | arcs, characterise, verify, effort, chains, budget | simulates every deck afresh |
 | `--cap N` | characterise | point cap per arc, at least 9 (the 3x3 seed grid), default 64 |
 | `--held-out N` | characterise, verify | held-out points per arc, at least 1, default 8 |
 | `--pending FILE` | characterise, verify, effort, chains | list of unmet figures whose miss rows (`le-miss` rows and second-simulation keys for effort) must match the measured misses, default `signoff/pending` |
 | `--model FILE` | verify, effort, calc | model file, default `BUILD/lib/CORNER/effort_CORNER.surrogate.json` |
 | `--playback` | effort | simulates the LE stage delays and the second simulations |
-| `--report FILE` | effort, chains | also writes the Markdown report |
+| `--report FILE` | effort, chains | also writes the Markdown report (a file, not a folder) |
 | `--spef FILE` | calc | lumped capacitance of every net |
 | `--input-slew NS` | calc | transition of the primary inputs (default: the reference slew of each edge) |
 | `--effort FILE` | calc | effort table, default `BUILD/effort/effort_CORNER.csv` |
 | `--cases DIR` | chains | folder of chain netlists, each `NAME.v` with `NAME.spef` |
 | `--signoff-report FILE` | budget | signoff's report, default `BUILD/signoff/effort/report.json` |
-| `--out FILE` | budget, report-sampling, calc | report file (calc: the stages and paths as JSON) |
+| `--out FILE` | budget, report-sampling, report-reference, calc | report file, not a folder (calc: the stages and paths as JSON) |
 | `--check` | extract | compares fresh netlists with the committed ones instead of writing them |
 
-A command that fails prints one line starting with `nudge:` and exits non-zero (2 for a bad
-option value, 130 after Ctrl-C). The written Liberty does not depend on the worker count.
-Results are cached by the content of each deck and every file it includes. A deck that ngspice
-fails on is kept under `build/failed/` with its log.
+A cell may be named short (`inv_1`) or in full (`sky130_fd_sc_hd__inv_1`), each once. It must be
+on the cell list `cells/sky130_fd_sc_hd.toml`, and only a cell with an extracted netlist in
+`tests/cases/extracted/` can be characterised, so `nudge extract CELL` comes first for the others.
+Characterising some cells adds them to the library of the build folder: the cells that an earlier
+run in the same build holds and this run does not name are kept as they were, the Liberty and the
+model file hold every cell in the order of the cell list, and the Liberty's first line names the
+cells kept. The earlier model file is read before anything is simulated, and a run refuses to start
+when it cannot be read. `--build` gives a run a library of its own.
+
+The reports of `budget`, `report-sampling` and `report-reference` go to `BUILD/reports/` unless
+`--out` names a file, so that a run leaves the committed `reports/` alone. CI writes those with
+`--out`. `report-reference` reads the report of `signoff run signoff/effort.toml`, which must run
+first.
+
+Every failure prints its reason on stderr, one line starting with `nudge:` for each problem found,
+and nudge exits 1. A bad option value gives one such line and exit 2, before anything runs. Ctrl-C
+stops the run with exit 130: decks that have not started are not started, decks that ngspice was
+stopped in are not kept as failures, and the decks that finished stay in the cache, so the same
+command resumes from them. A build or cache folder that cannot be written stops a command before it
+simulates. The written Liberty does not depend on the worker count. Results are cached by the
+content of each deck and every file it includes. A deck that ngspice fails on is kept under
+`build/failed/` with its log.
+
+### Calculator
+
+`nudge calc` reads the model file of `nudge characterise` and the effort table of `nudge effort`,
+so both must run first at the same corner. The netlist is flat gate-level Verilog of characterised
+cells. The SPEF file gives each net as one `*D_NET` with its total wire capacitance in its header
+line, its pins under `*CONN`, that capacitance under `*CAP` and zero-ohm resistors under `*RES`, as
+the chain writer (`tests/cases/chains/write_spef.py`) makes them. `*NAME_MAP`, `*R_NET` and coupling
+capacitance are not read. The load of a net is its total plus the measured capacitance of every
+input pin on it.
+
+The stage table has a row per stage of each path, from each edge of each primary input:
+
+| Column | Meaning |
+|---|---|
+| `edges` | the stage's input edge and output edge, `rise/fall` for a rising input that makes a falling output |
+| `load fF`, `h` | the stage's load and its electrical effort, the load over the capacitance of the causing input edge |
+| `s_in ps`, `s_out ps` | input and output slew, carried from stage to stage through the surrogate |
+| `surr ps` | the surrogate delay at the stage's input slew and load |
+| `LE ps` | tau (g h + p) from the effort table |
+| `slew ps` | the slew part, surrogate at `s_in` less surrogate at the reference slew |
+| `line ps` | the line part, `LE ps` less the surrogate at the reference slew |
+
+The logical-effort estimate differs from the surrogate by the line part less the slew part, so a
+stage driven slower than the reference slew shows a positive slew part where logical effort comes
+out fast.
 
 An arc whose held-out or sampled-node error exceeds 5 % or 2 ps, or whose table stays over its
 interpolation share at 32 points per axis, is left out of the Liberty and printed with its
