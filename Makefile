@@ -47,11 +47,16 @@ test: setup
 verify:
 	$(NUDGE_HERE) verify --corner $(CORNER) --workers $(WORKERS) $(CELLS)
 
-# The model files of a fault copy. nudge verify judges their misses afterwards, so the
-# disagreement with the pending list that ends this run with exit 1 is expected here; a
-# failed run leaves the copied model files, which verify passes, so it cannot pass for a catch.
+# The model files of a fault copy. The patched code may not keep the cells that the copied build
+# made without the patch, so their files go first. nudge verify judges the misses afterwards, so
+# a run that wrote its model file and then ended with exit 1 on the pending list is expected here;
+# a run that stopped before writing leaves no model file, and verify then fails without the
+# message a catch needs.
 fault-model:
-	$(NUDGE_HERE) characterise --corner $(CORNER) --workers $(WORKERS) $(CELLS) || test $$? -eq 1
+	rm -f build/lib/$(CORNER)/effort_$(CORNER).surrogate.json build/lib/$(CORNER)/effort_$(CORNER).lib \
+		build/lib/$(CORNER)/summary_$(CORNER).json
+	$(NUDGE_HERE) characterise --corner $(CORNER) --workers $(WORKERS) $(CELLS) \
+		|| test $$? -eq 1 -a -f build/lib/$(CORNER)/effort_$(CORNER).surrogate.json
 
 # logical effort from the model file; playback simulates the stage delays and the second methods
 effort:

@@ -156,13 +156,20 @@ A runner makes its run folders as workers first need them, never more than the w
 ``--workers`` costs nothing before a deck runs. The count is refused above four workers a core:
 each worker runs one single-threaded ngspice, so more would only queue.
 
-Ctrl-C reaches ngspice and nudge together. ngspice 45 exits 130 on SIGINT, and nudge's handler
-stops every runner before the KeyboardInterrupt unwinds. A runner that is stopped starts no
-further deck, and a deck that ends with exit 130 or a signal, or fails while its runner is
-stopped, is an interruption: it is not filed under ``build/failed/`` and not cached. A deck that
-finished before the stop is cached as usual, so the same command resumes from it. The exit code
-alone is not enough, because ngspice can exit 1 on its own, and the handler alone is not enough,
-because a worker thread can see ngspice's exit before the main thread runs the handler.
+Ctrl-C reaches ngspice and nudge together. ngspice 45 either dies of the signal or exits 130,
+depending on when the signal comes (a SIGINT to a shell-started deck gave 130, and in the review's
+eight trials on real decks it always died of the signal), and nudge's handler stops every runner
+before the KeyboardInterrupt unwinds. A runner that is stopped starts no further deck, and a deck
+that ends with exit 130 or a signal, or fails while its runner is stopped, is an interruption: it
+is not filed under ``build/failed/`` and not cached. A deck that finished before the stop is cached
+as usual, so the same command resumes from it. The exit code alone is not enough, because ngspice
+can exit 1 on its own, and the handler alone is not enough, because a worker thread can see
+ngspice's exit before the main thread runs the handler.
+
+Every command that writes into a build folder holds a lock on it (``BUILD/.lock``, taken without
+waiting) for as long as it runs, so a second run on the same folder is refused with the first
+run's process number instead of reading a library that is about to change or sharing its run
+folders.
 
 Adding cells to a build
 -----------------------
@@ -174,8 +181,26 @@ written with every cell in the order of the cell list. The Liberty's comment lin
 kept. Because every table comes from the model file, the Liberty of a build that gained its cells
 in two runs is byte for byte the one a single run writes, apart from that comment line (checked
 on the CI sample: inv_1 characterised alone into a build of the six first cells gave the same
-Liberty body and model file, from the cache). A model file or summary that cannot be read stops
-the run before any deck, because writing over it would lose the cells it holds.
+Liberty body and model file, from the cache). A model file or summary that cannot be read, or a
+Liberty without its model file, stops the run before any deck, because writing over it would
+lose the cells it holds.
+
+A cell is kept only when it was made from this run's inputs. The model file records for each cell
+a digest of the code, deck templates and lock file, a digest of the kit's model files (followed
+through every include), Liberty and LEF, the digest of its extracted netlist, the ngspice version,
+``--cap`` and ``--held-out``. A kept cell whose record differs from this run's stops the run before
+any deck, naming the parts that differ, so a library never mixes cells made by two versions of
+the flow. Naming such a cell characterises it again, and the decks that did not change come from
+the cache. The misses that the model file records for a kept cell are compared with the pending
+list on every run, like the misses of the cells just characterised. The model file, Liberty and
+summary are written under temporary names and take their own names together with Ctrl-C held
+off, so an interrupt never leaves them from two runs. The signoff fault that patches the sampler
+runs on a copy whose build was made without the patch, so ``make fault-model`` removes those
+files before it characterises.
+
+``nudge effort`` works the same way on the effort table. Rows of cells that a run does not name
+are kept with their playback columns, but only while the model file still gives exactly those
+rows; otherwise the run stops before any playback.
 
 Reading our own files
 ---------------------
@@ -188,7 +213,8 @@ and positive on a 5 x 5 grid over the arc's bounds, since coefficients that are 
 overflow. Every reader of a Liberty (map, chains, report-reference) takes it through one strict
 reader first: each table's rows and columns must match its indices and hold finite numbers, every
 template named must exist, every output's function must parse and name inputs of the cell, and
-every related pin must be an input. A fault is reported with its line where the source text
+every related pin must be an input, and no cell, pin or timing group (by related pin, sense, type
+and condition) may appear twice. A fault is reported with its line where the source text
 confirms the place, and with the cell, pin, arc and table in every case. Yosys would otherwise map
 a Liberty whose table holds a word, and abc fails on a missing row with only its status code.
 

@@ -22,9 +22,12 @@ held-out points comes from a run of the six first cells and signoff's arcs check
 three rows after it from a review of the farthest-node pick that fixed it, by a reviewer who saw
 only the specification, the design and "Design as built". The row on the whole-transient charge
 comes from the second-method probe of the logical-effort part, the six rows after it from the
-review of that part, and the last five rows from the review of the calculator, chains, OpenSTA
+review of that part, and the five rows after it from the review of the calculator, chains, OpenSTA
 and mapping, each by a reviewer who saw only the specification, the design and "Design as built",
-and who ran ngspice, OpenSTA, Yosys or the tool to show each case.
+and who ran ngspice, OpenSTA, Yosys or the tool to show each case. The last six rows come from the
+review of the change that adds cells to a build, makes run folders as needed, handles Ctrl-C and
+reads the model file and Liberty strictly, by a reviewer who saw only the specification, the design
+and "Design as built", and who ran the tool on copies of a real build to show each case.
 
 .. list-table::
    :header-rows: 1
@@ -396,3 +399,41 @@ and who ran ngspice, OpenSTA, Yosys or the tool to show each case.
      - minor
      - The chain is reported as not timed, the comment is corrected, and the table prints both.
      - ``nudge calc`` output; ``reports/chains_tt.md``.
+   * - A cell kept from an earlier run was never checked again: after ``characterise --cap 9
+       --held-out 1 inv_1`` a later ``characterise nand2_4`` passed with a Liberty missing inv_1 and a
+       comment claiming ``--cap 64``, and after a change to inv_1's netlist it kept the old inv_1
+       (``nudge verify inv_1`` then missed by 9.3 times the bound).
+     - medium
+     - Each cell in the model file records digests of the code, the kit files and its netlist, the
+       ngspice version, ``--cap`` and ``--held-out``. A kept cell whose record differs stops the run
+       before any deck, naming what differs. The misses recorded for kept cells are compared with the
+       pending list, and the Liberty line counts the cells it holds.
+     - ``tests/test_characterise_cli.py`` (a kept cell made from other inputs, three cases; a kept
+       cell's miss, listed and unlisted).
+   * - Two runs on one build folder lost one run's cells (each read the model file at its start and
+       wrote it at its end) and, sharing ``runs/w0``, one filed a false ngspice failure.
+     - medium
+     - Every command that writes into a build holds a lock on it for its whole run, and a second run
+       is refused with the first one's process number.
+     - ``tests/test_characterise_cli.py::test_two_runs_on_one_build_folder_are_refused``.
+   * - Ctrl-C between the writes of the model file, the Liberty and the summary left them from two
+       runs, and the next run refused to start on the summary.
+     - minor
+     - The three files are written under temporary names and renamed together with SIGINT held off.
+     - Read in ``nudge/cli.py``; no test sends the signal at that instant.
+   * - ``nudge budget`` read the model file without the schema check and ended in a traceback on a
+       missing table.
+     - minor
+     - It reads the file through the same check as every other reader.
+     - ``tests/test_bad_input.py::test_budget_reads_the_model_file_through_its_schema``.
+   * - The strict Liberty reader accepted a cell defined twice, and ``nudge map`` then ended in
+       abc's bare status 6.
+     - minor
+     - A second cell, a second pin of a cell and a second timing group with the same related pin,
+       sense, type and condition are refused with their place.
+     - ``tests/test_liberty_read.py`` (a cell, a pin and a timing group given twice).
+   * - The design said that ngspice 45 exits 130 on SIGINT; on real decks it died of the signal.
+     - minor
+     - The text gives both, and the runner treats both as an interruption.
+     - ``tests/test_runner.py::test_interrupted_ngspice_is_not_filed_as_a_failure`` (130, -2 and
+       -15); ``tests/test_bad_input.py::test_interrupt_during_characterise_files_no_failure``.

@@ -503,7 +503,8 @@ def characterise(cells: list[str], corner_name: str, runner: Runner, cap: int, h
 
 # model files
 
-def surrogate_json(results: list[CellResult], corner: str) -> str:
+def surrogate_json(results: list[CellResult], corner: str, records: dict) -> str:
+    """The model file of the results, each cell with the record of what it was made from."""
     cells = []
     for cell_result in results:
         arcs = []
@@ -518,6 +519,7 @@ def surrogate_json(results: list[CellResult], corner: str) -> str:
                               for name in names}
                       for sense in r.arc.senses}
             arcs.append({"pin": r.arc.pin, "output": r.arc.output, "written": r.passed, "senses": list(r.arc.senses),
+                         "misses": {sense: r.miss_text(sense) for sense in r.missed},
                          "knots": r.sampler.knots, "points": len(r.sampler.points), "surfaces": surfaces,
                          "negative_delays_kept": r.sampler.negative_count(),
                          "decisions": r.sampler.decisions(), "bounds": list(r.bounds),
@@ -533,7 +535,7 @@ def surrogate_json(results: list[CellResult], corner: str) -> str:
         outputs = [{"pin": output, "function": recognised.functions[output],
                     "max_capacitance": cell_result.load_range[output][1]} for output in recognised.ports.outputs]
         cells.append({"cell": cell_result.context.cell, "arcs": arcs, "inputs": list(recognised.ports.inputs),
-                      "outputs": outputs,
+                      "outputs": outputs, "provenance": records[cell_result.context.cell],
                       "capacitance": {pin: {"rise": rise, "fall": fall}
                                       for pin, (rise, fall) in cell_result.capacitance.items()},
                       "output_capacitance": cell_result.output_capacitance})

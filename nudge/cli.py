@@ -1,6 +1,7 @@
 """The nudge command: one subcommand a stage."""
 
 import argparse
+import fcntl
 import json
 import os
 import signal
@@ -18,8 +19,19 @@ def cell_list_path() -> Path:
 
 
 def cell_list() -> dict:
-    with open(cell_list_path(), "rb") as stream:
-        return tomllib.load(stream)
+    try:
+        with open(cell_list_path(), "rb") as stream:
+            data = tomllib.load(stream)
+        groups = data["group"]
+        if not isinstance(data.get("ci", {}), dict) or not isinstance(groups, list) or not groups:
+            raise TypeError("no [ci] table or no [[group]] entries")
+        for group in groups:
+            if not isinstance(group["cells"], list) or not all(isinstance(cell, str) for cell in group["cells"]):
+                raise TypeError(f"the cells of group {group.get('name')!r} are not a list of names")
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise NetlistError(f"the cell list {cell_list_path()} cannot be read ({type(error).__name__}: "
+                           f"{error})") from None
+    return data
 
 
 def all_cells() -> list[str]:
@@ -34,7 +46,7 @@ def full_name(cell: str) -> str:
     return cell if cell.startswith("sky130_fd_sc_hd__") else f"sky130_fd_sc_hd__{cell}"
 
 
-def checked_cells(names: list[str]) -> list[str]:
+def checked_cells(names: list[str], extracted: bool = True) -> list[str]:
     # check every cell before the first simulation, so a typo costs no run time
     listed = set(all_cells())
     cells, given = [], {}
@@ -45,7 +57,8 @@ def checked_cells(names: list[str]) -> list[str]:
         if cell in given:
             raise NetlistError(f"{cell} is named twice ({given[cell]} and {name}); name each cell once")
         given[cell] = name
-        require_extracted(cell)
+        if extracted:
+            require_extracted(cell)
         cells.append(cell)
     return cells
 
@@ -63,8 +76,59 @@ def writable(folder: Path, what: str) -> Path:
     return folder
 
 
+_held: list = []
+_made: list = []
+
+
+def lock_build(args) -> Path:
+    """The build folder, held by this run alone until it ends, so that two runs never read and
+    write one library or share run folders."""
+    build = writable(_build(args), "build folder")
+    handle = open(build / ".lock", "a+")
+    try:
+        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    except BlockingIOError:
+        handle.seek(0)
+        holder = handle.read().strip() or "a run that gave no name"
+        handle.close()
+        raise NetlistError(f"the build folder {build} is in use by another nudge run ({holder}); wait for it "
+                           f"to end or give this run another --build") from None
+    handle.seek(0)
+    handle.truncate()
+    handle.write(f"pid {os.getpid()}, nudge {args.command}\n")
+    handle.flush()
+    _held.append(handle)
+    return build
+
+
+def _release() -> None:
+    while _held:
+        _held.pop().close()
+
+
+def _replace_together(parts: dict[Path, Path]) -> None:
+    # Ctrl-C is held off while the finished files take their names, so that the model file,
+    # the Liberty and the summary are never left from two different runs.
+    blocked = signal.pthread_sigmask(signal.SIG_BLOCK, {signal.SIGINT})
+    try:
+        for path, part in parts.items():
+            os.replace(part, path)
+    finally:
+        signal.pthread_sigmask(signal.SIG_SETMASK, blocked)
+
+
 def _build(args) -> Path:
     return Path(args.build).resolve()
+
+
+def separate(output: Path | None, *inputs: Path) -> None:
+    """An output file named on the command line must not be one that the command reads."""
+    if output is None:
+        return
+    for path in inputs:
+        if Path(output).resolve() == Path(path).resolve():
+            raise NetlistError(f"{output} is read by this command, so it cannot also be its output; give another "
+                               f"file; nothing was run")
 
 
 def _write(path: Path, text: str) -> None:
@@ -75,12 +139,14 @@ def _write(path: Path, text: str) -> None:
 
 def _runner(args):
     from .runner import Runner
-    build = _build(args)
+    build = _build(args) if _held else lock_build(args)
     cache = Path(args.cache).resolve() if args.cache else build / "cache"
     if not args.no_cache:
         writable(cache, "cache folder")
     writable(build / "runs", "run folder")
-    return Runner(build, workers=args.workers, use_cache=not args.no_cache, cache=cache)
+    runner = Runner(build, workers=args.workers, use_cache=not args.no_cache, cache=cache)
+    _made.append(runner)
+    return runner
 
 
 # arcs
@@ -90,6 +156,7 @@ def command_arcs(args) -> int:
     from .netlist import extracted_netlist
     cells = checked_cells(args.cells or first_cells())
     corner = kit.corner(args.corner)
+    lock_build(args)
     runner = _runner(args)
     models = kit.model_section(corner)
     totals = [0, 0, 0]
@@ -166,12 +233,20 @@ def _against_pending(listed, corner: str, cells: list[str], measured: dict) -> i
     return 1 if problems else 0
 
 
-def _kept_cells(model_path: Path, summary_path: Path, cells: list[str], corner: str) -> tuple[list, list, dict]:
-    """The model-file entries and summary rows of the cells an earlier run in this build holds and
-    this run does not characterise, so that a run on a few cells adds to the library instead of
-    replacing it. Both files are checked before anything is simulated."""
-    from . import modelfile
+def _kept_cells(model_path: Path, lib_path: Path, summary_path: Path, cells: list[str], corner: str,
+                inputs) -> tuple[list, list, dict]:
+    """The model-file entries, summary rows and capacitances of the cells that an earlier run in
+    this build holds and this run does not characterise, so that a run on a few cells adds to the
+    library instead of replacing it. Both files are checked before anything is simulated, and a kept
+    cell must have been made from the inputs of this run."""
+    from . import modelfile, provenance
+    for path in (model_path, lib_path, summary_path):
+        if path.exists() and not path.is_file():
+            raise NetlistError(f"{path} is not a file, so this run could not write it; nothing was run")
     if not model_path.is_file():
+        if lib_path.is_file():
+            raise NetlistError(f"{lib_path} has no model file beside it, so the cells it holds cannot be kept and "
+                               f"this run would replace them; nothing was run (remove it or use another --build)")
         return [], [], {}
     try:
         data = modelfile.load(model_path, corner)
@@ -186,6 +261,17 @@ def _kept_cells(model_path: Path, summary_path: Path, cells: list[str], corner: 
         raise NetlistError(f"{model_path} holds {', '.join(unknown)}, which is not on the cell list "
                            f"{cell_list_path()}; use another --build")
     names = [cell["cell"] for cell in kept]
+    stale = {}
+    for cell in kept:
+        differ = provenance.differences(cell["provenance"], inputs.record(cell["cell"]))
+        if differ:
+            stale[cell["cell"]] = differ
+    if stale:
+        listed = "; ".join(f"{name.removeprefix('sky130_fd_sc_hd__')} ({', '.join(parts)})"
+                           for name, parts in stale.items())
+        raise NetlistError(f"{model_path} holds cells made from other inputs than this run's: {listed}; name them "
+                           f"in this run to characterise them again (decks that did not change come from the "
+                           f"cache) or use another --build; nothing was run")
     try:
         summary = json.loads(summary_path.read_text())
         rows = [row for row in summary["arcs"] if row["arc"].split("/")[0] in names]
@@ -200,20 +286,30 @@ def _kept_cells(model_path: Path, summary_path: Path, cells: list[str], corner: 
     return kept, rows, {name: capacitance[name] for name in names}
 
 
+def kept_misses(kept: list[dict], corner: str) -> dict[str, str]:
+    """Pending-list key -> error text of the misses the model file records for the kept cells."""
+    from . import pending
+    return {pending.miss_key(cell["cell"], corner, arc["pin"], arc["output"], sense): text
+            for cell in kept for arc in cell["arcs"] for sense, text in arc["misses"].items()}
+
+
 def command_characterise(args) -> int:
-    from . import characterise, liberty, surrogate
+    from . import characterise, liberty, provenance, surrogate
     from .runner import ngspice_version
     cells, listed = _cells_and_list(args)
-    out = writable(_build(args) / "lib" / args.corner, "Liberty folder")
+    out = writable(lock_build(args) / "lib" / args.corner, "Liberty folder")
     model_path = out / f"effort_{args.corner}.surrogate.json"
     summary_path = out / f"summary_{args.corner}.json"
-    kept, kept_rows, kept_capacitance = _kept_cells(model_path, summary_path, cells, args.corner)
+    inputs = provenance.Inputs(args.corner, args.cap, args.held_out, ngspice_version())
+    lib_path = out / f"effort_{args.corner}.lib"
+    kept, kept_rows, kept_capacitance = _kept_cells(model_path, lib_path, summary_path, cells, args.corner, inputs)
     runner = _runner(args)
     results = characterise.characterise(cells, args.corner, runner, args.cap, args.held_out)
 
     # this run's cells with the ones kept, in the order of the cell list
     order = {cell: number for number, cell in enumerate(all_cells())}
-    fresh = json.loads(characterise.surrogate_json(results, args.corner))
+    records = {cell: inputs.record(cell) for cell in cells}
+    fresh = json.loads(characterise.surrogate_json(results, args.corner, records))
     model = {**fresh, "cells": sorted(fresh["cells"] + kept, key=lambda cell: order[cell["cell"]])}
     library = [cell["cell"] for cell in model["cells"]]
     names = " ".join(cell.removeprefix("sky130_fd_sc_hd__") for cell in cells)
@@ -223,9 +319,10 @@ def command_characterise(args) -> int:
     if kept:
         comment += (" Kept from an earlier run in this build: "
                     + " ".join(cell["cell"].removeprefix("sky130_fd_sc_hd__") for cell in kept) + ".")
-    lib_path = out / f"effort_{args.corner}.lib"
-    liberty.write_liberty(characterise.library_model(model["cells"], args.corner), lib_path, comment=comment)
-    model_path.write_text(json.dumps(model, indent=1, sort_keys=True) + "\n")
+    parts = {path: path.with_name(f"{path.name}.part") for path in (model_path, lib_path, summary_path)}
+    written = characterise.library_model(model["cells"], args.corner)
+    liberty.write_liberty(written, parts[lib_path], comment=comment)
+    parts[model_path].write_text(json.dumps(model, indent=1, sort_keys=True) + "\n")
 
     rows = _summary_rows(results)
     capacitance = {r.context.cell: {pin: {"rise": v[0], "fall": v[1]} for pin, v in r.capacitance.items()}
@@ -239,7 +336,8 @@ def command_characterise(args) -> int:
                "simulated_decks": runner.simulated, "cached_decks": runner.cached,
                "numeric_environment": surrogate.numeric_environment(),
                "capacitance_pf": capacitance, "arcs": every_row}
-    summary_path.write_text(json.dumps(summary, indent=1, sort_keys=True) + "\n")
+    parts[summary_path].write_text(json.dumps(summary, indent=1, sort_keys=True) + "\n")
+    _replace_together(parts)
 
     print()
     print(f"{'arc':40} {'points':>6} {'knots':>5} {'dropped':>7} {'negative':>8} {'table':>5} "
@@ -258,17 +356,23 @@ def command_characterise(args) -> int:
     measured = measured_misses(arcs, args.corner)
     for key, text in measured.items():
         print(f"MISS {key}: {text}; the arc is left out of the Liberty")
+    earlier = kept_misses(kept, args.corner)
+    for key, text in earlier.items():
+        print(f"MISS {key}: {text}; kept from an earlier run, the arc is left out of the Liberty")
     print(f"decks simulated {runner.simulated}, taken from the cache {runner.cached}")
     if kept:
         print(f"kept from an earlier run in this build: {', '.join(cell['cell'] for cell in kept)}")
-    print(f"Liberty written: {lib_path} ({len(library)} cells)")
+    print(f"Liberty written: {lib_path} ({len(written.cells)} of the {len(library)} cells; a cell with no arc "
+          f"within the bound is left out)")
 
-    return _against_pending(listed, args.corner, cells, measured)
+    judged = cells + [cell["cell"] for cell in kept]
+    return _against_pending(listed, args.corner, judged, {**measured, **earlier})
 
 
 def command_verify(args) -> int:
     from . import characterise
     cells, listed = _cells_and_list(args)
+    lock_build(args)
     path = Path(args.model) if args.model else _build(args) / "lib" / args.corner / f"effort_{args.corner}.surrogate.json"
     runner = _runner(args)
     work = characterise.results_from_model(path, cells, args.corner, runner)
@@ -288,10 +392,49 @@ def command_verify(args) -> int:
     return _against_pending(listed, args.corner, cells, measured)
 
 
+PLAYBACK_COLUMNS = ("playback_worst_pct", "playback_worst_h")
+
+
+def _kept_effort_rows(table: Path, model, cells: list[str]) -> list:
+    """The rows of the effort table that this run does not derive again, with their playback
+    columns, checked before anything is simulated. Each must still be what the model file gives,
+    or its playback figures would describe another surface."""
+    from . import effort
+    if table.exists() and not table.is_file():
+        raise effort.EffortError(f"{table} is not a file, so this run could not write it; nothing was run")
+    if not table.exists():
+        return []
+    try:
+        rows = effort.read_rows(table)
+    except effort.EffortError as error:
+        raise effort.EffortError(f"{error}; this run would replace the rows of other cells without reading them, "
+                                 f"so nothing was run (remove the table or use another --build)") from None
+    others = [(entry, extra) for entry, extra in rows if entry.cell not in cells]
+    if not others:
+        return []
+    if any(tuple(extra) != PLAYBACK_COLUMNS for _, extra in others):
+        raise effort.EffortError(f"{table} has other columns than {', '.join(PLAYBACK_COLUMNS)} after the effort "
+                                 f"figures; remove it or use another --build; nothing was run")
+    unknown = sorted({entry.cell for entry, _ in others} - set(all_cells()))
+    if unknown:
+        raise effort.EffortError(f"{table} holds rows of {', '.join(unknown)}, which is not on the cell list; "
+                                 f"remove it or use another --build; nothing was run")
+    names = sorted({entry.cell for entry, _ in others})
+    try:
+        fresh = {entry.key: entry for entry in effort.published(effort.derive(model, names)[1])}
+    except effort.EffortError:
+        fresh = {}
+    stale = sorted({entry.cell for entry, _ in others if fresh.get(entry.key) != entry})
+    if stale:
+        raise effort.EffortError(f"{table} holds rows of {', '.join(stale)} that the model file no longer gives; "
+                                 f"name them in this run or remove the table; nothing was run")
+    return others
+
+
 def command_effort(args) -> int:
     from . import effort, pending
     cells, listed = _cells_and_list(args)
-    out = writable(_build(args) / "effort", "effort folder")
+    out = writable(lock_build(args) / "effort", "effort folder")
     corner = args.corner
     model_path = Path(args.model) if args.model else _build(args) / "lib" / corner / f"effort_{corner}.surrogate.json"
     model = effort.read_model(model_path, corner)
@@ -307,6 +450,9 @@ def command_effort(args) -> int:
     command = f"nudge effort --corner {corner}{' --playback' if args.playback else ''} {names}"
     print(f"effort: reference slews {1e3 * slews['rise']:.2f} ps rising and {1e3 * slews['fall']:.2f} ps falling; "
           f"{len(entries)} rows from {model_path}")
+    table = out / f"effort_{corner}.csv"
+    separate(args.report, model_path, table)
+    kept = _kept_effort_rows(table, model, cells)
 
     worst, measured, checks = {}, {}, []
     if args.playback:
@@ -320,10 +466,15 @@ def command_effort(args) -> int:
         print(f"decks simulated {runner.simulated}, taken from the cache {runner.cached}")
 
     published = [e for e in entries if pending.effort_miss_key(e.cell, corner, e.pin, e.output) not in measured]
-    extra = {e.key: {"playback_worst_pct": 100 * worst[e.key].error if e.key in worst else "not run",
-                     "playback_worst_h": worst[e.key].h if e.key in worst else "not run"} for e in published}
-    table = out / f"effort_{corner}.csv"
-    table.write_text(effort.table_text(published, extra))
+    extra = {e.key: dict(zip(PLAYBACK_COLUMNS, (100 * worst[e.key].error, worst[e.key].h) if e.key in worst
+                             else ("not run", "not run"))) for e in published}
+
+    # rows of other cells kept as they were, every cell in the order of the cell list
+    order = {cell: number for number, cell in enumerate(all_cells())}
+    rows = sorted([(e, extra[e.key]) for e in published] + kept, key=lambda row: order[row[0].cell])
+    table.write_text(effort.table_text([e for e, _ in rows], {e.key: values for e, values in rows}))
+    if kept:
+        print(f"kept from an earlier run: the rows of {', '.join(sorted({e.cell for e, _ in kept}))}")
 
     print(f"{'arc':36} {'state':18} {'out':>4} {'tau ps':>7} {'g':>6} {'p':>6} {'slew':>6}  playback")
     for e in entries:
@@ -366,6 +517,7 @@ def command_calc(args) -> int:
     build = _build(args)
     model_path = Path(args.model) if args.model else build / "lib" / args.corner / f"effort_{args.corner}.surrogate.json"
     table_path = Path(args.effort) if args.effort else build / "effort" / f"effort_{args.corner}.csv"
+    separate(args.out, args.netlist, args.spef, model_path, table_path)
     model = effort.read_model(model_path, args.corner)
     entries = effort.read_table(table_path)
     design = calc.read_netlist(Path(args.netlist), model)
@@ -385,13 +537,15 @@ def command_calc(args) -> int:
 def command_chains(args) -> int:
     from . import chains, effort, kit, pending
     listed = pending.read(args.pending)
-    build = _build(args)
+    build = lock_build(args)
     corner = kit.corner(args.corner)
     model = effort.read_model(build / "lib" / corner.name / f"effort_{corner.name}.surrogate.json", corner.name)
     entries = effort.read_table(build / "effort" / f"effort_{corner.name}.csv")
     liberty = build / "lib" / corner.name / f"effort_{corner.name}.lib"
     if not liberty.is_file():
         raise chains.ChainError(f"Liberty not found: {liberty}; run nudge characterise first")
+    separate(args.report, liberty, build / "lib" / corner.name / f"effort_{corner.name}.surrogate.json",
+             build / "effort" / f"effort_{corner.name}.csv", *Path(args.cases).glob("*"))
     runner = _runner(args)
     result = chains.compare(runner, model, entries, liberty, corner, Path(args.cases))
 
@@ -429,7 +583,7 @@ def command_chains(args) -> int:
 
 def command_map(args) -> int:
     from . import mapping
-    folder = writable(_build(args) / "map", "map folder")
+    folder = writable(lock_build(args) / "map", "map folder")
     libraries = [Path(path) for path in args.liberty] or mapping.libraries(_build(args))
     for liberty in libraries:
         out = folder / liberty.parent.name
@@ -442,6 +596,7 @@ def command_map(args) -> int:
 def command_report_sampling(args) -> int:
     from . import sampling
     summary = _build(args) / "lib" / args.corner / f"summary_{args.corner}.json"
+    separate(args.out, summary)
     out = Path(args.out) if args.out else _build(args) / "reports" / f"sampling_{args.corner}.md"
     out.parent.mkdir(parents=True, exist_ok=True)
     sampling.write_report(summary, out)
@@ -450,20 +605,19 @@ def command_report_sampling(args) -> int:
 
 
 def command_budget(args) -> int:
-    from . import budget
-    build = _build(args)
+    from . import budget, modelfile
+    build = lock_build(args)
     report_path = Path(args.signoff_report) if args.signoff_report else build / "signoff" / "effort" / "report.json"
     model_path = build / "lib" / args.corner / f"effort_{args.corner}.surrogate.json"
-    if not model_path.is_file():
-        raise budget.BudgetError(f"model file not found: {model_path}; run nudge characterise first")
-    model = json.loads(model_path.read_text())
+    separate(args.out, report_path, model_path)
+    model = modelfile.load(model_path, args.corner)
     unate, index = {}, {}
-    for cell in model.get("cells", []):
-        for arc in cell.get("arcs", []):
+    for cell in model["cells"]:
+        for arc in cell["arcs"]:
             key = (cell["cell"], arc["pin"], arc["output"])
             unate[key] = len({surface["sense"] for surface in arc["surfaces"]}) == 1
             index[key] = (arc["table"]["index_1"], arc["table"]["index_2"])
-    cells = [cell["cell"] for cell in model.get("cells", [])]
+    cells = [cell["cell"] for cell in model["cells"]]
     points = budget.read_points(budget.load_report(report_path), args.corner, cells, unate)
     runner = _runner(args)
     results = []
@@ -490,7 +644,7 @@ def command_compare_models(args) -> int:
 
 def command_extract(args) -> int:
     from . import extract
-    argv = (["--check"] if args.check else []) + [full_name(cell) for cell in args.cells]
+    argv = (["--check"] if args.check else []) + checked_cells(args.cells, extracted=False)
     return extract.main(argv)
 
 
@@ -527,6 +681,15 @@ def worker_count(text: str) -> int:
                                          f"machine's {os.cpu_count() or 1} cores; each worker runs one single-threaded "
                                          f"ngspice, so more would only queue")
     return value
+
+
+def folder_name(text: str) -> str:
+    # an empty name would make the working folder the build, and write into it
+    if not text.strip():
+        raise argparse.ArgumentTypeError("a folder name must not be empty")
+    if Path(text).exists() and not Path(text).is_dir():
+        raise argparse.ArgumentTypeError(f"{text} is a file, not a folder")
+    return text
 
 
 def output_file(text: str) -> Path:
@@ -611,8 +774,9 @@ def _project_errors() -> tuple:
 def parser() -> Parser:
     from . import reference
     top = Parser(prog="nudge", description="cell characteriser and path-delay estimator")
-    top.add_argument("--build", default=os.environ.get("NUDGE_BUILD", "build"), help="build folder")
-    top.add_argument("--cache", default=None, help="ngspice result cache (default: BUILD/cache)")
+    top.add_argument("--build", type=folder_name, default=os.environ.get("NUDGE_BUILD") or "build",
+                     help="build folder (default: $NUDGE_BUILD, else build)")
+    top.add_argument("--cache", type=folder_name, default=None, help="ngspice result cache (default: BUILD/cache)")
     commands = top.add_subparsers(dest="command", required=True)
 
     def model_option(sub):
@@ -715,7 +879,7 @@ def parser() -> Parser:
 
     sub = commands.add_parser("report-reference", help="per-class errors against the kit from signoff's reference csv",
                               description=reference.DESCRIPTION)
-    sub.add_argument("--build", default=argparse.SUPPRESS, help="build folder, as nudge --build")
+    sub.add_argument("--build", type=folder_name, default=argparse.SUPPRESS, help="build folder, as nudge --build")
     reference.add_options(sub, corner=corner_name, output=output_file)
     sub.set_defaults(function=command_report_reference)
     return top
@@ -736,7 +900,9 @@ def main(argv=None) -> int:
         args = parser().parse_args(argv)
         return args.function(args)
     except KeyboardInterrupt:
-        print("nudge: interrupted; the ngspice runs that finished stay in the cache", file=sys.stderr)
+        cached = any(runner.cache is not None for runner in _made)
+        print(f"nudge: interrupted{'; the ngspice runs that finished stay in the cache' if cached else ''}",
+              file=sys.stderr)
         return 130
     except _project_errors() as error:
         print(f"nudge: {error}", file=sys.stderr)
@@ -745,6 +911,8 @@ def main(argv=None) -> int:
         print(f"nudge: {error}", file=sys.stderr)
         return 1
     finally:
+        _release()
+        _made.clear()
         signal.signal(signal.SIGINT, previous)
 
 

@@ -300,6 +300,11 @@ def table_text(entries: list[Entry], extra: dict | None = None) -> str:
 
 def parse_table(text: str, where: str) -> list[Entry]:
     """Entries of an effort table. Every flaw fails with the line it is on."""
+    return [entry for entry, _ in parse_rows(text, where)]
+
+
+def parse_rows(text: str, where: str) -> list[tuple[Entry, dict]]:
+    """Entries of an effort table, each with the text of its columns past the entry's own."""
     rows = list(csv.reader(io.StringIO(text)))
     if not rows:
         raise EffortError(f"{where}: the effort table is empty")
@@ -330,15 +335,23 @@ def parse_table(text: str, where: str) -> list[Entry]:
         if entry.key in seen:
             raise EffortError(f"{where}:{number}: a second row for {' '.join(entry.key)}")
         seen.add(entry.key)
-        entries.append(entry)
+        entries.append((entry, {name: values[name] for name in header[len(COLUMNS):]}))
     return entries
 
 
 def read_table(path: Path) -> list[Entry]:
+    return [entry for entry, _ in read_rows(path)]
+
+
+def read_rows(path: Path) -> list[tuple[Entry, dict]]:
     path = Path(path)
     if not path.is_file():
         raise EffortError(f"effort table not found: {path}; run nudge effort first")
-    return parse_table(path.read_text(), str(path))
+    try:
+        text = path.read_text()
+    except UnicodeDecodeError as error:
+        raise EffortError(f"{path}: not an effort table ({error})") from None
+    return parse_rows(text, str(path))
 
 
 def published(entries: list[Entry]) -> list[Entry]:

@@ -775,6 +775,7 @@ class _Reader:
         self.text = text
         self.library = library
         self.templates: dict[str, tuple[int, dict[str, list[float]]]] = {}
+        self.cells: set[str] = set()
 
     def fault(self, place: _Place, what: str, spot: _Spot | None = None) -> LibertyError:
         line = _locate(self.text, place, spot)
@@ -848,6 +849,11 @@ class _Reader:
         for child, ordinal in _children(group):
             inside = self.enter(place, child, group, ordinal)
             if child.group_name == "cell" and group is self.library:
+                name = _text(child.args[0]) if child.args else ""
+                if name in self.cells:
+                    raise self.fault(inside, f"cell {name} is defined a second time; a reader would take one of "
+                                             f"the two")
+                self.cells.add(name)
                 self.cell(child, inside)
             if "values" in child:
                 self.table(child, inside)
@@ -964,6 +970,8 @@ class _Reader:
                 raise self.fault(inside, f"direction {direction!r} is not one of {', '.join(DIRECTIONS)}",
                                  _Spot("direction"))
             for name in pin.args:
+                if _text(name) in directions:
+                    raise self.fault(inside, f"pin {_text(name)} is defined a second time in the cell")
                 directions[_text(name)] = direction
             pins.append((pin, inside, direction))
         inputs = {name for name, direction in directions.items() if direction in ("input", "inout")}
@@ -1002,11 +1010,18 @@ class _Reader:
                 raise self.fault(place, f"{name} {_text(value)!r} names {', '.join(unknown)}, which {verb} of the cell",
                                  _Spot(name))
 
+        arcs: set = set()
         for timing, ordinal in _children(pin):
             if timing.group_name != "timing":
                 continue
             inside = self.enter(place, timing, pin, ordinal)
             related = _text(self.single(timing, "related_pin", inside)).split()
+            arc = tuple(" ".join(_text(value) for value in timing.get_attributes(name))
+                        for name in ("related_pin", "timing_sense", "timing_type", "when"))
+            if arc in arcs:
+                raise self.fault(inside, f"a second timing group from {' '.join(related)} with the same sense, "
+                                         f"type and condition")
+            arcs.add(arc)
             if not related:
                 raise self.fault(inside, "related_pin is empty", _Spot("related_pin"))
             for name in related:

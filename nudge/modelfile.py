@@ -7,6 +7,7 @@ the top, with the cell and arc alongside for orientation.
 
 import json
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -221,6 +222,17 @@ def _cell(cell, cells: _Place, index: int) -> str:
         for kind, value in values.items():
             _positive(value, place.key(pin).key(kind))
 
+    # what the cell was made from
+    provenance, place = _member(cell, "provenance", at)
+    provenance = _object(provenance, place)
+    for part in ("code", "kit", "netlist"):
+        digest, digest_place = _member(provenance, part, place)
+        if not isinstance(digest, str) or not re.fullmatch(r"[0-9a-f]{64}", digest):
+            digest_place.fail(f"is {_show(digest)}, not a sha256 digest")
+    _text(*_member(provenance, "ngspice", place))
+    _count(*_member(provenance, "cap", place), minimum=9)
+    _count(*_member(provenance, "held_out", place), minimum=1)
+
     arcs, place = _member(cell, "arcs", at)
     first: dict = {}
     for number, arc in enumerate(_list(arcs, place)):
@@ -255,8 +267,14 @@ def _arc(arc, arcs: _Place, index: int, inputs: list[str], outputs: list[str]) -
     pin = _choice(*_member(arc, "pin", at), inputs)
     output = _choice(*_member(arc, "output", at), outputs)
     at = arcs.item(index, f"{pin}-{output}")
-    _bool(*_member(arc, "written", at))
+    written = _bool(*_member(arc, "written", at))
     senses = _names(*_member(arc, "senses", at), SENSES)
+    misses, place = _member(arc, "misses", at)
+    for sense, text in _object(misses, place).items():
+        _choice(sense, place.key(sense), senses)
+        _text(text, place.key(sense))
+    if written == bool(misses):
+        place.fail(f"is {_show(misses)}, which an arc {'written' if written else 'left out'} cannot have")
     for name in ("knots", "points", "negative_delays_kept"):
         _count(*_member(arc, name, at))
 

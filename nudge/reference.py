@@ -764,7 +764,7 @@ def add_options(parser, corner=str, output=Path) -> None:
 
 def _arguments(argv):
     parser = argparse.ArgumentParser(prog="nudge report-reference", description=DESCRIPTION)
-    parser.add_argument("--build", type=Path, default=Path(os.environ.get("NUDGE_BUILD", "build")))
+    parser.add_argument("--build", type=Path, default=Path(os.environ.get("NUDGE_BUILD") or "build"))
     add_options(parser)
     return parser.parse_args(argv)
 
@@ -779,6 +779,8 @@ def _run(args) -> int:
     netlists = args.netlists or repository() / "tests" / "cases" / "extracted"
     decks = args.decks or repository() / "decks"
     output = args.output or args.build / "reports" / f"reference_{corner.name}.md"
+    if any(output.resolve() == Path(path).resolve() for path in (csv_path, liberty, report_path, limits)):
+        raise ReportError(f"{output} is read by this command, so it cannot also be its output; give another file")
 
     # inputs and agreement
     if args.signoff_report is None and not report_path.is_file():

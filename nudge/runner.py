@@ -38,7 +38,7 @@ ERROR = re.compile(r"^\s*error|error:|no such command|could not set", re.IGNOREC
 WATCHDOG_FACTOR = 20
 WATCHDOG_FLOOR = 60.0
 
-# ngspice 45 exits 130 on SIGINT; a run stopped before its handler is set dies of the signal
+# ngspice 45 exits 130 on SIGINT or dies of the signal, depending on when it comes
 INTERRUPTED_CODES = {130, -signal.SIGINT, -signal.SIGTERM}
 
 _runners: "weakref.WeakSet[Runner]" = weakref.WeakSet()

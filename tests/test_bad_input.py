@@ -82,6 +82,78 @@ def test_reports_go_to_the_build_folder_by_default(tmp_path, capsys):
     assert cli.parser().parse_args(["report-sampling"]).out is None
 
 
+@pytest.mark.parametrize("argv, name", [
+    (["calc", "chain.v", "--spef", "chain.spef", "--out", "{build}/lib/tt/effort_tt.surrogate.json"], "model"),
+    (["report-sampling", "--out", "{build}/lib/tt/summary_tt.json"], "summary"),
+])
+def test_output_onto_an_input_of_the_command_is_refused(argv, name, tmp_path, capsys):
+    build = tmp_path / "build"
+    (build / "lib" / "tt").mkdir(parents=True)
+    target = Path(argv[-1].format(build=build))
+    target.write_text("kept\n")
+    argv = [word.format(build=build) for word in argv]
+    code, line, out = refused(["--build", str(build)] + argv, capsys)
+    assert code == 1 and "is read by this command, so it cannot also be its output" in line
+    assert target.read_text() == "kept\n"
+
+
+# build folder names
+
+def test_an_empty_build_folder_name_is_refused(tmp_path, capsys):
+    code, line, _ = refused(["--build", "", "map", str(SAMPLE)], capsys)
+    assert code == 2 and "a folder name must not be empty" in line
+
+
+def test_an_empty_nudge_build_means_the_default(monkeypatch):
+    monkeypatch.setenv("NUDGE_BUILD", "")
+    assert cli.parser().parse_args(["map"]).build == "build"
+
+
+def test_a_cache_that_is_a_file_is_refused(tmp_path, capsys):
+    cache = tmp_path / "cache"
+    cache.write_text("")
+    code, line, _ = refused(["--cache", str(cache), "arcs", "inv_1"], capsys)
+    assert code == 2 and f"{cache} is a file, not a folder" in line
+
+
+# cells for extraction and the cell list
+
+@pytest.mark.parametrize("names, words", [(["nand2_1"], "unknown cell nand2_1"),
+                                          (["inv_1", "inv_1"], "is named twice")])
+def test_extract_takes_only_listed_cells_once(names, words, monkeypatch, tmp_path, capsys):
+    from nudge import extract
+    monkeypatch.setattr(extract, "main", lambda argv: pytest.fail("extracted"))
+    code, line, _ = refused(["extract"] + names, capsys)
+    assert code == 1 and words in line
+
+
+@pytest.mark.parametrize("text", ["", "[ci\n", "group = 5\n", "[ci]\ntt = []\n", b"\xff\xfe"])
+def test_a_garbled_cell_list_is_named(text, monkeypatch, tmp_path, capsys):
+    path = tmp_path / "cells.toml"
+    path.write_bytes(text if isinstance(text, bytes) else text.encode())
+    monkeypatch.setattr(cli, "cell_list_path", lambda: path)
+    code, line, _ = refused(["--build", str(tmp_path / "build"), "arcs", "inv_1"], capsys)
+    assert code == 1 and f"the cell list {path} cannot be read" in line
+
+
+# an earlier library in the build
+
+def test_a_liberty_without_its_model_file_is_not_replaced(tmp_path, capsys):
+    folder = tmp_path / "build" / "lib" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "effort_tt.lib").write_text("six cells\n")
+    code, line, _ = refused(["--build", str(tmp_path / "build"), "characterise", "inv_1"], capsys)
+    assert code == 1 and "has no model file beside it" in line and "nothing was run" in line
+    assert (folder / "effort_tt.lib").read_text() == "six cells\n"
+    assert not (tmp_path / "build" / "runs").exists()
+
+
+def test_a_model_file_path_that_is_a_folder_stops_before_any_run(tmp_path, capsys):
+    (tmp_path / "build" / "lib" / "tt" / "effort_tt.surrogate.json").mkdir(parents=True)
+    code, line, _ = refused(["--build", str(tmp_path / "build"), "characterise", "inv_1"], capsys)
+    assert code == 1 and "is not a file" in line and "nothing was run" in line
+
+
 # read-only folders
 
 def read_only(folder: Path, command: list[str]) -> subprocess.CompletedProcess:
@@ -171,3 +243,16 @@ def test_interrupt_during_characterise_files_no_failure(tmp_path):
     assert len(lines) == 1 and lines[0].startswith("nudge: interrupted"), lines
     assert not (build / "failed").exists(), list((build / "failed").iterdir())
     assert list((build / "cache").rglob("*.out")), "the truth-table decks that finished were not cached"
+
+
+def test_budget_reads_the_model_file_through_its_schema(tmp_path, capsys):
+    from test_effort_cli import model_data
+    import json
+    data = model_data()
+    del data["cells"][0]["arcs"][0]["table"]
+    model = tmp_path / "build" / "lib" / "tt" / "effort_tt.surrogate.json"
+    model.parent.mkdir(parents=True)
+    model.write_text(json.dumps(data))
+    code, line, _ = refused(["--build", str(tmp_path / "build"), "budget", "--signoff-report",
+                             str(tmp_path / "report.json")], capsys)
+    assert code == 1 and "cells[0] (sky130_fd_sc_hd__inv_1) arcs[0] (A-Y) table is missing" in line

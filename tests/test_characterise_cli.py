@@ -1,9 +1,10 @@
 import json
+import os
 
 import numpy as np
 import pytest
 
-from nudge import characterise, cli, liberty, runner
+from nudge import characterise, cli, liberty, provenance, runner
 from nudge.characterise import ArcResult, CellResult
 from nudge.logic import NEGATIVE, Arc, State
 
@@ -41,9 +42,9 @@ def fake_results(ratio):
 def characterised(monkeypatch, tmp_path):
     def run(ratio, listed):
         monkeypatch.setattr(characterise, "characterise", lambda *args, **kwargs: fake_results(ratio))
-        monkeypatch.setattr(characterise, "library_model", lambda cells, corner: None)
-        monkeypatch.setattr(characterise, "surrogate_json", lambda results, corner: '{"cells": []}\n')
-        monkeypatch.setattr(liberty, "write_liberty", lambda model, path, comment=None: "")
+        monkeypatch.setattr(characterise, "library_model", lambda cells, corner: liberty.LibraryModel("probe", None, None, []))
+        monkeypatch.setattr(characterise, "surrogate_json", lambda results, corner, records: '{"cells": []}\n')
+        monkeypatch.setattr(liberty, "write_liberty", lambda model, path, comment=None: path.write_text(""))
         monkeypatch.setattr(runner, "ngspice_version", lambda: "ngspice-45 : test")
         pending = tmp_path / "pending"
         pending.write_text(f"{KEY}  measured miss\n" if listed else "# nothing listed\n")
@@ -133,11 +134,21 @@ def test_verify_fails_without_a_model_file(tmp_path, capsys):
 
 # a run on some cells adds to the build's library
 
-def earlier_run(build, cells=("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_4")):
+VERSION = "ngspice-45 : test"
+
+
+def earlier_run(build, cells=("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_4"), change=None):
+    """A build whose model file and summary hold the cells, made from this checkout's inputs."""
     from test_effort_cli import model_data
     folder = build / "lib" / "tt"
     folder.mkdir(parents=True)
-    (folder / "effort_tt.surrogate.json").write_text(json.dumps(model_data(cells)))
+    data = model_data(cells)
+    inputs = provenance.Inputs("tt", 64, 8, VERSION)
+    for cell in data["cells"]:
+        cell["provenance"] = inputs.record(cell["cell"])
+        if change:
+            change(cell)
+    (folder / "effort_tt.surrogate.json").write_text(json.dumps(data))
     rows = [{"arc": f"{cell}/A-Y", "points": 49} for cell in cells]
     capacitance = {cell: {"A": {"rise": 0.0023, "fall": 0.0021}} for cell in cells}
     (folder / "summary_tt.json").write_text(json.dumps({"cells": list(cells), "arcs": rows,
@@ -149,14 +160,14 @@ def earlier_run(build, cells=("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_
 def added(monkeypatch, tmp_path):
     from test_effort_cli import model_data
 
-    def run(fresh_cell=CELL):
+    def run(fresh_cell=CELL, pending_text=None):
         fresh = model_data([fresh_cell])
         fresh["cells"][0]["capacitance"]["A"]["rise"] = 0.0031
         monkeypatch.setattr(characterise, "characterise", lambda *args, **kwargs: fake_results(0.5))
-        monkeypatch.setattr(characterise, "surrogate_json", lambda results, corner: json.dumps(fresh))
-        monkeypatch.setattr(runner, "ngspice_version", lambda: "ngspice-45 : test")
+        monkeypatch.setattr(characterise, "surrogate_json", lambda results, corner, records: json.dumps(fresh))
+        monkeypatch.setattr(runner, "ngspice_version", lambda: VERSION)
         pending = tmp_path / "pending"
-        pending.write_text("# nothing listed\n")
+        pending.write_text(pending_text or "# nothing listed\n")
         return cli.main(["--build", str(tmp_path / "build"), "characterise", "--workers", "1",
                          "--pending", str(pending), fresh_cell.removeprefix("sky130_fd_sc_hd__")])
     return run
@@ -203,6 +214,7 @@ def test_an_earlier_run_that_cannot_be_read_stops_before_any_run(damage, words, 
     folder = earlier_run(tmp_path / "build")
     damage(folder)
     monkeypatch.setattr(characterise, "characterise", lambda *args, **kwargs: pytest.fail("ran"))
+    monkeypatch.setattr(runner, "ngspice_version", lambda: VERSION)
     pending = tmp_path / "pending"
     pending.write_text("# nothing listed\n")
     code = cli.main(["--build", str(tmp_path / "build"), "characterise", "--pending", str(pending), "inv_1"])
@@ -210,3 +222,50 @@ def test_an_earlier_run_that_cannot_be_read_stops_before_any_run(damage, words, 
     assert code == 1
     assert len(lines) == 1 and lines[0].startswith("nudge: ") and words in lines[0]
     assert "nothing was run" in lines[0]
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda cell: cell["provenance"].update(code="0" * 64), "nand2_4 (code, deck templates or locked packages)"),
+    (lambda cell: cell["provenance"].update(cap=32), "nand2_4 (--cap)"),
+    (lambda cell: cell["provenance"].update(netlist="0" * 64, held_out=4), "nand2_4 (extracted netlist, --held-out)"),
+])
+def test_a_kept_cell_made_from_other_inputs_stops_before_any_run(change, words, monkeypatch, tmp_path, capsys):
+    earlier_run(tmp_path / "build", change=lambda cell: cell["cell"].endswith("nand2_4") and change(cell))
+    monkeypatch.setattr(characterise, "characterise", lambda *args, **kwargs: pytest.fail("ran"))
+    monkeypatch.setattr(runner, "ngspice_version", lambda: VERSION)
+    pending = tmp_path / "pending"
+    pending.write_text("# nothing listed\n")
+    code = cli.main(["--build", str(tmp_path / "build"), "characterise", "--pending", str(pending), "inv_1"])
+    lines = capsys.readouterr().err.splitlines()
+    assert code == 1 and len(lines) == 1
+    assert f"made from other inputs than this run's: {words}" in lines[0] and "nothing was run" in lines[0]
+
+
+@pytest.mark.parametrize("listed", [False, True])
+def test_a_kept_cells_miss_is_judged_against_the_pending_list(listed, added, tmp_path, capsys):
+    def missed(cell):
+        if cell["cell"].endswith("nand2_4"):
+            cell["arcs"][0].update(written=False, misses={"negative_unate": "2.40 ps (4.8 %, 1.20x)"})
+    earlier_run(tmp_path / "build", change=missed)
+    key = "miss:sky130_fd_sc_hd__nand2_4/tt/A-Y/negative_unate"
+    if listed:
+        (tmp_path / "pending").write_text(f"{key}  2.40 ps\n")
+    code = added(pending_text=f"{key}  2.40 ps\n" if listed else None)
+    captured = capsys.readouterr()
+    assert f"MISS {key}: 2.40 ps (4.8 %, 1.20x); kept from an earlier run" in captured.out
+    assert code == (0 if listed else 1)
+    if not listed:
+        assert f"{key} misses and is not listed" in captured.err
+
+
+def test_two_runs_on_one_build_folder_are_refused(tmp_path, capsys):
+    build = tmp_path / "build"
+    args = cli.parser().parse_args(["--build", str(build), "characterise", "inv_1"])
+    cli.lock_build(args)
+    try:
+        code = cli.main(["--build", str(build), "verify", "inv_1"])
+    finally:
+        cli._release()
+    lines = capsys.readouterr().err.splitlines()
+    assert code == 1 and len(lines) == 1
+    assert f"the build folder {build} is in use by another nudge run (pid {os.getpid()}, nudge characterise)" in lines[0]

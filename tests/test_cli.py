@@ -145,7 +145,7 @@ def test_interrupt(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(cli, "command_arcs", interrupted)
     code, lines = run(["arcs"], tmp_path, capsys)
     assert code == 130
-    assert lines == ["nudge: interrupted; the ngspice runs that finished stay in the cache"]
+    assert lines == ["nudge: interrupted"]
 
 
 def test_every_help_text_prints(capsys):

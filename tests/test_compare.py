@@ -7,6 +7,8 @@ from nudge import compare, modelfile
 from nudge.modelfile import ModelFileError, check
 from nudge.surrogate import Surface
 
+from test_effort_cli import provenance
+
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
@@ -32,10 +34,11 @@ def model():
               "values": [{"state": 0, "input_edge": s["input_edge"], "quantity": s["quantity"], "value": 0.05}
                          for s in surfaces]}
              for i, slew, load in ((0, 0.01, 0.0005), (4, 0.03, 0.0021))]
-    arc = {"pin": "A", "output": "Y", "written": True, "senses": ["negative_unate"], "points": 2, "knots": 0,
+    arc = {"pin": "A", "output": "Y", "written": True, "senses": ["negative_unate"], "misses": {}, "points": 2,
+           "knots": 0,
            "decisions": decisions, "table": table, "negative_delays_kept": 1, "surfaces": surfaces,
            "bounds": [0.01, 1.5, 0.0005, 0.16], "nodes": nodes}
-    cell = {"cell": "sky130_fd_sc_hd__inv_1", "inputs": ["A"], "arcs": [arc],
+    cell = {"cell": "sky130_fd_sc_hd__inv_1", "inputs": ["A"], "arcs": [arc], "provenance": provenance("inv_1"),
             "outputs": [{"pin": "Y", "function": "!A", "max_capacitance": 0.16}],
             "capacitance": {"A": {"rise": 0.0024, "fall": 0.0023}},
             "output_capacitance": {"Y": {"capacitance": 0.0017, "low": 0.0016, "high": 0.0018}}}

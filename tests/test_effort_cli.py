@@ -1,3 +1,4 @@
+import hashlib
 import json
 
 import numpy as np
@@ -33,9 +34,14 @@ def _arc(pin, per_pf, side):
                        for s in surfaces]}
     table = {"size": [2, 2], "index_1": list(BOUNDS[:2]), "index_2": list(BOUNDS[2:]), "grid_ratio": {NEG: 0.5},
              "values": {NEG: {name: [[0.01, 0.05], [0.2, 0.3]] for name in TABLES}}}
-    return {"pin": pin, "output": "Y", "written": True, "senses": [NEG], "knots": 2, "points": 49,
+    return {"pin": pin, "output": "Y", "written": True, "senses": [NEG], "misses": {}, "knots": 2, "points": 49,
             "negative_delays_kept": 0, "bounds": list(BOUNDS), "surfaces": surfaces, "nodes": [node], "table": table,
             "decisions": {"rounds": [{"round": 1, "picks": [[4, 4], [4, 12]]}], "knots": 2, "stop": "point cap"}}
+
+
+def provenance(cell) -> dict:
+    return {"code": "c" * 64, "kit": "a" * 64, "netlist": hashlib.sha256(cell.encode()).hexdigest(),
+            "ngspice": "ngspice-45", "cap": 64, "held_out": 8}
 
 
 def model_data(cells=(INV, NAND)) -> dict:
@@ -44,7 +50,7 @@ def model_data(cells=(INV, NAND)) -> dict:
     for cell in cells:
         inputs = ["A"] if cell == INV else ["A", "B"]
         data["cells"].append({
-            "cell": cell, "inputs": inputs,
+            "cell": cell, "inputs": inputs, "provenance": provenance(cell),
             "outputs": [{"pin": "Y", "function": "!A" if cell == INV else "!A | !B", "max_capacitance": BOUNDS[3]}],
             "arcs": [_arc("A", 7.0 if cell == INV else 4.0, {} if cell == INV else {"B": 1})],
             "capacitance": {pin: {"rise": 0.0023, "fall": 0.0021} for pin in inputs},
@@ -152,3 +158,46 @@ def test_report_names_its_run(tmp_path, played):
 
 def test_listed_miss_is_not_judged_without_playback(tmp_path):
     assert _run(tmp_path, pending_text=f"le-miss:{NAND}/tt/A-Y  20 % at h = 1\n") == 0
+
+
+# a run on some cells keeps the rows of the others
+
+def _run_on(tmp_path, cells, *options, model=None):
+    pending = tmp_path / "pending"
+    pending.write_text("# nothing listed\n")
+    return cli.main(["--build", str(tmp_path / "build"), "effort", "--model", str(model or _model(tmp_path)),
+                     "--pending", str(pending), "--workers", "1", *options, *cells])
+
+
+def test_rows_of_cells_not_named_are_kept_with_their_playback(tmp_path, played, capsys):
+    played({})
+    assert _run_on(tmp_path, ["inv_1", "nand2_4"], "--playback") == 0
+    table = tmp_path / "build" / "effort" / "effort_tt.csv"
+    before = table.read_text().splitlines()
+    assert _run_on(tmp_path, ["inv_1"]) == 0
+    after = table.read_text().splitlines()
+    assert after[3:] == before[3:] and NAND in after[3]
+    assert after[1].endswith(",not run,not run") and not before[1].endswith(",not run,not run")
+    assert f"kept from an earlier run: the rows of {NAND}" in capsys.readouterr().out
+
+
+def test_a_kept_row_the_model_no_longer_gives_stops_before_any_run(tmp_path, played, capsys):
+    played({})
+    assert _run_on(tmp_path, ["inv_1", "nand2_4"]) == 0
+    data = model_data()
+    data["cells"][1]["capacitance"]["A"]["rise"] *= 1.5
+    changed = write_model(tmp_path, data, "changed.json")
+    capsys.readouterr()
+    assert _run_on(tmp_path, ["inv_1"], "--playback", model=changed) == 1
+    lines = capsys.readouterr().err.splitlines()
+    assert len(lines) == 1
+    assert f"holds rows of {NAND} that the model file no longer gives" in lines[0] and "nothing was run" in lines[0]
+
+
+def test_a_garbled_table_stops_before_any_run(tmp_path, capsys):
+    table = tmp_path / "build" / "effort" / "effort_tt.csv"
+    table.parent.mkdir(parents=True)
+    table.write_bytes(b"\xff\xfe garbled")
+    assert _run_on(tmp_path, ["inv_1"]) == 1
+    lines = capsys.readouterr().err.splitlines()
+    assert len(lines) == 1 and "not an effort table" in lines[0] and "nothing was run" in lines[0]

@@ -9,6 +9,8 @@ from nudge.logic import NEGATIVE, POSITIVE, Arc, CellLogic, State
 from nudge.modelfile import ModelFileError, check
 from nudge.netlist import Ports
 
+from test_effort_cli import provenance
+
 SLEWS = np.array([0.01, 0.1, 1.5])
 LOADS = np.array([0.0005, 0.01, 0.16])
 CELL = "sky130_fd_sc_hd__nand2_4"
@@ -229,7 +231,7 @@ def cell_result(results) -> CellResult:
 
 
 def written(results) -> dict:
-    return json.loads(characterise.surrogate_json([cell_result(results)], "tt"))
+    return json.loads(characterise.surrogate_json([cell_result(results)], "tt", {CELL: provenance(CELL)}))
 
 
 def model_file(tmp_path, monkeypatch, damage=None, logic=None, result=None):
@@ -340,15 +342,24 @@ def test_missed_arc_is_left_out_of_the_library():
     passing = sampled_result()
     missing = sampled_result(Arc(CELL, "B", "Y", [State((("A", 1),), NEGATIVE)]))
     for result, error in ((passing, 0.5), (missing, 1.2)):
-        result.held_out = [{"sense": NEGATIVE, "ratio": error, "what": "delay"}]
-    model = characterise.library_model(written([missing, passing])["cells"], "tt")
+        result.held_out = [judged(error)]
+    data = written([missing, passing])
+    model = characterise.library_model(data["cells"], "tt")
     timings = [t for pin in model.cells[0].pins if isinstance(pin, liberty.OutputPin) for t in pin.timings]
     assert [t.related_pin for t in timings] == ["A"]
+    assert data["cells"][0]["arcs"][0]["misses"] == {NEGATIVE: "2.40 ps (4.8 %, 1.20x) at 0.2 ns and 0.01 pF, "
+                                                                  "held-out, surrogate, delay"}
+    assert data["cells"][0]["arcs"][1]["misses"] == {}
+
+
+def judged(ratio: float) -> dict:
+    return {"sense": NEGATIVE, "ratio": ratio, "what": "delay", "error_ns": 0.002 * ratio, "ngspice": 0.05,
+            "slew": 0.2, "load": 0.01, "where": "held-out", "model": "surrogate"}
 
 
 def test_cell_with_no_arc_left_is_left_out_whole():
     missing = sampled_result(Arc(CELL, "B", "Y", [State((("A", 1),), NEGATIVE)]))
-    missing.held_out = [{"sense": NEGATIVE, "ratio": 1.01, "what": "delay"}]
+    missing.held_out = [judged(1.01)]
     assert characterise.library_model(written([missing])["cells"], "tt").cells == []
 
 

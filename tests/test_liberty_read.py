@@ -156,6 +156,43 @@ def test_related_pin_that_names_no_input(tmp_path):
                              f"related_pin Z is not an input pin of the cell")
 
 
+def cell_block(name: str) -> str:
+    """The text of one cell group of the sample."""
+    start = first(rf'^\s*cell \("{name}"\)')
+    depth, end = 0, start
+    for end in range(start, len(LINES)):
+        depth += LINES[end].count("{") - LINES[end].count("}")
+        if depth == 0:
+            break
+    return "".join(LINES[start:end + 1])
+
+
+def test_a_cell_defined_twice_is_refused(tmp_path):
+    # a second inv_1 whose function differs: mapping would take one of the two
+    path = tmp_path / "effort_tt.lib"
+    block = cell_block("sky130_fd_sc_hd__inv_1")
+    text = "".join(LINES)
+    path.write_text(text.replace(block, block + block.replace('function : "!A"', 'function : "A"'), 1))
+    assert "cell sky130_fd_sc_hd__inv_1 is defined a second time" in refused(path)
+
+
+def test_a_pin_defined_twice_is_refused(tmp_path):
+    path = tmp_path / "effort_tt.lib"
+    block = cell_block("sky130_fd_sc_hd__inv_1")
+    pin = block[block.index('    pin ("A")'):]
+    pin = pin[:pin.index("    }\n") + 6]
+    path.write_text("".join(LINES).replace(block, block.replace(pin, pin + pin, 1), 1))
+    assert "pin A is defined a second time in the cell" in refused(path)
+
+
+def test_a_timing_group_given_twice_is_refused(tmp_path):
+    path = tmp_path / "effort_tt.lib"
+    block = cell_block("sky130_fd_sc_hd__inv_1")
+    timing = block[block.index("      timing () {"):block.index("    }\n  }")]
+    path.write_text("".join(LINES).replace(block, block.replace(timing, timing + timing, 1), 1))
+    assert "a second timing group from A with the same sense, type and condition" in refused(path)
+
+
 def test_unparseable_file_names_the_line(tmp_path):
     path = tmp_path / "effort_tt.lib"
     path.write_text(with_line(ROW, LINES[ROW].replace('", \\', '" \\')))

@@ -1,0 +1,50 @@
+"""What a cell's characterisation was made from, kept with the cell in the model file."""
+
+import hashlib
+from pathlib import Path
+
+from . import kit
+from .cache import deck_key
+from .netlist import extracted_netlist, repository
+
+CODE = ("nudge/*.py", "decks/*.sp", "requirements.lock")
+
+# the parts of a record, as a message names them when they differ
+PARTS = {"code": "code, deck templates or locked packages", "kit": "kit models, Liberty or LEF",
+         "netlist": "extracted netlist", "ngspice": "ngspice version", "cap": "--cap", "held_out": "--held-out"}
+
+
+def _sha256(path: Path) -> str:
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def _digest(named: list[tuple[str, str]]) -> str:
+    return hashlib.sha256("".join(f"{name} {value}\n" for name, value in sorted(named)).encode()).hexdigest()
+
+
+def code_digest() -> str:
+    root = repository()
+    files = sorted(path for pattern in CODE for path in root.glob(pattern))
+    return _digest([(str(path.relative_to(root)), _sha256(path)) for path in files])
+
+
+def kit_digest(corner: str, version: str) -> str:
+    # the model files through the deck cache's own key, which follows every include by content
+    models = deck_key(kit.model_section(corner), Path("/"), version)
+    return _digest([("models", models), ("liberty", _sha256(kit.liberty_path(corner))),
+                    ("lef", _sha256(kit.lef_path()))])
+
+
+class Inputs:
+    """The record of every cell of one run, with the shared parts hashed once."""
+
+    def __init__(self, corner: str, cap: int, held_out: int, version: str):
+        self.shared = {"code": code_digest(), "kit": kit_digest(corner, version), "ngspice": version,
+                       "cap": cap, "held_out": held_out}
+
+    def record(self, cell: str) -> dict:
+        return {**self.shared, "netlist": _sha256(extracted_netlist(cell))}
+
+
+def differences(kept: dict, fresh: dict) -> list[str]:
+    return [text for part, text in PARTS.items() if kept.get(part) != fresh.get(part)]

@@ -35,9 +35,9 @@ call `nudge`. `make lock` regenerates the lock file from `pyproject.toml` in a f
 environment; commit the result.
 
 The main job first prints a line as it finds the arcs of the cells, then a line as each arc's
-first sampling deck starts. On two workers that first round of the six cells takes several
-minutes, because every arc simulates its 3x3 seed grid in every side state. After it come a line
-per arc and sampling round, a summary per arc and the path of the Liberty it wrote,
+first sampling deck starts. That first round is the longest, because every arc simulates its 3x3
+seed grid in every side state, so the next lines come late. After it come a line per arc and
+sampling round, a summary per arc and the path of the Liberty it wrote,
 `build/lib/tt/effort_tt.lib`.
 
 CI runs `.ci/run`. Besides the tests it re-extracts the six first cells, characterises the CI
@@ -107,9 +107,14 @@ lark), which reads the calculator's netlists.
 | `map` | `nudge map` on every written Liberty |
 | `signoff` | `signoff run signoff/effort.toml` |
 | `sample` | characterises, then copies the Liberty to the committed sample `libs/effort_CORNER_sample.lib` |
+| `fault-model` | for signoff's sampler fault: removes the build's model file, Liberty and summary, then characterises `CELLS` |
 | `pending` | prints `signoff/pending` |
 | `lock` | regenerates `requirements.lock` |
 | `clean` | removes `build/` |
+
+Only `setup`, `characterise`, `sample`, `test` and `check-extract` make the virtual environment
+first. The others run the nudge of the checkout with the environment that is there, so after a
+fresh clone run `make setup` once before them.
 
 | Variable | Meaning | Default |
 |---|---|---|
@@ -144,8 +149,8 @@ on and off the grid, and compares the tables with the kit's. Only a last line of
 
 | Option | Applies to | Meaning |
 |---|---|---|
-| `--build DIR` | every command (given before it) | build folder, default `build` or `$NUDGE_BUILD` |
-| `--cache DIR` | every command (given before it) | ngspice result cache, default `BUILD/cache` |
+| `--build DIR` | every command (given before it) | build folder, default `$NUDGE_BUILD` if set and not empty, else `build` in the working folder |
+| `--cache DIR` | every command (given before it) | ngspice result cache, default `BUILD/cache`; read by the commands that simulate |
 | `-h`, `--help` | every command | prints the command's options |
 | `--corner NAME` | arcs, characterise, verify, effort, calc, chains, budget, report-sampling, report-reference | process corner, `tt` (default) or `ss` |
 | `--workers N` | arcs, characterise, verify, effort, chains, budget | ngspice runs at once, at least 1 and at most 4 a core (default: the machine's cores) |
@@ -170,13 +175,23 @@ on the cell list `cells/sky130_fd_sc_hd.toml`, and only a cell with an extracted
 Characterising some cells adds them to the library of the build folder: the cells that an earlier
 run in the same build holds and this run does not name are kept as they were, the Liberty and the
 model file hold every cell in the order of the cell list, and the Liberty's first line names the
-cells kept. The earlier model file is read before anything is simulated, and a run refuses to start
-when it cannot be read. `--build` gives a run a library of its own.
+cells kept. A cell is kept only if it was made from the same code, deck templates, packages, kit
+files, netlist, ngspice version, `--cap` and `--held-out` as this run; otherwise the run stops
+before it simulates and names what differs, and naming that cell too characterises it again from
+the cache where its decks did not change. The earlier model file is read before anything is
+simulated, and a run refuses to start when it cannot be read. `nudge effort` on some cells keeps
+the other cells' rows of the effort table in the same way, as long as the model file still gives
+them. `--build` gives a run a library of its own. One run at a time may use a build folder; a
+second is refused while the first holds it.
+
+`nudge extract` takes the cells of the cell list, each once, like the other commands.
 
 The reports of `budget`, `report-sampling` and `report-reference` go to `BUILD/reports/` unless
 `--out` names a file, so that a run leaves the committed `reports/` alone. CI writes those with
-`--out`. `report-reference` reads the report of `signoff run signoff/effort.toml`, which must run
-first.
+`--out`. A file given to `--out` or `--report` must not be a folder or a file that the command
+reads. `report-reference` reads the report of `signoff run signoff/effort.toml`, which must run
+first. Its inputs can be named one by one (`--csv`, `--liberty`, `--signoff-report`, `--limits`,
+`--kit-liberty`, `--kit-netlist`, `--netlists`, `--decks`, see `nudge report-reference --help`).
 
 Every failure prints its reason on stderr, one line starting with `nudge:` for each problem found,
 and nudge exits 1. A bad option value gives one such line and exit 2, before anything runs. Ctrl-C
