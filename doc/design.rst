@@ -196,7 +196,8 @@ list on every run, like the misses of the cells just characterised. The model fi
 summary are written under temporary names and take their own names together with Ctrl-C held
 off, so an interrupt never leaves them from two runs. The signoff fault that patches the sampler
 runs on a copy whose build was made without the patch, so ``make fault-model`` removes those
-files before it characterises.
+files before it characterises. For the same reason the fault that forces p to zero removes the
+copied effort table before its playback, since the patch changes every derived row.
 
 ``nudge effort`` works the same way on the effort table. Rows of cells that a run does not name
 are kept with their playback columns, but only while the model file still gives exactly those

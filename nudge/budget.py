@@ -139,6 +139,9 @@ def load_report(path: Path) -> dict:
     if not path.is_file():
         raise BudgetError(f"signoff report not found: {path}; run signoff run signoff/effort.toml first")
     try:
-        return json.loads(path.read_text())
-    except json.JSONDecodeError as error:
+        report = json.loads(path.read_text())
+    except ValueError as error:
         raise BudgetError(f"{path}: not a signoff report ({error})") from None
+    if not isinstance(report, dict):
+        raise BudgetError(f"{path}: not a signoff report (not a JSON object)")
+    return report

@@ -93,7 +93,10 @@ def read_netlist(path: Path, model: Model) -> Design:
     path = Path(path)
     if not path.is_file():
         raise CalcError(f"netlist not found: {path}")
-    text = path.read_text()
+    try:
+        text = path.read_text()
+    except UnicodeDecodeError as error:
+        raise CalcError(f"{path}: not a Verilog netlist ({error})") from None
     try:
         parsed = parse_verilog(EMPTY.sub(_blank, text))
     except VisitError as error:

@@ -40,7 +40,10 @@ def _readable(path: Path, cell: str) -> str:
         if path.resolve() == extracted_netlist(cell).resolve():
             raise NetlistError(f"{cell} is not extracted yet (no {path}); run `nudge extract {cell}`")
         raise NetlistError(f"netlist not found: {path}")
-    text = path.read_text()
+    try:
+        text = path.read_text()
+    except UnicodeDecodeError as error:
+        raise NetlistError(f"{path}: not a SPICE netlist ({error})") from None
     if not text.strip():
         raise NetlistError(f"netlist is empty: {path}")
     return text

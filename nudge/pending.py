@@ -19,8 +19,12 @@ def read(path: Path) -> list[Row]:
     path = Path(path)
     if not path.is_file():
         raise PendingError(f"pending list not found: {path}")
+    try:
+        lines = path.read_text().splitlines()
+    except UnicodeDecodeError as error:
+        raise PendingError(f"{path}: not a pending list ({error})") from None
     rows = []
-    for number, text in enumerate(path.read_text().splitlines(), start=1):
+    for number, text in enumerate(lines, start=1):
         stripped = text.strip()
         if not stripped or stripped.startswith("#"):
             continue

@@ -128,6 +128,13 @@ def _number(text: str, column: str, where: str) -> float:
 
 
 def read_entries(path: Path) -> list[Entry]:
+    try:
+        return _entries_of(path)
+    except UnicodeDecodeError as error:
+        raise ReportError(f"{shown(path)}: not a reference csv ({error})") from None
+
+
+def _entries_of(path: Path) -> list[Entry]:
     _existing(path, "reference csv")
     entries = []
     with open(path, newline="", encoding="utf-8-sig") as stream:
@@ -312,8 +319,10 @@ def read_signoff(path: Path, corner: str) -> Signoff:
     _existing(path, "signoff report")
     try:
         report = json.loads(path.read_text(encoding="utf-8"))
-    except json.JSONDecodeError as error:
+    except ValueError as error:
         raise ReportError(f"{shown(path)}: not JSON: {error}") from None
+    if not isinstance(report, dict):
+        raise ReportError(f"{shown(path)}: not a signoff report (not a JSON object)")
     name = f"kit_median_error_{corner}_extracted_pct"
     figure = report.get("figures", {}).get(name)
     if isinstance(figure, dict):

@@ -64,7 +64,9 @@ def write_report(summary_path: Path, out: Path) -> None:
         raise SamplingReportError(f"summary not found: {summary_path}; run nudge characterise first")
     try:
         summary = json.loads(summary_path.read_text())
-    except json.JSONDecodeError as error:
+    except ValueError as error:
         raise SamplingReportError(f"{summary_path}: not a summary ({error})") from None
+    if not isinstance(summary, dict) or not isinstance(summary.get("corner"), str):
+        raise SamplingReportError(f"{summary_path}: not a summary (no corner)")
     shown = summary_path.name if summary_path.is_absolute() else str(summary_path)
-    Path(out).write_text(render(summary, f"build/lib/{summary.get('corner')}/{shown}"))
+    Path(out).write_text(render(summary, f"build/lib/{summary['corner']}/{shown}"))

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from nudge import cli
+from nudge import budget, calc, cli, netlist, pending, reference, sampling
 from nudge.netlist import repository
 
 SAMPLE = repository() / "libs" / "effort_tt_sample.lib"
@@ -256,3 +256,35 @@ def test_budget_reads_the_model_file_through_its_schema(tmp_path, capsys):
     code, line, _ = refused(["--build", str(tmp_path / "build"), "budget", "--signoff-report",
                              str(tmp_path / "report.json")], capsys)
     assert code == 1 and "cells[0] (sky130_fd_sc_hd__inv_1) arcs[0] (A-Y) table is missing" in line
+
+
+# input files that are not text
+
+def binary(path: Path) -> Path:
+    path.write_bytes(b"\xff\xfe\x00garbled")
+    return path
+
+
+@pytest.mark.parametrize("reader, words", [
+    (lambda path: calc.read_netlist(path, None), "not a Verilog netlist"),
+    (pending.read, "not a pending list"),
+    (lambda path: sampling.write_report(path, path.with_suffix(".md")), "not a summary"),
+    (budget.load_report, "not a signoff report"),
+    (reference.read_entries, "not a reference csv"),
+    (lambda path: reference.read_signoff(path, "tt"), "not JSON"),
+    (lambda path: netlist.subckt_ports(path, "probe"), "not a SPICE netlist"),
+])
+def test_a_binary_input_is_named(reader, words, tmp_path):
+    path = binary(tmp_path / "input")
+    with pytest.raises(Exception) as caught:
+        reader(path)
+    assert type(caught.value).__name__.endswith("Error") and not isinstance(caught.value, UnicodeDecodeError)
+    assert str(path) in str(caught.value) and words in str(caught.value)
+
+
+@pytest.mark.parametrize("text", ["[]", "5", '{"arcs": 5}'])
+def test_a_summary_of_the_wrong_shape_is_named(text, tmp_path):
+    path = tmp_path / "summary_tt.json"
+    path.write_text(text)
+    with pytest.raises(sampling.SamplingReportError, match="not a summary"):
+        sampling.write_report(path, tmp_path / "out.md")
