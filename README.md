@@ -50,24 +50,24 @@ the sign-off with its three faults, measures our decks against signoff's (`nudge
 reference report and prints the pending list.
 
 Stage times of one `.ci/run` on a fresh clone on this machine (8 cores), with two workers and
-the six-cell CI sample, at commit 6da916e:
+the six-cell CI sample, at commit 5e71332:
 
 | Stage | Time (s) |
 |---|---|
-| setup | 84 |
-| test | 42 |
-| extract | 29 |
-| characterise | 987 |
-| effort | 104 |
-| chains | 24 |
-| map | 3 |
-| kernel | 121 |
-| identity | 148 |
+| setup | 46 |
+| test | 53 |
+| extract | 19 |
+| characterise | 633 |
+| effort | 63 |
+| chains | 16 |
+| map | 2 |
+| kernel | 73 |
+| identity | 106 |
 | sampling | 1 |
-| signoff | 62 |
-| budget | 6 |
-| reference | 9 |
-| total | 1621 |
+| signoff | 39 |
+| budget | 4 |
+| reference | 7 |
+| total | 1063 |
 
 ## Tools
 
