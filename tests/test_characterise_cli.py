@@ -211,17 +211,21 @@ def test_the_same_cells_again_keep_nothing(added, tmp_path):
      "does not describe every cell"),
 ])
 def test_an_earlier_run_that_cannot_be_read_stops_before_any_run(damage, words, monkeypatch, tmp_path, capsys):
-    folder = earlier_run(tmp_path / "build")
-    damage(folder)
+    damage(earlier_run(tmp_path / "build"))
+    line = refused_before_any_run(monkeypatch, tmp_path, capsys)
+    assert words in line and "nothing was run" in line
+
+
+def refused_before_any_run(monkeypatch, tmp_path, capsys) -> str:
+    """The one error line of characterise inv_1 on the build, which must stop before sampling."""
     monkeypatch.setattr(characterise, "characterise", lambda *args, **kwargs: pytest.fail("ran"))
     monkeypatch.setattr(runner, "ngspice_version", lambda: VERSION)
     pending = tmp_path / "pending"
     pending.write_text("# nothing listed\n")
     code = cli.main(["--build", str(tmp_path / "build"), "characterise", "--pending", str(pending), "inv_1"])
     lines = capsys.readouterr().err.splitlines()
-    assert code == 1
-    assert len(lines) == 1 and lines[0].startswith("nudge: ") and words in lines[0]
-    assert "nothing was run" in lines[0]
+    assert code == 1 and len(lines) == 1 and lines[0].startswith("nudge: ")
+    return lines[0]
 
 
 @pytest.mark.parametrize("change, words", [
@@ -231,14 +235,8 @@ def test_an_earlier_run_that_cannot_be_read_stops_before_any_run(damage, words, 
 ])
 def test_a_kept_cell_made_from_other_inputs_stops_before_any_run(change, words, monkeypatch, tmp_path, capsys):
     earlier_run(tmp_path / "build", change=lambda cell: cell["cell"].endswith("nand2_4") and change(cell))
-    monkeypatch.setattr(characterise, "characterise", lambda *args, **kwargs: pytest.fail("ran"))
-    monkeypatch.setattr(runner, "ngspice_version", lambda: VERSION)
-    pending = tmp_path / "pending"
-    pending.write_text("# nothing listed\n")
-    code = cli.main(["--build", str(tmp_path / "build"), "characterise", "--pending", str(pending), "inv_1"])
-    lines = capsys.readouterr().err.splitlines()
-    assert code == 1 and len(lines) == 1
-    assert f"made from other inputs than this run's: {words}" in lines[0] and "nothing was run" in lines[0]
+    line = refused_before_any_run(monkeypatch, tmp_path, capsys)
+    assert f"made from other inputs than this run's: {words}" in line and "nothing was run" in line
 
 
 @pytest.mark.parametrize("listed", [False, True])
