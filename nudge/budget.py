@@ -49,15 +49,18 @@ def read_points(report: dict, corner: str, cells: list[str], unate: dict) -> lis
         items = report["checks"]["arcs"]["items"]
     except (KeyError, TypeError):
         raise BudgetError("the signoff report has no arcs check items") from None
+    if not isinstance(items, list) or not all(isinstance(item, dict) for item in items):
+        raise BudgetError("the signoff report's arcs check items are not a list of objects")
     found: dict = {}
     for item in items:
-        match = NAME.match(item.get("name", ""))
+        match = NAME.match(str(item.get("name", "")))
         if not match or match["corner"] != corner or not item.get("gate"):
             continue
-        where = WHERE.search(item.get("text", ""))
+        where = WHERE.search(str(item.get("text", "")))
         values = item.get("ngspice_ps")
-        if where is None or not isinstance(values, list) or not values:
-            raise BudgetError(f"unreadable arcs item {item.get('name')}: {item.get('text')!r}")
+        if (where is None or not isinstance(values, list) or not values
+                or not all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in values)):
+            raise BudgetError(f"unreadable arcs item {item.get('name')}: {item.get('text')!r}, ngspice_ps {values!r}")
         key = (match["cell"], match["pin"], match["output"], match["edge"], where["slew"], where["load"])
         found.setdefault(key, {})[match["kind"]] = max(float(v) for v in values)
     points = []

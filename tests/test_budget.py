@@ -84,6 +84,19 @@ def test_garbled_item_fails():
         budget.read_points(data, "tt", [INV, NOR, NAND], UNATE)
 
 
+@pytest.mark.parametrize("items, words", [([5, "x"], "not a list of objects"), ({"a": 1}, "not a list of objects")])
+def test_items_of_the_wrong_shape_fail(items, words):
+    with pytest.raises(budget.BudgetError, match=words):
+        budget.read_points({"checks": {"arcs": {"items": items}}}, "tt", [INV, NOR, NAND], UNATE)
+
+
+def test_a_value_that_is_no_number_fails():
+    data = full_report()
+    data["checks"]["arcs"]["items"][5]["ngspice_ps"] = ["x"]
+    with pytest.raises(budget.BudgetError, match="unreadable arcs item"):
+        budget.read_points(data, "tt", [INV, NOR, NAND], UNATE)
+
+
 def test_missing_report_fails(tmp_path):
     with pytest.raises(budget.BudgetError, match="not found"):
         budget.load_report(tmp_path / "report.json")
