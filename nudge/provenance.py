@@ -28,9 +28,10 @@ def code_digest() -> str:
     return _digest([(str(path.relative_to(root)), _sha256(path)) for path in files])
 
 
-def kit_digest(corner: str, version: str) -> str:
-    # the model files through the deck cache's own key, which follows every include by content
-    models = deck_key(kit.model_section(corner), Path("/"), version)
+def kit_digest(corner: str) -> str:
+    # the model files through the deck cache's own key, which follows every include by content; the
+    # ngspice version stands apart in the record, so that a message names the part that changed
+    models = deck_key(kit.model_section(corner), Path("/"), "")
     return _digest([("models", models), ("liberty", _sha256(kit.liberty_path(corner))),
                     ("lef", _sha256(kit.lef_path()))])
 
@@ -39,7 +40,7 @@ class Inputs:
     """The record of every cell of one run, with the shared parts hashed once."""
 
     def __init__(self, corner: str, cap: int, held_out: int, version: str):
-        self.shared = {"code": code_digest(), "kit": kit_digest(corner, version), "ngspice": version,
+        self.shared = {"code": code_digest(), "kit": kit_digest(corner), "ngspice": version,
                        "cap": cap, "held_out": held_out}
 
     def record(self, cell: str) -> dict:

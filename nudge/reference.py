@@ -788,8 +788,8 @@ def _run(args) -> int:
     netlists = args.netlists or repository() / "tests" / "cases" / "extracted"
     decks = args.decks or repository() / "decks"
     output = args.output or args.build / "reports" / f"reference_{corner.name}.md"
-    if any(output.resolve() == Path(path).resolve() for path in (csv_path, liberty, report_path, limits)):
-        raise ReportError(f"{output} is read by this command, so it cannot also be its output; give another file")
+    from .cli import separate
+    separate(args.output, csv_path, liberty, report_path, limits)
 
     # inputs and agreement
     if args.signoff_report is None and not report_path.is_file():

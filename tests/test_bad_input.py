@@ -85,6 +85,8 @@ def test_reports_go_to_the_build_folder_by_default(tmp_path, capsys):
 @pytest.mark.parametrize("argv, name", [
     (["calc", "chain.v", "--spef", "chain.spef", "--out", "{build}/lib/tt/effort_tt.surrogate.json"], "model"),
     (["report-sampling", "--out", "{build}/lib/tt/summary_tt.json"], "summary"),
+    (["report-reference", "--signoff-report", "{build}/lib/tt/report.json", "--out", "{build}/lib/tt/report.json"],
+     "signoff report"),
 ])
 def test_output_onto_an_input_of_the_command_is_refused(argv, name, tmp_path, capsys):
     build = tmp_path / "build"
@@ -229,10 +231,13 @@ def test_interrupt_during_characterise_files_no_failure(tmp_path):
         for line in process.stdout:
             if line.startswith("sampling "):
                 break
+        running = 0
         for _ in range(200_000):
-            if ngspice_children(process.pid) == 2 or process.poll() is not None:
+            running = ngspice_children(process.pid)
+            if running == 2 or process.poll() is not None:
                 break
         assert process.poll() is None, "characterise ended before its sampling decks ran"
+        assert running == 2, f"{running} sampling decks were seen running, not the 2 of nand2_4"
         os.killpg(process.pid, signal.SIGINT)
         out, err = process.communicate(timeout=120)
     finally:
