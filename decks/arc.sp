@@ -9,7 +9,7 @@ vvgnd vgnd 0 0
 vvnb vnb 0 0
 
 * driven input, side inputs and load
-vin {pin_node} 0 pulse(0 {vdd} 0 1p 1p 1 2)
+vin {pin_node} 0 {source}
 {side_sources}
 cload {output_node} 0 1f
 

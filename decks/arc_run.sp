@@ -1,5 +1,5 @@
 * row {index}: slew {slew_ns} ns, load {load_pf} pF, {state}, input {input_edge}
-alter @vin[pulse] = [ {v_start} {v_end} {start} {ramp} {ramp} 1 2 ]
+alter @vin[{source_kind}] = [ {source_values} ]
 alter @cload[capacitance] = {load_farad}
 {side_alters}
 tran {max_step} {stop} 0 {max_step}

@@ -9,7 +9,7 @@ vvgnd vgnd 0 0
 vvnb vnb 0 0
 
 * chain input
-vin {input_node} 0 pulse(0 {vdd} 0 1p 1p 1 2)
+vin {input_node} 0 {source}
 
 * lumped net capacitances from the SPEF
 {net_caps}

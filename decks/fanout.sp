@@ -8,8 +8,8 @@ vvpb vpb 0 {vdd}
 vvgnd vgnd 0 0
 vvnb vnb 0 0
 
-* ideal ramp into the device under test
-vdrive {drive_node} 0 pulse(0 {vdd} 0 1p 1p 1 2)
+* input edge into the device under test
+vdrive {drive_node} 0 {source}
 .include {netlist}
 xdut {dut_ports} {cell}
 

@@ -135,6 +135,37 @@ output slew spans fewer than ten steps is rerun once with the step at a twentiet
 slew. A measure that finds no crossing is rerun once with four times the stop time, and a
 second miss stops the run.
 
+Input edge
+----------
+
+Every deck that stands for a table point drives its input with the polyline of
+``decks/edge.toml``: sampling, held-out points and nodes, pin capacitance, the logical-effort
+playback and its second simulations, our side of ``nudge budget``, and the chain input of the
+chain benches. ``nudge edge`` makes the polyline from a chain of six inv_1 stages at tt, each
+driving the next stage and three more inv_1 gates (each of those loaded with 10 fF), behind a
+50 ps ramp. It takes the times at which stage 4's rising output and stage 5's falling output cross
+1, 2, 5, 10, 15, 20, 30 to 80, 85, 90, 95, 98 and 99 % of the swing, scales each edge to a unit
+20 to 80 % time, sets the two on each other at 50 % and averages them share by share. The
+polyline starts one interval of its first two levels before 1 % and ends one interval of its last
+two after 99 %. The two simulated edges differ: the rising one takes 0.93 of its 20 to 80 % time
+to go from 80 to 95 %, the falling one 0.44, and the polyline 0.69, where a linear ramp takes 0.25
+(``nudge edge`` run of this change). Signoff takes one waveform for both directions, so a
+falling input is the mirror of the same polyline.
+
+A deck scales the polyline in time so that its time between the kit's slew thresholds is the
+table's input slew times ``slew_derate_from_library``. Delay runs from the input's own 50 %
+crossing, which comes 0.94 slews after the edge starts (0.83 for a ramp), and the surrogate's
+delay offset is that lead. The stop time counts the whole polyline, 3.54 slews long where a ramp
+is 1.67. ``--edge linear`` keeps the straight ramp for comparison and writes the PULSE source
+that the decks always had. The model file records the edge, each cell's record names it, and
+every later command drives the edge that the model file was made with.
+
+The stop time of every transient is raised to a whole number of its largest step. With the
+polyline, ngspice 45 in HSPICE mode stopped a deck with ``Timestep too small`` at the stop time:
+on one inv_1 row at 1.5 ns and 0.5 fF, 4 of 48 stop times drawn between 8 and 20 ns failed and
+none of 248 whole multiples of the 0.4 ps step (probe runs of this change). A PULSE source
+passed at the first stop time that failed, and only that one was tried.
+
 Runs and rows
 -------------
 
@@ -268,9 +299,11 @@ passes.
 Pin capacitance
 ---------------
 
-An input's capacitance is the charge drawn from its source from the start to the end of the
-input ramp, over the swing, with the outputs loaded at the middle of their range and the input
-at the middle slew, averaged over the side states that sensitise the pin. The first build
+An input's capacitance is the charge drawn from its source from the start of the input edge to
+its 50 % crossing, over the voltage it has moved by then, with the outputs loaded at the middle
+of their range and the input at the middle slew, averaged over the side states that sensitise
+the pin. The window ended at the end of a linear ramp until the shaped edge came, and the
+history below explains both. The first build
 integrated until the end of the transient. Charge is conserved over a full swing, so that gave
 equal rise and fall values (inv_1 A 2.4231 fF and 2.4230 fF), and it counted the Miller charge
 that flows back while the output finishes its swing after the input has settled, which no
@@ -324,6 +357,64 @@ check holds to a factor of 1.35. The window that ends at 50 % matches the same-d
 best, but it leaves out the charge the driver still supplies during the second half of its
 output slew. These values are the Liberty's ``rise_capacitance`` and ``fall_capacitance``, and
 their mean is ``capacitance``.
+
+The shaped edge has no end in that sense: its last 5 % of the swing takes 1.4 of its 20 to 80 %
+time, and the Miller charge of the output flows back all through it. Charge over the whole
+polyline gave inv_1 A 2.42 and 2.39 fF, back at the whole-transient values, and the second method
+failed on three falling edges (inv_1 A +22.8 %, nand2_4 A +28.1 %, nor2_8 A +27.2 %, playback run
+of this change). It also put every chain 2 to 7 % slow, because each net's load grew with its
+pins. A probe at the middle slew with the shaped edge (run by a probe script outside the project)
+took the charge to several points of the input edge, each over the voltage moved by then:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin, edge
+     - To 50 % (fF)
+     - To 80 % (fF)
+     - To 90 % (fF)
+     - Whole edge (fF)
+     - Same-delay capacitor (fF)
+   * - inv_1 A, rise
+     - 2.228
+     - 2.243
+     - 2.317
+     - 2.422
+     - 2.220
+   * - inv_1 A, fall
+     - 1.950
+     - 2.049
+     - 2.097
+     - 2.389
+     - 1.946
+   * - nand2_4 A, rise
+     - 8.434
+     - 8.473
+     - 9.008
+     - 9.397
+     - 8.475
+   * - nand2_4 A, fall
+     - 7.362
+     - 7.943
+     - 8.341
+     - 9.396
+     - 7.333
+   * - nor2_8 A, rise
+     - 17.06
+     - 18.32
+     - 18.99
+     - 18.64
+     - 17.48
+   * - nor2_8 A, fall
+     - 14.75
+     - 16.05
+     - 16.75
+     - 18.84
+     - 14.82
+
+The window now ends at the input's delay threshold, where the delay of the stage that drives the
+pin is measured, so the charge is the one that this delay sees. It keeps rise above fall as the
+kit does.
 
 Each output's own capacitance is measured by a one-point AC analysis at 1 MHz, with the inputs
 held at each vector of the truth table and an AC source on the output at the level the cell
@@ -511,8 +602,8 @@ against 134.1 ps for A=1 B=0, found by the review of the calculator), and A to C
 
 ``nudge chains`` times each chain with the calculator first, which prints the LE error predicted
 from the surrogate, then builds one bench deck per chain from the extracted netlists and the SPEF
-capacitances (ties to VPWR or VGND), drives the input with a linear ramp at the reference slew
-of each edge, and measures every stage output's 50 % crossing and 20 to 80 % slew in the
+capacitances (ties to VPWR or VGND), drives the input with the model file's input edge at the
+reference slew of each direction, and measures every stage output's 50 % crossing and 20 to 80 % slew in the
 direction the calculator expects. A stage's bench delay is the difference of consecutive
 crossings. OpenSTA times the same files. The surrogate and OpenSTA path delays must lie within
 10 % of the bench and the LE path delay within 20 %, printed with the slew share and the LE error
@@ -534,5 +625,6 @@ Liberty's functions. The mapped netlist may hold our cells only. abc's default s
 cut to the same six cells crashes the same way), so the script asks abc for its classic ``map``.
 Yosys caches a converted Liberty on disk and handed back the old contents of a file rewritten
 within the same second, so the script turns that cache off. On the CI sample the design maps to
-54 cells (inv_1, nand2_4, nor2_8 and mux2i_1) in the ``nudge map`` stage of CI. A library that lacks what abc needs fails with a
+45 cells (inv_1 14, nand2_4 20, nor2_8 8 and mux2i_1 3) in a ``nudge map`` run on the shaped-edge
+Liberty of this change (54 with the straight-ramp tables). A library that lacks what abc needs fails with a
 message naming what is missing.

@@ -19,7 +19,10 @@ POINTS = 3
 
 NAME = re.compile(r"^(?P<cell>[^/]+)/(?P<corner>[^/]+)/(?P<kind>delay|slew)/(?P<pin>[^/-]+)-(?P<output>[^/]+)/"
                   r"(?P<edge>rise|fall)$")
-WHERE = re.compile(r" at slew (?P<slew>[0-9.eE+-]+) ps \(a straight ramp\), load (?P<load>[0-9.eE+-]+) fF; ")
+WHERE = re.compile(r" at slew (?P<slew>[0-9.eE+-]+) ps \((?P<wave>[^()]+)\), load (?P<load>[0-9.eE+-]+) fF; ")
+
+# how signoff names the input edge it drives, for each edge a model file can be made with
+STATED = {"shaped": "models.waveform", "linear": "a straight ramp"}
 
 
 class BudgetError(Exception):
@@ -42,9 +45,10 @@ def share(reference_ps: float) -> float:
     return max(SHARE * abs(reference_ps), FLOOR_PS)
 
 
-def read_points(report: dict, corner: str, cells: list[str], unate: dict) -> list[Point]:
+def read_points(report: dict, corner: str, cells: list[str], unate: dict, shape: str) -> list[Point]:
     """The first grid point of each of the first three cells with a unate arc in signoff's arcs check.
-    unate[(cell, pin, output)] tells whether an arc is unate."""
+    unate[(cell, pin, output)] tells whether an arc is unate; shape is the input edge of our model
+    file, which every item must say that signoff drove."""
     try:
         items = report["checks"]["arcs"]["items"]
     except (KeyError, TypeError):
@@ -61,6 +65,9 @@ def read_points(report: dict, corner: str, cells: list[str], unate: dict) -> lis
         if (where is None or not isinstance(values, list) or not values
                 or not all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in values)):
             raise BudgetError(f"unreadable arcs item {item.get('name')}: {item.get('text')!r}, ngspice_ps {values!r}")
+        if where["wave"] != STATED[shape]:
+            raise BudgetError(f"arcs item {item.get('name')} was driven by {where['wave']!r}, where our model file "
+                              f"was made with the {shape} edge that signoff calls {STATED[shape]!r}")
         key = (match["cell"], match["pin"], match["output"], match["edge"], where["slew"], where["load"])
         found.setdefault(key, {})[match["kind"]] = max(float(v) for v in values)
     points = []
@@ -85,12 +92,12 @@ def compare(point: Point, delay_ps: float, slew_ps: float) -> list[dict]:
     return rows
 
 
-def measure(runner, point: Point, corner_name: str, index: tuple | None = None) -> tuple[float, float]:
+def measure(runner, point: Point, corner_name: str, waveform, index: tuple | None = None) -> tuple[float, float]:
     """Slowest delay and output slew in ps over the arc's side states, through our own decks.
     index: the table axes in ns and pF that signoff's rounded point is snapped to."""
     from . import characterise, kit
     from .measure import Row, measure_rows
-    context = characterise.cell_context(point.cell, kit.corner(corner_name), runner)
+    context = characterise.cell_context(point.cell, kit.corner(corner_name), runner, waveform)
     arcs = [arc for arc in context.logic.arcs if (arc.pin, arc.output) == (point.pin, point.output)]
     if not arcs or len(arcs[0].senses) != 1:
         raise BudgetError(f"{point.cell} {point.pin}-{point.output} is no unate arc of the cell")

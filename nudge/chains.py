@@ -3,7 +3,8 @@
 Each chain in tests/cases/chains is a Verilog netlist with its SPEF. The calculator gives the
 path and its stages first, with the LE error predicted from the surrogate. A bench deck then
 instantiates the extracted netlists with the lumped net capacitors, drives the chain input with
-a ramp at the reference slew and measures every stage's 50 % crossing for both input edges.
+the table decks' input edge at the reference slew and measures every stage's 50 % crossing
+for both input edges.
 """
 
 from dataclasses import dataclass, field
@@ -13,7 +14,7 @@ from . import decks, kit
 from .calc import Calculator, NotTimed, TimedPath, compatible, paths, read_netlist, spef_loads
 from .effort import Entry, Model, state_label
 from .liberty import read_library
-from .measure import EDGES, MIN_STEP_NS, START_NS, STOP_FACTOR, Thresholds, _pulse
+from .measure import EDGES, MIN_STEP_NS, START_NS, STOP_FACTOR, Thresholds
 from .netlist import POWER, extracted_netlist, node, repository, subckt_ports
 from .runner import Job, Runner
 
@@ -139,7 +140,7 @@ def bench_job(chain: Chain, calculator: Calculator, corner: kit.Corner) -> tuple
     """One deck, a row per input edge; each row measures the input and every stage output."""
     design = calculator.design
     conventions = kit.read_conventions(corner)
-    th = Thresholds(conventions, corner.vdd)
+    th = Thresholds(conventions, corner.vdd, calculator.model.edge)
     cells = sorted({instance.cell for instance in design.instances})
     includes = "\n".join(f'.include "{extracted_netlist(cell)}"' for cell in cells)
     orders = {cell: subckt_ports(extracted_netlist(cell), cell) for cell in cells}
@@ -173,12 +174,12 @@ def bench_job(chain: Chain, calculator: Calculator, corner: kit.Corner) -> tuple
         step = max(fastest / 20, MIN_STEP_NS)
         runs.append(decks.fill(
             "chain_run.sp", index=index, input_edge=path.input_edge, slew_ns=decks.number(slew),
-            **_pulse(th, path.input_edge, ramp), max_step=f"{decks.number(step)}n", stop=f"{decks.number(stop)}n",
+            **th.source(path.input_edge, slew), **decks.transient(step, stop),
             measures="\n".join(measures), values="".join(f" $&{name}" for name in names)))
         layout.append((path, names, stop / step))
     deck = decks.fill(
         "chain.sp", design=design.name, corner=corner.name, models=kit.model_section(corner),
-        temp=decks.number(corner.temperature), vdd=decks.number(th.vdd), input_node=design.inputs[0],
+        temp=decks.number(corner.temperature), vdd=decks.number(th.vdd), input_node=design.inputs[0], source=th.declaration,
         net_caps=net_caps, includes=includes, instances=instances, runs="\n".join(runs))
     estimate = 1.0 + sum(SECONDS_PER_STEP * steps for _, _, steps in layout)
     return Job(f"{design.name}/{corner.name} chain bench", deck, estimate, None), layout
@@ -282,7 +283,7 @@ def confirm_slew_part(runner: Runner, stage, reference_slew: float, corner: kit.
     from .characterise import arc_bound, cell_context
     from .measure import Row, measure_rows
 
-    context = cell_context(stage.cell, corner, runner)
+    context = cell_context(stage.cell, corner, runner, model.edge)
     arc = next(a for a in context.logic.arcs if a.pin == stage.pin and a.output == stage.output)
     number = next(n for n, state in enumerate(arc.states) if state.label() == stage.state)
     stored = next(a for a in model.arcs if (a.cell, a.pin, a.output) == (stage.cell, stage.pin, stage.output))
@@ -309,7 +310,7 @@ def _pct(value) -> str:
 
 
 def render(command: str, timed: list[Chain], untimed: list[Chain], found: dict, confirmed: dict | None,
-           failed: list[str]) -> str:
+           failed: list[str], shape: str) -> str:
     """found maps (chain name, input edge) to Figures."""
     names = [chain.name for chain in timed + untimed]
     lines = [
@@ -321,8 +322,10 @@ def render(command: str, timed: list[Chain], untimed: list[Chain], found: dict, 
         "",
         "Each chain is a Verilog netlist and a SPEF file in tests/cases/chains, timed by the calculator "
         "(surrogate and logical effort), by OpenSTA on our Liberty (report_checks) and by a bench of the "
-        "extracted netlists with the same lumped net capacitances in ngspice, driven at the reference slew of "
-        "its input edge. Errors are against the bench. The bounds are 10 % for the surrogate and OpenSTA and "
+        "extracted netlists with the same lumped net capacitances in ngspice. The model file was made with the "
+        f"{shape} input edge, and the bench drives the chain input with the same edge at the reference slew of "
+        "its direction, so that it stands for the input transition that OpenSTA is given. Errors are against "
+        "the bench. The bounds are 10 % for the surrogate and OpenSTA and "
         "20 % for logical effort over the whole path.",
         "",
         "The LE error splits, at each stage's own load, into a slew part (the surrogate at the stage's input "

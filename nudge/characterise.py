@@ -13,7 +13,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, liberty, logic, modelfile
+from . import edge, kit, liberty, logic, modelfile
+from .edge import Waveform
 from .measure import EDGES, CellContext, Row, Thresholds, measure_rows, output_edge, pin_capacitance
 from .netlist import extracted_netlist, subckt_ports
 from .outcap import output_capacitance
@@ -132,14 +133,15 @@ def group_value(values: dict, arc: logic.Arc, sense: str, out_edge: str, quantit
 
 # context
 
-def cell_context(cell: str, corner: kit.Corner, runner: Runner, netlist: Path | None = None) -> CellContext:
+def cell_context(cell: str, corner: kit.Corner, runner: Runner, waveform: Waveform,
+                 netlist: Path | None = None) -> CellContext:
     conventions = kit.read_conventions(corner)
     if conventions.time_unit.lower() != "1ns" or tuple(conventions.capacitive_load_unit) != (1.0, "pf"):
         raise CharacteriseError(f"{cell}: kit units {conventions.time_unit} and "
                                 f"{conventions.capacitive_load_unit} are not ns and pF")
     netlist = Path(netlist or extracted_netlist(cell)).resolve()
     models = kit.model_section(corner)
-    placeholder = CellContext(cell, corner, Thresholds(conventions, corner.vdd), netlist,
+    placeholder = CellContext(cell, corner, Thresholds(conventions, corner.vdd, waveform), netlist,
                               subckt_ports(netlist, cell), models, None)
     placeholder.logic = logic.recognise(cell, netlist, corner, models, runner)
     return placeholder
@@ -430,11 +432,12 @@ def results_from_model(path: Path, cells: list[str], corner_name: str,
     data = modelfile.load(path, corner_name)
     by_cell = {cell["cell"]: cell for cell in data["cells"]}
     corner = kit.corner(corner_name)
+    waveform = edge.from_record(data["edge"], str(path))
     work = []
     for cell in cells:
         if cell not in by_cell:
             raise CharacteriseError(f"{cell} is not in the model file {path}; run nudge characterise {cell}")
-        context = cell_context(cell, corner, runner)
+        context = cell_context(cell, corner, runner, waveform)
         arcs = {(arc.pin, arc.output): arc for arc in context.logic.arcs}
         stored = by_cell[cell]["arcs"]
         if sorted((a["pin"], a["output"]) for a in stored) != sorted(arcs):
@@ -464,10 +467,10 @@ def output_capacitances(runner: Runner, context: CellContext) -> dict:
 # whole cells
 
 def characterise(cells: list[str], corner_name: str, runner: Runner, cap: int, held_out: int = HELD_OUT,
-                 log=progress) -> list[CellResult]:
+                 log=progress, *, waveform: Waveform) -> list[CellResult]:
     corner = kit.corner(corner_name)
     log(f"finding the arcs and side states of {len(cells)} cells at {corner.name} from a DC sweep of each")
-    contexts = _pool_map(runner, lambda cell: cell_context(cell, corner, runner), cells)
+    contexts = _pool_map(runner, lambda cell: cell_context(cell, corner, runner, waveform), cells)
     results = []
     work = []
     for context in contexts:
@@ -503,7 +506,7 @@ def characterise(cells: list[str], corner_name: str, runner: Runner, cap: int, h
 
 # model files
 
-def surrogate_json(results: list[CellResult], corner: str, records: dict) -> str:
+def surrogate_json(results: list[CellResult], corner: str, records: dict, waveform: Waveform) -> str:
     """The model file of the results, each cell with the record of what it was made from."""
     cells = []
     for cell_result in results:
@@ -539,7 +542,8 @@ def surrogate_json(results: list[CellResult], corner: str, records: dict) -> str
                       "capacitance": {pin: {"rise": rise, "fall": fall}
                                       for pin, (rise, fall) in cell_result.capacitance.items()},
                       "output_capacitance": cell_result.output_capacitance})
-    return json.dumps({"corner": corner, "units": {"time": "ns", "capacitance": "pF"}, "cells": cells},
+    return json.dumps({"corner": corner, "units": {"time": "ns", "capacitance": "pF"}, "edge": waveform.record(),
+                       "cells": cells},
                       indent=1, sort_keys=True) + "\n"
 
 

@@ -2,6 +2,7 @@
 
 import math
 import re
+from decimal import Decimal
 from functools import lru_cache
 from pathlib import Path
 
@@ -34,6 +35,16 @@ def fill(name: str, **fields) -> str:
 
 def number(value: float) -> str:
     return f"{value:.6g}"
+
+
+def transient(step: float, stop: float) -> dict:
+    """The max_step and stop fields of a tran line, in ns, with the stop raised to a whole number
+    of steps. ngspice 45 in HSPICE mode stopped PWL-driven decks with 'Timestep too small' at
+    the stop time for 4 of 48 stop times drawn between 8 and 20 ns, and for none of 248 whole
+    multiples of the step (one inv_1 row at 1.5 ns slew, 0.5 fF)."""
+    step_text = number(step)
+    count = math.ceil(Decimal(number(stop)) / Decimal(step_text))
+    return {"max_step": f"{step_text}n", "stop": f"{Decimal(step_text) * count}n"}
 
 
 def echoed(deck: str, name: str) -> list[tuple[str, ...]]:

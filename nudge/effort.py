@@ -16,6 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from . import modelfile
+from .edge import Waveform, from_record as edge_from_record
 from .measure import EDGES, output_edge
 from .surrogate import Surface
 
@@ -107,6 +108,7 @@ class Model:
     arcs: list[ArcSurfaces]
     capacitance: dict
     output_capacitance: dict
+    edge: Waveform
 
 
 def read_model(path: Path, corner: str) -> Model:
@@ -131,7 +133,7 @@ def read_model(path: Path, corner: str) -> Model:
                 state[(surface["input_edge"], surface["quantity"])] = fitted
             bounds = tuple(float(value) for value in arc["bounds"])
             arcs.append(ArcSurfaces(name, arc["pin"], arc["output"], arc["written"], bounds, surfaces, states))
-    return Model(path, arcs, capacitance, outputs)
+    return Model(path, arcs, capacitance, outputs, edge_from_record(data["edge"], str(path)))
 
 
 # slowest state

@@ -1,6 +1,6 @@
 """Pin capacitance by a second method: the plain capacitor that gives an inv_1 driver the same delay.
 
-An ideal ramp drives inv_1, and inv_1 drives the cell's pin with the side inputs in the first
+The table decks' input edge drives inv_1, and inv_1 drives the cell's pin with the side inputs in the first
 side state of the pin's first arc and the outputs loaded. The driver's 50 % delay into the real
 pin is the target, and a bisection in log space over a fixed bracket finds the capacitor that
 gives the same delay in place of the pin. The bracket and the step count are fixed, so the
@@ -11,7 +11,7 @@ import math
 
 from . import decks
 from .logic import State
-from .measure import EDGES, START_NS, STOP_FACTOR, CellContext, _pulse, _side_alters, _side_sources, output_edge
+from .measure import EDGES, START_NS, STOP_FACTOR, CellContext, _side_alters, _side_sources, output_edge
 from .netlist import instance_ports, node
 from .runner import Job, Runner, SimulationError
 
@@ -50,13 +50,12 @@ def _deck(driver: CellContext, context: CellContext, pin: str, slew: float, pin_
     """One deck of rows given as (receiver label, alters), and its row count."""
     th = driver.thresholds
     input_edge = _driver_input_edge(driver, pin_edge)
-    ramp = th.ramp(slew, input_edge)
     stop, step = _plan(driver, slew, pin_edge)
     runs = []
     for index, (label, alters) in enumerate(rows):
         runs.append(decks.fill(
-            "equivalent_run.sp", index=index, receiver=label, pin_edge=pin_edge, **_pulse(th, input_edge, ramp),
-            alters=alters, max_step=f"{decks.number(step)}n", stop=f"{decks.number(stop)}n",
+            "equivalent_run.sp", index=index, receiver=label, pin_edge=pin_edge, **th.source(input_edge, slew),
+            alters=alters, **decks.transient(step, stop),
             drive_node=DRIVE_NODE, input_level=decks.number(th.input_level(input_edge)),
             input_edge=input_edge, pin_node=node(pin), output_level=decks.number(th.output_level(pin_edge))))
 
@@ -65,7 +64,7 @@ def _deck(driver: CellContext, context: CellContext, pin: str, slew: float, pin_
     deck = decks.fill(
         "equivalent.sp", driver=driver.cell, cell=context.cell, pin=pin, corner=context.corner.name,
         pin_edge=pin_edge, purpose=purpose, models=context.models, temp=decks.number(context.corner.temperature),
-        vdd=decks.number(th.vdd), drive_node=DRIVE_NODE, driver_netlist=f'"{driver.netlist}"',
+        vdd=decks.number(th.vdd), drive_node=DRIVE_NODE, source=th.declaration, driver_netlist=f'"{driver.netlist}"',
         driver_ports=instance_ports(tuple(wired.get(port, port) for port in driver.order)),
         receiver=receiver, runs="\n".join(runs))
     name = f"{context.label()} pin {pin} {pin_edge} equivalent, {purpose}"

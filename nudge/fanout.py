@@ -2,7 +2,7 @@
 
 from . import decks
 from .effort import line
-from .measure import EDGES, START_NS, STOP_FACTOR, CellContext, _pulse, output_edge
+from .measure import EDGES, START_NS, STOP_FACTOR, CellContext, output_edge
 from .netlist import instance_ports
 from .runner import Job, Runner, SimulationError
 
@@ -40,11 +40,10 @@ def fanout_deck(inverter: CellContext, fanout: int, slews: dict[str, float], loa
     stop, step = plan
     runs = []
     for index, input_edge in enumerate(EDGES):
-        ramp = th.ramp(slews[input_edge], input_edge)
         out_edge = output_edge(sense, input_edge)
         runs.append(decks.fill(
             "fanout_run.sp", index=index, input_edge=input_edge, slew_ns=decks.number(slews[input_edge]),
-            **_pulse(th, input_edge, ramp), max_step=f"{decks.number(step)}n", stop=f"{decks.number(stop)}n",
+            **th.source(input_edge, slews[input_edge]), **decks.transient(step, stop),
             drive_node=DRIVE_NODE, input_level=decks.number(th.input_level(input_edge)),
             output_node=OUTPUT_NODE, output_level=decks.number(th.output_level(out_edge)), output_edge=out_edge))
 
@@ -54,7 +53,7 @@ def fanout_deck(inverter: CellContext, fanout: int, slews: dict[str, float], loa
         gates.append(f"cgate{number} y{number} 0 {decks.number(load)}p")
     deck = decks.fill(
         "fanout.sp", cell=inverter.cell, fanout=fanout, corner=inverter.corner.name, models=inverter.models,
-        temp=decks.number(inverter.corner.temperature), vdd=decks.number(th.vdd), drive_node=DRIVE_NODE,
+        temp=decks.number(inverter.corner.temperature), vdd=decks.number(th.vdd), drive_node=DRIVE_NODE, source=th.declaration,
         netlist=f'"{inverter.netlist}"', dut_ports=_wired(inverter, DRIVE_NODE, OUTPUT_NODE),
         load_pf=decks.number(load), gates="\n".join(gates), runs="\n".join(runs))
     name = f"{inverter.label()} fanout {fanout}"

@@ -5,6 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import decks
+from .edge import Waveform
 from .kit import Conventions, Corner
 from .logic import POSITIVE, Arc, CellLogic, State
 from .netlist import instance_ports, node
@@ -33,9 +34,10 @@ def output_edge(sense: str, input_edge: str) -> str:
 
 @dataclass(frozen=True)
 class Thresholds:
-    """Levels and ramp shapes from the kit's Liberty header, in ns and V."""
+    """Levels from the kit's Liberty header and the input edge, in ns and V."""
     conventions: Conventions
     vdd: float
+    waveform: Waveform
 
     def _pct(self, name: str, edge: str) -> float:
         return getattr(self.conventions, f"{name}_{edge}") / 100.0
@@ -43,15 +45,50 @@ class Thresholds:
     def slew_window(self, edge: str) -> float:
         return self._pct("slew_upper_threshold_pct", edge) - self._pct("slew_lower_threshold_pct", edge)
 
+    def _share(self, level: float, edge: str) -> float:
+        # a falling edge is the mirror of the rising polyline
+        return level if edge == "rise" else 1.0 - level
+
+    def scale(self, slew: float, edge: str) -> float:
+        """ns per unit of the polyline's time, for an input edge whose table slew is `slew`."""
+        shares = sorted(self._share(self._pct(name, edge), edge)
+                        for name in ("slew_lower_threshold_pct", "slew_upper_threshold_pct"))
+        window = self.waveform.time_at(shares[1]) - self.waveform.time_at(shares[0])
+        return slew * self.conventions.slew_derate_from_library / window
+
     def ramp(self, slew: float, edge: str) -> float:
-        """Full 0-100 % time of a linear input ramp whose table slew is `slew`."""
-        return slew * self.conventions.slew_derate_from_library / self.slew_window(edge)
+        """Full time of the input edge whose table slew is `slew`, from its start to the far rail."""
+        return self.waveform.length * self.scale(slew, edge)
 
     def offset(self, input_edge: str) -> float:
-        """Lead of the input's delay threshold from the ramp start, per ns of table slew."""
-        level = self._pct("input_threshold_pct", input_edge)
-        share = level if input_edge == "rise" else 1.0 - level
-        return self.ramp(1.0, input_edge) * share
+        """Lead of the input's delay threshold from the edge's start, per ns of table slew."""
+        share = self._share(self._pct("input_threshold_pct", input_edge), input_edge)
+        return self.waveform.time_at(share) * self.scale(1.0, input_edge)
+
+    def moved(self, input_edge: str) -> float:
+        """Share of the swing that the input has moved at its delay threshold."""
+        return self._share(self._pct("input_threshold_pct", input_edge), input_edge)
+
+    def source(self, edge: str, slew: float) -> dict:
+        """Template fields of a run's input source: the kind of source it alters and the values.
+        A linear edge stays the PULSE source that the decks always had."""
+        low, high = (0.0, self.vdd) if edge == "rise" else (self.vdd, 0.0)
+        if self.waveform.linear:
+            ramp = f"{decks.number(self.ramp(slew, edge))}n"
+            values = f"{decks.number(low)} {decks.number(high)} {START_NS}n {ramp} {ramp} 1 2"
+            return {"source_kind": "pulse", "source_values": values}
+        scale = self.scale(slew, edge)
+        words = ["0", decks.number(low)]
+        for time, share in self.waveform.points:
+            words += [f"{decks.number(START_NS + time * scale)}n", decks.number(low + (high - low) * share)]
+        return {"source_kind": "pwl", "source_values": " ".join(words)}
+
+    @property
+    def declaration(self) -> str:
+        """The input source as a deck declares it, before a run alters it."""
+        if self.waveform.linear:
+            return f"pulse(0 {decks.number(self.vdd)} 0 1p 1p 1 2)"
+        return "pwl(0 0 1 0)"
 
     def input_level(self, edge: str) -> float:
         return self.vdd * self._pct("input_threshold_pct", edge)
@@ -82,12 +119,6 @@ class CellContext:
         return f"{self.cell}/{self.corner.name}"
 
 
-def _pulse(thresholds: Thresholds, edge: str, ramp: float) -> dict:
-    low, high = (0.0, thresholds.vdd) if edge == "rise" else (thresholds.vdd, 0.0)
-    return {"v_start": decks.number(low), "v_end": decks.number(high),
-            "start": f"{START_NS}n", "ramp": f"{decks.number(ramp)}n"}
-
-
 def _side_sources(context: CellContext, driven: str) -> str:
     return "\n".join(f"v{node(pin)} {node(pin)} 0 0" for pin in context.logic.ports.inputs if pin != driven)
 
@@ -108,7 +139,7 @@ def seed_settings(load: float, ramp: float) -> tuple[float, float]:
 
 def transient(ramp: float, delay: float, slew: float) -> tuple[float, float]:
     """Stop time and largest step in ns from the predicted output edge. The step follows the
-    output edge only, because the linear input ramp is exact between its breakpoints."""
+    output edge only, because the input edge is exact between its breakpoints."""
     stop = START_NS + ramp + STOP_FACTOR * (max(delay, 0.0) + max(slew, 0.001)) + 0.05
     return stop, max(max(slew, 0.001) / STEP_SHARE, MIN_STEP_NS)
 
@@ -136,13 +167,12 @@ def arc_deck(context: CellContext, arc: Arc, rows: list[Row], label: str, plans:
     for index, (row, (stop, step)) in enumerate(zip(rows, plans)):
         state = arc.states[row.state]
         out_edge = output_edge(state.sense, row.input_edge)
-        ramp = th.ramp(row.slew, row.input_edge)
         slew_from, slew_to = th.slew_levels(out_edge)
         runs.append(decks.fill(
             "arc_run.sp", index=index, slew_ns=decks.number(row.slew), load_pf=decks.number(row.load),
-            state=state.label(), input_edge=row.input_edge, **_pulse(th, row.input_edge, ramp),
+            state=state.label(), input_edge=row.input_edge, **th.source(row.input_edge, row.slew),
             load_farad=f"{decks.number(row.load)}p", side_alters=_side_alters(context, state),
-            max_step=f"{decks.number(step)}n", stop=f"{decks.number(stop)}n",
+            **decks.transient(step, stop),
             pin_node=node(arc.pin), output_node=node(arc.output),
             input_level=decks.number(th.input_level(row.input_edge)),
             output_level=decks.number(th.output_level(out_edge)), output_edge=out_edge,
@@ -151,7 +181,8 @@ def arc_deck(context: CellContext, arc: Arc, rows: list[Row], label: str, plans:
     deck = decks.fill(
         "arc.sp", cell=context.cell, pin=arc.pin, output=arc.output, corner=context.corner.name,
         round=label, models=context.models, temp=decks.number(context.corner.temperature),
-        vdd=decks.number(th.vdd), pin_node=node(arc.pin), side_sources=_side_sources(context, arc.pin),
+        vdd=decks.number(th.vdd), pin_node=node(arc.pin), source=th.declaration,
+        side_sources=_side_sources(context, arc.pin),
         output_node=node(arc.output), netlist=f'"{context.netlist}"', ports=instance_ports(context.order),
         cell_name=context.cell, runs="\n".join(runs))
     return Job(f"{context.label()} {arc.pin}->{arc.output} {label}", deck, estimate, context.netlist)
@@ -182,7 +213,7 @@ def measure_rows(runner: Runner, context: CellContext, arc: Arc, rows: list[Row]
             if value is None:
                 problem = "no crossing"
             elif value[0] * 1e9 + th.offset(row.input_edge) * row.slew <= 0:
-                problem = f"delay of {value[0] * 1e9:.4g} ns, a crossing at or before the input ramp start"
+                problem = f"delay of {value[0] * 1e9:.4g} ns, a crossing at or before the input edge starts"
             else:
                 problem = None
             if problem is not None:
@@ -213,32 +244,33 @@ def pincap_deck(context: CellContext, pin: str, states: list[State], slew: float
     rows = []
     for number, state in enumerate(states):
         for edge in EDGES:
-            ramp = th.ramp(slew, edge)
-            stop, step = seed_settings(max(loads.values()), ramp)
+            stop, step = seed_settings(max(loads.values()), th.ramp(slew, edge))
+            crossing = START_NS + th.offset(edge) * slew
             runs.append(decks.fill(
                 "pincap_run.sp", index=len(rows), state=state.label(), input_edge=edge,
-                **_pulse(th, edge, ramp), ramp_end=f"{decks.number(START_NS + ramp)}n",
+                **th.source(edge, slew), start=f"{START_NS}n", crossing=f"{decks.number(crossing)}n",
                 side_alters=_side_alters(context, state),
-                max_step=f"{decks.number(step)}n", stop=f"{decks.number(stop)}n"))
+                **decks.transient(step, stop)))
             rows.append((number, edge))
     load_lines = "\n".join(f"cl{node(out)} {node(out)} 0 {decks.number(load)}p" for out, load in loads.items())
     deck = decks.fill(
         "pincap.sp", cell=context.cell, pin=pin, corner=context.corner.name, models=context.models,
         temp=decks.number(context.corner.temperature), vdd=decks.number(th.vdd), pin_node=node(pin),
-        side_sources=_side_sources(context, pin), loads=load_lines, netlist=f'"{context.netlist}"',
-        ports=instance_ports(context.order), runs="\n".join(runs))
+        source=th.declaration, side_sources=_side_sources(context, pin), loads=load_lines,
+        netlist=f'"{context.netlist}"', ports=instance_ports(context.order), runs="\n".join(runs))
     return Job(f"{context.label()} pin {pin} capacitance", deck, 1.0 + len(rows), context.netlist), rows
 
 
 def pin_capacitance(runner: Runner, context: CellContext, pin: str, slew: float,
                     loads: dict[str, float]) -> tuple[float, float]:
-    """Rise and fall capacitance in pF: charge drawn from the input source while it ramps, over
-    the swing, averaged over the side states that sensitise the pin to any output.
+    """Rise and fall capacitance in pF: charge drawn from the input source from the start of the
+    input edge to its delay threshold, over the voltage it has moved by then, averaged over the
+    side states that sensitise the pin to any output.
 
-    The charge is taken over the ramp only. After the ramp the source still carries the Miller
-    charge of an output that is finishing its swing, which the driver's delay does not see:
-    counted in, it made inv_1, nand2_4 and fa_1 A 9 to 28 % heavier than the capacitor that
-    gives an inv_1 driver the same delay.
+    The window ends where a driver's delay is measured. Later the source still carries the
+    Miller charge of an output that is finishing its swing, which the driver's delay does not
+    see: charge over the whole shaped edge made inv_1, nand2_4 and nor2_8 A fall 23 to 28 %
+    heavier than the capacitor that gives an inv_1 driver the same delay.
     """
     states: list[State] = []
     seen = set()
@@ -254,5 +286,5 @@ def pin_capacitance(runner: Runner, context: CellContext, pin: str, slew: float,
     values = decks.parse_rows(runner.run(job), len(rows), 1, job.name)
     total = {"rise": [], "fall": []}
     for (number, edge), (charge,) in zip(rows, values):
-        total[edge].append(abs(charge) / context.thresholds.vdd * 1e12)
+        total[edge].append(abs(charge) / (context.thresholds.vdd * context.thresholds.moved(edge)) * 1e12)
     return sum(total["rise"]) / len(total["rise"]), sum(total["fall"]) / len(total["fall"])

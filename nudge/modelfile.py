@@ -12,6 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import edge
 from .kit import CORNERS
 from .measure import EDGES, output_edge
 from .surrogate import DEGREE, Surface
@@ -194,16 +195,21 @@ def check(data, where) -> None:
     units, place = _member(data, "units", top)
     if units != UNITS:
         place.fail(f"is {_show(units)}, not {_show(UNITS)}")
+    record, place = _member(data, "edge", top)
+    try:
+        shape = edge.from_record(record, str(where)).name
+    except edge.EdgeError as error:
+        raise ModelFileError(str(error)) from None
     cells, place = _member(data, "cells", top)
     first: dict = {}
     for index, cell in enumerate(_list(cells, place)):
-        name = _cell(cell, place, index)
+        name = _cell(cell, place, index, shape)
         if name in first:
             place.item(index, name).key("cell").fail(f"is {_show(name)}, like cells[{first[name]}]")
         first[name] = index
 
 
-def _cell(cell, cells: _Place, index: int) -> str:
+def _cell(cell, cells: _Place, index: int, shape: str) -> str:
     at = cells.item(index)
     cell = _object(cell, at)
     name = _text(*_member(cell, "cell", at))
@@ -232,6 +238,9 @@ def _cell(cell, cells: _Place, index: int) -> str:
     _text(*_member(provenance, "ngspice", place))
     _count(*_member(provenance, "cap", place), minimum=9)
     _count(*_member(provenance, "held_out", place), minimum=1)
+    made, made_place = _member(provenance, "edge", place)
+    if made != shape:
+        made_place.fail(f"is {_show(made)}, where the file's edge is {_show(shape)}")
 
     arcs, place = _member(cell, "arcs", at)
     first: dict = {}

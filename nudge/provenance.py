@@ -7,11 +7,12 @@ from . import kit
 from .cache import deck_key
 from .netlist import extracted_netlist, repository
 
-CODE = ("nudge/*.py", "decks/*.sp", "requirements.lock")
+CODE = ("nudge/*.py", "decks/*.sp", "decks/*.toml", "requirements.lock")
 
 # the parts of a record, as a message names them when they differ
 PARTS = {"code": "code, deck templates or locked packages", "kit": "kit models, Liberty or LEF",
-         "netlist": "extracted netlist", "ngspice": "ngspice version", "cap": "--cap", "held_out": "--held-out"}
+         "netlist": "extracted netlist", "ngspice": "ngspice version", "cap": "--cap", "held_out": "--held-out",
+         "edge": "input edge (--edge)"}
 
 
 def _sha256(path: Path) -> str:
@@ -39,9 +40,9 @@ def kit_digest(corner: str) -> str:
 class Inputs:
     """The record of every cell of one run, with the shared parts hashed once."""
 
-    def __init__(self, corner: str, cap: int, held_out: int, version: str):
+    def __init__(self, corner: str, cap: int, held_out: int, version: str, edge: str):
         self.shared = {"code": code_digest(), "kit": kit_digest(corner), "ngspice": version,
-                       "cap": cap, "held_out": held_out}
+                       "cap": cap, "held_out": held_out, "edge": edge}
 
     def record(self, cell: str) -> dict:
         return {**self.shared, "netlist": _sha256(extracted_netlist(cell))}

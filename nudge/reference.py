@@ -81,8 +81,9 @@ class Signoff:
     median_pct: float
     reference_text: str
     reference_count: int
-    ramp_items: int
+    timed_items: int
     ramp_stated: int
+    waveform_stated: int
     inputs: dict
 
 
@@ -345,7 +346,8 @@ def read_signoff(path: Path, corner: str) -> Signoff:
     # ramp statements
     timed = [entry for entry in checks.get("arcs", {}).get("items", [])
              if {"delay", "slew"} & set(str(entry.get("name", "")).split("/"))]
-    stated = [entry for entry in timed if "a straight ramp" in str(entry.get("text", ""))]
+    stated = [entry for entry in timed if "(a straight ramp)" in str(entry.get("text", ""))]
+    shaped = [entry for entry in timed if "(models.waveform)" in str(entry.get("text", ""))]
 
     statuses: dict[str, list[str]] = defaultdict(list)
     for name, check in checks.items():
@@ -358,8 +360,9 @@ def read_signoff(path: Path, corner: str) -> Signoff:
         median_pct=float(figure),
         reference_text=text,
         reference_count=int(count.group(1)),
-        ramp_items=len(timed),
+        timed_items=len(timed),
         ramp_stated=len(stated),
+        waveform_stated=len(shaped),
         inputs=dict(report.get("inputs", {})),
     )
 
@@ -572,26 +575,46 @@ def device_checks(cells: list[str], netlists: Path, kit_netlist: Path) -> list[C
     return checks
 
 
-def waveform_check(decks: Path, signoff: Signoff) -> Check:
-    deck = _existing(decks / "arc.sp", "arc deck").read_text(encoding="utf-8")
-    run = _existing(decks / "arc_run.sp", "arc run deck").read_text(encoding="utf-8")
-    source = [line for line in deck.splitlines() if line.split() and line.split()[0].lower() == "vin"]
-    pulse = bool(source) and all("pulse(" in line.lower().replace(" (", "(") for line in source)
-    alters = [line for line in run.splitlines() if "@vin[" in line.lower()]
-    kept = all("@vin[pulse]" in line.lower() for line in alters)
-    stated = signoff.ramp_items > 0 and signoff.ramp_stated == signoff.ramp_items
+def waveform_check(model: Path, configuration: Path, signoff: Signoff) -> Check:
+    from . import edge, modelfile
+    try:
+        ours = edge.from_record(modelfile.load(model)["edge"], shown(model))
+    except modelfile.ModelFileError as error:
+        raise ReportError(str(error)) from None
+    try:
+        given = tomllib.loads(_existing(configuration, "signoff configuration").read_text(encoding="utf-8"))
+    except (UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise ReportError(f"{shown(configuration)}: not readable TOML ({error})") from None
+    configured = given.get("models", {}).get("waveform") if isinstance(given.get("models"), dict) else None
+    if ours.linear:
+        expected, stated = None, signoff.ramp_stated
+        said = "a straight ramp"
+    else:
+        expected, stated = [list(point) for point in ours.points], signoff.waveform_stated
+        said = "models.waveform"
+    given_points = None
+    if configured is not None:
+        try:
+            given_points = [list(point) for point in edge.Waveform("configured", configured).points]
+        except edge.EdgeError as error:
+            raise ReportError(f"{shown(configuration)}: [models] waveform: {error}") from None
+    place = shown(configuration)
+    same = given_points == expected
+    all_said = signoff.timed_items > 0 and stated == signoff.timed_items
     parts = [
-        "the arc deck drives the input with a PULSE source" if pulse
-        else "the arc deck does not drive the input with a PULSE source",
-        "the run deck alters only its PULSE parameters" if kept
-        else "the run deck alters the input source other than through its PULSE parameters",
-        f"signoff's arcs items say \"a straight ramp\" in {signoff.ramp_stated} of {signoff.ramp_items} "
-        f"delay and slew items",
+        f"our model file was made with the {ours.name} edge ({len(ours.points)} points)",
+        (f"{place} gives signoff the same points as [models] waveform" if same and expected
+         else f"{place} gives signoff no [models] waveform, so it drives a straight ramp" if same
+         else f"{place} gives signoff other points than our edge" if expected and given_points
+         else f"{place} gives signoff no [models] waveform" if expected
+         else f"{place} gives signoff a [models] waveform where our edge is a straight ramp"),
+        f"signoff's arcs items say \"{said}\" in {stated} of {signoff.timed_items} delay and slew items",
     ]
     return Check("(d) driver waveform",
-                 "input ramp of our arc decks against the ramp signoff's arcs check drives",
-                 ("equal, a linear ramp: " if pulse and kept and stated else "differ: ") + "; ".join(parts),
-                 pulse and kept and stated)
+                 "input edge of our table decks against the edge signoff's arcs check drives",
+                 (f"equal, {'a linear ramp' if ours.linear else 'the shaped edge'}: " if same and all_said
+                  else "differ: ") + "; ".join(parts),
+                 same and all_said)
 
 
 def _sha256(path: Path) -> str:
@@ -766,7 +789,8 @@ def add_options(parser, corner=str, output=Path) -> None:
     parser.add_argument("--kit-liberty", type=Path)
     parser.add_argument("--kit-netlist", type=Path)
     parser.add_argument("--netlists", type=Path, help="folder of extracted netlists")
-    parser.add_argument("--decks", type=Path, help="folder of deck templates")
+    parser.add_argument("--model", type=Path, help="our model file (default: beside the Liberty)")
+    parser.add_argument("--configuration", type=Path, help="signoff configuration (default: signoff/effort.toml)")
     parser.add_argument("--out", dest="output", type=output,
                         help="report file (default: BUILD/reports/reference_CORNER.md)")
 
@@ -786,10 +810,11 @@ def _run(args) -> int:
     report_path = args.signoff_report or signoff_folder / "report.json"
     limits = args.limits or repository() / "signoff" / "effort.limits.toml"
     netlists = args.netlists or repository() / "tests" / "cases" / "extracted"
-    decks = args.decks or repository() / "decks"
+    model = args.model or liberty.with_name(f"effort_{corner.name}.surrogate.json")
+    configuration = args.configuration or repository() / "signoff" / "effort.toml"
     output = args.output or args.build / "reports" / f"reference_{corner.name}.md"
     from .cli import separate
-    separate(args.output, csv_path, liberty, report_path, limits)
+    separate(args.output, csv_path, liberty, report_path, limits, model, configuration)
 
     # inputs and agreement
     if args.signoff_report is None and not report_path.is_file():
@@ -810,7 +835,7 @@ def _run(args) -> int:
     cells = sorted({entry.cell for entry in entries})
     checks = header_checks(library, liberty, kit_liberty, corner)
     checks += device_checks(cells, netlists, kit_netlist)
-    checks.append(waveform_check(decks, signoff))
+    checks.append(waveform_check(model, configuration, signoff))
     checks.append(input_check(liberty, [netlists / f"{cell}.spice" for cell in cells], signoff))
 
     inputs = {"csv": shown(csv_path), "liberty": shown(liberty), "report": shown(report_path)}

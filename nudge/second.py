@@ -99,7 +99,7 @@ def slew_term_rows(runner, inverter, entries: list[Entry]) -> list[dict]:
 
 def checks(runner, model: Model, corner_name: str, slews: dict, entries: list[Entry]) -> list[dict]:
     corner = kit.corner(corner_name)
-    inverter = cell_context(REFERENCE, corner, runner)
+    inverter = cell_context(REFERENCE, corner, runner, model.edge)
     cap = model.capacitance[REFERENCE]["A"]
     load = FANOUT * (cap["rise"] + cap["fall"]) / 2
     rows = tau_rows(fanout_delays(runner, inverter, slews, load), entries, cap)
@@ -112,21 +112,21 @@ def checks(runner, model: Model, corner_name: str, slews: dict, entries: list[En
             raise SecondError(f"{model.path} does not hold {cell}, whose pin {pin} the second method checks")
         low_slew, high_slew = arcs[0].bounds[:2]
         loads = {arc.output: math.sqrt(arc.bounds[2] * arc.bounds[3]) for arc in arcs}
-        context = inverter if cell == REFERENCE else cell_context(cell, corner, runner)
+        context = inverter if cell == REFERENCE else cell_context(cell, corner, runner, model.edge)
         found = equivalent_capacitance(runner, inverter, context, pin, math.sqrt(low_slew * high_slew), loads)
         rows += pincap_rows(cell, pin, found, model.capacitance[cell][pin], swap_rule)
     return rows
 
 
 METHODS = {
-    TAU_KEY: "inv_1 driven by an ideal ramp at the reference slew of each input edge and loaded by 2 to 6 inv_1 "
+    TAU_KEY: "inv_1 driven by the table decks' input edge at the reference slew of each input edge and loaded by 2 to 6 inv_1 "
              "gates, each of those loaded with four times inv_1's input capacitance. tau is the slope of the "
              "delay per gate, rescaled from the load gate's capacitance to the causing edge's. The FO4 delay is "
              "the run at 4 gates against the LE delay at 4 gates' capacitance.",
     SLEW_KEY: "inv_1 alone in ngspice at 0.9 and 1.1 times the reference slew of each input edge, loaded with "
               "four times its input capacitance; the secant of the two delays against the slew term, the "
               "surrogate's derivative at the reference slew.",
-    PINCAP_KEY: "an ideal ramp at the middle slew drives inv_1, which drives the pin with the cell's outputs at "
+    PINCAP_KEY: "the table decks' input edge at the middle slew drives inv_1, which drives the pin with the cell's outputs at "
                 "their middle loads, as in the charge measurement. The pin itself sees inv_1's output edge, "
                 "which is faster than the ramp. The capacitor that gives the driver the same 50 % delay is found "
                 "by bisection for each edge. At inv_1 A each edge must also lie nearer its own capacitor than "

@@ -1,8 +1,8 @@
 """Tensor-product quadratic spline in log-log space, fitted by penalised least squares.
 
 x = ln(input slew), y = ln(load), and the fitted quantity is ln(value + offset).
-The offset is zero for output slew and the input ramp's lead to its delay
-threshold for delay, so the fitted delay runs from the start of the input ramp
+The offset is zero for output slew and the input edge's lead to its delay
+threshold for delay, so the fitted delay runs from the start of the input edge
 and stays positive where the table delay goes negative. The fit is a QR
 factorisation of the rows stacked on the penalty rows, never the normal
 equations, so that last-bit differences between BLAS kernels stay in the last bits.

@@ -38,7 +38,7 @@ def full_report():
 
 
 def test_first_grid_point_of_three_unate_cells_in_cell_order():
-    points = budget.read_points(full_report(), "tt", [FA, NOR, INV, NAND], UNATE)
+    points = budget.read_points(full_report(), "tt", [FA, NOR, INV, NAND], UNATE, "linear")
     assert [p.cell for p in points] == [NOR, INV, NAND]
     inv = points[1]
     assert (inv.slew_ps, inv.load_ff, inv.delay_ps, inv.slew_out_ps) == (47.87, 0.5, 23.91, 14.53)
@@ -48,7 +48,7 @@ def test_first_grid_point_of_three_unate_cells_in_cell_order():
 def test_slowest_state_is_taken_in_either_order(values):
     data = full_report()
     data["checks"]["arcs"]["items"][7]["ngspice_ps"] = values
-    points = budget.read_points(data, "tt", [INV, NOR, NAND], UNATE)
+    points = budget.read_points(data, "tt", [INV, NOR, NAND], UNATE, "linear")
     assert points[2].delay_ps == 90.0
 
 
@@ -69,32 +69,32 @@ def test_floor_of_half_a_picosecond(ours, ratio_above_one):
 
 def test_too_few_cells_fail():
     with pytest.raises(budget.BudgetError, match="for 2 of the 3"):
-        budget.read_points(full_report(), "tt", [INV, NOR, FA], UNATE)
+        budget.read_points(full_report(), "tt", [INV, NOR, FA], UNATE, "linear")
 
 
 def test_report_without_arcs_check_fails():
     with pytest.raises(budget.BudgetError, match="no arcs check"):
-        budget.read_points({"checks": {}}, "tt", [INV, NOR, NAND], UNATE)
+        budget.read_points({"checks": {}}, "tt", [INV, NOR, NAND], UNATE, "linear")
 
 
 def test_garbled_item_fails():
     data = full_report()
     data["checks"]["arcs"]["items"][5]["text"] = "the table gives 23.89 ps at slew ? ps"
     with pytest.raises(budget.BudgetError, match="unreadable arcs item"):
-        budget.read_points(data, "tt", [INV, NOR, NAND], UNATE)
+        budget.read_points(data, "tt", [INV, NOR, NAND], UNATE, "linear")
 
 
 @pytest.mark.parametrize("items, words", [([5, "x"], "not a list of objects"), ({"a": 1}, "not a list of objects")])
 def test_items_of_the_wrong_shape_fail(items, words):
     with pytest.raises(budget.BudgetError, match=words):
-        budget.read_points({"checks": {"arcs": {"items": items}}}, "tt", [INV, NOR, NAND], UNATE)
+        budget.read_points({"checks": {"arcs": {"items": items}}}, "tt", [INV, NOR, NAND], UNATE, "linear")
 
 
 def test_a_value_that_is_no_number_fails():
     data = full_report()
     data["checks"]["arcs"]["items"][5]["ngspice_ps"] = ["x"]
     with pytest.raises(budget.BudgetError, match="unreadable arcs item"):
-        budget.read_points(data, "tt", [INV, NOR, NAND], UNATE)
+        budget.read_points(data, "tt", [INV, NOR, NAND], UNATE, "linear")
 
 
 def test_missing_report_fails(tmp_path):
@@ -105,3 +105,14 @@ def test_missing_report_fails(tmp_path):
 def test_snap_to_the_index_only_when_close():
     assert budget._snap(0.04787, [0.01, 0.0478731, 0.1]) == 0.0478731
     assert budget._snap(0.0470, [0.01, 0.0478731, 0.1]) == 0.0470
+
+
+def test_signoff_items_must_state_the_edge_of_our_model_file():
+    shaped = full_report()
+    for entry in shaped["checks"]["arcs"]["items"]:
+        entry["text"] = entry["text"].replace("(a straight ramp)", "(models.waveform)")
+    assert len(budget.read_points(shaped, "tt", [INV, NOR, NAND], UNATE, "shaped")) == 3
+    with pytest.raises(budget.BudgetError, match="driven by 'models.waveform'.* linear edge"):
+        budget.read_points(shaped, "tt", [INV, NOR, NAND], UNATE, "linear")
+    with pytest.raises(budget.BudgetError, match="driven by 'a straight ramp'.* shaped edge"):
+        budget.read_points(full_report(), "tt", [INV, NOR, NAND], UNATE, "shaped")

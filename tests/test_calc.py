@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from nudge import calc, effort
+from nudge.edge import LINEAR
 from nudge.calc import CalcError, Calculator, NotTimed
 from nudge.effort import ArcSurfaces, Model
 
@@ -58,7 +59,7 @@ def model(mux_written=True) -> Model:
         arc(NAND, "B", {(("A", 1),): state(NEG, Linear(0.010, 5.0, 0.2), Linear(0.012, 6.0, 0.2))}),
     ]
     outputs = {cell: {"Y": 0.0017} for cell in CAPS}
-    return Model(Path("model.json"), arcs, CAPS, outputs)
+    return Model(Path("model.json"), arcs, CAPS, outputs, LINEAR)
 
 
 def write(tmp_path, text, name="design.v") -> Path:

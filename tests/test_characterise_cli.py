@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from nudge import characterise, cli, liberty, provenance, runner
+from nudge.edge import LINEAR
 from nudge.characterise import ArcResult, CellResult
 from nudge.logic import NEGATIVE, Arc, State
 
@@ -43,7 +44,7 @@ def characterised(monkeypatch, tmp_path):
     def run(ratio, listed):
         monkeypatch.setattr(characterise, "characterise", lambda *args, **kwargs: fake_results(ratio))
         monkeypatch.setattr(characterise, "library_model", lambda cells, corner: liberty.LibraryModel("probe", None, None, []))
-        monkeypatch.setattr(characterise, "surrogate_json", lambda results, corner, records: '{"cells": []}\n')
+        monkeypatch.setattr(characterise, "surrogate_json", lambda results, corner, records, waveform: '{"cells": []}\n')
         monkeypatch.setattr(liberty, "write_liberty", lambda model, path, comment=None: path.write_text(""))
         monkeypatch.setattr(runner, "ngspice_version", lambda: "ngspice-45 : test")
         pending = tmp_path / "pending"
@@ -143,7 +144,7 @@ def earlier_run(build, cells=("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_
     folder = build / "lib" / "tt"
     folder.mkdir(parents=True)
     data = model_data(cells)
-    inputs = provenance.Inputs("tt", 64, 8, VERSION)
+    inputs = provenance.Inputs("tt", 64, 8, VERSION, "shaped")
     for cell in data["cells"]:
         cell["provenance"] = inputs.record(cell["cell"])
         if change:
@@ -164,7 +165,7 @@ def added(monkeypatch, tmp_path):
         fresh = model_data([fresh_cell])
         fresh["cells"][0]["capacitance"]["A"]["rise"] = 0.0031
         monkeypatch.setattr(characterise, "characterise", lambda *args, **kwargs: fake_results(0.5))
-        monkeypatch.setattr(characterise, "surrogate_json", lambda results, corner, records: json.dumps(fresh))
+        monkeypatch.setattr(characterise, "surrogate_json", lambda results, corner, records, waveform: json.dumps(fresh))
         monkeypatch.setattr(runner, "ngspice_version", lambda: VERSION)
         pending = tmp_path / "pending"
         pending.write_text(pending_text or "# nothing listed\n")
@@ -237,6 +238,16 @@ def test_a_kept_cell_made_from_other_inputs_stops_before_any_run(change, words, 
     earlier_run(tmp_path / "build", change=lambda cell: cell["cell"].endswith("nand2_4") and change(cell))
     line = refused_before_any_run(monkeypatch, tmp_path, capsys)
     assert f"made from other inputs than this run's: {words}" in line and "nothing was run" in line
+
+
+def test_a_build_made_with_the_linear_edge_is_not_mixed_into_a_shaped_run(monkeypatch, tmp_path, capsys):
+    folder = earlier_run(tmp_path / "build", change=lambda cell: cell["provenance"].update(edge="linear"))
+    path = folder / "effort_tt.surrogate.json"
+    data = json.loads(path.read_text())
+    data["edge"] = LINEAR.record()
+    path.write_text(json.dumps(data))
+    line = refused_before_any_run(monkeypatch, tmp_path, capsys)
+    assert "made from other inputs than this run's: nand2_4 (input edge (--edge))" in line
 
 
 @pytest.mark.parametrize("listed", [False, True])

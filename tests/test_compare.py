@@ -3,7 +3,7 @@ import json
 import numpy as np
 import pytest
 
-from nudge import compare, modelfile
+from nudge import compare, edge, modelfile
 from nudge.modelfile import ModelFileError, check
 from nudge.surrogate import Surface
 
@@ -42,7 +42,7 @@ def model():
             "outputs": [{"pin": "Y", "function": "!A", "max_capacitance": 0.16}],
             "capacitance": {"A": {"rise": 0.0024, "fall": 0.0023}},
             "output_capacitance": {"Y": {"capacitance": 0.0017, "low": 0.0016, "high": 0.0018}}}
-    return {"corner": "tt", "units": {"time": "ns", "capacitance": "pF"}, "cells": [cell]}
+    return {"corner": "tt", "units": {"time": "ns", "capacitance": "pF"}, "edge": edge.read().record(), "cells": [cell]}
 
 
 def arc(data):

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from nudge import effort
+from nudge.edge import LINEAR
 from nudge.effort import ArcSurfaces, EffortError, Entry, Model
 from nudge.modelfile import ModelFileError
 
@@ -69,7 +70,7 @@ def model(inverter=True) -> Model:
     arcs = [arc(NAND, NAND_STATES)]
     if inverter:
         arcs.insert(0, arc(INV, INV_STATES))
-    return Model(Path("model.json"), arcs, CAP, OUTPUT_CAP)
+    return Model(Path("model.json"), arcs, CAP, OUTPUT_CAP, LINEAR)
 
 
 def test_reference_slews_against_a_hand_calculation():
@@ -94,7 +95,7 @@ def test_reference_slews_that_leave_the_range_fail():
     runaway = {(): dict(INV_STATES[()])}
     runaway[()][("fall", "slew")] = Linear(0.020, 9.0, 1.6)
     runaway[()][("rise", "slew")] = Linear(0.012, 5.0, 1.6)
-    broken = Model(Path("model.json"), [arc(INV, runaway)], CAP, OUTPUT_CAP)
+    broken = Model(Path("model.json"), [arc(INV, runaway)], CAP, OUTPUT_CAP, LINEAR)
     with pytest.raises(EffortError, match="outside the sampled range"):
         effort.reference_slews(broken)
 
@@ -156,7 +157,7 @@ def test_h_against_a_hand_calculation_at_nand2_4_a():
 
 
 def test_missed_reference_inverter_stops_the_derivation():
-    missed = Model(Path("model.json"), [arc(INV, INV_STATES, written=False), arc(NAND, NAND_STATES)], CAP, OUTPUT_CAP)
+    missed = Model(Path("model.json"), [arc(INV, INV_STATES, written=False), arc(NAND, NAND_STATES)], CAP, OUTPUT_CAP, LINEAR)
     with pytest.raises(EffortError, match="reference inverter .* missed its bound"):
         effort.derive(missed)
 
@@ -184,7 +185,7 @@ def test_line_refuses_what_it_cannot_fit(x, y, problem):
 
 def test_loads_past_the_sampled_range_fail():
     small = Model(Path("model.json"), [arc(INV, INV_STATES, bounds=(0.01, 1.5, 0.0005, 0.015)),
-                                       arc(NAND, NAND_STATES)], CAP, OUTPUT_CAP)
+                                       arc(NAND, NAND_STATES)], CAP, OUTPUT_CAP, LINEAR)
     with pytest.raises(EffortError, match="leave the sampled range"):
         effort.derive(small)
 
@@ -268,7 +269,7 @@ def test_model_file_gives_its_surfaces_and_capacitances(tmp_path):
 
 def test_unwritten_arcs_get_no_entry():
     held_back = Model(Path("model.json"), [arc(INV, INV_STATES), arc(NAND, NAND_STATES, written=False)],
-                      CAP, OUTPUT_CAP)
+                      CAP, OUTPUT_CAP, LINEAR)
     _, entries = effort.derive(held_back)
     assert {e.cell for e in entries} == {INV}
     assert not math.isnan(entries[0].tau_ps)

@@ -4,7 +4,7 @@ import json
 import numpy as np
 import pytest
 
-from nudge import characterise, cli, effort, playback, second
+from nudge import characterise, cli, edge, effort, playback, second
 from nudge.playback import Point
 from nudge.surrogate import fit
 
@@ -41,12 +41,12 @@ def _arc(pin, per_pf, side):
 
 def provenance(cell) -> dict:
     return {"code": "c" * 64, "kit": "a" * 64, "netlist": hashlib.sha256(cell.encode()).hexdigest(),
-            "ngspice": "ngspice-45", "cap": 64, "held_out": 8}
+            "ngspice": "ngspice-45", "cap": 64, "held_out": 8, "edge": "shaped"}
 
 
 def model_data(cells=(INV, NAND)) -> dict:
     """A model file as nudge characterise writes it, of an inverter and a NAND timed from A."""
-    data = {"corner": "tt", "units": {"time": "ns", "capacitance": "pF"}, "cells": []}
+    data = {"corner": "tt", "units": {"time": "ns", "capacitance": "pF"}, "edge": edge.read().record(), "cells": []}
     for cell in cells:
         inputs = ["A"] if cell == INV else ["A", "B"]
         data["cells"].append({

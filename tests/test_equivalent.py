@@ -2,6 +2,7 @@ import re
 
 import pytest
 
+from nudge.edge import LINEAR
 from nudge import decks, equivalent
 from nudge.logic import NEGATIVE, POSITIVE, Arc, State
 from nudge.measure import CellContext, Thresholds
@@ -39,7 +40,7 @@ class CellLogic:
             Arc(CELL, "B", "X", [State((("A", 0),), POSITIVE), State((("A", 1),), NEGATIVE)])]
 
 
-THRESHOLDS = Thresholds(conventions(), VDD)
+THRESHOLDS = Thresholds(conventions(), VDD, LINEAR)
 DRIVER = CellContext(INV, Corner(), THRESHOLDS, "inv.spice", ("A", "VGND", "VNB", "VPB", "VPWR", "Y"),
                      "* models", DriverLogic())
 CONTEXT = CellContext(CELL, Corner(), THRESHOLDS, "xor.spice", ("A", "B", "VGND", "VNB", "VPB", "VPWR", "X"),

@@ -2,6 +2,7 @@ import re
 
 import pytest
 
+from nudge.edge import LINEAR
 from nudge import decks, fanout
 from nudge.logic import NEGATIVE, Arc, State
 from nudge.measure import CellContext, Thresholds
@@ -26,7 +27,7 @@ class Logic:
     arcs = [Arc(INV, "A", "Y", [State((), NEGATIVE)])]
 
 
-INVERTER = CellContext(INV, Corner(), Thresholds(conventions(), 1.8), "inv.spice",
+INVERTER = CellContext(INV, Corner(), Thresholds(conventions(), 1.8, LINEAR), "inv.spice",
                        ("A", "VGND", "VNB", "VPB", "VPWR", "Y"), "* models", Logic())
 SLEWS = {"rise": 0.06, "fall": 0.09}
 LOAD = 0.00968

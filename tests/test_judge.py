@@ -3,7 +3,7 @@ import json
 import numpy as np
 import pytest
 
-from nudge import characterise, liberty
+from nudge import characterise, edge, liberty
 from nudge.characterise import ArcResult, CellResult
 from nudge.logic import NEGATIVE, POSITIVE, Arc, CellLogic, State
 from nudge.modelfile import ModelFileError, check
@@ -231,7 +231,7 @@ def cell_result(results) -> CellResult:
 
 
 def written(results) -> dict:
-    return json.loads(characterise.surrogate_json([cell_result(results)], "tt", {CELL: provenance(CELL)}))
+    return json.loads(characterise.surrogate_json([cell_result(results)], "tt", {CELL: provenance(CELL)}, edge.read()))
 
 
 def model_file(tmp_path, monkeypatch, damage=None, logic=None, result=None):
@@ -244,7 +244,7 @@ def model_file(tmp_path, monkeypatch, damage=None, logic=None, result=None):
     path = tmp_path / "model.json"
     path.write_text(json.dumps(data))
     context = Context([logic or result.arc])
-    monkeypatch.setattr(characterise, "cell_context", lambda cell, corner, runner: context)
+    monkeypatch.setattr(characterise, "cell_context", lambda cell, corner, runner, waveform: context)
     return path, result
 
 

@@ -3,6 +3,7 @@ import dataclasses
 import numpy as np
 import pytest
 
+from nudge.edge import LINEAR
 from nudge import logic
 from nudge.characterise import REDRAW_SHARE, group_value, held_out_points
 from nudge.kit import Conventions, OperatingConditions
@@ -35,7 +36,7 @@ CONVENTIONS = Conventions(
 
 
 def thresholds(**changes):
-    return Thresholds(dataclasses.replace(CONVENTIONS, **changes), 1.8)
+    return Thresholds(dataclasses.replace(CONVENTIONS, **changes), 1.8, LINEAR)
 
 
 # thresholds

@@ -70,10 +70,12 @@ NEG = "negative_unate"
 FIELDS = [
     (("corner",), "corner", 5, "ff"),
     (("units",), "units", "ns", {"time": "ps", "capacitance": "pF"}),
+    (("edge",), "edge", "shaped", {"shape": "shaped", "points": [[0, 0], [1, 0.5]]}),
     (("cells",), "cells", {}, []),
     (CELL + ("cell",), "cells[0] cell", 7, " "),
     (CELL + ("inputs",), f"{INV_AT} inputs", "A", []),
     (CELL + ("outputs",), f"{INV_AT} outputs", {"pin": "Y"}, []),
+    (CELL + ("provenance", "edge"), f"{INV_AT} provenance edge", 5, "linear"),
     (CELL + ("outputs", 0, "pin"), f"{INV_AT} outputs[0] pin", 3, "A"),
     (CELL + ("outputs", 0, "function"), f"{INV_AT} outputs[0] (Y) function", None, ""),
     (CELL + ("outputs", 0, "max_capacitance"), f"{INV_AT} outputs[0] (Y) max_capacitance", "0.18", -0.18),

@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from nudge.edge import LINEAR
 from nudge import decks, kit, outcap
 from nudge.logic import CellLogic
 from nudge.measure import CellContext, Thresholds
@@ -28,7 +29,7 @@ def half_adder() -> CellLogic:
     return CellLogic(CELL, Ports(CELL, ORDER, ("A", "B"), ("COUT", "SUM")), truth, {})
 
 
-CONTEXT = CellContext(CELL, Corner(), Thresholds(conventions(), VDD), "cell.spice", ORDER, "* models", half_adder())
+CONTEXT = CellContext(CELL, Corner(), Thresholds(conventions(), VDD, LINEAR), "cell.spice", ORDER, "* models", half_adder())
 
 # imaginary part of the output source current in A at 1 MHz, by input vector; every one differs
 CURRENTS = {"A=0 B=0": -2.1e-8, "A=0 B=1": -3.0e-8, "A=1 B=0": -3.4e-8, "A=1 B=1": -2.6e-8}
@@ -116,7 +117,7 @@ def test_input_pin_is_refused():
 def test_constant_output_fails():
     logic = half_adder()
     logic.truth = {vector: {"COUT": 0, "SUM": 1} for vector in logic.truth}
-    context = CellContext(CELL, Corner(), Thresholds(conventions(), VDD), "cell.spice", ORDER, "* models", logic)
+    context = CellContext(CELL, Corner(), Thresholds(conventions(), VDD, LINEAR), "cell.spice", ORDER, "* models", logic)
     with pytest.raises(SimulationError, match="no input vector drives the output high"):
         outcap.output_capacitance(Scripted(), context, "COUT")
 
@@ -131,7 +132,7 @@ def test_known_capacitor_is_measured(tmp_path, cell, farads, frequency):
     truth = {(a, b): {"Y": a} for a in (0, 1) for b in (0, 1)}
     logic = CellLogic(cell, Ports(cell, order, ("A", "B"), ("Y",)), truth, {})
     corner = kit.corner("tt")
-    context = CellContext(cell, corner, Thresholds(conventions(), corner.vdd), KNOWN_LOAD.resolve(), order,
+    context = CellContext(cell, corner, Thresholds(conventions(), corner.vdd, LINEAR), KNOWN_LOAD.resolve(), order,
                           "* no models", logic)
     result = outcap.output_capacitance(Runner(tmp_path), context, "Y", frequency)
     for key in ("low", "high", "capacitance"):

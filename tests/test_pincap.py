@@ -1,7 +1,9 @@
+import dataclasses
 import re
 
 import pytest
 
+from nudge.edge import LINEAR
 from nudge import decks, measure
 from nudge.logic import NEGATIVE, POSITIVE, Arc, State
 from nudge.measure import CellContext, Thresholds
@@ -27,7 +29,7 @@ class Corner:
     temperature = 25.0
 
 
-CONTEXT = CellContext(CELL, Corner(), Thresholds(conventions(), VDD), "cell.spice",
+CONTEXT = CellContext(CELL, Corner(), Thresholds(conventions(), VDD, LINEAR), "cell.spice",
                       ("A", "B", "VGND", "VNB", "VPB", "VPWR", "X"), "* models", Logic())
 
 # charge drawn from the input source in C, by side state of B and input edge; every one differs
@@ -59,8 +61,9 @@ def test_rise_and_fall_are_charge_over_vdd_averaged_over_states():
     rise, fall = capacitance(runner)
     assert len(runner.jobs) == 1
     assert re.findall(r"^\* row \d+: (.+), input (\w+)$", runner.jobs[0].deck, re.MULTILINE) == list(CHARGES)
-    assert rise == pytest.approx((2.7e-15 + 3.3e-15) / 2 / VDD * 1e12, rel=1e-12)
-    assert fall == pytest.approx((4.5e-15 + 5.1e-15) / 2 / VDD * 1e12, rel=1e-12)
+    # charge to the input's 50 % crossing over the half swing moved by then
+    assert rise == pytest.approx((2.7e-15 + 3.3e-15) / 2 / (VDD / 2) * 1e12, rel=1e-12)
+    assert fall == pytest.approx((4.5e-15 + 5.1e-15) / 2 / (VDD / 2) * 1e12, rel=1e-12)
 
 
 @pytest.mark.parametrize("rewrite, problem", [
@@ -76,7 +79,7 @@ def test_missing_or_garbled_charge_fails(rewrite, problem):
         capacitance(Scripted(rewrite))
 
 
-def test_charge_is_integrated_over_the_input_ramp():
+def test_charge_is_integrated_to_the_inputs_delay_threshold():
     runner = Scripted()
     capacitance(runner)
     deck = runner.jobs[0].deck
@@ -85,4 +88,15 @@ def test_charge_is_integrated_over_the_input_ramp():
     assert len(windows) == len(ramps) == 4
     for (start, end), (ramp_start, ramp) in zip(windows, ramps):
         assert start == ramp_start == "0.01n"
-        assert float(end[:-1]) == pytest.approx(0.01 + float(ramp[:-1]), rel=1e-5)
+        # halfway along the linear ramp, where its 50 % crossing lies
+        assert float(end[:-1]) == pytest.approx(0.01 + float(ramp[:-1]) / 2, rel=1e-5)
+
+
+def test_charge_window_ends_at_the_shaped_edges_own_crossing():
+    from nudge.edge import read
+    shaped = dataclasses.replace(CONTEXT, thresholds=dataclasses.replace(CONTEXT.thresholds, waveform=read()))
+    runner = Scripted()
+    measure.pin_capacitance(runner, shaped, "A", 0.1, {"X": 0.005})
+    ends = re.findall(r"^meas tran charge integ i\(vin\) from=\S+ to=(\S+)n$", runner.jobs[0].deck, re.MULTILINE)
+    crossing = 0.01 + read().time_at(0.5) / (read().time_at(0.8) - read().time_at(0.2)) * 0.1
+    assert [float(end) for end in ends] == pytest.approx([crossing] * 4, rel=1e-5)

@@ -4,8 +4,10 @@ from pathlib import Path
 
 import pytest
 
-from nudge import cli, reference
+from nudge import cli, edge, reference
+from nudge.edge import LINEAR
 from nudge.liberty import LibertyError
+from test_effort_cli import model_data
 
 HEADER = """
     time_unit : "1ns";
@@ -88,8 +90,8 @@ X3 n1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 """,
 }
 
-ARC_DECK = "vin {pin_node} 0 pulse(0 {vdd} 0 1p 1p 1 2)\ncload {output_node} 0 1f\n"
-RUN_DECK = "alter @vin[pulse] = [ {v_start} {v_end} {start} {ramp} {ramp} 1 2 ]\n"
+SHAPED = edge.read()
+CONFIGURATION = "[models]\nwaveform = [" + ", ".join(f"[{t}, {v}]" for t, v in SHAPED.points) + "]\n"
 
 
 def table_text(name: str, values) -> str:
@@ -124,7 +126,8 @@ def sha256(path: Path) -> str:
     return hashlib.sha256(path.read_bytes()).hexdigest()
 
 
-def write_inputs(folder: Path, csv_text: str = CSV, median: float = 5.0, extracted=EXTRACTED) -> list[str]:
+def write_inputs(folder: Path, csv_text: str = CSV, median: float = 5.0, extracted=EXTRACTED,
+                 configuration: str = CONFIGURATION, stated: str = "models.waveform", shaped: bool = True) -> list[str]:
     ours = folder / "ours.lib"
     ours.write_text('/* made-up library for the tests */\nlibrary ("ours") {' + HEADER
                     + '  lu_table_template ("probe_2x2") {\n'
@@ -141,10 +144,13 @@ def write_inputs(folder: Path, csv_text: str = CSV, median: float = 5.0, extract
     netlists.mkdir(exist_ok=True)
     for cell, text in extracted.items():
         (netlists / f"{cell}.spice").write_text(text)
-    decks = folder / "decks"
-    decks.mkdir(exist_ok=True)
-    (decks / "arc.sp").write_text(ARC_DECK)
-    (decks / "arc_run.sp").write_text(RUN_DECK)
+    data = model_data()
+    if not shaped:
+        data["edge"] = LINEAR.record()
+        for cell in data["cells"]:
+            cell["provenance"]["edge"] = "linear"
+    (folder / "model.json").write_text(json.dumps(data))
+    (folder / "effort.toml").write_text(configuration)
     (folder / "limits.toml").write_text("[limits]\nreference_extracted_pct = 10\n")
     (folder / "reference.csv").write_text(csv_text)
 
@@ -158,7 +164,7 @@ def write_inputs(folder: Path, csv_text: str = CSV, median: float = 5.0, extract
                  "text": f"{median:.3f} % (at most 10), the median of 9 entries"}]},
             "arcs": {"status": "pass", "items": [
                 {"name": "probe_inv/tt/delay/A-Y/fall", "status": "pass",
-                 "text": "the table gives 19 ps at slew 100 ps (a straight ramp), load 1 fF; ngspice 19 ps"},
+                 "text": f"the table gives 19 ps at slew 100 ps ({stated}), load 1 fF; ngspice 19 ps"},
                 {"name": "probe_inv/tt/capacitance/A", "status": "pass", "text": "capacitance is 2 fF"}]},
         },
         "inputs": {str(ours): sha256(ours),
@@ -168,7 +174,8 @@ def write_inputs(folder: Path, csv_text: str = CSV, median: float = 5.0, extract
     return ["--corner", "tt", "--csv", str(folder / "reference.csv"), "--liberty", str(ours),
             "--signoff-report", str(folder / "report.json"), "--limits", str(folder / "limits.toml"),
             "--kit-liberty", str(kit_lib), "--kit-netlist", str(kit_netlist), "--netlists", str(netlists),
-            "--decks", str(decks), "--out", str(folder / "reference_tt.md")]
+            "--model", str(folder / "model.json"), "--configuration", str(folder / "effort.toml"),
+            "--out", str(folder / "reference_tt.md")]
 
 
 def read(folder: Path) -> list[reference.Entry]:
@@ -377,3 +384,51 @@ def test_row_in_no_group_of_a_non_unate_arc_fails(tmp_path):
     with pytest.raises(reference.ReportError, match="in no timing group"):
         reference.with_senses(reference.read_entries(tmp_path / "reference.csv"), senses, tables,
                               tmp_path / "ours.lib")
+
+
+# the driver waveform
+
+def waveform_result(tmp_path, capsys, **changes) -> tuple[int, str]:
+    code = reference.main(write_inputs(tmp_path, **changes))
+    capsys.readouterr()
+    line = next(line for line in (tmp_path / "reference_tt.md").read_text().splitlines() if "(d) driver" in line)
+    return code, line
+
+
+def test_shaped_edge_given_to_signoff_and_stated_passes(tmp_path, capsys):
+    code, line = waveform_result(tmp_path, capsys)
+    assert code == 0 and "pass, equal, the shaped edge" in line and "in 1 of 1 delay and slew items" in line
+
+
+def test_linear_model_with_no_waveform_and_a_straight_ramp_passes(tmp_path, capsys):
+    code, line = waveform_result(tmp_path, capsys, configuration="", stated="a straight ramp", shaped=False)
+    assert code == 0 and "pass, equal, a linear ramp" in line
+
+
+@pytest.mark.parametrize("changes, words", [
+    ({"stated": "a straight ramp"}, 'say "models.waveform" in 0 of 1'),
+    ({"configuration": CONFIGURATION.replace("[0.0385, 0.01]", "[0.04, 0.01]")}, "other points than our edge"),
+    ({"configuration": ""}, "no [models] waveform"),
+    ({"configuration": "", "stated": "a straight ramp"}, "no [models] waveform"),
+    ({"shaped": False}, "a [models] waveform where our edge is a straight ramp"),
+])
+def test_edges_that_differ_fail_the_check(tmp_path, capsys, changes, words):
+    code, line = waveform_result(tmp_path, capsys, **changes)
+    assert code == 1 and "FAIL, differ:" in line and words in line
+
+
+@pytest.mark.parametrize("configuration, words", [
+    ("[models]\nwaveform = [[0, 0], [1, 0.5]]\n", "[models] waveform: edge configured: the edge ends at share 0.5"),
+    ("[models\n", "not readable TOML"),
+])
+def test_garbled_configuration_fails(tmp_path, capsys, configuration, words):
+    assert reference.main(write_inputs(tmp_path, configuration=configuration)) != 0
+    assert words in capsys.readouterr().err
+    assert not (tmp_path / "reference_tt.md").exists()
+
+
+def test_missing_model_file_fails(tmp_path, capsys):
+    argv = write_inputs(tmp_path)
+    (tmp_path / "model.json").unlink()
+    assert reference.main(argv) != 0
+    assert "model file not found" in capsys.readouterr().err

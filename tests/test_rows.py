@@ -1,5 +1,6 @@
 import pytest
 
+from nudge.edge import LINEAR
 from nudge import decks, measure
 from nudge.kit import Conventions
 from nudge.logic import NEGATIVE, Arc, State
@@ -31,7 +32,7 @@ class Corner:
 
 
 ARC = Arc("sky130_fd_sc_hd__inv_1", "A", "Y", [State((), NEGATIVE)])
-CONTEXT = CellContext("sky130_fd_sc_hd__inv_1", Corner(), Thresholds(conventions(), 1.8), "cell.spice",
+CONTEXT = CellContext("sky130_fd_sc_hd__inv_1", Corner(), Thresholds(conventions(), 1.8, LINEAR), "cell.spice",
                       ("A", "VGND", "VNB", "VPB", "VPWR", "Y"), "* models", Logic())
 
 
@@ -82,7 +83,7 @@ def test_coarse_step_is_rerun_at_a_twentieth_of_the_slew():
 def test_missing_crossing_is_rerun_with_four_times_the_stop(missing):
     runner = Scripted([[missing], ["row 0 3e-11 4e-11"]])
     values = measure.measure_rows(runner, CONTEXT, ARC, [ROW], "round 1", lambda row: (0.03, 0.04))
-    assert stops(runner.decks[1])[0] == pytest.approx(4 * stops(runner.decks[0])[0])
+    assert stops(runner.decks[1])[0] == pytest.approx(4 * stops(runner.decks[0])[0], abs=4 * steps(runner.decks[1])[0])
     assert values == [(pytest.approx(0.03), pytest.approx(0.04))]
 
 
@@ -144,7 +145,7 @@ def test_crossing_just_after_ramp_start_is_kept():
 def test_crossing_before_ramp_start_is_rerun_with_four_times_the_stop():
     runner = Scripted([[f"row 0 {ramp_start_delay(-1e-6)!r} 4e-11"], ["row 0 3e-11 4e-11"]])
     values = measure.measure_rows(runner, CONTEXT, ARC, [ROW], "round 1", lambda row: (0.03, 0.04))
-    assert stops(runner.decks[1])[0] == pytest.approx(4 * stops(runner.decks[0])[0])
+    assert stops(runner.decks[1])[0] == pytest.approx(4 * stops(runner.decks[0])[0], abs=4 * steps(runner.decks[1])[0])
     assert values == [(pytest.approx(0.03), pytest.approx(0.04))]
 
 
@@ -155,6 +156,6 @@ def test_second_crossing_before_ramp_start_stops_the_run():
         measure.measure_rows(runner, CONTEXT, ARC, [ROW], "round 1", lambda row: (0.03, 0.04))
     message = str(error.value)
     assert message.startswith(runner.jobs[1].name)
-    for part in ("before the input ramp start", "netlist cell.spice", "slew 0.1 ns", "load 0.002 pF",
+    for part in ("before the input edge starts", "netlist cell.spice", "slew 0.1 ns", "load 0.002 pF",
                  "no side inputs", "input rise"):
         assert part in message

@@ -26,3 +26,14 @@ n3 = 35.0
 n4 = 3.0
 n5 = 4.0
 out = 25.0
+
+# the seven-stage chain of design review row 28
+[seven]
+in = 0.0
+n1 = 13.2
+n2 = 4.0
+n3 = 13.2
+n4 = 4.0
+n5 = 13.2
+n6 = 4.0
+out = 25.0

@@ -5,6 +5,10 @@ Yosys read. We re-extract each cell from the kit layout with Magic, check it aga
 CDL with netgen, and simulate the extracted netlist with the kit's combined device models.
 For every arc an active sampler simulates points over input slew and output load and fits a
 quadratic spline in log-log space, and the Liberty tables are filled from that surrogate.
+Every deck that stands for a table point drives its input with one shaped edge, a polyline taken
+from a simulated inv_1 stage at fanout 4 and scaled so that its 20 to 80 % time is the table's
+input slew. A real edge approaches its rail slowly, and the next stage still responds to that
+tail, which a straight ramp of the same slew leaves out. Signoff drives the same polyline.
 Every number in the written library comes from our own ngspice runs; the kit's shipped
 Liberty is read only for its header conventions and the range of its table indices.
 
@@ -135,6 +139,7 @@ on and off the grid, and compares the tables with the kit's. Only a last line of
 | Command | What it does |
 |---|---|
 | `nudge extract [--check] [CELL ...]` | re-extracts cells with Magic into `tests/cases/extracted/` and checks them with netgen; `--check` fails when a fresh netlist differs from the committed one or netgen finds no unique match |
+| `nudge edge` | simulates a chain of inv_1 at fanout 4 at tt and writes the input edge of the table decks, `decks/edge.toml`; the same points go to signoff as `[models] waveform` in `signoff/effort.toml` |
 | `nudge arcs [CELL ...]` | truth table, function string, arcs and side states from a DC sweep (default: the first cells) |
 | `nudge characterise [CELL ...]` | samples every arc, checks held-out points, measures pin capacitance and writes Liberty, the surrogate model file and a summary (default: the corner's CI sample) |
 | `nudge verify [CELL ...]` | judges the model file again: held-out points simulated afresh and every sampled node, through the surrogate and the written tables; fails on a miss that is not listed and on a listed miss that passes |
@@ -157,6 +162,7 @@ on and off the grid, and compares the tables with the kit's. Only a last line of
 | `--no-cache` | arcs, characterise, verify, effort, chains, budget | simulates every deck afresh |
 | `--cap N` | characterise | point cap per arc, at least 9 (the 3x3 seed grid), default 64 |
 | `--held-out N` | characterise, verify | held-out points per arc, at least 1, default 8 |
+| `--edge SHAPE` | characterise | input edge of every deck that stands for a table point: `shaped` (default), the polyline of `decks/edge.toml`, or `linear`, a straight ramp kept for comparison; the model file records it and the later commands use it |
 | `--pending FILE` | characterise, verify, effort, chains | list of unmet figures whose miss rows (`le-miss` rows and second-simulation keys for effort) must match the measured misses, default `signoff/pending` |
 | `--model FILE` | verify, effort, calc | model file, default `BUILD/lib/CORNER/effort_CORNER.surrogate.json` |
 | `--playback` | effort | simulates the LE stage delays and the second simulations |
@@ -166,6 +172,7 @@ on and off the grid, and compares the tables with the kit's. Only a last line of
 | `--effort FILE` | calc | effort table, default `BUILD/effort/effort_CORNER.csv` |
 | `--cases DIR` | chains | folder of chain netlists, each `NAME.v` with `NAME.spef` |
 | `--signoff-report FILE` | budget | signoff's report, default `BUILD/signoff/effort/report.json` |
+| `--out FILE` | edge | the edge file to write, default `decks/edge.toml` |
 | `--out FILE` | budget, report-sampling, report-reference, calc | report file, not a folder (calc: the stages and paths as JSON) |
 | `--check` | extract | compares fresh netlists with the committed ones instead of writing them |
 
@@ -176,7 +183,7 @@ Characterising some cells adds them to the library of the build folder: the cell
 run in the same build holds and this run does not name are kept as they were, the Liberty and the
 model file hold every cell in the order of the cell list, and the Liberty's first line names the
 cells kept. A cell is kept only if it was made from the same code, deck templates, packages, kit
-files, netlist, ngspice version, `--cap` and `--held-out` as this run; otherwise the run stops
+files, netlist, ngspice version, `--cap`, `--held-out` and `--edge` as this run; otherwise the run stops
 before it simulates and names what differs, and naming that cell too characterises it again from
 the cache where its decks did not change. The earlier model file is read before anything is
 simulated, and a run refuses to start when it cannot be read. `nudge effort` on some cells keeps
@@ -191,7 +198,7 @@ The reports of `budget`, `report-sampling` and `report-reference` go to `BUILD/r
 `--out`. A file given to `--out` or `--report` must not be a folder or a file that the command
 reads. `report-reference` reads the report of `signoff run signoff/effort.toml`, which must run
 first. Its inputs can be named one by one (`--csv`, `--liberty`, `--signoff-report`, `--limits`,
-`--kit-liberty`, `--kit-netlist`, `--netlists`, `--decks`, see `nudge report-reference --help`).
+`--kit-liberty`, `--kit-netlist`, `--netlists`, `--model`, `--configuration`, see `nudge report-reference --help`).
 
 Every failure prints its reason on stderr, one line starting with `nudge:` for each problem found,
 and nudge exits 1. A bad option value gives one such line and exit 2, before anything runs. Ctrl-C

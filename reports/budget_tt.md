@@ -6,11 +6,11 @@ The share left for this difference is 1.5 % or 0.5 ps, whichever is larger. Each
 
 | cell | arc | output edge | slew ps | load fF | quantity | ours ps | signoff ps | difference | of the share |
 |---|---|---|---|---|---|---|---|---|---|
-| inv_1 | A to Y | fall | 47.87 | 0.5 | delay | 23.94 | 23.91 | +0.03 ps (+0.12 %) | 0.06x |
-| inv_1 | A to Y | fall | 47.87 | 0.5 | slew | 14.46 | 14.53 | -0.07 ps (-0.50 %) | 0.14x |
-| nor2_8 | A to Y | fall | 89.55 | 4.14 | delay | 40.17 | 40.15 | +0.02 ps (+0.06 %) | 0.04x |
-| nor2_8 | A to Y | fall | 89.55 | 4.14 | slew | 23.67 | 23.69 | -0.02 ps (-0.07 %) | 0.04x |
-| nand2_4 | A to Y | fall | 428.6 | 13.1 | delay | 103.01 | 102.96 | +0.05 ps (+0.04 %) | 0.03x |
-| nand2_4 | A to Y | fall | 428.6 | 13.1 | slew | 101.42 | 101.89 | -0.47 ps (-0.46 %) | 0.31x |
+| inv_1 | A to Y | fall | 47.87 | 0.5 | delay | 24.03 | 24.01 | +0.02 ps (+0.10 %) | 0.05x |
+| inv_1 | A to Y | fall | 47.87 | 0.5 | slew | 14.81 | 14.85 | -0.04 ps (-0.25 %) | 0.08x |
+| nor2_8 | A to Y | fall | 89.55 | 4.14 | delay | 40.28 | 40.26 | +0.03 ps (+0.06 %) | 0.04x |
+| nor2_8 | A to Y | fall | 89.55 | 4.14 | slew | 24.07 | 24.09 | -0.02 ps (-0.09 %) | 0.04x |
+| nand2_4 | A to Y | fall | 501.3 | 16.28 | delay | 119.50 | 119.33 | +0.17 ps (+0.14 %) | 0.10x |
+| nand2_4 | A to Y | fall | 501.3 | 16.28 | slew | 118.36 | 118.79 | -0.43 ps (-0.36 %) | 0.24x |
 
-Worst: 0.31 times the share (-0.46 %, -0.47 ps).
+Worst: 0.24 times the share (-0.36 %, -0.43 ps).
