@@ -160,6 +160,131 @@ is 1.67. ``--edge linear`` keeps the straight ramp for comparison and writes the
 that the decks always had. The model file records the edge, each cell's record names it, and
 every later command drives the edge that the model file was made with.
 
+Side by side, every chain was timed on three builds of the CI sample at tt, each made by
+``nudge characterise``, ``nudge effort --playback`` and ``nudge chains`` on this machine: a
+straight ramp with the charge taken over the ramp (the method before this change, whose decks are
+byte for byte those of the previous commit), a straight ramp with the charge taken to the 50 %
+crossing (``--edge linear`` of this change, ``reports/chains_tt_linear.md``), and the shaped edge
+(``reports/chains_tt.md``). Path errors against each build's bench, in %:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Chain
+     - Input
+     - Ramp, surrogate
+     - Ramp, OpenSTA
+     - Ramp, LE
+     - Ramp to 50 %, surrogate
+     - Ramp to 50 %, OpenSTA
+     - Ramp to 50 %, LE
+     - Shaped, surrogate
+     - Shaped, OpenSTA
+     - Shaped, LE
+   * - chain1
+     - rise
+     - -1.9
+     - -2.0
+     - -8.5
+     - -3.8
+     - -4.0
+     - -10.3
+     - +0.9
+     - +0.7
+     - -4.8
+   * - chain1
+     - fall
+     - -5.6
+     - -5.6
+     - -4.1
+     - -8.2
+     - -8.2
+     - -6.5
+     - -1.4
+     - -1.5
+     - -0.5
+   * - chain2
+     - rise
+     - -1.0
+     - -1.2
+     - -10.9
+     - -2.7
+     - -2.8
+     - -12.4
+     - +0.3
+     - +0.2
+     - -8.7
+   * - chain2
+     - fall
+     - -3.8
+     - -3.7
+     - -5.8
+     - -7.2
+     - -7.2
+     - -8.7
+     - -1.1
+     - -1.2
+     - -3.3
+   * - chain3
+     - rise
+     - -1.1
+     - -1.1
+     - -9.8
+     - -4.0
+     - -4.0
+     - -12.2
+     - -0.7
+     - -0.5
+     - -8.2
+   * - chain3
+     - fall
+     - -1.5
+     - -1.5
+     - -9.2
+     - -5.1
+     - -5.1
+     - -12.5
+     - -2.0
+     - -2.0
+     - -9.3
+   * - seven
+     - rise
+     - -1.5
+     - -1.6
+     - -10.4
+     - -2.6
+     - -2.7
+     - -11.7
+     - +1.4
+     - +1.3
+     - -6.7
+   * - seven
+     - fall
+     - -10.5
+     - -10.4
+     - -7.1
+     - -12.4
+     - -12.3
+     - -9.2
+     - -3.0
+     - -3.1
+     - -2.0
+
+Both straight-ramp builds miss the 10 % bound on the seven-stage chain's falling input, and the
+shaped edge brings every chain within 3.1 % for the surrogate and OpenSTA and within 9.3 % for
+logical effort. The lighter pins of the new charge window make the ramp tables faster still,
+which shows that the charge over the whole ramp had hidden part of the ramp's error. The benches
+differ by up to 12 ps between builds, because each drives its chain input with its own edge at
+its own reference slew (rising and falling input: 108.1 and 53.3 ps for the first build, 106.4
+and 50.9 ps for the second, 112.8 and 57.6 ps with the shaped edge).
+
+Against the kit's tables the tt median moved from 5.934 % (the ramp, ``reports/reference_tt.md``
+of the previous commit) to 6.342 % with the shaped edge (the signoff run of this change), within
+the specification's 10 %. The per-class histograms are in ``reports/reference_tt.md``. The held-out
+worst of the CI sample fell from 0.84 to 0.38 times the bound, and signoff's arcs check passes
+all 191 items with its ``[models] waveform``. ``nudge budget`` finds our decks within 0.36 % of
+signoff's at its three points, so the two scale the polyline alike.
+
 The stop time of every transient is raised to a whole number of its largest step. With the
 polyline, ngspice 45 in HSPICE mode stopped a deck with ``Timestep too small`` at the stop time:
 on one inv_1 row at 1.5 ns and 0.5 fF, 4 of 48 stop times drawn between 8 and 20 ns failed and
@@ -430,8 +555,9 @@ Logical effort
 
 ``nudge effort`` derives the effort table from the model file, so it needs no simulation. inv_1's
 alternating fixed point at fanout 4 (load four times inv_1's input capacitance of the edge the
-next stage sees) settles within 1e-9 ns in five steps to 108.1 ps for a rising input and 53.3 ps
-for a falling one at tt (``reports/effort_tt.md``). For every written arc, every side state and every output edge, the
+next stage sees) settles to 112.8 ps for a rising input and 57.6 ps for a falling one at tt with
+the shaped edge (``reports/effort_tt.md``; 108.1 and 53.3 ps with the straight ramp, settled within
+1e-9 ns in five steps). For every written arc, every side state and every output edge, the
 state's surrogate delay is evaluated at the reference slew of the causing input edge and loads of
 1 to 8 times that edge's input capacitance, and a line d = a + b C is fitted to the eight delays.
 The line minimises the squared relative error rather than the plain error, because the playback

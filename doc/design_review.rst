@@ -29,6 +29,10 @@ review of the change that adds cells to a build, makes run folders as needed, ha
 reads the model file and Liberty strictly, by a reviewer who saw only the specification, the design
 and "Design as built", and who ran the tool on copies of a real build to show each case.
 
+The row on the seven-stage chain comes from a probe of chains that the project's rules accept,
+the row on the slow-edge chain from the plan review, and the two rows after them from the runs
+of the shaped-edge change that fixed the seven-stage chain.
+
 .. list-table::
    :header-rows: 1
    :widths: 30 8 32 30
@@ -437,3 +441,39 @@ and "Design as built", and who ran the tool on copies of a real build to show ea
      - The text gives both, and the runner treats both as an interruption.
      - ``tests/test_runner.py::test_interrupted_ngspice_is_not_filed_as_a_failure`` (130, -2 and
        -15); ``tests/test_bad_input.py::test_interrupt_during_characterise_files_no_failure``.
+   * - A legal seven-stage chain, nand2_4 A and a22oi_2 B1 alternating (ties of chain1, wires
+       13.2 fF after nand2_4 and 4 fF after a22oi_2, 25 fF at the output), missed the 10 % path
+       bound for a falling input with straight-ramp tables: bench 619.5 ps, surrogate -10.5 %,
+       OpenSTA on our Liberty -10.4 %. Each nand2_4 stage with a rising output came out about
+       15 % fast, because a real edge takes 0.6 to 0.77 of its 20 to 80 % time to go from 80 to
+       95 % where a linear ramp takes 0.25.
+     - serious
+     - Every deck that stands for a table point drives one shaped edge from a simulated inv_1 chain
+       at fanout 4, and signoff drives the same points as ``[models] waveform``. With it the chain
+       is at -3.0 % (surrogate) and -3.1 % (OpenSTA) for a falling input and +1.4 % and +1.3 % for a
+       rising one, and no chain is worse than 3.1 % ("Input edge" in "Design as built").
+     - ``tests/cases/chains/seven.v``, timed by ``nudge chains`` in CI; the side-by-side runs in
+       "Design as built"; ``tests/test_edge.py``.
+   * - Single nand2_4 stages with a rising output driven by a slow edge were 13 to 14 % fast on
+       straight-ramp tables, and a chain alternating nand2_4 and inv_1 at high h could stack that
+       error past the 10 % path bound.
+     - open
+     - The shaped edge removes the cause for the seven-stage chain. The slow-edge chain itself
+       (six stages of inv_1 at h near 8 and nand2_4) is not built yet and comes with the hd
+       buffers.
+     - The slow-edge chain in ``tests/cases/chains/``, not yet written.
+   * - Charge over the whole shaped edge made pins heavy: inv_1 A fall 2.389 fF, nand2_4 A fall
+       9.396 fF and nor2_8 A fall 18.84 fF against same-delay capacitors of 1.946, 7.333 and
+       14.82 fF (+22.8 to +28.1 %), tau +19.4 %, and every chain 2 to 7 % slow, because the
+       edge's last 5 % takes 1.4 of its 20 to 80 % time while the output's Miller charge flows.
+     - serious
+     - The charge is taken from the start of the input edge to its 50 % crossing, over the voltage
+       moved by then. The six pins of the second method then agree within 2.4 %.
+     - The second method in ``nudge effort --playback`` in CI;
+       ``tests/test_pincap.py::test_charge_window_ends_at_the_shaped_edges_own_crossing``.
+   * - ngspice 45 in HSPICE mode stopped PWL-driven decks with ``Timestep too small`` at the stop
+       time (inv_1 at 1.5 ns and 0.5 fF, stop 16.3163 ns; 4 of 48 random stop times).
+     - medium
+     - Every tran stop time is raised to a whole number of its largest step, which none of 248
+       such stops failed.
+     - ``tests/test_edge.py::test_stop_is_a_whole_number_of_steps``; every characterisation in CI.

@@ -180,16 +180,16 @@ def command_edge(args) -> int:
         raise edge.EdgeError(f"the input edge is taken at tt, the corner its polyline serves all corners from; "
                              f"got --corner {args.corner}")
     lock_build(args)
-    separate(args.out)
+    out = args.out or edge.EDGE_FILE
+    writable(out.resolve().parent, "edge folder")
     runner = _runner(args)
     inverter = characterise.cell_context(edge.REFERENCE, kit.corner(args.corner), runner, edge.LINEAR)
     result = edge.generate(runner, inverter)
-    writable(args.out.resolve().parent, "edge folder")
-    edge.write(args.out, result, inverter)
+    edge.write(out, result, inverter)
     tails = result["tails"]
     print(f"80 to 95 % over 20 to 80 % time: rise {tails['rise']:.3f}, fall {tails['fall']:.3f}; "
           f"the polyline {edge.Waveform('shaped', result['points']).tail():.3f}")
-    print(f"edge written: {args.out}")
+    print(f"edge written: {out}")
     return 0
 
 
@@ -583,7 +583,8 @@ def command_chains(args) -> int:
         print(f"MISS {text}")
     print(f"decks simulated {runner.simulated}, taken from the cache {runner.cached}")
     if args.report:
-        command = f"nudge chains --corner {corner.name} --report {args.report}"
+        built = "" if args.build == "build" else f"--build {args.build} "
+        command = f"nudge {built}chains --corner {corner.name} --report {args.report}"
         _write(args.report, chains.render(command, result["timed"], result["untimed"], result["figures"],
                                                    confirmed, result["failed"], model.edge.name))
         print(f"report written: {args.report}")
@@ -822,7 +823,7 @@ def parser() -> Parser:
     sub = commands.add_parser("edge", help="the input edge of the table decks, from a simulated inv_1 chain at "
                               "fanout 4")
     simulating(sub)
-    sub.add_argument("--out", type=output_file, default=Path("decks/edge.toml"), help="file to write")
+    sub.add_argument("--out", type=output_file, default=None, help="file to write (default: decks/edge.toml)")
     sub.set_defaults(function=command_edge)
 
     sub = commands.add_parser("arcs", help="truth tables, functions, arcs and side states")

@@ -53,6 +53,11 @@ caches and compares the Liberty byte for byte (`.ci/identity`), writes the sampl
 the sign-off with its three faults, measures our decks against signoff's (`nudge budget`), writes the
 reference report and prints the pending list.
 
+`reports/chains_tt_linear.md` holds the same chains timed on straight-ramp tables, for comparison
+with the shaped edge. It was made by `nudge --build build/linear characterise --edge linear`,
+`nudge --build build/linear effort --playback` and the `nudge --build build/linear chains` run its
+first line names, and CI does not make it again.
+
 Stage times of one `.ci/run` on a fresh clone on this machine (8 cores), with two workers and
 the six-cell CI sample, at commit 5e71332:
 
