@@ -54,7 +54,7 @@ def test_scaled_edge_spans_the_requested_slew(slew, direction):
     # the delay threshold lies where offset says, the polyline's own 50 % point, not half its length
     assert middle == pytest.approx(START_NS + th.offset(direction) * slew, rel=1e-5)
     assert th.offset(direction) == pytest.approx(SHAPED.time_at(0.5) / (SHAPED.time_at(0.8) - SHAPED.time_at(0.2)))
-    assert th.ramp(slew, direction) == pytest.approx(SHAPED.length * slew / 0.6 * 0.6
+    assert th.ramp(slew, direction) == pytest.approx(SHAPED.length * slew
                                                       / (SHAPED.time_at(0.8) - SHAPED.time_at(0.2)))
 
 
