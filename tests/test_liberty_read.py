@@ -63,6 +63,8 @@ RISE = first(r"^\s*cell_rise \(")
 INDEX_1 = first(r"^\s*index_1 \(", RISE) + 1
 VALUES = first(r"^\s*values \(", RISE)
 ROW = VALUES + 3
+# the first table's size, from its template name
+SLEWS, LOADS = (int(n) for n in re.search(r"_(\d+)x(\d+)\"", LINES[RISE]).groups())
 FUNCTION = first(r"^\s*function :")
 RELATED = first(r"^\s*related_pin :")
 
@@ -123,13 +125,13 @@ def test_template_index_and_scalar_tables_read_clean(tmp_path):
 
 @pytest.mark.parametrize("damage, line, what", [
     (abc_row, ROW, "values row 3 holds 'abc' where a number belongs"),
-    (row_removed, VALUES, "values has 21 rows where index_1 has 22 entries"),
+    (row_removed, VALUES, f"values has {SLEWS - 1} rows where index_1 has {SLEWS} entries"),
     (lambda: with_line(ROW, re.sub(r'"[^,]+, ', '"', LINES[ROW], count=1)), ROW,
-     "values row 3 has 19 numbers where index_2 has 20"),
+     f"values row 3 has {LOADS - 1} numbers where index_2 has {LOADS}"),
     (lambda: with_line(INDEX_1, LINES[INDEX_1].replace("0.013677", "0.001", 1)), INDEX_1,
      "index_1 is not strictly increasing: 0.001 follows 0.01"),
     (lambda: with_line(RISE, LINES[RISE].replace("delay_template_", "unknown_template_", 1)), RISE,
-     "cell_rise names template unknown_template_22x20, which the library does not define"),
+     f"cell_rise names template unknown_template_{SLEWS}x{LOADS}, which the library does not define"),
 ], ids=["abc_in_row", "row_removed", "value_removed", "index_not_increasing", "unknown_template"])
 def test_damaged_table_is_named_by_line(tmp_path, damage, line, what):
     path = tmp_path / "effort_tt.lib"
