@@ -158,7 +158,10 @@ crossing, which comes 0.94 slews after the edge starts (0.83 for a ramp), and th
 delay offset is that lead. The stop time counts the whole polyline, 3.54 slews long where a ramp
 is 1.67. ``--edge linear`` keeps the straight ramp for comparison and writes the PULSE source
 that the decks always had. The model file records the edge, each cell's record names it, and
-every later command drives the edge that the model file was made with.
+every later command drives the edge that the model file was made with. The chain benches drive their
+input with the same polyline, because the chain input stands for the input transition that
+OpenSTA is given. Every later stage sees the real edge of the stage before it, so the first
+stage of a chain agrees with the tables by construction in its input shape.
 
 Side by side, every chain was timed on three builds of the CI sample at tt, each made by
 ``nudge characterise``, ``nudge effort --playback`` and ``nudge chains`` on this machine: a
@@ -630,20 +633,22 @@ pending keys:
      - 15 % each; at inv_1 A also each edge's value nearer its own capacitor than the other
        edge's value is, so that swapped values fail
 
-A swap of tau between the edges moves it by 70 % (15.6 ps rising and 9.2 ps falling at tt, in
-``reports/effort_tt.md``), and
+A swap of tau between the edges moves it by 48 % (15.42 ps rising and 10.42 ps falling at tt with
+the shaped edge, in ``reports/effort_tt.md``; 70 % with the straight ramp), and
 a factor of 2 by 100 %, so both fail the 10 % bound. The tau check rescales the fanout slope with
 the table's own ``c_in_ff``, so a table whose capacitance column and tau disagree fails too. inv_1 A
 carries the swap rule because its capacitance sets tau and the reference slews, and its edges
-differ by 8.6 %. At nand2_4 A (edges 5.7 % apart) the rising value is 3.7 % off its capacitor, and
-at nor2_8 A (10.7 % apart) 5.9 %, each more than half the difference, so the rule cannot hold
-there. The falling edges of nand2_4 A and nor2_8 A read
-12.8 % above their capacitors, the closest of the six values to the bound (``nudge effort
---playback`` in CI, ``reports/effort_tt.md``).
+differ by 14 % (2.229 and 1.949 fF with the charge taken to the 50 % crossing). The rule was
+kept from nand2_4 A and nor2_8 A because with the charge over the whole straight ramp their rising
+values lay 3.7 and 5.9 % off their capacitors, more than half the difference of their edges. All
+six values now lie within 2.4 % of their capacitors (``nudge effort --playback`` of this change, ``reports/effort_tt.md``);
+with the charge over the whole straight ramp the falling edges of nand2_4 A and nor2_8 A read
+12.8 % above theirs.
 
-The fault that takes h from the output pin is caught on inv_1 (Y 1.69 fF against A 2.27 and
-2.09 fF), at +18.0 % rising and +26.6 % falling at h = 8 (``make playback`` on a patched copy,
-the fault's own command). On our extracted nand2_4, Y (8.83 fF)
+The fault that takes h from the output pin is caught on inv_1 (Y 1.69 fF against A 2.229 and
+1.949 fF), at +12.2 % rising and +25.4 % falling at h = 8 (the fault's own command in the signoff
+run of this change; +18.0 % and +26.6 % with the straight ramp). The rising row stands only 2.2
+points past the 10 % bound, and the falling one carries the catch. On our extracted nand2_4, Y (8.83 fF)
 lies within 7 % of A, so nand2_4 alone would not catch it, unlike the design's figures from the
 kit's netlists.
 

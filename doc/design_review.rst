@@ -31,7 +31,9 @@ and "Design as built", and who ran the tool on copies of a real build to show ea
 
 The row on the seven-stage chain comes from a probe of chains that the project's rules accept,
 the row on the slow-edge chain from the plan review, and the two rows after them from the runs
-of the shaped-edge change that fixed the seven-stage chain.
+of the shaped-edge change that fixed the seven-stage chain. The five rows after those come from
+the review of the shaped-edge change by a reviewer who saw only the specification, the design and
+"Design as built", and who ran ngspice, signoff's arcs check and the tool to show each case.
 
 .. list-table::
    :header-rows: 1
@@ -477,3 +479,44 @@ of the shaped-edge change that fixed the seven-stage chain.
      - Every tran stop time is raised to a whole number of its largest step, which none of 248
        such stops failed.
      - ``tests/test_edge.py::test_stop_is_a_whole_number_of_steps``; every characterisation in CI.
+   * - The pin capacitance taken to the 50 % crossing matches the driver's delay but not its slew,
+       and STA uses one value for both. inv_1 driving nor2_8 A at 122.5 ps: the Liberty gives 17.06
+       and 14.75 fF, the same-delay capacitors are 17.48 and 14.80 fF, the same-slew capacitors
+       20.72 and 17.10 fF, so the driver's slew comes out 16.1 % (rise) and 9.6 % (fall) fast. In
+       the chains 35 of 40 stage slews into a cell pin are below the bench (median -3.9 %, worst
+       chain3 u2 -15.0 %).
+     - medium
+     - None in this change. The path bound judges delay, and every chain path holds 3.1 %. One
+       capacitance per edge cannot hold both, and a window that splits the error would move the
+       delay match that the second method holds to 2.4 %. A same-slew second method and bench
+       slews in the chains report are the next step.
+     - The reviewer's probe of inv_1 driving nor2_8 A; the path errors of ``nudge chains`` in CI.
+   * - One polyline for both directions, the average of a rising and a falling inv_1 edge, makes a
+       falling input slow: at the generator's own stage the polyline gives +4.9 % for a falling
+       input and -1.6 % for a rising one against the real edge (tt), where a straight ramp gives
+       -4.0 % and -3.4 %. No single polyline fits both directions (rising edge only +0.5 % and
+       +9.3 %, falling only -4.0 % and +0.5 %).
+     - medium
+     - None in this change. signoff takes one waveform for both directions, so the blend is a
+       compromise, and every chain path holds 3.1 %. Choosing the blend from replayed delays
+       rather than averaging the times is left open.
+     - The reviewer's replay of stages 5 and 6 of the generator's chain at tt and ss.
+   * - The chain bench drives its input with the tables' own polyline, so the first stage of every
+       chain agrees by construction in its input shape (u1 errors between -0.9 and +0.5 %).
+     - minor
+     - Kept, because the chain input stands for the input transition that OpenSTA is given, and the
+       design's real driven edges are those of every later stage. "Design as built" says so.
+     - The u1 rows of ``reports/chains_tt.md``.
+   * - The stop time counts the whole polyline, 3.54 slews where a ramp took 1.67, at the fine
+       output-slew step: the slowest seed row at tt goes from 19,699 to 40,790 steps, one two-row
+       inv_1 deck from 1.73 to 2.89 s of CPU.
+     - minor
+     - None in this change; the characterise stage time in the README gives the cost. A stop from
+       the input's 50 % crossing belongs to the work on sampling cost.
+     - The characterise stage time of the CI run in the README.
+   * - Figures of "Design as built" (reference slews, tau, the second-method margins, inv_1's
+       capacitances and the output-capacitance fault's margins) still gave the straight-ramp values.
+     - minor
+     - Restated from the runs of this change, each naming its run, with the straight-ramp values
+       beside them.
+     - The text of "Design as built".
