@@ -9,7 +9,7 @@ NUDGE_HERE = PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m nudge.cli
 
 LOCK_VENV = build/lock-venv
 
-.PHONY: setup lock characterise sample test check-extract verify fault-model effort playback chains map signoff pending clean
+.PHONY: setup lock characterise sample test check-extract verify fault-model effort playback chains map signoff pending clean bench-calc
 
 setup: $(VENV)/.installed
 
@@ -83,3 +83,8 @@ pending:
 
 clean:
 	rm -rf build
+
+# the calculator's cost against OpenSTA's on generated netlists; needs a characterised build with its
+# effort table, and takes about a quarter of an hour
+bench-calc:
+	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m nudge.bench

@@ -667,9 +667,12 @@ found in the text and refused.
 
 The load of a net for an edge is its SPEF capacitance plus the capacitance of that edge at every
 input pin on it, so a rising output sees the readers' ``rise_capacitance``, as OpenSTA does. The
-SPEF must name exactly the nets of the netlist. Each primary input edge is launched alone, at
-the reference slew of that edge unless ``--input-slew`` is given. Instances are visited in
-topological order. For each stage the compatible side states (those that agree with the ties)
+SPEF must name exactly the nets of the netlist. Both edges of every primary input start at the
+reference slew of that edge unless ``--input-slew`` is given, and one forward pass visits the
+instances in the order of the standard library's topological sorter (``graphlib``), keeping for
+each net and edge the latest arrival with the stage that set it and the net and edge it came
+from, as STA does. The report gives the worst path to each edge of each primary output, and
+``--from IN --to OUT`` the worst paths between one named pair. For each stage the compatible side states (those that agree with the ties)
 are evaluated through their own surfaces, and for each output edge the stage takes the slowest
 delay and, apart from it, the largest slew, as the Liberty's pointwise maximum does. The latest
 arrival at each net and edge sets the slew passed on, and each path is traced back from it. The
@@ -678,6 +681,40 @@ calculator reports h, the slew part (the surrogate at the stage's input slew les
 at the reference slew, at the stage's load) and the line part (the LE delay less the surrogate
 at the reference slew). A load or slew outside the sampled range stops with the stage's line,
 and so does an arc left out of the library, as "not timed".
+
+Instance statements of a known cell in the plain form (the cell, the instance name and named
+connections to nets or one-bit ties) are read by one regular expression, with the comments
+blanked first, and verilog-parser reads everything else: the module, its declarations and every
+other form of instance, which then meets the checks above. verilog-parser costs about 0.4 ms an
+instance, which alone made the calculator's cost per instance more than ten times OpenSTA's on
+the chains (a probe of this change).
+
+The first calculator launched each primary input edge alone and ordered the instances by
+recursion, so its cost grew with inputs times instances, and a reversed chain of 1,100 stages
+ended in a ``RecursionError``. It now makes one pass. The line and the written pins of every
+instance come from one scan of the text, and the SPEF check maps each net's nodes to their
+resistors once, so a net with 4,000 sinks is checked in steps linear in its size. Each stage
+evaluates its surfaces through ``Surface.at``, the B-spline sum of one point written out in plain
+Python (about 10 us a call in a probe of this change, where the design measured 0.7 ms through
+scikit-learn's transformer, which validates its input on every call). ``Surface.predict`` builds its rows with scipy's
+``BSpline`` on the knot vector that scikit-learn's transformer makes, and gives the transformer's
+rows bit for bit at the 10,280 sampled nodes of the CI sample (a probe of this change), so the
+written library did not move. scikit-learn is imported only where a surface is fitted.
+
+The effort table carries a first line naming its corner and the SHA-256 digest of what
+``nudge effort`` read from the model file, in a canonical form: the corner, each cell's pin
+capacitances, and each arc's written flag, bounds and surfaces (breakpoints, coefficients and
+offset). Held-out records and provenance are left out, so that records added to the model file
+leave the digest alone. ``nudge calc`` and ``nudge chains`` refuse a table whose corner or digest
+differs from the model file they read, naming both files. The table reader that the playback
+shares refuses only what makes a row unusable, so that the p_zero fault reaches the playback
+and fails there on its numbers. The calculator's own reading refuses g or p at or below zero and
+a reference slew outside its arc's slew axis. SPEF totals and ``*CAP`` entries must be zero or
+positive, and the sum check between them allows only the rounding of the printed digits: half a
+unit in the last place of each number written with a point or an exponent, nothing for a whole
+number, which a writer that rounds would have printed with its decimals. A byte-order mark at the
+start of the netlist, the SPEF or the table is read past, a tie of ``1'bx`` or ``1'bz`` is named
+as no logic level, and a folder given where a file belongs is named as a folder.
 
 SPEF and OpenSTA
 ----------------

@@ -33,7 +33,9 @@ The row on the seven-stage chain comes from a probe of chains that the project's
 the row on the slow-edge chain from the plan review, and the two rows after them from the runs
 of the shaped-edge change that fixed the seven-stage chain. The five rows after those come from
 the review of the shaped-edge change by a reviewer who saw only the specification, the design and
-"Design as built", and who ran ngspice, signoff's arcs check and the tool to show each case.
+"Design as built", and who ran ngspice, signoff's arcs check and the tool to show each case. The
+last five rows come from the plan review of the calculator's binding to its model file and its
+cost, and each was shown again on the built code by its test or the benchmark.
 
 .. list-table::
    :header-rows: 1
@@ -520,3 +522,41 @@ the review of the shaped-edge change by a reviewer who saw only the specificatio
      - Restated from the runs of this change, each naming its run, with the straight-ramp values
        beside them.
      - The text of "Design as built".
+   * - Refusing p at or below zero in the table reader that the playback shares would stop the p_zero
+       fault before any playback deck runs, so the fault would fail on a refused input and not on
+       its numbers.
+     - serious
+     - The shared reader refuses only unusable rows (a value that is not finite, tau or C_in not
+       positive, an unknown sense or edge). The calculator's own reading refuses g or p at or
+       below zero.
+     - The p_zero fault in signoff's run, caught by its le-miss message;
+       ``tests/test_calc_inputs.py`` (p and g at and below zero, and the shared reader keeping p = 0).
+   * - One launch per primary input made the cost inputs times instances (0.7 s for the launch loop
+       alone on 100 chains of 100 stages, 64 s on 1,000 chains of 100). The SPEF check scanned a
+       net's resistor list per node (fan-out 4,000: 3.0 s), and the written-pin search ran over the
+       whole text per instance. The three chains have fan-out 1 and could show none of it.
+     - serious
+     - One forward pass from all inputs keeps the latest arrival per net and edge, and the worst
+       path per output edge is reported, a named pair on request. The SPEF check maps nodes to
+       resistors once per net, and the pins and lines come from one pass over the text.
+     - ``make bench-calc`` with its reconvergent netlists;
+       ``tests/test_calc_inputs.py::test_a_net_with_4000_sinks_is_checked_in_linear_steps``
+       (counted in Python lines run, not seconds).
+   * - Ten times OpenSTA could not be met on a 1,000-stage chain: OpenSTA takes 0.07 to 0.13 s, and
+       importing ``nudge.calc`` alone took 1.9 s (0.77 s of it scikit-learn).
+     - serious
+     - The bound is on the cost per instance, (t(10,000) - t(1,000)) / 9,000 for both tools, with
+       the start-up reported apart, and scikit-learn is imported only where surfaces are fitted.
+     - ``make bench-calc`` and its README figures;
+       ``tests/test_calc_inputs.py::test_calculator_imports_no_scikit_learn``.
+   * - One timed run of each tool gave no stable ratio: OpenSTA on one 1,000-stage chain took 0.13,
+       0.07 and 0.07 s in three runs on an idle machine.
+     - minor
+     - The least CPU time of five interleaved runs of each tool counts, with the spread reported.
+     - ``make bench-calc``.
+   * - A digest of the model file's bytes would refuse a table that is still consistent, because
+       records of held-out points may be added to the model file after the table was derived.
+     - minor
+     - The digest covers a canonical form of what ``nudge effort`` reads: the corner, the surfaces,
+       the written flags, the bounds and the pin capacitances.
+     - ``tests/test_calc_inputs.py::test_digest_ignores_held_out_records_and_follows_what_effort_reads``.

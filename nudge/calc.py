@@ -10,6 +10,7 @@ effort table, through the one stage function.
 import json
 import re
 from dataclasses import dataclass, field
+from graphlib import CycleError, TopologicalSorter
 from pathlib import Path
 
 from lark import Tree
@@ -60,24 +61,63 @@ def _blank(match) -> str:
     return "\n" * match.group(0).count("\n")
 
 
-def _written_pins(text: str, cell: str, name: str) -> list[str]:
-    found = re.search(rf"(?<![\w$\\]){re.escape(cell)}\s+\\?{re.escape(name)}(?![\w$])", text)
-    if not found:
-        return []
-    end = text.find(";", found.end())
-    return PIN.findall(text[found.end():end if end >= 0 else len(text)])
+# the head of an instance statement: cell name, instance name and the opening parenthesis
+HEAD = re.compile(r"(?<![\w$\\])([A-Za-z_][\w$]*)\s+\\?([\w$]+)\s*\(")
+# an instance statement in the plain form: cell, name and named connections to nets or one-bit ties
+CONNECTION = r"\.\s*([A-Za-z_][\w$]*)\s*\(\s*([A-Za-z_][\w$]*|1'b[01])?\s*\)"
+PLAIN = re.compile(rf"(\s*)([A-Za-z_][\w$]*)\s+([A-Za-z_][\w$]*)\s*\(\s*((?:{CONNECTION})(?:\s*,\s*{CONNECTION})*)?\s*\)\s*;")
+COMMENT = re.compile(r"//[^\n]*|/\*.*?\*/", re.DOTALL)
+STATEMENT = re.compile(r"[^;]*;")
+# a tie that is no logic level
+UNKNOWN_TIE = re.compile(r"\b1\s*'\s*[bB]\s*([xXzZ?])")
 
 
-def _line_of(text: str, position: int) -> int:
-    return text.count("\n", 0, position) + 1
+@dataclass
+class _Item:
+    """An instance statement as verilog-parser gives it, for the ones read without it."""
+    module_name: str
+    instance_name: str
+    ports: dict
 
 
-def _instance_line(text: str, cell: str, name: str) -> int:
-    found = re.search(rf"(?<![\w$\\]){re.escape(cell)}\s+\\?{re.escape(name)}(?![\w$])", text)
-    return _line_of(text, found.start()) if found else 0
+def _spaces(match) -> str:
+    # blank the text, keeping its newlines and its length, so that lines and offsets stay
+    return re.sub(r"[^\n]", " ", match.group(0))
+
+
+def _plain_instances(text: str, cells) -> tuple[str, list]:
+    """Instance statements of known cells in the plain form, read by one regular expression, and the
+    text with them and the comments blanked for verilog-parser, which reads everything else at
+    about 0.4 ms an instance. Each found statement comes with its offset and its written pins."""
+    clean = COMMENT.sub(_spaces, text)
+    pieces, found, last = [], [], 0
+    for statement in STATEMENT.finditer(clean):
+        plain = PLAIN.fullmatch(statement.group(0))
+        if plain is None or plain.group(2) not in cells:
+            continue
+        connections = re.findall(CONNECTION, plain.group(4) or "")
+        ports = {pin: int(net[-1]) if net.startswith("1'b") else net for pin, net in connections if net}
+        offset = statement.start() + len(plain.group(1))
+        found.append((offset, _Item(plain.group(2), plain.group(3), ports), [pin for pin, _ in connections]))
+        pieces += [clean[last:statement.start()], _spaces(statement)]
+        last = statement.end()
+    pieces.append(clean[last:])
+    return "".join(pieces), found
+
+
+def _places(text: str) -> dict:
+    """Line and written pins of every instance statement, from one pass over the text."""
+    places = {}
+    for match in HEAD.finditer(text):
+        end = text.find(";", match.end())
+        pins = PIN.findall(text, match.end(), end if end >= 0 else len(text))
+        places.setdefault((match.group(1), match.group(2)), (match.start(), pins))
+    return places
 
 
 def _constant(value, where: str):
+    if isinstance(value, int) and value in (0, 1):
+        return value
     if isinstance(value, Number):
         bits = value.as_bits_lsb_first() or [0]
         if value.length not in (None, 1) or len(bits) != 1 and any(bits[1:]):
@@ -91,14 +131,22 @@ def _constant(value, where: str):
 def read_netlist(path: Path, model: Model) -> Design:
     """The one module of a flat netlist, with every name checked against the model file."""
     path = Path(path)
+    if path.is_dir():
+        raise CalcError(f"{path} is a folder, not a netlist")
     if not path.is_file():
         raise CalcError(f"netlist not found: {path}")
     try:
-        text = path.read_text()
+        text = path.read_text(encoding="utf-8").removeprefix("\ufeff")
     except UnicodeDecodeError as error:
         raise CalcError(f"{path}: not a Verilog netlist ({error})") from None
+    unknown = UNKNOWN_TIE.search(text)
+    if unknown:
+        raise CalcError(f"{path}:{text.count(chr(10), 0, unknown.start()) + 1}: the tie {unknown.group(0)} is not a "
+                        f"logic level; tie a side input to 1'b0 or 1'b1")
+    cells = _cells(model)
+    rest, plain = _plain_instances(text, cells)
     try:
-        parsed = parse_verilog(EMPTY.sub(_blank, text))
+        parsed = parse_verilog(EMPTY.sub(_blank, rest))
     except VisitError as error:
         raise CalcError(f"{path}: {error.orig_exc}") from None
     except LarkError as error:
@@ -118,12 +166,16 @@ def read_netlist(path: Path, model: Model) -> Design:
     if module.inout_declarations or module.assignments:
         raise CalcError(f"{path}: inout ports and assign statements are not supported")
 
-    cells = _cells(model)
+    places = _places(rest)
+    items = [(*places.get((item.module_name, item.instance_name), (0, [])), item) for item in module.module_instances]
+    items = sorted([(offset, written, item) for offset, item, written in plain] + items, key=lambda entry: entry[0])
     design = Design(path, module.module_name, _names(module.input_declarations),
                     _names(module.output_declarations), [])
     names = set()
-    for item in module.module_instances:
-        line = _instance_line(text, item.module_name, item.instance_name)
+    line, last = 1, 0
+    for offset, written, item in items:
+        line += text.count("\n", last, offset)
+        last = offset
         where = f"{path}:{line}"
         if item.instance_name in names:
             raise CalcError(f"{where}: a second instance named {item.instance_name}")
@@ -132,7 +184,6 @@ def read_netlist(path: Path, model: Model) -> Design:
             raise CalcError(f"{where}: {item.module_name} is not a characterised cell of the model file")
         if not isinstance(item.ports, dict):
             raise CalcError(f"{where}: {item.instance_name} connects by position; name every pin")
-        written = _written_pins(text, item.module_name, item.instance_name)
         repeated = sorted({pin for pin in written if written.count(pin) > 1})
         if repeated:
             raise CalcError(f"{where}: {item.instance_name} connects pin {repeated[0]} twice")
@@ -191,28 +242,18 @@ def _cells(model: Model) -> dict:
 def _order(design: Design, cells: dict) -> None:
     """Instances in topological order; a loop stops with the line of an instance on it."""
     by_name = {instance.name: instance for instance in design.instances}
-    state: dict = {}
-    ordered = []
-
-    def visit(instance, trail):
-        mark = state.get(instance.name)
-        if mark == "done":
-            return
-        if mark == "open":
-            loop = trail[trail.index(instance.name):] + [instance.name]
-            raise CalcError(f"{design.path}:{instance.line}: combinational loop through {' -> '.join(loop)}")
-        state[instance.name] = "open"
-        inputs, _ = cells[instance.cell]
-        for pin in inputs:
-            net = instance.pins[pin]
-            if isinstance(net, str) and net in design.drivers:
-                visit(by_name[design.drivers[net][0]], trail + [instance.name])
-        state[instance.name] = "done"
-        ordered.append(instance)
-
+    graph = {}
     for instance in design.instances:
-        visit(instance, [])
-    design.instances = ordered
+        inputs, _ = cells[instance.cell]
+        nets = [instance.pins[pin] for pin in inputs]
+        graph[instance.name] = [design.drivers[net][0] for net in nets if isinstance(net, str) and net in design.drivers]
+    try:
+        order = list(TopologicalSorter(graph).static_order())
+    except CycleError as error:
+        loop = error.args[1][::-1]
+        raise CalcError(f"{design.path}:{by_name[loop[0]].line}: combinational loop through "
+                        f"{' -> '.join(loop)}") from None
+    design.instances = [by_name[name] for name in order]
 
 
 # loads
@@ -236,7 +277,10 @@ def spef_loads(design: Design, path: Path) -> dict:
             continue
         found = set(net.pins)
         if found != expected:
-            shown = lambda pins: ", ".join(sorted(f"{i}:{p}" if i else p for i, p, _ in pins)) or "nothing"
+            # directions are shown only when they are all that differs
+            directed = {pin[:2] for pin in found} == {pin[:2] for pin in expected}
+            shown = lambda pins: ", ".join(sorted((f"{i}:{p}" if i else p) + (f" {d}" if directed else "")
+                                                  for i, p, d in pins)) or "nothing"
             raise CalcError(f"{where} connects {shown(found)}, where {design.path} connects {shown(expected)}")
         nodes = {f"{i}:{p}" if i else p for i, p, _ in found}
         strays = [node for node in net.cap_nodes if node not in nodes]
@@ -249,14 +293,16 @@ def spef_loads(design: Design, path: Path) -> dict:
             if a not in nodes or b not in nodes:
                 raise CalcError(f"{where} has a resistor on {a if a not in nodes else b}, which is not a pin of the net")
         driver = next(f"{i}:{p}" if i else p for i, p, d in found if (d == "O") == bool(i))
+        neighbours: dict = {}
+        for a, b in joined:
+            neighbours.setdefault(a, []).append(b)
+            neighbours.setdefault(b, []).append(a)
         reached, frontier = {driver}, [driver]
         while frontier:
-            node = frontier.pop()
-            for a, b in joined:
-                for here, there in ((a, b), (b, a)):
-                    if here == node and there not in reached:
-                        reached.add(there)
-                        frontier.append(there)
+            for there in neighbours.get(frontier.pop(), []):
+                if there not in reached:
+                    reached.add(there)
+                    frontier.append(there)
         apart = sorted(nodes - reached)
         if apart:
             raise CalcError(f"{where}: {apart[0]} is not joined to the driver {driver}, so OpenSTA would drop its "
@@ -296,6 +342,19 @@ def compatible(states: dict, ties: dict) -> list:
     return chosen
 
 
+def _usable(entry: Entry, arc) -> None:
+    """A row that the playback may judge but that no stage delay may use: a parasitic or an effort
+    at or below zero, or a reference slew outside the arc's slew axis."""
+    where = f"the effort table's row {entry.cell} {entry.pin}-{entry.output} {entry.state} {entry.output_edge}"
+    for name in ("g", "p"):
+        if getattr(entry, name) <= 0:
+            raise CalcError(f"{where} has {name} = {getattr(entry, name):g}, which no stage can have; derive the "
+                            f"table again with nudge effort")
+    if arc is not None and not arc.bounds[0] <= entry.s_ref_ps * 1e-3 <= arc.bounds[1]:
+        raise CalcError(f"{where} has the reference slew {entry.s_ref_ps:g} ps, outside the arc's slew axis "
+                        f"({arc.bounds[0] * 1e3:g} to {arc.bounds[1] * 1e3:g} ps)")
+
+
 class Calculator:
     """Loads, states and stage delays of one design."""
 
@@ -305,6 +364,8 @@ class Calculator:
         self.cells = _cells(model)
         self.arcs = {(arc.cell, arc.pin, arc.output): arc for arc in model.arcs}
         self.effort = {entry.key: entry for entry in effort}
+        for entry in effort:
+            _usable(entry, self.arcs.get(entry.arc))
         self.reference = reference_slews(effort)
         self.caps = dict(caps)
         cell_of = {instance.name: instance.cell for instance in design.instances}
@@ -340,8 +401,8 @@ class Calculator:
                 raise CalcError(f"{where}: input slew {slew * 1e3:.1f} ps and load {load * 1e3:.2f} fF leave the "
                                 f"characterised range ({low_slew * 1e3:.0f} to {high_slew * 1e3:.0f} ps, "
                                 f"{low_load * 1e3:.2f} to {high_load * 1e3:.1f} fF)")
-            delay = float(state[(input_edge, "delay")].predict(slew, load))
-            out_slew = float(state[(input_edge, "slew")].predict(slew, load))
+            delay = state[(input_edge, "delay")].at(slew, load)
+            out_slew = state[(input_edge, "slew")].at(slew, load)
             found.setdefault(out_edge, []).append((delay, out_slew, side, state, load))
 
         stages = []
@@ -358,15 +419,16 @@ class Calculator:
                 stage.h = electrical_effort(stage.load_ff, entries[0])
                 stage.le_ps = max(le_delay(entry, stage.load_ff) for entry in entries)
                 reference = entries[0].s_ref_ps * 1e-3
-                stage.reference_ps = float(state[(input_edge, "delay")].predict(reference, load)) * 1e3
+                stage.reference_ps = state[(input_edge, "delay")].at(reference, load) * 1e3
                 stage.slew_part_ps = stage.surrogate_ps - stage.reference_ps
                 stage.line_part_ps = stage.le_ps - stage.reference_ps
             stages.append(stage)
         return stages
 
-    def launch(self, port: str, edge: str, slew: float) -> dict:
-        """Latest arrival per (net, edge) from one primary input edge alone, with the stage that set it."""
-        arrival = {(port, edge): (0.0, slew, None, None)}
+    def propagate(self, ports: list[str], slews: dict) -> dict:
+        """Latest arrival per (net, edge) from both edges of the given primary inputs, in one pass
+        over the instances in topological order, with the stage that set it and where it came from."""
+        arrival = {(port, edge): (0.0, slews[edge], None, None) for port in ports for edge in EDGES}
         for instance in self.design.instances:
             inputs, outputs = self.cells[instance.cell]
             for pin in inputs:
@@ -407,27 +469,31 @@ class TimedPath:
         return sum(stage.le_ps for stage in self.stages)
 
 
-def paths(calculator: Calculator, slews: dict | None = None) -> list[TimedPath]:
-    """The latest path from every primary input edge to every primary output edge it reaches."""
+def paths(calculator: Calculator, slews: dict | None = None, start: str | None = None,
+          end: str | None = None) -> list[TimedPath]:
+    """The latest path to every edge of every primary output, or from the input start and to the
+    output end when they are named."""
     design = calculator.design
+    for name, ports, what in ((start, design.inputs, "input"), (end, design.outputs, "output")):
+        if name is not None and name not in ports:
+            raise CalcError(f"{design.path}: {name} is not a primary {what}; the {what}s are "
+                            f"{', '.join(ports[:10])}")
+    arrival = calculator.propagate([start] if start else design.inputs, slews or calculator.reference)
     found = []
-    for port in design.inputs:
-        for edge in EDGES:
-            slew = (slews or calculator.reference)[edge]
-            arrival = calculator.launch(port, edge, slew)
-            for output in design.outputs:
-                for out_edge in EDGES:
-                    key = (output, out_edge)
-                    if key not in arrival or arrival[key][2] is None:
-                        continue
-                    stages = []
-                    while arrival[key][2] is not None:
-                        stages.append(arrival[key][2])
-                        key = arrival[key][3]
-                    found.append(TimedPath(port, edge, output, out_edge, stages[::-1]))
+    for output in [end] if end else design.outputs:
+        for out_edge in EDGES:
+            key = (output, out_edge)
+            if key not in arrival or arrival[key][2] is None:
+                continue
+            stages = []
+            while arrival[key][2] is not None:
+                stages.append(arrival[key][2])
+                key = arrival[key][3]
+            found.append(TimedPath(key[0], key[1], output, out_edge, stages[::-1]))
     if not found:
-        raise CalcError(f"{design.path}: no path from an input to an output")
-    return found
+        raise CalcError(f"{design.path}: no path from {start or 'an input'} to {end or 'an output'}")
+    order = {port: number for number, port in enumerate(design.inputs)}
+    return sorted(found, key=lambda p: (order[p.input], EDGES.index(p.input_edge), EDGES.index(p.output_edge)))
 
 
 def reference_slews(effort: list[Entry]) -> dict:
@@ -473,4 +539,4 @@ def to_json(design: Design, found: list[TimedPath]) -> str:
                        "paths": [{"input": p.input, "input_edge": p.input_edge, "output": p.output,
                                   "output_edge": p.output_edge, "surrogate_ps": p.surrogate_ps, "le_ps": p.le_ps,
                                   "stages": [{name: getattr(s, name) for name in COLUMNS} for s in p.stages]}
-                                 for p in found]}, indent=1) + "\n"
+                                 for p in found]}) + "\n"

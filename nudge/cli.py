@@ -492,7 +492,8 @@ def command_effort(args) -> int:
     # rows of other cells kept as they were, every cell in the order of the cell list
     order = {cell: number for number, cell in enumerate(all_cells())}
     rows = sorted([(e, extra[e.key]) for e in published] + kept, key=lambda row: order[row[0].cell])
-    table.write_text(effort.table_text([e for e, _ in rows], {e.key: values for e, values in rows}))
+    table.write_text(effort.table_text([e for e, _ in rows], {e.key: values for e, values in rows},
+                                       effort.Stamp(model.corner, model.digest)))
     if kept:
         print(f"kept from an earlier run: the rows of {', '.join(sorted({e.cell for e, _ in kept}))}")
 
@@ -540,13 +541,14 @@ def command_calc(args) -> int:
     separate(args.out, args.netlist, args.spef, model_path, table_path)
     model = effort.read_model(model_path, args.corner)
     entries = effort.read_table(table_path)
+    effort.check_stamp(table_path, model)
     design = calc.read_netlist(Path(args.netlist), model)
     caps = calc.spef_loads(design, Path(args.spef))
     calculator = calc.Calculator(design, model, caps, entries)
     slews = None
     if args.input_slew is not None:
         slews = {edge: args.input_slew for edge in ("rise", "fall")}
-    found = calc.paths(calculator, slews)
+    found = calc.paths(calculator, slews, args.start, args.end)
     print(calc.render(found))
     if args.out:
         _write(args.out, calc.to_json(design, found))
@@ -561,6 +563,7 @@ def command_chains(args) -> int:
     corner = kit.corner(args.corner)
     model = effort.read_model(build / "lib" / corner.name / f"effort_{corner.name}.surrogate.json", corner.name)
     entries = effort.read_table(build / "effort" / f"effort_{corner.name}.csv")
+    effort.check_stamp(build / "effort" / f"effort_{corner.name}.csv", model)
     liberty = build / "lib" / corner.name / f"effort_{corner.name}.lib"
     if not liberty.is_file():
         raise chains.ChainError(f"Liberty not found: {liberty}; run nudge characterise first")
@@ -872,6 +875,8 @@ def parser() -> Parser:
     model_option(sub)
     sub.add_argument("--effort", default=None, help="effort table (default: BUILD/effort/effort_CORNER.csv)")
     sub.add_argument("--out", type=output_file, default=None, help="also write the stages and paths as JSON here")
+    sub.add_argument("--from", dest="start", default=None, help="time only the paths from this primary input")
+    sub.add_argument("--to", dest="end", default=None, help="time only the paths to this primary output")
     sub.set_defaults(function=command_calc)
 
     sub = commands.add_parser("chains", help="the chains of tests/cases/chains against a transistor-level bench, "

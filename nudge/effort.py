@@ -8,8 +8,11 @@ state of an arc gets its own row, so that a stage whose side inputs are tied use
 """
 
 import csv
+import hashlib
 import io
+import json
 import math
+import re
 from dataclasses import dataclass, field, fields
 from pathlib import Path
 
@@ -109,6 +112,8 @@ class Model:
     capacitance: dict
     output_capacitance: dict
     edge: Waveform
+    corner: str = ""
+    digest: str = ""
 
 
 def read_model(path: Path, corner: str) -> Model:
@@ -133,7 +138,23 @@ def read_model(path: Path, corner: str) -> Model:
                 state[(surface["input_edge"], surface["quantity"])] = fitted
             bounds = tuple(float(value) for value in arc["bounds"])
             arcs.append(ArcSurfaces(name, arc["pin"], arc["output"], arc["written"], bounds, surfaces, states))
-    return Model(path, arcs, capacitance, outputs, edge_from_record(data["edge"], str(path)))
+    return Model(path, arcs, capacitance, outputs, edge_from_record(data["edge"], str(path)), data["corner"],
+                 model_digest(data))
+
+
+def model_digest(data: dict) -> str:
+    """SHA-256 of what the effort table is derived from, in a canonical form: the corner, every
+    cell's pin capacitances and every arc's written flag, bounds and surfaces. Held-out records
+    that nudge verify adds leave it alone."""
+    surface_keys = ("state", "sense", "input_edge", "quantity", "breakpoints_x", "breakpoints_y", "coefficients",
+                    "offset")
+    cells = [{"cell": cell["cell"], "capacitance": cell["capacitance"],
+              "arcs": [{"pin": arc["pin"], "output": arc["output"], "written": arc["written"], "bounds": arc["bounds"],
+                        "surfaces": [{key: surface[key] for key in surface_keys} for surface in arc["surfaces"]]}
+                       for arc in cell["arcs"]]}
+             for cell in data["cells"]]
+    text = json.dumps({"corner": data["corner"], "cells": cells}, sort_keys=True, separators=(",", ":"))
+    return hashlib.sha256(text.encode()).hexdigest()
 
 
 # slowest state
@@ -285,11 +306,26 @@ def _number(value: float) -> str:
     return f"{value:.6g}"
 
 
-def table_text(entries: list[Entry], extra: dict | None = None) -> str:
-    """CSV of the entries, numbers to six significant digits; extra maps a key to more columns."""
+STAMP = re.compile(r"# effort table of corner (?P<corner>\S+) from the model file with digest (?P<digest>[0-9a-f]{64})")
+
+
+@dataclass(frozen=True)
+class Stamp:
+    corner: str
+    digest: str
+
+    def line(self) -> str:
+        return f"# effort table of corner {self.corner} from the model file with digest {self.digest}"
+
+
+def table_text(entries: list[Entry], extra: dict | None = None, stamp: Stamp | None = None) -> str:
+    """CSV of the entries, numbers to six significant digits; extra maps a key to more columns.
+    A stamp goes first, on a line of its own."""
     extra = extra or {}
     names = list(COLUMNS) + (list(next(iter(extra.values())).keys()) if extra else [])
     stream = io.StringIO()
+    if stamp is not None:
+        stream.write(stamp.line() + "\n")
     writer = csv.writer(stream, lineterminator="\n")
     writer.writerow(names)
     for entry in entries:
@@ -305,16 +341,29 @@ def parse_table(text: str, where: str) -> list[Entry]:
     return [entry for entry, _ in parse_rows(text, where)]
 
 
+def split_stamp(text: str, where: str) -> tuple[Stamp | None, str, int]:
+    """The stamp of a table, the text after it and the number of lines it took."""
+    text = text.removeprefix("\ufeff")
+    if not text.startswith("#"):
+        return None, text, 0
+    first, _, rest = text.partition("\n")
+    match = STAMP.fullmatch(first.rstrip("\r"))
+    if match is None:
+        raise EffortError(f"{where}:1: {first[:80]!r} is not the stamp line of nudge effort")
+    return Stamp(match["corner"], match["digest"]), rest, 1
+
+
 def parse_rows(text: str, where: str) -> list[tuple[Entry, dict]]:
     """Entries of an effort table, each with the text of its columns past the entry's own."""
+    _, text, skipped = split_stamp(text, where)
     rows = list(csv.reader(io.StringIO(text)))
     if not rows:
         raise EffortError(f"{where}: the effort table is empty")
     header = rows[0]
     if tuple(header[:len(COLUMNS)]) != COLUMNS:
-        raise EffortError(f"{where}:1: the header is {','.join(header)}, not {','.join(COLUMNS)} first")
+        raise EffortError(f"{where}:{1 + skipped}: the header is {','.join(header)}, not {','.join(COLUMNS)} first")
     entries, seen = [], set()
-    for number, row in enumerate(rows[1:], start=2):
+    for number, row in enumerate(rows[1:], start=2 + skipped):
         if len(row) != len(header):
             raise EffortError(f"{where}:{number}: {len(row)} fields where the header has {len(header)}")
         values = dict(zip(header, row))
@@ -345,15 +394,37 @@ def read_table(path: Path) -> list[Entry]:
     return [entry for entry, _ in read_rows(path)]
 
 
-def read_rows(path: Path) -> list[tuple[Entry, dict]]:
+def _table_text(path: Path) -> str:
     path = Path(path)
+    if path.is_dir():
+        raise EffortError(f"{path} is a folder, not an effort table")
     if not path.is_file():
         raise EffortError(f"effort table not found: {path}; run nudge effort first")
     try:
-        text = path.read_text()
+        return path.read_text(encoding="utf-8")
     except UnicodeDecodeError as error:
         raise EffortError(f"{path}: not an effort table ({error})") from None
-    return parse_rows(text, str(path))
+
+
+def read_rows(path: Path) -> list[tuple[Entry, dict]]:
+    return parse_rows(_table_text(path), str(path))
+
+
+def read_stamp(path: Path) -> Stamp | None:
+    return split_stamp(_table_text(path), str(path))[0]
+
+
+def check_stamp(table: Path, model: Model) -> None:
+    """The table must come from the model file that is read with it."""
+    stamp = read_stamp(table)
+    if stamp is None:
+        raise EffortError(f"{table} has no stamp line naming the model file it was derived from; run nudge effort "
+                          f"on {model.path} again")
+    if stamp.corner != model.corner:
+        raise EffortError(f"{table} was derived at corner {stamp.corner} and {model.path} holds corner {model.corner}")
+    if stamp.digest != model.digest:
+        raise EffortError(f"{table} was derived from another model file than {model.path} (digest "
+                          f"{stamp.digest[:12]} against {model.digest[:12]}); run nudge effort on it again")
 
 
 def published(entries: list[Entry]) -> list[Entry]:

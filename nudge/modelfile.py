@@ -441,6 +441,8 @@ def _table(value, place: _Place, senses: list[str]) -> None:
 def load(path, corner: str | None = None) -> dict:
     """A model file, checked whole; with a corner given, it must hold that corner."""
     path = Path(path)
+    if path.is_dir():
+        raise ModelFileError(f"{path} is a folder, not a model file")
     if not path.is_file():
         raise ModelFileError(f"model file not found: {path}; run nudge characterise first")
     try:

@@ -155,8 +155,12 @@ def _unit(reader: _Reader, keyword: str, words: list[str], number: int) -> float
 
 
 def _half_place(token: str) -> float:
-    # half a unit in the last written place of a number
+    """Half a unit in the last written place of a number that was rounded to its digits. A whole
+    number written without a point or an exponent is taken as exact, because a writer that rounds
+    prints its decimals (a 0 beside a total of 0.1 would otherwise pass as rounding)."""
     mantissa, _, exponent = token.lower().partition("e")
+    if "." not in mantissa and not exponent:
+        return 0.0
     decimals = len(mantissa.partition(".")[2])
     return 0.5 * 10.0 ** (int(exponent or 0) - decimals)
 
@@ -181,8 +185,10 @@ def read_spef(path) -> dict[str, float]:
 def read_nets(path) -> dict[str, Net]:
     """Every *D_NET with its connections, from a file in the shape write_spef writes."""
     path = Path(path)
+    if path.is_dir():
+        raise SpefError(f"{path} is a folder, not a SPEF file")
     try:
-        text = path.read_text(encoding="utf-8")
+        text = path.read_text(encoding="utf-8").removeprefix("\ufeff")
     except (OSError, UnicodeDecodeError) as error:
         raise SpefError(f"{path}: cannot read SPEF ({error})") from None
     reader = _Reader(path)
@@ -233,6 +239,8 @@ def read_nets(path) -> dict[str, Net]:
             if name in caps:
                 raise reader.fail(number, f"net {name} appears twice")
             total = reader.value(words[2], number, "total capacitance")
+            if total < 0:
+                raise reader.fail(number, f"total capacitance {words[2]} of net {name} is negative")
             net = {"name": name, "total": total, "token": words[2], "line": number, "caps": [], "places": [],
                    "found": Net(name, total * cap_scale, number)}
             section = "net"

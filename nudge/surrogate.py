@@ -8,12 +8,14 @@ factorisation of the rows stacked on the penalty rows, never the normal
 equations, so that last-bit differences between BLAS kernels stay in the last bits.
 """
 
-from dataclasses import dataclass
+import math
+from bisect import bisect_right
+from dataclasses import dataclass, field
 from functools import lru_cache
 
 import numpy as np
 from scipy import linalg
-from sklearn.preprocessing import SplineTransformer
+from scipy.interpolate import BSpline
 from threadpoolctl import threadpool_limits
 
 DEGREE = 2
@@ -53,14 +55,51 @@ def coefficient_count(interior: int) -> int:
 
 
 @lru_cache(maxsize=256)
-def _transformer(knots: tuple[float, ...]) -> SplineTransformer:
+def _transformer(knots: tuple[float, ...]):
+    # scikit-learn takes a second to import, so only a fit loads it
+    from sklearn.preprocessing import SplineTransformer
     column = np.array(knots).reshape(-1, 1)
     return SplineTransformer(degree=DEGREE, knots=column, extrapolation="constant").fit(column)
+
+
+@lru_cache(maxsize=1024)
+def _basis(breakpoints: tuple[float, ...]) -> BSpline:
+    """Every B-spline of one axis as one scipy spline with identity coefficients, on the knot
+    vector that scikit-learn's transformer builds, so that it gives the transformer's rows."""
+    base = np.array(breakpoints)
+    low, high = base[1] - base[0], base[-1] - base[-2]
+    knots = np.r_[np.linspace(base[0] - DEGREE * low, base[0] - low, num=DEGREE), base,
+                  np.linspace(base[-1] + high, base[-1] + DEGREE * high, num=DEGREE)]
+    return BSpline.construct_fast(knots, np.eye(len(knots) - DEGREE - 1), DEGREE, extrapolate=False)
+
+
+def evaluation_rows(x: np.ndarray, y: np.ndarray, knots_x: np.ndarray, knots_y: np.ndarray) -> np.ndarray:
+    """The rows of design() from scipy alone, for evaluating a stored surface without a fit."""
+    bx = _basis(tuple(float(k) for k in knots_x))(np.clip(np.atleast_1d(x), knots_x[0], knots_x[-1]))
+    by = _basis(tuple(float(k) for k in knots_y))(np.clip(np.atleast_1d(y), knots_y[0], knots_y[-1]))
+    return np.einsum("ij,ik->ijk", bx, by).reshape(len(bx), -1)
 
 
 def _axis_basis(values: np.ndarray, knots: np.ndarray) -> np.ndarray:
     clipped = np.clip(values, knots[0], knots[-1]).reshape(-1, 1)
     return _transformer(tuple(float(k) for k in knots)).transform(clipped)
+
+
+def _nonzero(knots: tuple, value: float) -> tuple[int, float, float, float]:
+    """The first of the three quadratic B-splines that are not zero at the value, clipped to the
+    breakpoint range, and their values (Cox-de Boor, written out for degree 2)."""
+    count = len(knots) - 3
+    value = min(max(value, knots[2]), knots[count])
+    span = min(bisect_right(knots, value) - 1, count - 1)
+    left1, right1 = value - knots[span], knots[span + 1] - value
+    left2, right2 = value - knots[span - 1], knots[span + 2] - value
+    first = right1 / (right1 + left1)
+    second = left1 / (right1 + left1)
+    term = first / (right1 + left2)
+    low = right1 * term
+    saved = left2 * term
+    term = second / (right2 + left1)
+    return span - 2, low, saved + right2 * term, left1 * term
 
 
 def design(x: np.ndarray, y: np.ndarray, knots_x: np.ndarray, knots_y: np.ndarray) -> np.ndarray:
@@ -78,7 +117,7 @@ def _difference_rows(count_x: int, count_y: int) -> np.ndarray:
 
 def full_knots(breakpoints: np.ndarray) -> np.ndarray:
     """The knot vector behind the basis, with the ends extended by the boundary spacing."""
-    return _transformer(tuple(float(k) for k in breakpoints)).bsplines_[0].t
+    return _basis(tuple(float(k) for k in breakpoints)).t
 
 
 @dataclass
@@ -89,12 +128,35 @@ class Surface:
     coefficients: np.ndarray
     offset: float
 
+    _scalar: tuple | None = field(default=None, init=False, repr=False, compare=False)
+
+    def at(self, slew: float, load: float) -> float:
+        """predict at one point, in plain Python: the calculator calls it for every stage, where
+        the array path costs more in call overhead than in arithmetic."""
+        if DEGREE != 2:
+            raise FitError("the one-point evaluation is written out for quadratic splines")
+        if self._scalar is None:
+            knots_x = tuple(float(k) for k in full_knots(self.knots_x))
+            knots_y = tuple(float(k) for k in full_knots(self.knots_y))
+            count_y = len(knots_y) - DEGREE - 1
+            rows = [list(map(float, self.coefficients[i * count_y:(i + 1) * count_y]))
+                    for i in range(len(knots_x) - DEGREE - 1)]
+            self._scalar = (knots_x, knots_y, rows)
+        knots_x, knots_y, rows = self._scalar
+        first_x, *basis_x = _nonzero(knots_x, math.log(slew))
+        first_y, y0, y1, y2 = _nonzero(knots_y, math.log(load))
+        total = 0.0
+        for a, bx in enumerate(basis_x):
+            row = rows[first_x + a]
+            total += bx * (y0 * row[first_y] + y1 * row[first_y + 1] + y2 * row[first_y + 2])
+        return math.exp(total) - self.offset * slew
+
     def predict(self, slew, load) -> np.ndarray:
         slew = np.asarray(slew, dtype=float)
         load = np.asarray(load, dtype=float)
         shape = np.broadcast(slew, load).shape
         slew, load = np.broadcast_arrays(slew, load)
-        rows = design(np.log(slew.ravel()), np.log(load.ravel()), self.knots_x, self.knots_y)
+        rows = evaluation_rows(np.log(slew.ravel()), np.log(load.ravel()), self.knots_x, self.knots_y)
         value = np.exp(rows @ self.coefficients) - self.offset * slew.ravel()
         return value.reshape(shape)
 

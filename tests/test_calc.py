@@ -21,6 +21,9 @@ class Linear:
     def predict(self, slew, load):
         return self.base + self.per_pf * np.asarray(load, dtype=float) + self.per_ns * np.asarray(slew, dtype=float)
 
+    def at(self, slew, load):
+        return float(self.predict(slew, load))
+
 
 def state(sense, rise_delay, fall_delay, slew=Linear(0.02, 4.0, 0.1)):
     """rise_delay is the surface for a rising input."""
@@ -214,8 +217,12 @@ def test_tied_side_input_selects_its_state(tmp_path, tie):
 def test_non_unate_arc_under_logic_gives_both_output_edges(tmp_path):
     text = MUXED.replace(".A(a), .C({tie})", ".A(c), .C(a)").format()
     timed = calculator(tmp_path, text, {"a": 0.0, "c": 0.0, "y": 0.003})
-    edges = {(p.input_edge, p.output_edge) for p in calc.paths(timed, {"rise": 0.1, "fall": 0.05}) if p.input == "a"}
-    assert edges == {("rise", "rise"), ("rise", "fall"), ("fall", "rise"), ("fall", "fall")}
+    found = calc.paths(timed, {"rise": 0.1, "fall": 0.05}, start="a")
+    assert sorted(p.output_edge for p in found) == ["fall", "rise"]
+    # each output edge keeps the later of the arrivals from the two input edges
+    arrival = timed.propagate(["a"], {"rise": 0.1, "fall": 0.05})
+    for path in found:
+        assert arrival[("y", path.output_edge)][0] * 1e3 == pytest.approx(path.surrogate_ps)
 
 
 def test_ties_that_block_every_path_fail(tmp_path):

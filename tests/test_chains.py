@@ -185,6 +185,7 @@ def _command(monkeypatch, tmp_path, capsys, pending_text, timed=("chain1", "chai
     pending.write_text(pending_text)
     monkeypatch.setattr(effort, "read_model", lambda path, corner: None)
     monkeypatch.setattr(effort, "read_table", lambda path: [])
+    monkeypatch.setattr(effort, "check_stamp", lambda table, model: None)
     listed = {f"chain-miss:{name}/tt": None for name in timed}
     listed.update({f"chain-miss:{name}/tt": "not timed: its arc missed" for name in untimed})
     result = {"timed": [Chain(name, None, None) for name in timed],

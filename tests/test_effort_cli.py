@@ -80,7 +80,9 @@ def test_table_is_written_without_playback(tmp_path, capsys):
     table = tmp_path / "build" / "effort" / "effort_tt.csv"
     entries = effort.read_table(table)
     assert [(e.cell, e.output_edge) for e in entries] == [(INV, "rise"), (INV, "fall"), (NAND, "rise"), (NAND, "fall")]
-    assert table.read_text().splitlines()[1].endswith(",not run,not run")
+    lines = table.read_text().splitlines()
+    assert lines[0].startswith("# effort table of corner tt from the model file with digest ")
+    assert lines[2].endswith(",not run,not run")
     assert "effort table written" in capsys.readouterr().out
 
 
@@ -176,8 +178,8 @@ def test_rows_of_cells_not_named_are_kept_with_their_playback(tmp_path, played, 
     before = table.read_text().splitlines()
     assert _run_on(tmp_path, ["inv_1"]) == 0
     after = table.read_text().splitlines()
-    assert after[3:] == before[3:] and NAND in after[3]
-    assert after[1].endswith(",not run,not run") and not before[1].endswith(",not run,not run")
+    assert after[4:] == before[4:] and NAND in after[4]
+    assert after[2].endswith(",not run,not run") and not before[2].endswith(",not run,not run")
     assert f"kept from an earlier run: the rows of {NAND}" in capsys.readouterr().out
 
 

@@ -99,7 +99,8 @@ the commits of sky130_fd_sc_hd and sky130_fd_pr). nudge reads the combined ngspi
 
 The Python packages are numpy, scipy, scikit-learn, liberty-parser and spicelib, all from PyPI as
 the specification names them, threadpoolctl, which holds BLAS to one thread, and verilog-parser (with
-lark), which reads the calculator's netlists.
+lark), which reads the calculator's netlists apart from instance statements in the plain named
+form. scikit-learn fits the surrogate; a stored surface is evaluated with scipy alone.
 
 ## Make targets
 
@@ -119,6 +120,7 @@ lark), which reads the calculator's netlists.
 | `fault-model` | for signoff's sampler fault: removes the build's model file, Liberty and summary, then characterises `CELLS` |
 | `pending` | prints `signoff/pending` |
 | `lock` | regenerates `requirements.lock` |
+| `bench-calc` | times `nudge calc` against OpenSTA on generated netlists (needs a characterised build and its effort table; about a quarter of an hour) |
 | `clean` | removes `build/` |
 
 Only `setup`, `characterise`, `sample`, `test` and `check-extract` make the virtual environment
@@ -149,7 +151,7 @@ on and off the grid, and compares the tables with the kit's. Only a last line of
 | `nudge characterise [CELL ...]` | samples every arc, checks held-out points, measures pin capacitance and writes Liberty, the surrogate model file and a summary (default: the corner's CI sample) |
 | `nudge verify [CELL ...]` | judges the model file again: held-out points simulated afresh and every sampled node, through the surrogate and the written tables; fails on a miss that is not listed and on a listed miss that passes |
 | `nudge effort [CELL ...]` | derives g, p, tau and the slew term per arc, side state and output edge from the model file and writes `build/effort/effort_CORNER.csv`; `--playback` also simulates every row at 1, 2, 4 and 8 times its input capacitance (10 % bound) and the second simulations of tau, of inv_1's slew term and of three pin capacitances, leaves missed arcs out of the table and fails on a miss that is not listed and on a listed miss that passes |
-| `nudge calc NETLIST.v --spef LOADS.spef` | stage and path delays of a flat gate-level netlist: per stage the cell, arc and state, both output edges, load, h, input slew, surrogate delay and output slew, LE delay and slew part; path totals from each input edge |
+| `nudge calc NETLIST.v --spef LOADS.spef` | stage and path delays of a flat gate-level netlist: per stage the cell, arc and state, both output edges, load, h, input slew, surrogate delay and output slew, LE delay and slew part; the worst path to each edge of each primary output, or between `--from IN` and `--to OUT` |
 | `nudge chains` | times the chains of `tests/cases/chains` with the calculator and OpenSTA against a transistor-level bench of each; fails on a miss that is not listed, a listed miss that passes, or fewer than three timed chains |
 | `nudge map [LIBERTY ...]` | maps `tests/cases/map/adder_mux.v` with Yosys on every written Liberty (default: `BUILD/lib/*/effort_*.lib`), checks that only our cells are used and proves the result equal to the RTL |
 | `nudge budget` | runs three points of signoff's arcs check through our decks and compares with signoff's values against the 1.5 % or 0.5 ps share; writes `BUILD/reports/budget_CORNER.md` |
@@ -175,6 +177,7 @@ on and off the grid, and compares the tables with the kit's. Only a last line of
 | `--spef FILE` | calc | lumped capacitance of every net |
 | `--input-slew NS` | calc | transition of the primary inputs (default: the reference slew of each edge) |
 | `--effort FILE` | calc | effort table, default `BUILD/effort/effort_CORNER.csv` |
+| `--from IN`, `--to OUT` | calc | only the paths from the primary input IN, to the primary output OUT, or between them |
 | `--cases DIR` | chains | folder of chain netlists, each `NAME.v` with `NAME.spef` |
 | `--signoff-report FILE` | budget | signoff's report, default `BUILD/signoff/effort/report.json` |
 | `--out FILE` | edge | the edge file to write, default `decks/edge.toml` |
@@ -221,10 +224,18 @@ so both must run first at the same corner. The netlist is flat gate-level Verilo
 cells. The SPEF file gives each net as one `*D_NET` with its total wire capacitance in its header
 line, its pins under `*CONN`, that capacitance under `*CAP` and zero-ohm resistors under `*RES`, as
 the chain writer (`tests/cases/chains/write_spef.py`) makes them. `*NAME_MAP`, `*R_NET` and coupling
-capacitance are not read. The load of a net is its total plus the measured capacitance of every
-input pin on it.
+capacitance are not read. Totals and `*CAP` entries must be zero or positive, and they must agree
+within the rounding of their printed digits (a whole number such as `0` counts as exact). The load
+of a net is its total plus the measured capacitance of every input pin on it. Side inputs may be
+tied to `1'b0` or `1'b1`; `1'bx` and `1'bz` are refused.
 
-The stage table has a row per stage of each path, from each edge of each primary input:
+The effort table's first line names its corner and the digest of the model file it was derived
+from. `nudge calc` and `nudge chains` refuse a table from another model file or corner, so after a
+new characterisation `nudge effort` runs again before them.
+
+The calculator makes one forward pass over the netlist in topological order and keeps the latest
+arrival at every net and edge, as STA does. The stage table has a row per stage of the worst path
+to each edge of each primary output:
 
 | Column | Meaning |
 |---|---|
@@ -239,6 +250,30 @@ The stage table has a row per stage of each path, from each edge of each primary
 The logical-effort estimate differs from the surrogate by the line part less the slew part, so a
 stage driven slower than the reference slew shows a positive slew part where logical effort comes
 out fast.
+
+### Calculator cost
+
+`make bench-calc` writes netlists with a fixed-seed generator into `BUILD/bench/` (chains of
+inv_1 and nand2_4 at 2 fF a net, parallel chains of 100 stages, and layered netlists of inv_1,
+nand2_4 and nor2_8 with 1,000 inputs and reconvergent fan-out), runs `nudge calc` and OpenSTA
+(`sta/bench.tcl`, our Liberty, the same SPEF) five times each, interleaved, and takes the least
+CPU time of each. The cost per instance is the slope between the two sizes of a family, so that
+start-up stays apart. One run of it on the CI sample's build of this change, on this machine while
+other runs shared it (hence the spreads):
+
+| Family | Sizes | nudge calc per instance (us) | OpenSTA per instance (us) | Ratio | nudge calc start-up (s) | OpenSTA start-up (s) |
+|---|---|---|---|---|---|---|
+| chain | 1,000 and 10,000 | 456 | 94 | 4.9 | 3.60 | 0.03 |
+| parallel chains | 1,000 and 10,000 | 468 | 86 | 5.4 | 4.37 | 0.08 |
+| reconvergent | 10,000 and 100,000 | 289 | 53 | 5.4 | 7.91 | 0.96 |
+
+The least CPU times spread by up to 3.1 s over the five runs (31 s on the 100,000-instance
+netlist), OpenSTA's by up to 3.2 s. On the reconvergent netlists nudge calc takes 1,079 us per
+instance at 10,000 instances and 368 us at 100,000, start-up included, so its cost does not grow
+faster than the netlist. The path totals of the chains agree with OpenSTA's within 0.082 % (1,000
+stages: 53,059 against 53,040 ps rising, 83,327 against 83,266 ps falling; 10,000 stages: 530,328
+against 530,167 ps and 833,202 against 832,518 ps). Start-up is mostly Python's imports and the
+model file; scikit-learn is not among them.
 
 An arc whose held-out or sampled-node error exceeds 5 % or 2 ps, or whose table stays over its
 interpolation share at 32 points per axis, is left out of the Liberty and printed with its
