@@ -10,23 +10,17 @@ from nudge import calc, cli, effort
 from nudge.calc import CalcError, Calculator
 from nudge.spef import SpefError, read_nets, write_spef
 
-from test_calc import CAPS, CHAIN, INV, _spef, calculator, model, write
+from test_calc import CHAIN, INV, _spef, model, write
 from test_effort_cli import model_data, write_model
+from test_modelfile import inputs  # noqa: F401 (a fixture)
 
 
 # the effort table tied to its model file
 
 @pytest.fixture
-def files(tmp_path):
+def files(inputs):
     """A model file, the effort table nudge effort derives from it, and the chain with its SPEF."""
-    pending = tmp_path / "pending"
-    pending.write_text("# nothing listed\n")
-    build = tmp_path / "build"
-    model_path = write_model(tmp_path, model_data())
-    assert cli.main(["--build", str(build), "effort", "--model", str(model_path), "--pending", str(pending),
-                     "--workers", "1", "inv_1", "nand2_4"]) == 0
-    return {"build": build, "model": model_path, "table": build / "effort" / "effort_tt.csv",
-            "netlist": write(tmp_path, CHAIN), "spef": _spef(tmp_path)}
+    return {key: Path(value) for key, value in inputs.items()}
 
 
 def run_calc(files, model_path=None, table=None, corner="tt"):
