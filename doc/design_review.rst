@@ -30,12 +30,12 @@ reads the model file and Liberty strictly, by a reviewer who saw only the specif
 and "Design as built", and who ran the tool on copies of a real build to show each case.
 
 The row on the seven-stage chain comes from a probe of chains that the project's rules accept,
-the row on the slow-edge chain from the plan review, and the two rows after them from the runs
+the row on the slow-edge chain from the review of the design, and the two rows after them from the runs
 of the shaped-edge change that fixed the seven-stage chain. The five rows after those come from
 the review of the shaped-edge change by a reviewer who saw only the specification, the design and
 "Design as built", and who ran ngspice, signoff's arcs check and the tool to show each case. The
-last five rows come from the plan review of the calculator's binding to its model file and its
-cost, and each was shown again on the built code by its test or the benchmark.
+last five rows come from the review of the design's section on the calculator's binding to its
+model file and its cost, and the test or benchmark run named in each covers it on the built code.
 
 .. list-table::
    :header-rows: 1
