@@ -139,7 +139,7 @@ def read_netlist(path: Path, model: Model) -> Design:
         text = path.read_text(encoding="utf-8").removeprefix("\ufeff")
     except UnicodeDecodeError as error:
         raise CalcError(f"{path}: not a Verilog netlist ({error})") from None
-    unknown = UNKNOWN_TIE.search(text)
+    unknown = UNKNOWN_TIE.search(COMMENT.sub(_spaces, text))
     if unknown:
         raise CalcError(f"{path}:{text.count(chr(10), 0, unknown.start()) + 1}: the tie {unknown.group(0)} is not a "
                         f"logic level; tie a side input to 1'b0 or 1'b1")

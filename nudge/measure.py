@@ -42,9 +42,6 @@ class Thresholds:
     def _pct(self, name: str, edge: str) -> float:
         return getattr(self.conventions, f"{name}_{edge}") / 100.0
 
-    def slew_window(self, edge: str) -> float:
-        return self._pct("slew_upper_threshold_pct", edge) - self._pct("slew_lower_threshold_pct", edge)
-
     def _share(self, level: float, edge: str) -> float:
         # a falling edge is the mirror of the rising polyline
         return level if edge == "rise" else 1.0 - level
@@ -62,8 +59,7 @@ class Thresholds:
 
     def offset(self, input_edge: str) -> float:
         """Lead of the input's delay threshold from the edge's start, per ns of table slew."""
-        share = self._share(self._pct("input_threshold_pct", input_edge), input_edge)
-        return self.waveform.time_at(share) * self.scale(1.0, input_edge)
+        return self.waveform.time_at(self.moved(input_edge)) * self.scale(1.0, input_edge)
 
     def moved(self, input_edge: str) -> float:
         """Share of the swing that the input has moved at its delay threshold."""

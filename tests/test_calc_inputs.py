@@ -195,6 +195,11 @@ def test_tie_that_is_no_logic_level_is_named(tmp_path, tie):
         calc.read_netlist(write(tmp_path, text), model())
 
 
+def test_tie_in_a_comment_is_no_tie(tmp_path):
+    text = CHAIN.replace("// two inverters", "// side inputs are never 1'bx here")
+    assert [i.name for i in calc.read_netlist(write(tmp_path, text), model()).instances] == ["u1", "u2"]
+
+
 def test_folders_given_as_files_are_named_as_folders(files, tmp_path, capsys):
     folder = tmp_path / "folder"
     folder.mkdir()
