@@ -33,7 +33,7 @@ FIRST_RAMP_NS = 0.05
 STOP_NS = 3.0
 STEP_NS = 5e-4
 START_NS = 0.01
-# each extra gate drives about four inv_1 inputs (inv_1 A measures about 2.3 fF at tt)
+# each extra gate drives about four inv_1 inputs (inv_1 A reads 1.9 to 2.2 fF at tt in reports/effort_tt.md)
 EXTRA_LOAD_PF = 0.01
 
 
