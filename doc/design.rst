@@ -671,7 +671,10 @@ SPEF must name exactly the nets of the netlist. Both edges of every primary inpu
 reference slew of that edge unless ``--input-slew`` is given, and one forward pass visits the
 instances in the order of the standard library's topological sorter (``graphlib``), keeping for
 each net and edge the latest arrival with the stage that set it and the net and edge it came
-from, as STA does. The report gives the worst path to each edge of each primary output, and
+from, and apart from it the largest slew that reaches the net, which is the slew passed on, as
+OpenSTA does. Passing on the slew of the latest arrival instead, the review of this change found a
+path 1.1 % below the one that ``--from`` the other input gave on the same output, and reconvergent
+netlists up to 3.3 % below OpenSTA. The report gives the worst path to each edge of each primary output, and
 ``--from IN --to OUT`` the worst paths between one named pair. For each stage the compatible side states (those that agree with the ties)
 are evaluated through their own surfaces, and for each output edge the stage takes the slowest
 delay and, apart from it, the largest slew, as the Liberty's pointwise maximum does. The latest
@@ -682,9 +685,10 @@ at the reference slew, at the stage's load) and the line part (the LE delay less
 at the reference slew). A load or slew outside the sampled range stops with the stage's line,
 and so does an arc left out of the library, as "not timed".
 
-Instance statements of a known cell in the plain form (the cell, the instance name and named
-connections to nets or one-bit ties) are read by one regular expression, with the comments
-blanked first, and verilog-parser reads everything else: the module, its declarations and every
+Instance statements of a known cell in the plain form (the cell, an ASCII instance name and
+named connections to nets or one-bit ties) between the module header and ``endmodule`` are read
+by one regular expression, with the comments blanked first (strings and escaped names, which may
+hold comment marks, are left alone), and verilog-parser reads everything else: the module, its declarations and every
 other form of instance, which then meets the checks above. verilog-parser costs about 0.4 ms an
 instance, which alone made the calculator's cost per instance more than ten times OpenSTA's on
 the chains (a probe of this change).
@@ -711,8 +715,11 @@ shares refuses only what makes a row unusable, so that the p_zero fault reaches 
 and fails there on its numbers. The calculator's own reading refuses g or p at or below zero and
 a reference slew outside its arc's slew axis. SPEF totals and ``*CAP`` entries must be zero or
 positive, and the sum check between them allows only the rounding of the printed digits: half a
-unit in the last place of each number written with a point or an exponent, nothing for a whole
-number, which a writer that rounds would have printed with its decimals. A byte-order mark at the
+unit in the last place of each number written with a point or an exponent, and for a whole number
+half a unit in its sixth significant digit, as printf's ``%g`` writes, so that ``0`` beside a total
+of 0.1 fails. A net's load is the sum of its ``*CAP`` entries, which is what OpenSTA reads, and the
+total only checks it. An instance that verilog-parser reads but whose statement the text scan
+cannot find (several instances in one statement) is refused by name. A byte-order mark at the
 start of the netlist, the SPEF or the table is read past, a tie of ``1'bx`` or ``1'bz`` is named
 as no logic level, and a folder given where a file belongs is named as a folder.
 

@@ -36,6 +36,9 @@ the review of the shaped-edge change by a reviewer who saw only the specificatio
 "Design as built", and who ran ngspice, signoff's arcs check and the tool to show each case. The
 last five rows come from the review of the design's section on the calculator's binding to its
 model file and its cost, and the test or benchmark run named in each covers it on the built code.
+The six rows after them come from the review of the built calculator by a reviewer who saw only the
+specification, the design and "Design as built", and who ran the tool, OpenSTA and probe netlists
+to show each case.
 
 .. list-table::
    :header-rows: 1
@@ -560,3 +563,43 @@ model file and its cost, and the test or benchmark run named in each covers it o
      - The digest covers a canonical form of what ``nudge effort`` reads: the corner, the surfaces,
        the written flags, the bounds and the pin capacitances.
      - ``tests/test_calc_inputs.py::test_digest_ignores_held_out_records_and_follows_what_effort_reads``.
+   * - The slew passed on was that of the latest arrival. On a netlist where a later path with a sharp
+       edge and an earlier one with a slow edge meet at nand2_4, the worst path to y came out 369.13 ps
+       against 373.30 ps with ``--from b`` and 374.73 ps in OpenSTA; reconvergent netlists of the
+       benchmark's generator ran up to 3.29 % below OpenSTA.
+     - medium
+     - Each net and edge keeps the largest slew apart from the latest arrival, and passes it on.
+       ``make bench-calc`` compares the totals of every netlist, reconvergent ones too.
+     - ``tests/test_calc_inputs.py::test_worst_path_carries_the_largest_slew_as_sta_does``;
+       ``make bench-calc``.
+   * - A SPEF total rounded more coarsely than its ``*CAP`` entries passed the sum check, and the
+       calculator took the total (2.0 fF) where OpenSTA took the entries (2.4 fF), 2.5 % apart on the
+       path.
+     - medium
+     - The load is the sum of the ``*CAP`` entries; the total only checks it.
+     - ``tests/test_calc_inputs.py::test_load_is_the_sum_of_the_cap_entries_as_opensta_reads_it``.
+   * - An escaped instance name (``\u2[0]``) got line 1 in every error, and a pin connected twice on
+       it was no longer refused; two instances in one statement gave a wrong message.
+     - medium
+     - The text scan reads escaped names, and an instance whose statement it cannot find is refused
+       by name.
+     - ``tests/test_calc_inputs.py`` (the escaped name and two instances in one statement).
+   * - Comment marks inside a string (``(* src = "rtl//chain.v:3" *)``) were blanked as comments, and
+       a ``1'bx`` inside a comment was refused as a tie.
+     - minor
+     - Comments are found by a scan that steps over strings and escaped names, and the tie check
+       reads the text without comments.
+     - ``tests/test_calc_inputs.py`` (two attributes and a comment).
+   * - The plain reader took an instance written before ``module`` into the module and accepted a
+       name outside ASCII that verilog-parser refuses.
+     - minor
+     - Plain statements are read only between the module header and ``endmodule``, with ASCII
+       names.
+     - ``tests/test_calc_inputs.py`` (both files refused).
+   * - A whole-number SPEF total from a writer that prints six significant digits (``%g``) was
+       refused, and the digest left out the output capacitance, from which the table's ``c_out_ff``
+       comes.
+     - minor
+     - A whole number counts to its sixth significant digit, ``0`` as exact, and the digest holds
+       each cell's output capacitance.
+     - ``tests/test_calc_inputs.py`` (the ``%g`` file and the digest).

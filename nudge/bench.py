@@ -12,6 +12,7 @@ import os
 import random
 import resource
 import shutil
+import statistics
 import subprocess
 import sys
 from pathlib import Path
@@ -230,6 +231,16 @@ def report(results: dict) -> str:
             flat = cost["calc"][3] / cost["calc"][2]
             lines.append(f"\nOn the reconvergent netlists nudge calc takes {cost['calc'][2] * 1e6:.0f} us per instance at "
                          f"{low:,} and {cost['calc'][3] * 1e6:.0f} us at {high:,} instances, a factor of {flat:.2f}.")
+    lines += ["", "| Netlist | Output edges | Median difference | Worst difference |", "|---|---|---|---|"]
+    for (family, size), found in results.items():
+        differences = sorted(100 * (ours - found["theirs"][key]) / found["theirs"][key]
+                             for key, ours in found["ours"].items() if found["theirs"].get(key))
+        if len(differences) != len(found["ours"]) or not differences:
+            raise BenchError(f"{family}{size}: OpenSTA gave {len(differences)} of the {len(found['ours'])} output "
+                             f"edges that nudge calc timed")
+        worst = max(differences, key=abs)
+        lines.append(f"| {family}{size} | {len(differences)} | {statistics.median(differences):+.3f} % | "
+                     f"{worst:+.3f} % |")
     lines += ["", "| Netlist | Output edge | nudge calc (ps) | OpenSTA (ps) | difference |", "|---|---|---|---|---|"]
     for (family, size), found in results.items():
         if family != "chain":
@@ -265,11 +276,12 @@ def main(argv=None) -> int:
     made = netlists(folder)
     try:
         results = measure(build, liberty, made, slews, folder)
+        text = report(results)
     except BenchError as error:
         print(f"bench: {error}", file=sys.stderr)
         return 1
     print()
-    print(report(results))
+    print(text)
     return 0
 
 

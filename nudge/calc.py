@@ -1,10 +1,11 @@
 """Stage and path delays of a gate-level netlist, from the surrogate and from logical effort.
 
-A flat Verilog netlist of characterised cells is read with verilog-parser and the lumped net
-capacitances from SPEF. Each primary input edge is launched alone; arrival times and slews
-propagate stage by stage through the surrogate of each stage's state, latest arrival per net
-and edge, and the logical-effort delay of the same stage is computed beside it from the
-effort table, through the one stage function.
+A flat Verilog netlist of characterised cells is read, its plain instance statements by one
+regular expression and the rest by verilog-parser, with the lumped net capacitances from SPEF.
+One forward pass in topological order carries, per net and edge, the latest arrival and the
+largest slew, as STA does, through the surrogate of each stage's state, and the logical-effort
+delay of the same stage is computed beside it from the effort table, through the one stage
+function.
 """
 
 import json
@@ -62,12 +63,15 @@ def _blank(match) -> str:
 
 
 # the head of an instance statement: cell name, instance name and the opening parenthesis
-HEAD = re.compile(r"(?<![\w$\\])([A-Za-z_][\w$]*)\s+\\?([\w$]+)\s*\(")
+HEAD = re.compile(r"(?<![\w$\\])([A-Za-z_][\w$]*)\s+(\\\S+|[A-Za-z_][\w$]*)\s*\(", re.ASCII)
 # an instance statement in the plain form: cell, name and named connections to nets or one-bit ties
 CONNECTION = r"\.\s*([A-Za-z_][\w$]*)\s*\(\s*([A-Za-z_][\w$]*|1'b[01])?\s*\)"
-PLAIN = re.compile(rf"(\s*)([A-Za-z_][\w$]*)\s+([A-Za-z_][\w$]*)\s*\(\s*((?:{CONNECTION})(?:\s*,\s*{CONNECTION})*)?\s*\)\s*;")
-COMMENT = re.compile(r"//[^\n]*|/\*.*?\*/", re.DOTALL)
+PLAIN = re.compile(rf"(\s*)([A-Za-z_][\w$]*)\s+([A-Za-z_][\w$]*)\s*\(\s*((?:{CONNECTION})(?:\s*,\s*{CONNECTION})*)?\s*\)\s*;",
+                   re.ASCII)
+# comments, and the strings and escaped names that may hold comment marks without being comments
+LEXEMES = re.compile(r'"(?:[^"\\\n]|\\.)*"|\\\S+|//[^\n]*|/\*.*?\*/', re.DOTALL)
 STATEMENT = re.compile(r"[^;]*;")
+MODULE = re.compile(r"\bmodule\b[^;]*;|\bendmodule\b", re.ASCII)
 # a tie that is no logic level
 UNKNOWN_TIE = re.compile(r"\b1\s*'\s*[bB]\s*([xXzZ?])")
 
@@ -85,13 +89,22 @@ def _spaces(match) -> str:
     return re.sub(r"[^\n]", " ", match.group(0))
 
 
+def _uncommented(text: str) -> str:
+    return LEXEMES.sub(lambda m: _spaces(m) if m.group(0)[:2] in ("//", "/*") else m.group(0), text)
+
+
 def _plain_instances(text: str, cells) -> tuple[str, list]:
     """Instance statements of known cells in the plain form, read by one regular expression, and the
     text with them and the comments blanked for verilog-parser, which reads everything else at
     about 0.4 ms an instance. Each found statement comes with its offset and its written pins."""
-    clean = COMMENT.sub(_spaces, text)
+    clean = _uncommented(text)
+    marks = list(MODULE.finditer(clean))
+    if len(marks) < 2:
+        return clean, []
+    # only statements between the module header and endmodule
+    first, end = marks[0].end(), marks[1].start()
     pieces, found, last = [], [], 0
-    for statement in STATEMENT.finditer(clean):
+    for statement in STATEMENT.finditer(clean, first, end):
         plain = PLAIN.fullmatch(statement.group(0))
         if plain is None or plain.group(2) not in cells:
             continue
@@ -111,7 +124,7 @@ def _places(text: str) -> dict:
     for match in HEAD.finditer(text):
         end = text.find(";", match.end())
         pins = PIN.findall(text, match.end(), end if end >= 0 else len(text))
-        places.setdefault((match.group(1), match.group(2)), (match.start(), pins))
+        places.setdefault((match.group(1), match.group(2).lstrip("\\").rstrip()), (match.start(), pins))
     return places
 
 
@@ -139,7 +152,7 @@ def read_netlist(path: Path, model: Model) -> Design:
         text = path.read_text(encoding="utf-8").removeprefix("\ufeff")
     except UnicodeDecodeError as error:
         raise CalcError(f"{path}: not a Verilog netlist ({error})") from None
-    unknown = UNKNOWN_TIE.search(COMMENT.sub(_spaces, text))
+    unknown = UNKNOWN_TIE.search(_uncommented(text))
     if unknown:
         raise CalcError(f"{path}:{text.count(chr(10), 0, unknown.start()) + 1}: the tie {unknown.group(0)} is not a "
                         f"logic level; tie a side input to 1'b0 or 1'b1")
@@ -167,7 +180,13 @@ def read_netlist(path: Path, model: Model) -> Design:
         raise CalcError(f"{path}: inout ports and assign statements are not supported")
 
     places = _places(rest)
-    items = [(*places.get((item.module_name, item.instance_name), (0, [])), item) for item in module.module_instances]
+    items = []
+    for item in module.module_instances:
+        place = places.get((item.module_name, item.instance_name))
+        if place is None:
+            raise CalcError(f"{path}: instance {item.instance_name} of {item.module_name} is not written as a "
+                            f"statement of its own; write each instance as its own statement")
+        items.append((*place, item))
     items = sorted([(offset, written, item) for offset, item, written in plain] + items, key=lambda entry: entry[0])
     design = Design(path, module.module_name, _names(module.input_declarations),
                     _names(module.output_declarations), [])
@@ -427,7 +446,9 @@ class Calculator:
 
     def propagate(self, ports: list[str], slews: dict) -> dict:
         """Latest arrival per (net, edge) from both edges of the given primary inputs, in one pass
-        over the instances in topological order, with the stage that set it and where it came from."""
+        over the instances in topological order, with the largest slew that reaches the net and
+        edge, the stage that set the arrival and where it came from. The slew passed on is the
+        largest, not that of the latest arrival, as OpenSTA passes it on."""
         arrival = {(port, edge): (0.0, slews[edge], None, None) for port in ports for edge in EDGES}
         for instance in self.design.instances:
             inputs, outputs = self.cells[instance.cell]
@@ -445,8 +466,14 @@ class Calculator:
                         for stage in self.stage(instance, pin, output, in_edge, in_slew):
                             key = (instance.pins[output], stage.output_edge)
                             total = time + stage.surrogate_ps * 1e-3
-                            if key not in arrival or total > arrival[key][0]:
-                                arrival[key] = (total, stage.output_slew_ps * 1e-3, stage, (net, in_edge))
+                            out_slew = stage.output_slew_ps * 1e-3
+                            if key not in arrival:
+                                arrival[key] = (total, out_slew, stage, (net, in_edge))
+                            else:
+                                latest, slowest, *rest = arrival[key]
+                                if total > latest:
+                                    latest, rest = total, [stage, (net, in_edge)]
+                                arrival[key] = (latest, max(slowest, out_slew), *rest)
         return arrival
 
 

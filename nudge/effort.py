@@ -144,11 +144,12 @@ def read_model(path: Path, corner: str) -> Model:
 
 def model_digest(data: dict) -> str:
     """SHA-256 of what the effort table is derived from, in a canonical form: the corner, every
-    cell's pin capacitances and every arc's written flag, bounds and surfaces. Held-out records
+    cell's input and output capacitances and every arc's written flag, bounds and surfaces. Held-out records
     that nudge verify adds leave it alone."""
     surface_keys = ("state", "sense", "input_edge", "quantity", "breakpoints_x", "breakpoints_y", "coefficients",
                     "offset")
     cells = [{"cell": cell["cell"], "capacitance": cell["capacitance"],
+              "output_capacitance": cell["output_capacitance"],
               "arcs": [{"pin": arc["pin"], "output": arc["output"], "written": arc["written"], "bounds": arc["bounds"],
                         "surfaces": [{key: surface[key] for key in surface_keys} for surface in arc["surfaces"]]}
                        for arc in cell["arcs"]]}

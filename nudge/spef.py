@@ -156,11 +156,12 @@ def _unit(reader: _Reader, keyword: str, words: list[str], number: int) -> float
 
 def _half_place(token: str) -> float:
     """Half a unit in the last written place of a number that was rounded to its digits. A whole
-    number written without a point or an exponent is taken as exact, because a writer that rounds
-    prints its decimals (a 0 beside a total of 0.1 would otherwise pass as rounding)."""
+    number written without a point or an exponent gets half a unit in its sixth significant digit,
+    as printf's %g writes six, and 0 gets none (a 0 beside a total of 0.1 is no rounding)."""
     mantissa, _, exponent = token.lower().partition("e")
     if "." not in mantissa and not exponent:
-        return 0.0
+        whole = abs(int(mantissa))
+        return 0.0 if whole == 0 else 0.5 * 10.0 ** (math.floor(math.log10(whole)) - 5)
     decimals = len(mantissa.partition(".")[2])
     return 0.5 * 10.0 ** (int(exponent or 0) - decimals)
 
@@ -256,7 +257,9 @@ def read_nets(path) -> dict[str, Net]:
             if abs(found - net["total"]) > allowed:
                 raise reader.fail(net["line"], f"net {net['name']} totals {net['token']} but its *CAP entries "
                                                f"sum to {found:g}")
-            caps[net["name"]] = net["total"] * cap_scale
+            # the load is the sum of the entries, which is what OpenSTA reads; the total only checks it
+            caps[net["name"]] = found * cap_scale
+            net["found"].total = found * cap_scale
             nets[net["name"]] = net["found"]
             net = None
             section = None

@@ -10,7 +10,7 @@ from nudge import calc, cli, effort
 from nudge.calc import CalcError, Calculator
 from nudge.spef import SpefError, read_nets, write_spef
 
-from test_calc import CHAIN, INV, _spef, model, write
+from test_calc import CHAIN, INV, _spef, calculator, model, write
 from test_effort_cli import model_data, write_model
 from test_modelfile import inputs  # noqa: F401 (a fixture)
 
@@ -159,7 +159,7 @@ def test_sum_check_allows_the_rounding_of_the_printed_digits(tmp_path, entry, pa
     # the total 0.001000 stands for 0.0009995 to 0.0010005, the entry for itself within 5e-8
     path = _edited(tmp_path, "1 u1:Y 0.001000", f"1 u1:Y {entry}")
     if passes:
-        assert read_nets(path)["n1"].total == pytest.approx(0.001)
+        assert read_nets(path)["n1"].total == pytest.approx(float(entry))
     else:
         with pytest.raises(SpefError, match="totals 0.001000"):
             read_nets(path)
@@ -312,3 +312,101 @@ def test_calculator_imports_no_scikit_learn():
     done = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True,
                           cwd=Path(__file__).resolve().parents[1])
     assert done.stdout.strip() == "False", done.stderr
+
+
+RECONVERGENT = """\
+module rejoin (a, b, y);
+  input a, b;
+  output y;
+  wire n1, n2, n3, n4, n5, n6, n7, n8;
+  slow_inv u1 (.A(a), .Y(n1));
+  slow_inv u2 (.A(n1), .Y(n2));
+  slow_inv u3 (.A(n2), .Y(n3));
+  slow_inv u4 (.A(n3), .Y(n4));
+  slow_inv u5 (.A(n4), .Y(n5));
+  slow_inv u6 (.A(n5), .Y(n6));
+  sky130_fd_sc_hd__inv_1 u7 (.A(b), .Y(n7));
+  nand u8 (.A(n6), .B(n7), .Y(n8));
+  sky130_fd_sc_hd__inv_1 u9 (.A(n8), .Y(y));
+endmodule
+"""
+
+
+def test_worst_path_carries_the_largest_slew_as_sta_does(tmp_path):
+    # a's six slow stages arrive later with a sharp edge, b's heavy net brings a slow one
+    caps = {"a": 0.0, "b": 0.0, "n1": 0.001, "n2": 0.001, "n3": 0.001, "n4": 0.001, "n5": 0.001, "n6": 0.001,
+            "n7": 0.040, "n8": 0.002, "y": 0.003}
+    timed = calculator(tmp_path, RECONVERGENT, caps)
+    slews = {"rise": 0.1, "fall": 0.05}
+    every = {p.output_edge: p.surrogate_ps for p in calc.paths(timed, slews)}
+    for start in ("a", "b"):
+        for path in calc.paths(timed, slews, start=start):
+            assert every[path.output_edge] >= path.surrogate_ps - 1e-9, (start, path.output_edge)
+    arrival = timed.propagate(["a", "b"], slews)
+    only_a = timed.propagate(["a"], slews)
+    only_b = timed.propagate(["b"], slews)
+    for edge in ("rise", "fall"):
+        latest, slowest = only_a[("n8", edge)], only_b[("n8", edge)]
+        assert latest[0] > slowest[0] and latest[1] < slowest[1], edge
+        assert arrival[("n8", edge)][0] == latest[0] and arrival[("n8", edge)][1] == slowest[1]
+
+
+def test_load_is_the_sum_of_the_cap_entries_as_opensta_reads_it(tmp_path):
+    text = _edited(tmp_path, "*D_NET n1 0.001000\n", "*D_NET n1 0.002\n").read_text()
+    text = text.replace("1 u1:Y 0.001000", "1 u1:Y 0.0014\n2 u2:A 0.0010")
+    (tmp_path / "coarse.spef").write_text(text)
+    assert read_nets(tmp_path / "coarse.spef")["n1"].total == pytest.approx(0.0024)
+
+
+def test_whole_number_total_of_a_six_digit_writer_passes(tmp_path):
+    # printf's %g writes a total of 2.0000042 as 2, beside entries written to six digits
+    text = _spef(tmp_path).read_text().replace("*C_UNIT 1 PF", "*C_UNIT 1 FF")
+    text = text.replace("*D_NET n1 0.001000\n", "*D_NET n1 2\n").replace("1 u1:Y 0.001000", "1 u1:Y 1.23457\n2 u2:A 0.765437")
+    (tmp_path / "g.spef").write_text(text)
+    assert read_nets(tmp_path / "g.spef")["n1"].total == pytest.approx(0.0020000, rel=1e-5)
+    (tmp_path / "g_off.spef").write_text(text.replace("*D_NET n1 2\n", "*D_NET n1 3\n"))
+    with pytest.raises(SpefError, match="totals 3 but"):
+        read_nets(tmp_path / "g_off.spef")
+
+
+# forms that verilog-parser reads and the plain reader must leave to it
+
+def test_escaped_instance_name_keeps_its_line_and_its_pin_check(tmp_path):
+    text = CHAIN.replace("sky130_fd_sc_hd__inv_1 u2 (.A(n1), .Y(y));",
+                         "sky130_fd_sc_hd__inv_1 \\u2[0]  (.A(n1), .A(a), .Y(y));")
+    with pytest.raises(CalcError, match=r":7: u2\[0\] connects pin A twice"):
+        calc.read_netlist(write(tmp_path, text), model())
+    bad_pin = text.replace(".A(n1), .A(a), .Y(y)", ".Q(n1), .Y(y)")
+    with pytest.raises(CalcError, match=r":7: sky130_fd_sc_hd__inv_1 has no pin Q"):
+        calc.read_netlist(write(tmp_path, bad_pin), model())
+
+
+def test_two_instances_in_one_statement_are_named(tmp_path):
+    text = CHAIN.replace("sky130_fd_sc_hd__inv_1 u2 (.A(n1), .Y(y));",
+                         "sky130_fd_sc_hd__inv_1 u2 (.A(n1), .Y(y)), u3 (.A(n1), .Y());")
+    with pytest.raises(CalcError, match="instance u3 of sky130_fd_sc_hd__inv_1 is not written as a statement"):
+        calc.read_netlist(write(tmp_path, text), model())
+
+
+@pytest.mark.parametrize("attribute", ['(* src = "rtl//chain.v:3" *)', '(* src = "rtl/*.v" *)'])
+def test_comment_marks_inside_a_string_are_no_comment(tmp_path, attribute):
+    text = CHAIN.replace("  sky130_fd_sc_hd__inv_1 u2", f"  {attribute}\n  sky130_fd_sc_hd__inv_1 u2")
+    assert [i.name for i in calc.read_netlist(write(tmp_path, text), model()).instances] == ["u1", "u2"]
+
+
+def test_instance_before_the_module_is_refused(tmp_path):
+    text = "sky130_fd_sc_hd__inv_1 u0 (.A(a), .Y(n1));\n" + CHAIN
+    with pytest.raises(CalcError, match="not a structural Verilog netlist"):
+        calc.read_netlist(write(tmp_path, text), model())
+
+
+def test_name_outside_ascii_is_refused_in_the_plain_form_too(tmp_path):
+    text = CHAIN.replace("u2 (.A(n1)", "u\u00fc2 (.A(n1)")
+    with pytest.raises(CalcError):
+        calc.read_netlist(write(tmp_path, text), model())
+
+
+def test_digest_follows_the_output_capacitance():
+    data = model_data()
+    data["cells"][0]["output_capacitance"]["Y"]["capacitance"] *= 2
+    assert effort.model_digest(data) != effort.model_digest(model_data())

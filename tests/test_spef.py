@@ -133,8 +133,9 @@ def test_read_total_disagrees_with_caps(tmp_path):
 
 
 def test_read_total_within_written_precision(tmp_path):
+    # the total passes the check, and the entries give the load
     path = edited(tmp_path, "*D_NET n2 0.004000", "*D_NET n2 0.0040004")
-    assert read_spef(path)["n2"] == pytest.approx(0.0040004)
+    assert read_spef(path)["n2"] == pytest.approx(0.004)
 
 
 def test_read_repeated_net(tmp_path):

@@ -225,8 +225,9 @@ cells. The SPEF file gives each net as one `*D_NET` with its total wire capacita
 line, its pins under `*CONN`, that capacitance under `*CAP` and zero-ohm resistors under `*RES`, as
 the chain writer (`tests/cases/chains/write_spef.py`) makes them. `*NAME_MAP`, `*R_NET` and coupling
 capacitance are not read. Totals and `*CAP` entries must be zero or positive, and they must agree
-within the rounding of their printed digits (a whole number such as `0` counts as exact). The load
-of a net is its total plus the measured capacitance of every input pin on it. Side inputs may be
+within the rounding of their printed digits (a whole number counts to its sixth significant digit,
+as printf's `%g` writes, and `0` as exact). The load of a net is the sum of its `*CAP` entries, as
+OpenSTA reads it, plus the measured capacitance of every input pin on it. Side inputs may be
 tied to `1'b0` or `1'b1`; `1'bx` and `1'bz` are refused.
 
 The effort table's first line names its corner and the digest of the model file it was derived
@@ -234,7 +235,7 @@ from. `nudge calc` and `nudge chains` refuse a table from another model file or 
 new characterisation `nudge effort` runs again before them.
 
 The calculator makes one forward pass over the netlist in topological order and keeps the latest
-arrival at every net and edge, as STA does. The stage table has a row per stage of the worst path
+arrival and the largest slew at every net and edge, as OpenSTA does. The stage table has a row per stage of the worst path
 to each edge of each primary output:
 
 | Column | Meaning |
