@@ -259,22 +259,23 @@ inv_1 and nand2_4 at 2 fF a net, parallel chains of 100 stages, and layered netl
 nand2_4 and nor2_8 with 1,000 inputs and reconvergent fan-out), runs `nudge calc` and OpenSTA
 (`sta/bench.tcl`, our Liberty, the same SPEF) five times each, interleaved, and takes the least
 CPU time of each. The cost per instance is the slope between the two sizes of a family, so that
-start-up stays apart. One run of it on the CI sample's build of this change, on this machine while
-other runs shared it (hence the spreads):
+start-up stays apart. One run of its module (`python -m nudge.bench`, with a build of the CI sample) at commit 93c676d, on this
+machine while a CI run shared it (hence the spreads):
 
 | Family | Sizes | nudge calc per instance (us) | OpenSTA per instance (us) | Ratio | nudge calc start-up (s) | OpenSTA start-up (s) |
 |---|---|---|---|---|---|---|
-| chain | 1,000 and 10,000 | 456 | 94 | 4.9 | 3.60 | 0.03 |
-| parallel chains | 1,000 and 10,000 | 468 | 86 | 5.4 | 4.37 | 0.08 |
-| reconvergent | 10,000 and 100,000 | 289 | 53 | 5.4 | 7.91 | 0.96 |
+| chain | 1,000 and 10,000 | 407 | 87 | 4.7 | 4.47 | 0.07 |
+| parallel chains | 1,000 and 10,000 | 307 | 46 | 6.7 | 4.27 | 0.12 |
+| reconvergent | 10,000 and 100,000 | 336 | 60 | 5.6 | 5.98 | 0.76 |
 
-The least CPU times spread by up to 3.1 s over the five runs (31 s on the 100,000-instance
-netlist), OpenSTA's by up to 3.2 s. On the reconvergent netlists nudge calc takes 1,079 us per
-instance at 10,000 instances and 368 us at 100,000, start-up included, so its cost does not grow
-faster than the netlist. The path totals of the chains agree with OpenSTA's within 0.082 % (1,000
-stages: 53,059 against 53,040 ps rising, 83,327 against 83,266 ps falling; 10,000 stages: 530,328
-against 530,167 ps and 833,202 against 832,518 ps). Start-up is mostly Python's imports and the
-model file; scikit-learn is not among them.
+The five CPU times of nudge calc spread by up to 3.3 s (23 s on the 100,000-instance netlist), and
+OpenSTA's by up to 1.6 s. On the reconvergent netlists nudge calc takes 934 us per instance at
+10,000 instances and 396 us at 100,000, start-up included, so its cost does not grow faster than
+the netlist. Its worst arrival at every output edge agrees with OpenSTA's within 0.082 % on the
+chains and parallel chains and within 0.287 % on the reconvergent netlists (median +0.121 and
++0.140 %); on the chains, 53,059 against 53,040 ps rising and 83,327 against 83,266 ps falling at
+1,000 stages, 530,328 against 530,167 ps and 833,202 against 832,518 ps at 10,000. Start-up is
+mostly Python's imports and the model file; scikit-learn is not among them.
 
 An arc whose held-out or sampled-node error exceeds 5 % or 2 ps, or whose table stays over its
 interpolation share at 32 points per axis, is left out of the Liberty and printed with its
