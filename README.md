@@ -59,24 +59,28 @@ with the shaped edge. It was made by `nudge --build build/linear characterise --
 first line names, and CI does not make it again.
 
 Stage times of one `.ci/run` on a fresh clone on this machine (8 cores), with two workers and
-the six-cell CI sample, at commit 5e71332:
+the six-cell CI sample, at commit 93c676d, while the calculator benchmark ran beside it for its
+first twenty minutes:
 
 | Stage | Time (s) |
 |---|---|
-| setup | 46 |
-| test | 53 |
-| extract | 19 |
-| characterise | 633 |
-| effort | 63 |
-| chains | 16 |
+| setup | 84 |
+| test | 104 |
+| extract | 29 |
+| characterise | 1119 |
+| effort | 74 |
+| chains | 21 |
 | map | 2 |
-| kernel | 73 |
-| identity | 106 |
+| kernel | 65 |
+| identity | 167 |
 | sampling | 1 |
-| signoff | 39 |
-| budget | 4 |
-| reference | 7 |
-| total | 1063 |
+| signoff | 56 |
+| budget | 7 |
+| reference | 9 |
+| total | 1739 |
+
+The shaped input edge made characterisation dearer: at commit 5e71332, with the straight ramp and
+an idle machine, the characterise stage took 633 s and the whole run 1063 s.
 
 ## Tools
 
