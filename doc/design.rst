@@ -282,11 +282,12 @@ its own reference slew (rising and falling input: 108.1 and 53.3 ps for the firs
 and 50.9 ps for the second, 112.8 and 57.6 ps with the shaped edge).
 
 Against the kit's tables the tt median moved from 5.934 % (the ramp, ``reports/reference_tt.md``
-of the previous commit) to 6.342 % with the shaped edge (the signoff run of this change), within
-the specification's 10 %. The per-class histograms are in ``reports/reference_tt.md``. The held-out
-worst of the CI sample fell from 0.84 to 0.38 times the bound, and signoff's arcs check passes
-all 191 items with its ``[models] waveform``. ``nudge budget`` finds our decks within 0.36 % of
-signoff's at its three points, so the two scale the polyline alike.
+of 5a091c5) to 6.342 % with the shaped edge (the fresh-clone CI run of 93c676d), within the
+specification's 10 %. The per-class histograms are in ``reports/reference_tt.md``. The held-out
+worst of the CI sample fell from 0.84 to 0.38 times the bound (the first and the third of the
+builds above), and in the CI run of 93c676d signoff's arcs check passes all 191 items with its ``[models]
+waveform``. ``nudge budget`` finds our decks within 0.36 % of signoff's at its three points
+(``reports/budget_tt.md`` of that run), so the two scale the polyline alike.
 
 The stop time of every transient is raised to a whole number of its largest step. With the
 polyline, ngspice 45 in HSPICE mode stopped a deck with ``Timestep too small`` at the stop time:

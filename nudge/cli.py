@@ -798,7 +798,7 @@ def _project_errors() -> tuple:
 # command line
 
 def parser() -> Parser:
-    from . import reference
+    from . import edge, reference
     top = Parser(prog="nudge", description="cell characteriser and path-delay estimator")
     top.add_argument("--build", type=folder_name, default=os.environ.get("NUDGE_BUILD") or "build",
                      help="build folder (default: $NUDGE_BUILD, else build)")
@@ -838,7 +838,7 @@ def parser() -> Parser:
     simulating(sub)
     sub.add_argument("--cap", type=point_cap, default=64, help="point cap per arc")
     sub.add_argument("--held-out", type=held_out_count, default=8, help="held-out points per arc")
-    sub.add_argument("--edge", choices=("shaped", "linear"), default="shaped",
+    sub.add_argument("--edge", choices=edge.SHAPES, default="shaped",
                      help="input edge of every table deck: the polyline of decks/edge.toml, or a linear ramp "
                           "for comparison")
     pending_option(sub, "miss rows")

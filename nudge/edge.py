@@ -13,7 +13,6 @@ from pathlib import Path
 
 from . import decks
 from .netlist import instance_ports, repository
-from .runner import Job
 
 EDGE_FILE = repository() / "decks" / "edge.toml"
 REFERENCE = "sky130_fd_sc_hd__inv_1"
@@ -152,6 +151,8 @@ def _stage_lines(inverter, extra: int) -> str:
 
 def chain_job(inverter):
     """The deck of the generating chain and the names of its measures, rise then fall."""
+    # the runner loads spicelib, which the command line's parser must not wait for
+    from .runner import Job
     vdd = inverter.thresholds.vdd
     measures, names = [], []
     for edge, stage in (("rise", RISE_STAGE), ("fall", FALL_STAGE)):
