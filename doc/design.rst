@@ -309,6 +309,11 @@ after it parses. A failed deck and its log are copied to ``build/failed/`` under
 and the hash of the deck, so the next run does not overwrite them, and the message names the
 netlist and quotes ngspice's first error line.
 
+A cache entry that does not parse, or holds bytes that are not text, is simulated again and
+written afresh. An entry that is a folder, a cache folder that is a file, or an entry that cannot
+be read stops the run with the entry's path when its deck comes up, before that deck is simulated,
+because the result could never be stored there (the earlier decks are in the cache by then).
+
 Run folders and interrupts
 --------------------------
 
@@ -379,6 +384,26 @@ and condition) may appear twice. A fault is reported with its line where the sou
 confirms the place, and with the cell, pin, arc and table in every case. Yosys would otherwise map
 a Liberty whose table holds a word, and abc fails on a missing row with only its status code.
 
+A Liberty that starts with a UTF-8 byte-order mark is refused with a message that says so, by the
+strict reader and by the kit header reader, because OpenSTA 3.1.0 (``syntax error`` on line 1) and
+Yosys 0.69 (``Unexpected token: \357``) both stop on it. The cell list is refused for the same mark,
+and is checked against its form before anything runs: every group has a name and a list of cells,
+no cell is in two groups, and each ``[ci]`` entry is a known corner with a list of cells that the
+groups hold.
+
+Options and outputs
+-------------------
+
+An output named on the command line (``calc --out``, ``effort --report``, ``report-sampling
+--out`` and the other reports) is refused when it is a file that the command reads, under the same
+path, through a symbolic link or as a hard link (``os.path.samefile``), so a report can never
+overwrite the model file or the netlist it was made from. A ``--build``, ``--cache`` or output path
+that the system cannot take, because it is longer than the system allows or is a loop of symbolic
+links, is a bad option value (exit 2), like any other. ``--held-out`` takes at most 256 points an
+arc, one for each interval of the largest regular table (17 x 17), and the draw of held-out points
+stops with an error after 100 draws a point instead of looping when too few land away from the grid
+lines.
+
 Locked packages
 ---------------
 
@@ -424,6 +449,20 @@ for both the surrogate and the written table, and by the table grid rule above. 
 Liberty whole. ``nudge characterise`` compares its misses with the ``miss:`` rows of the
 pending list for the cells it ran and fails on a miss that is not listed or a listed miss that
 passes.
+
+The comparison can only see a row that names what the run measures. A row written with the short
+cell name (``miss:inv_1/tt/A-Y/negative_unate``), for a cell off the cell list, or twice, used to be
+read without complaint and never compared, so a listed miss that had started to pass would never
+be reported. A malformed row was found only after the whole run had written the library. The
+list is therefore read strictly before anything is simulated. Each row's first word must be one the
+project uses (``miss``, ``le-miss``, ``chain-miss``, the three second-simulation keys, and signoff's
+``effort``). The cell must be named in full and be on the cell list, the corner must exist, both pins
+must be in the cell's extracted netlist, a sense must be ``positive_unate`` or ``negative_unate``,
+and no key may appear twice. Arcs come from the DC sweep, so the arc and sense of a ``miss:`` row
+cannot be checked at that point. They are checked for the run's cells right after the sweep and
+before the first sampling deck (``characterise``), the first held-out deck (``verify``) or the first
+playback deck (``effort --playback``, against the model file's arcs). Each refusal names the file and
+line.
 
 Pin capacitance
 ---------------
@@ -799,6 +838,9 @@ proof on a miter of the RTL against the mapped netlist, whose cells take their l
 Liberty's functions. The mapped netlist may hold our cells only. abc's default script calls the
 ``&nf`` mapper, which crashes on a library without a buffer (ours has none, and the kit's Liberty
 cut to the same six cells crashes the same way), so the script asks abc for its classic ``map``.
+abc writes the Liberty's path into its supergate library and reads it back split at whitespace, so
+a Liberty whose path holds a space is handed to Yosys as a copy in a temporary folder; no quoting
+in the script can reach that second read.
 Yosys caches a converted Liberty on disk and handed back the old contents of a file rewritten
 within the same second, so the script turns that cache off. On the CI sample the design maps to
 45 cells (inv_1 14, nand2_4 20, nor2_8 8 and mux2i_1 3) in a ``nudge map`` run on the shaped-edge

@@ -40,6 +40,11 @@ The six rows after them come from the review of the built calculator by a review
 specification, the design and "Design as built", and who ran the tool, OpenSTA and probe netlists
 to show each case.
 
+The row on reading the pending list comes from the review of the design's section on held-out
+verification. The nine rows after it come from a probe of the landed code that fed it the inputs
+a new user would try, and from two runs that applied deliberate bugs to copies of the code and ran
+the whole test suite on each (seeds 6113 and 7321 chose the bugs).
+
 .. list-table::
    :header-rows: 1
    :widths: 30 8 32 30
@@ -603,3 +608,72 @@ to show each case.
      - A whole number counts to its sixth significant digit, ``0`` as exact, and the digest holds
        each cell's output capacitance.
      - ``tests/test_calc_inputs.py`` (the ``%g`` file and the digest).
+   * - A pending row's arc cannot be checked before anything is simulated, because arcs come from
+       the DC sweep; on a fresh clone CI would either fail a correct list or skip the check.
+     - serious
+     - Kind, cell, corner, pins and duplicates are checked before anything is simulated; the arc
+       and sense of a ``miss:`` row against the recognised arcs after the sweep and before any
+       sampling, held-out or playback deck, for the cells of the run.
+     - ``tests/test_pending.py`` (a short name, a duplicate row, an unknown cell, a pin the cell
+       lacks, an arc the cell lacks, the other sense), and in ``tests/test_characterise_cli.py``
+       and ``tests/test_effort_cli.py`` the runs that stop before their first deck.
+   * - A pending row with the short cell name (``miss:inv_1/tt/A-Y/negative_unate``), for a cell off
+       the cell list, or written twice was never compared, so a listed miss that passed again would
+       never be reported; a malformed row failed only after the library was written, naming no file.
+     - serious
+     - The strict reading above, with the file and line in every refusal.
+     - ``tests/test_bad_input.py::test_a_bad_pending_row_stops_the_run_before_anything_is_simulated``
+       (characterise, verify and effort) and the chains test beside it.
+   * - ``characterise --cap 9 --held-out 100000`` printed nothing for 300 s at full CPU.
+     - medium
+     - ``--held-out`` takes at most 256 points an arc, one an interval of the largest regular
+       table; the draw stops after 100 tries a point.
+     - ``tests/test_bad_input.py::test_held_out_count_past_the_limit_is_refused``.
+   * - A ``--build`` or ``--cache`` symbolic-link loop, a cache entry holding bytes that are not
+       text, and ``ss = 5`` under ``[ci]`` ended in tracebacks; a cache entry that is a folder gave
+       a raw ``[Errno 21]`` after its deck had been simulated.
+     - medium
+     - Loops are bad option values; a non-text entry is simulated again; an entry that can never
+       be written stops the run before its deck; the cell list is checked against its form.
+     - ``tests/test_bad_input.py`` (loops, the cell list) and ``tests/test_cache.py`` (entries).
+   * - ``calc --out``, ``report-sampling --out`` and ``effort --report`` onto a hard link of an
+       input overwrote the input, and the next characterise refused the build.
+     - serious
+     - Outputs are compared with inputs by ``os.path.samefile`` as well as by path.
+     - ``tests/test_bad_input.py::test_an_output_hard_linked_to_an_input_is_refused``.
+   * - A ``--build`` or output path longer than the system allows gave a raw ``[Errno 36]`` and
+       exit 1.
+     - minor
+     - Such a path is a bad option value (exit 2).
+     - ``tests/test_bad_input.py::test_a_path_longer_than_the_system_allows_is_a_bad_option_value``.
+   * - ``nudge map`` on a Liberty whose path holds a space failed with "ABC script did not
+       complete successfully": abc writes the path into its supergate library and splits it at
+       the space when it reads it back.
+     - medium
+     - abc is handed a copy of such a Liberty in a temporary folder.
+     - ``tests/test_input_files.py::test_map_reads_liberty_at_path_with_space``.
+   * - A byte-order mark at the start of a Liberty or of the cell list gave parser messages
+       ("found 'Generated'", "Invalid statement") that do not name the cause.
+     - minor
+     - Both are refused with a message naming the mark; OpenSTA and Yosys refuse such a Liberty
+       too.
+     - ``tests/test_input_files.py`` and ``tests/test_bad_input.py`` (the cell list).
+   * - Deliberate bugs that the suite did not catch (seed 7321): a missing or repeated threshold
+       attribute read as 0, the extract run folder made without its parents, the finite check of a
+       Liberty row dropped, one run folder more than the worker count, deck templates left out of
+       the code digest, and the first rerun numbered 0.
+     - medium
+     - A test for each, shown to fail with the bug applied to a copy of the code.
+     - ``tests/test_reference.py``, ``tests/test_extract.py``, ``tests/test_liberty_read.py``,
+       ``tests/test_runner.py``, ``tests/test_provenance.py`` and ``tests/test_measure.py``.
+   * - Deliberate bugs that the suite did not catch (seed 6113): the pin-capacitance deck without
+       the cell's ``.include``, ``extract --check`` on a matched cell, ``liberty.bilinear`` on a
+       one-column table, the grid share on a negative surface, a slew just past the coarse-step
+       limit, the reference report's "more are not listed" line at 20 and 21 entries, and the arc
+       deck's delay levels. The farthest-node tie was already caught by three sampler tests; the
+       nearest-point tie of the stop-time prediction was not, and has a test now.
+     - medium
+     - A test for each, shown to fail with the bug applied to a copy of the code.
+     - ``tests/test_pincap.py``, ``tests/test_extract.py``, ``tests/test_liberty.py``,
+       ``tests/test_heldout.py``, ``tests/test_rows.py``, ``tests/test_reference.py`` and
+       ``tests/test_sampler.py``.

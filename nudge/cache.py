@@ -78,10 +78,23 @@ class Cache:
         return self.root / key[:2] / f"{key}.out"
 
     def get(self, key: str) -> str | None:
+        """The entry's text, or None when there is none or it is not text (then it is simulated
+        again and written afresh). An entry that can never be written is an error now, before
+        its deck is simulated."""
         path = self._path(key)
-        if path.is_file():
+        if path.parent.exists() and not path.parent.is_dir():
+            raise CacheError(f"the cache folder {path.parent} is a file, so no result could be stored there; "
+                             f"remove it")
+        if path.exists() and not path.is_file():
+            raise CacheError(f"the cache entry {path} is not a file, so its result could not be stored; remove it")
+        if not path.is_file():
+            return None
+        try:
             return path.read_text()
-        return None
+        except UnicodeDecodeError:
+            return None
+        except OSError as error:
+            raise CacheError(f"the cache entry {path} cannot be read ({error.strerror or error}); remove it") from None
 
     def put(self, key: str, text: str) -> None:
         path = self._path(key)

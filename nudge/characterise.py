@@ -30,6 +30,7 @@ GRID_FLOOR_NS = 0.0005
 TABLE_SIZES = range(8, 18)
 TABLE_LIMIT = 32
 REDRAW_SHARE = 0.10
+DRAW_LIMIT = 100
 
 QUANTITIES = {"delay": ("cell_rise", "cell_fall"), "slew": ("rise_transition", "fall_transition")}
 
@@ -300,7 +301,9 @@ def held_out_points(name: str, bounds, grids, count: int = HELD_OUT) -> list[tup
     rng = np.random.default_rng(seed)
     logs = [np.log(bounds[0]), np.log(bounds[1]), np.log(bounds[2]), np.log(bounds[3])]
     points = []
-    while len(points) < count:
+    for _ in range(DRAW_LIMIT * count):
+        if len(points) == count:
+            break
         x = rng.uniform(logs[0], logs[1])
         y = rng.uniform(logs[2], logs[3])
         near = False
@@ -312,6 +315,9 @@ def held_out_points(name: str, bounds, grids, count: int = HELD_OUT) -> list[tup
                 near = True
         if not near:
             points.append((float(np.exp(x)), float(np.exp(y))))
+    if len(points) < count:
+        raise CharacteriseError(f"{name}: only {len(points)} of {count} held-out points found away from the grid "
+                                f"lines in {DRAW_LIMIT * count} draws")
     return points
 
 
@@ -467,10 +473,14 @@ def output_capacitances(runner: Runner, context: CellContext) -> dict:
 # whole cells
 
 def characterise(cells: list[str], corner_name: str, runner: Runner, cap: int, held_out: int = HELD_OUT,
-                 log=progress, *, waveform: Waveform) -> list[CellResult]:
+                 log=progress, *, waveform: Waveform, recognised=None) -> list[CellResult]:
+    """recognised, when given, sees the cells' contexts after the DC sweep and before any
+    sampling deck, and may stop the run."""
     corner = kit.corner(corner_name)
     log(f"finding the arcs and side states of {len(cells)} cells at {corner.name} from a DC sweep of each")
     contexts = _pool_map(runner, lambda cell: cell_context(cell, corner, runner, waveform), cells)
+    if recognised is not None:
+        recognised(contexts)
     results = []
     work = []
     for context in contexts:

@@ -1,6 +1,7 @@
 """The nudge command: one subcommand a stage."""
 
 import argparse
+import errno
 import fcntl
 import json
 import os
@@ -19,17 +20,36 @@ def cell_list_path() -> Path:
 
 
 def cell_list() -> dict:
+    from .kit import CORNERS
+    path = cell_list_path()
     try:
-        with open(cell_list_path(), "rb") as stream:
-            data = tomllib.load(stream)
+        raw = path.read_bytes()
+        if raw.startswith(b"\xef\xbb\xbf"):
+            raise ValueError("the file starts with a byte-order mark; save it as plain UTF-8")
+        data = tomllib.loads(raw.decode())
         groups = data["group"]
         if not isinstance(data.get("ci", {}), dict) or not isinstance(groups, list) or not groups:
             raise TypeError("no [ci] table or no [[group]] entries")
+        seen: dict = {}
         for group in groups:
-            if not isinstance(group["cells"], list) or not all(isinstance(cell, str) for cell in group["cells"]):
-                raise TypeError(f"the cells of group {group.get('name')!r} are not a list of names")
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
-        raise NetlistError(f"the cell list {cell_list_path()} cannot be read ({type(error).__name__}: "
+            if not isinstance(group, dict) or not isinstance(group.get("name"), str):
+                raise TypeError("a [[group]] entry has no name")
+            if not isinstance(group.get("cells"), list) or not all(isinstance(cell, str) for cell in group["cells"]):
+                raise TypeError(f"the cells of group {group['name']!r} are not a list of names")
+            for cell in group["cells"]:
+                if cell in seen:
+                    raise ValueError(f"{cell} is in group {seen[cell]!r} and in group {group['name']!r}")
+                seen[cell] = group["name"]
+        for corner, sample in data.get("ci", {}).items():
+            if corner not in CORNERS:
+                raise ValueError(f"[ci] names corner {corner!r}; known corners: {', '.join(CORNERS)}")
+            if not isinstance(sample, list) or not all(isinstance(cell, str) for cell in sample):
+                raise TypeError(f"[ci] {corner} is not a list of cell names")
+            unknown = [cell for cell in sample if cell not in seen]
+            if unknown:
+                raise ValueError(f"[ci] {corner} names {', '.join(unknown)}, which no group holds")
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise NetlistError(f"the cell list {path} cannot be read ({type(error).__name__}: "
                            f"{error})") from None
     return data
 
@@ -122,13 +142,18 @@ def _build(args) -> Path:
 
 
 def separate(output: Path | None, *inputs: Path) -> None:
-    """An output file named on the command line must not be one that the command reads."""
+    """An output file named on the command line must not be one that the command reads, under
+    the same name, through a symbolic link or as a hard link."""
     if output is None:
         return
     for path in inputs:
-        if Path(output).resolve() == Path(path).resolve():
-            raise NetlistError(f"{output} is read by this command, so it cannot also be its output; give another "
-                               f"file; nothing was run")
+        try:
+            same = os.path.samefile(output, path)
+        except OSError:
+            same = False
+        if same or os.path.realpath(output) == os.path.realpath(path):
+            raise NetlistError(f"{output} is read by this command, so it cannot also be its output (it is {path}); "
+                               f"give another file; nothing was run")
 
 
 def _write(path: Path, text: str) -> None:
@@ -235,13 +260,35 @@ def _worst_ratios(r) -> tuple[float, float]:
     return held, node
 
 
+def _signal_pins(cell: str) -> tuple[str, ...] | None:
+    from .netlist import POWER, extracted_netlist, subckt_ports
+    try:
+        return tuple(pin for pin in subckt_ports(extracted_netlist(cell), cell) if pin not in POWER)
+    except NetlistError:
+        return None
+
+
+def read_pending(path) -> list:
+    """The pending list, each project row checked against the cell list, the corners and the
+    cells' pins."""
+    from . import pending
+    from .kit import CORNERS
+    rows = pending.read(Path(path))
+    pending.check(rows, Path(path), all_cells(), list(CORNERS), _signal_pins)
+    return rows
+
+
+def arcs_against_pending(listed, path, corner: str, arcs: dict, prefix: str = "miss:") -> None:
+    from . import pending
+    pending.check_arcs(listed, Path(path), corner, arcs, prefix)
+
+
 def _cells_and_list(args) -> tuple[list[str], list]:
     """The cells to judge (default: the corner's CI sample) and the pending list, read before any run."""
-    from . import pending
     cells = checked_cells(args.cells or ci_sample(args.corner))
     if not cells:
         raise NetlistError(f"no cells given and no CI sample at {args.corner}")
-    return cells, pending.read(args.pending)
+    return cells, read_pending(args.pending)
 
 
 def _against_pending(listed, corner: str, cells: list[str], measured: dict) -> int:
@@ -324,7 +371,13 @@ def command_characterise(args) -> int:
     lib_path = out / f"effort_{args.corner}.lib"
     kept, kept_rows, kept_capacitance = _kept_cells(model_path, lib_path, summary_path, cells, args.corner, inputs)
     runner = _runner(args)
-    results = characterise.characterise(cells, args.corner, runner, args.cap, args.held_out, waveform=waveform)
+
+    def recognised(contexts):
+        arcs_against_pending(listed, args.pending, args.corner,
+                             {c.cell: [(a.pin, a.output, a.senses) for a in c.logic.arcs] for c in contexts})
+
+    results = characterise.characterise(cells, args.corner, runner, args.cap, args.held_out, waveform=waveform,
+                                        recognised=recognised)
 
     # this run's cells with the ones kept, in the order of the cell list
     order = {cell: number for number, cell in enumerate(all_cells())}
@@ -396,6 +449,10 @@ def command_verify(args) -> int:
     path = Path(args.model) if args.model else _build(args) / "lib" / args.corner / f"effort_{args.corner}.surrogate.json"
     runner = _runner(args)
     work = characterise.results_from_model(path, cells, args.corner, runner)
+    arcs: dict = {}
+    for _, r in work:
+        arcs.setdefault(r.arc.cell, []).append((r.arc.pin, r.arc.output, r.arc.senses))
+    arcs_against_pending(listed, args.pending, args.corner, arcs)
     print(f"verify: {args.held_out} held-out points per arc and every sampled node of {len(work)} arcs in {path}")
     characterise.verify(runner, work, args.held_out)
 
@@ -457,6 +514,8 @@ def command_effort(args) -> int:
     out = writable(lock_build(args) / "effort", "effort folder")
     corner = args.corner
     model_path = Path(args.model) if args.model else _build(args) / "lib" / corner / f"effort_{corner}.surrogate.json"
+    table = out / f"effort_{corner}.csv"
+    separate(args.report, model_path, table)
     model = effort.read_model(model_path, corner)
     absent = [cell for cell in cells if cell not in model.capacitance]
     if absent:
@@ -470,13 +529,16 @@ def command_effort(args) -> int:
     command = f"nudge effort --corner {corner}{' --playback' if args.playback else ''} {names}"
     print(f"effort: reference slews {1e3 * slews['rise']:.2f} ps rising and {1e3 * slews['fall']:.2f} ps falling; "
           f"{len(entries)} rows from {model_path}")
-    table = out / f"effort_{corner}.csv"
-    separate(args.report, model_path, table)
     kept = _kept_effort_rows(table, model, cells)
 
     worst, measured, checks = {}, {}, []
     if args.playback:
         from . import characterise, playback, second
+        arcs: dict = {}
+        for arc in model.arcs:
+            if arc.cell in cells:
+                arcs.setdefault(arc.cell, []).append((arc.pin, arc.output, ()))
+        arcs_against_pending(listed, args.pending, corner, arcs, prefix="le-miss:")
         runner = _runner(args)
         work = characterise.results_from_model(model_path, cells, corner, runner)
         points = playback.playback(runner, work, entries)
@@ -558,7 +620,7 @@ def command_calc(args) -> int:
 
 def command_chains(args) -> int:
     from . import chains, effort, kit, pending
-    listed = pending.read(args.pending)
+    listed = read_pending(args.pending)
     build = lock_build(args)
     corner = kit.corner(args.corner)
     model = effort.read_model(build / "lib" / corner.name / f"effort_{corner.name}.surrogate.json", corner.name)
@@ -708,16 +770,34 @@ def worker_count(text: str) -> int:
     return value
 
 
+def _path_problem(text: str) -> str | None:
+    """Why the system cannot take this path, or None."""
+    try:
+        os.stat(os.path.abspath(text))
+    except OSError as error:
+        if error.errno == errno.ENAMETOOLONG:
+            return f"the path {text[:60]}... is longer than this system allows"
+        if error.errno == errno.ELOOP:
+            return f"{text} is a loop of symbolic links"
+    return None
+
+
 def folder_name(text: str) -> str:
     # an empty name would make the working folder the build, and write into it
     if not text.strip():
         raise argparse.ArgumentTypeError("a folder name must not be empty")
+    problem = _path_problem(text)
+    if problem:
+        raise argparse.ArgumentTypeError(problem)
     if Path(text).exists() and not Path(text).is_dir():
         raise argparse.ArgumentTypeError(f"{text} is a file, not a folder")
     return text
 
 
 def output_file(text: str) -> Path:
+    problem = _path_problem(text)
+    if problem:
+        raise argparse.ArgumentTypeError(problem)
     path = Path(text)
     if path.is_dir():
         raise argparse.ArgumentTypeError(f"{text} is a folder; give the file to write")
@@ -726,10 +806,17 @@ def output_file(text: str) -> Path:
     return path
 
 
+# one point for each interval of the largest regular table, 17 x 17
+HELD_OUT_LIMIT = 16 * 16
+
+
 def held_out_count(text: str) -> int:
     value = _whole(text)
     if value < 1:
         raise argparse.ArgumentTypeError(f"the held-out check needs at least 1 point per arc, got {value}")
+    if value > HELD_OUT_LIMIT:
+        raise argparse.ArgumentTypeError(f"at most {HELD_OUT_LIMIT} held-out points per arc, one for each interval "
+                                         f"of the largest regular table, got {value}")
     return value
 
 

@@ -166,6 +166,9 @@ def _read_header(path: Path) -> Group:
             lines.append(line)
     if not "".join(lines).strip():
         raise KitError(f"{path}: Liberty file is empty")
+    if lines[0].startswith("\ufeff"):
+        raise KitError(f"{path}: the file starts with a UTF-8 byte-order mark (bytes EF BB BF), which OpenSTA and "
+                       f"Yosys cannot read; save it without the mark")
     try:
         return parse_liberty("".join(lines))
     except LibertyParserError as error:

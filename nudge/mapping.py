@@ -9,6 +9,7 @@ the solver reports the proof finished.
 import re
 import shutil
 import subprocess
+import tempfile
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -199,6 +200,19 @@ def _failure(log: str, code: int, liberty: Path, functions: dict[str, dict[str, 
 
 # runs
 
+def _abc_path(liberty: Path, folder: Path) -> Path:
+    # abc's mapper writes the Liberty's path into its supergate library and reads it back split at
+    # whitespace, so no quoting helps; abc is handed a copy in folder when the path holds any.
+    if not re.search(r"\s", str(liberty)):
+        return liberty
+    if re.search(r"\s", str(folder)):
+        raise MappingError(f"{liberty}: abc cannot read a Liberty whose path holds whitespace, and the temporary "
+                           f"folder {folder} for its copy holds some too; set TMPDIR to a folder without")
+    copy = folder / re.sub(r"\s", "_", liberty.name)
+    shutil.copyfile(liberty, copy)
+    return copy
+
+
 def map_library(liberty: Path, out_dir: Path, rtl: Path = DESIGN, top: str = TOP) -> MapResult:
     """Map the RTL onto the Liberty's cells into out_dir and prove the netlist equal to the RTL."""
     liberty, out_dir = Path(liberty).resolve(), Path(out_dir)
@@ -211,13 +225,15 @@ def map_library(liberty: Path, out_dir: Path, rtl: Path = DESIGN, top: str = TOP
     netlist = (out_dir / f"{top}.v").resolve()
     log_path = out_dir / "yosys.log"
     netlist.unlink(missing_ok=True)
-    command = [yosys, "-Q", "-c", str(MAP_TCL), "--", str(liberty), str(Path(rtl).resolve()), top, str(netlist)]
-    start = time.perf_counter()
-    try:
-        done = subprocess.run(command, cwd=out_dir, capture_output=True, text=True, timeout=WATCHDOG_SECONDS,
-                              stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired as error:
-        raise MappingError(f"{liberty}: yosys gave no answer in {WATCHDOG_SECONDS} s and was stopped") from error
+    with tempfile.TemporaryDirectory(prefix="nudge-map-") as folder:
+        readable = _abc_path(liberty, Path(folder))
+        command = [yosys, "-Q", "-c", str(MAP_TCL), "--", str(readable), str(Path(rtl).resolve()), top, str(netlist)]
+        start = time.perf_counter()
+        try:
+            done = subprocess.run(command, cwd=out_dir, capture_output=True, text=True, timeout=WATCHDOG_SECONDS,
+                                  stdin=subprocess.DEVNULL)
+        except subprocess.TimeoutExpired as error:
+            raise MappingError(f"{liberty}: yosys gave no answer in {WATCHDOG_SECONDS} s and was stopped") from error
     seconds = time.perf_counter() - start
     log = done.stdout + done.stderr
     log_path.write_text(log)

@@ -15,15 +15,34 @@ class Row:
     line: int
 
 
+# second-simulation checks of the effort playback, each listed under its own key
+TAU_KEY = "tau:direct-fanout"
+PINCAP_KEY = "pincap:second-method"
+SLEW_KEY = "slew-term:direct"
+CHECK_KEYS = (TAU_KEY, PINCAP_KEY, SLEW_KEY)
+
+# first word -> what follows it; effort rows are signoff's and only read for their form here
+KINDS = {"effort": "CHECK[:ITEM], a row of signoff's configuration effort",
+         "miss": "CELL/CORNER/PIN-OUTPUT/SENSE", "le-miss": "CELL/CORNER/PIN-OUTPUT",
+         "chain-miss": "CHAIN/CORNER"}
+SENSES = ("positive_unate", "negative_unate")
+PREFIX = "sky130_fd_sc_hd__"
+
+
 def read(path: Path) -> list[Row]:
     path = Path(path)
     if not path.is_file():
         raise PendingError(f"pending list not found: {path}")
     try:
-        lines = path.read_text().splitlines()
+        data = path.read_bytes()
+        if data.startswith(b"\xef\xbb\xbf"):
+            raise PendingError(f"{path}:1: the file starts with a byte-order mark; save it as plain UTF-8")
+        lines = data.decode().splitlines()
+    except OSError as error:
+        raise PendingError(f"{path}: cannot be read ({error.strerror or error})") from None
     except UnicodeDecodeError as error:
         raise PendingError(f"{path}: not a pending list ({error})") from None
-    rows = []
+    rows, first = [], {}
     for number, text in enumerate(lines, start=1):
         stripped = text.strip()
         if not stripped or stripped.startswith("#"):
@@ -31,8 +50,70 @@ def read(path: Path) -> list[Row]:
         parts = stripped.split(None, 1)
         if len(parts) < 2 or ":" not in parts[0]:
             raise PendingError(f"{path}:{number}: a row is a key NAME:CHECK[:ITEM] and a reason, got {stripped!r}")
-        rows.append(Row(parts[0], parts[1].strip(), number))
+        key = parts[0]
+        if key in first:
+            raise PendingError(f"{path}:{number}: {key} is listed twice (lines {first[key]} and {number}); "
+                               f"keep one row")
+        first[key] = number
+        rows.append(Row(key, parts[1].strip(), number))
     return rows
+
+
+def check(rows: list[Row], path: Path, cells: list[str], corners, pins) -> None:
+    """Every project row against the cell list, the corners and each cell's pins, before anything
+    is simulated. pins(cell) gives the signal pins of the cell's netlist."""
+    for row in rows:
+        where = f"{path}:{row.line}: {row.key}"
+        word, _, rest = row.key.partition(":")
+        if word == "effort" or row.key in CHECK_KEYS:
+            continue
+        if word not in KINDS:
+            known = ", ".join([f"{name}:" for name in KINDS] + list(CHECK_KEYS))
+            raise PendingError(f"{where}: the project has no rows of the kind {word!r}; known: {known}")
+        parts = rest.split("/")
+        count = KINDS[word].count("/") + 1
+        if len(parts) != count or not all(parts):
+            raise PendingError(f"{where}: a {word} row is {word}:{KINDS[word]}")
+        if parts[1] not in corners:
+            raise PendingError(f"{where}: no corner {parts[1]!r}; known corners: {', '.join(corners)}")
+        if word == "chain-miss":
+            continue
+        cell = parts[0]
+        if not cell.startswith(PREFIX) and PREFIX + cell in cells:
+            raise PendingError(f"{where}: {cell} is a short name; write {PREFIX}{cell}")
+        if cell not in cells:
+            raise PendingError(f"{where}: {cell} is not on the cell list")
+        pin, dash, output = parts[2].partition("-")
+        if not dash:
+            raise PendingError(f"{where}: a {word} row is {word}:{KINDS[word]}")
+        signal = pins(cell)
+        if signal is None:
+            raise PendingError(f"{where}: {cell} has no extracted netlist, so the row's pins cannot be checked")
+        absent = [name for name in (pin, output) if name not in signal]
+        if absent:
+            raise PendingError(f"{where}: {cell} has no pin {' or '.join(absent)} (its pins: {', '.join(signal)})")
+        if word == "miss" and parts[3] not in SENSES:
+            raise PendingError(f"{where}: a sense is {' or '.join(SENSES)}, got {parts[3]!r}")
+
+
+def check_arcs(rows: list[Row], path: Path, corner: str, arcs: dict, prefix: str = "miss:") -> None:
+    """The miss rows of the run's cells at this corner against their recognised arcs, before any
+    sampling deck runs. arcs maps a cell to its (pin, output, senses) triples."""
+    for row in rows:
+        if not row.key.startswith(prefix):
+            continue
+        parts = row.key[len(prefix):].split("/")
+        if parts[1] != corner or parts[0] not in arcs:
+            continue
+        pin, _, output = parts[2].partition("-")
+        senses = {(a_pin, a_output): list(a_senses) for a_pin, a_output, a_senses in arcs[parts[0]]}
+        if (pin, output) not in senses:
+            found = ", ".join(f"{a_pin}-{a_output}" for a_pin, a_output in senses)
+            raise PendingError(f"{path}:{row.line}: {row.key}: {parts[0]} has no arc {pin}-{output} "
+                               f"(its arcs: {found})")
+        if prefix == "miss:" and parts[3] not in senses[(pin, output)]:
+            raise PendingError(f"{path}:{row.line}: {row.key}: the arc {pin}-{output} of {parts[0]} is "
+                               f"{' and '.join(senses[(pin, output)])}")
 
 
 def miss_key(cell: str, corner: str, pin: str, output: str, sense: str) -> str:

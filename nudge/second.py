@@ -10,10 +10,7 @@ from .effort import FANOUT, REFERENCE, Entry, Model, le_delay
 from .equivalent import equivalent_capacitance
 from .fanout import fanout_delays
 from .measure import EDGES, Row, measure_rows, output_edge
-
-TAU_KEY = "tau:direct-fanout"
-PINCAP_KEY = "pincap:second-method"
-SLEW_KEY = "slew-term:direct"
+from .pending import PINCAP_KEY, SLEW_KEY, TAU_KEY
 TAU_SHARE = 0.10
 SLEW_SHARE = 0.10
 SLEW_SPAN = 0.10

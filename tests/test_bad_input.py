@@ -293,3 +293,136 @@ def test_a_summary_of_the_wrong_shape_is_named(text, tmp_path):
     path.write_text(text)
     with pytest.raises(sampling.SamplingReportError, match="not a summary"):
         sampling.write_report(path, tmp_path / "out.md")
+
+
+# pending list rows, read before anything is simulated
+
+INV = "sky130_fd_sc_hd__inv_1"
+
+
+@pytest.mark.parametrize("text, words", [
+    ("miss:inv_1/tt/A-Y/negative_unate  3.1x\n", ["pending:1", "inv_1 is a short name"]),
+    ("miss:sky130_fd_sc_hd__frob_1/tt/A-Y/negative_unate  3.1x\n", ["pending:1", "not on the cell list"]),
+    ("effort:liberty:ss/present  not built\neffort:liberty:ss/present  not built\n", ["pending:2", "listed twice"]),
+    (f"miss:{INV}/tt/A-Y/negative_unate  3.1x\nmiss:{INV}/tt/A-Y/negative_unate  3.2x\n", ["pending:2", "twice"]),
+    (f"miss:{INV}/tt x\n", ["pending:1", "CELL/CORNER/PIN-OUTPUT/SENSE"]),
+    (f"miss:{INV}/ff/A-Y/negative_unate  3.1x\n", ["pending:1", "no corner 'ff'"]),
+    (f"miss:{INV}/tt/B-Y/negative_unate  3.1x\n", ["pending:1", "has no pin B"]),
+    (f"le-miss:{INV}/tt/A-Z  12 %\n", ["pending:1", "has no pin Z"]),
+    (f"miss:{INV}/tt/A-Y/unate  3.1x\n", ["pending:1", "a sense is"]),
+    ("mis:something/tt  typo\n", ["pending:1", "no rows of the kind 'mis'"]),
+])
+@pytest.mark.parametrize("command", ["characterise", "verify", "effort"])
+def test_a_bad_pending_row_stops_the_run_before_anything_is_simulated(command, text, words, tmp_path, capsys):
+    listed = tmp_path / "pending"
+    listed.write_text(text)
+    build = tmp_path / "build"
+    code, line, _ = refused(["--build", str(build), command, "--workers", "1", "--pending", str(listed), "inv_1"],
+                            capsys)
+    assert code == 1
+    assert all(word in line for word in words), line
+    assert not build.exists()
+    assert listed.read_text() == text
+
+
+def test_a_bad_pending_row_stops_the_chains_before_anything_is_simulated(tmp_path, capsys):
+    listed = tmp_path / "pending"
+    listed.write_text("miss:inv_1/tt/A-Y/negative_unate  3.1x\n")
+    code, line, _ = refused(["--build", str(tmp_path / "build"), "chains", "--pending", str(listed)], capsys)
+    assert code == 1 and "pending:1" in line and "short name" in line
+    assert not (tmp_path / "build").exists()
+
+
+# held-out count
+
+def test_held_out_count_past_the_limit_is_refused(tmp_path, capsys):
+    limit = cli.HELD_OUT_LIMIT
+    assert cli.held_out_count(str(limit)) == limit
+    code, line, _ = refused(["--build", str(tmp_path / "build"), "characterise", "--cap", "9", "--held-out",
+                             str(limit + 1), "inv_1"], capsys)
+    assert code == 2 and f"at most {limit} held-out points" in line
+    code, line, _ = refused(["--build", str(tmp_path / "build"), "characterise", "--cap", "9", "--held-out",
+                             "100000", "inv_1"], capsys)
+    assert code == 2 and not (tmp_path / "build").exists()
+
+
+def test_held_out_limit_is_one_point_an_interval_of_the_largest_regular_table():
+    from nudge import characterise
+    assert cli.HELD_OUT_LIMIT == (max(characterise.TABLE_SIZES) - 1) ** 2
+
+
+# paths the system cannot take
+
+@pytest.mark.parametrize("option", ["--build", "--cache"])
+def test_a_symbolic_link_loop_as_a_folder_is_refused(option, tmp_path, capsys):
+    loop = tmp_path / "loop"
+    loop.symlink_to(loop)
+    code, line, _ = refused([option, str(loop), "arcs", "inv_1"], capsys)
+    assert code == 2 and "loop of symbolic links" in line
+
+
+@pytest.mark.parametrize("argv", [
+    ["--build", "{long}", "arcs", "inv_1"],
+    ["--cache", "{long}", "arcs", "inv_1"],
+    ["report-sampling", "--out", "{long}"],
+    ["calc", "chain.v", "--spef", "chain.spef", "--out", "{long}"],
+    ["effort", "--report", "{long}"],
+])
+def test_a_path_longer_than_the_system_allows_is_a_bad_option_value(argv, tmp_path, capsys):
+    long = str(tmp_path / ("x" * 300))
+    argv = [word.format(long=long) for word in argv]
+    if argv[0] not in ("--build", "--cache"):
+        argv = ["--build", str(tmp_path / "build")] + argv
+    code, line, _ = refused(argv, capsys)
+    assert code == 2 and "longer than this system allows" in line
+    assert not (tmp_path / "build").exists()
+
+
+# outputs that are inputs under another name
+
+@pytest.mark.parametrize("argv, read", [
+    (["calc", "{input}", "--spef", "chain.spef", "--out", "{output}"], "chain.v"),
+    (["report-sampling", "--out", "{output}"], "lib/tt/summary_tt.json"),
+    (["effort", "--report", "{output}", "inv_1"], "lib/tt/effort_tt.surrogate.json"),
+])
+def test_an_output_hard_linked_to_an_input_is_refused(argv, read, tmp_path, capsys):
+    build = tmp_path / "build"
+    source = build / read
+    source.parent.mkdir(parents=True)
+    source.write_text("kept\n")
+    link = tmp_path / "report.md"
+    os.link(source, link)
+    argv = [word.format(input=source, output=link) for word in argv]
+    code, line, _ = refused(["--build", str(build)] + argv, capsys)
+    assert code == 1 and "is read by this command, so it cannot also be its output" in line
+    assert source.read_text() == "kept\n"
+
+
+# the cell list
+
+@pytest.fixture
+def cell_list(monkeypatch, tmp_path):
+    def write(data: bytes):
+        path = tmp_path / "cells.toml"
+        path.write_bytes(data)
+        monkeypatch.setattr(cli, "cell_list_path", lambda: path)
+        return path
+    return write
+
+
+GROUPS = b'[[group]]\nname = "first cells"\ncells = ["sky130_fd_sc_hd__inv_1"]\n'
+
+
+@pytest.mark.parametrize("data, words", [
+    (b"[ci]\nss = 5\n" + GROUPS, "[ci] ss is not a list of cell names"),
+    (b'[ci]\nff = ["sky130_fd_sc_hd__inv_1"]\n' + GROUPS, "[ci] names corner 'ff'"),
+    (b'[ci]\ntt = ["sky130_fd_sc_hd__buf_1"]\n' + GROUPS, "sky130_fd_sc_hd__buf_1, which no group holds"),
+    (b"\xef\xbb\xbf[ci]\n" + GROUPS, "byte-order mark"),
+    (b"[ci]\n" + GROUPS + GROUPS.replace(b"first", b"other"), "in group 'first cells' and in group 'other cells'"),
+])
+def test_a_cell_list_off_its_schema_is_refused_before_any_run(data, words, cell_list, tmp_path, capsys):
+    path = cell_list(data)
+    code, line, _ = refused(["--build", str(tmp_path / "build"), "characterise", "--corner", "ss"], capsys)
+    assert code == 1 and str(path) in line and words in line, line
+    assert not (tmp_path / "build").exists()
+    assert path.read_bytes() == data

@@ -134,3 +134,71 @@ def test_interrupted_write_leaves_no_entry(tmp_path, monkeypatch):
         store.put("ab" * 32, "row 0 1.0\n")
     assert store.get("ab" * 32) is None
     assert not list(tmp_path.rglob(".part-*"))
+
+
+# entries that cannot be read or written
+
+DECK = '* probe\nvin in 0 1\n.control\necho "row 0 $&delay"\n.endc\n.end\n'
+
+
+class Simulator:
+    calls = 0
+
+    @classmethod
+    def set_compatibility_mode(cls, mode):
+        pass
+
+    @classmethod
+    def run(cls, deck, timeout, cwd, exe_log):
+        cls.calls += 1
+        (cwd / "deck.log").write_text("row 0 1.5e-11\n")
+        return 0
+
+
+def probe_runner(tmp_path, monkeypatch):
+    from nudge import runner
+    monkeypatch.setattr(runner, "ngspice_version", lambda: VERSION)
+    Simulator.calls = 0
+    pool = runner.Runner(tmp_path, simulator=Simulator)
+    job = runner.Job("probe job", DECK, 1.0, None)
+    entry = pool.cache._path(deck_key(DECK, tmp_path / "runs" / "w0", VERSION))
+    entry.parent.mkdir(parents=True)
+    return pool, job, entry
+
+
+def test_an_entry_that_is_not_text_is_simulated_again_and_rewritten(tmp_path, monkeypatch):
+    pool, job, entry = probe_runner(tmp_path, monkeypatch)
+    entry.write_bytes(b"row 0 \xff\xfe\n")
+    assert pool.run(job) == ["row 0 1.5e-11"]
+    assert (Simulator.calls, pool.simulated, pool.cached) == (1, 1, 0)
+    assert entry.read_text() == "row 0 1.5e-11\n"
+
+
+def test_an_entry_that_is_a_folder_stops_the_run_before_its_deck_is_simulated(tmp_path, monkeypatch):
+    pool, job, entry = probe_runner(tmp_path, monkeypatch)
+    entry.mkdir()
+    with pytest.raises(CacheError, match=f"the cache entry {entry} is not a file"):
+        pool.run(job)
+    assert Simulator.calls == 0 and entry.is_dir()
+
+
+def test_a_cache_folder_that_is_a_file_stops_the_run_before_its_deck_is_simulated(tmp_path, monkeypatch):
+    pool, job, entry = probe_runner(tmp_path, monkeypatch)
+    entry.parent.rmdir()
+    entry.parent.write_text("kept\n")
+    with pytest.raises(CacheError, match="is a file, so no result could be stored"):
+        pool.run(job)
+    assert Simulator.calls == 0 and entry.parent.read_text() == "kept\n"
+
+
+def test_an_unreadable_entry_is_an_error(tmp_path, monkeypatch):
+    pool, job, entry = probe_runner(tmp_path, monkeypatch)
+    entry.write_text("row 0 1.5e-11\n")
+
+    def denied(self, *args, **kwargs):
+        raise PermissionError(13, "Permission denied")
+
+    monkeypatch.setattr(cache.Path, "read_text", denied)
+    with pytest.raises(CacheError, match="cannot be read \\(Permission denied\\)"):
+        pool.run(job)
+    assert Simulator.calls == 0

@@ -133,6 +133,39 @@ def test_verify_fails_without_a_model_file(tmp_path, capsys):
     assert "model file not found" in capsys.readouterr().err
 
 
+def test_verify_refuses_a_miss_row_of_the_other_sense_before_any_held_out_deck(verify_run, monkeypatch, capsys):
+    monkeypatch.setattr(characterise, "verify", lambda runner, work, count: pytest.fail("held-out decks ran"))
+    assert verify_run(1.01, f"miss:{CELL}/tt/A-Y/positive_unate  3.03 ps\n") == 1
+    err = capsys.readouterr().err.splitlines()
+    assert len(err) == 1 and "pending:1" in err[0] and "the arc A-Y of sky130_fd_sc_hd__inv_1 is negative_unate" in err[0]
+
+
+class Logic:
+    arcs = [Arc(CELL, "A", "Y", [State((), NEGATIVE)])]
+
+
+class Recognised:
+    cell = CELL
+    logic = Logic()
+
+
+def test_characterise_refuses_a_miss_row_of_an_arc_the_cell_lacks_before_sampling(monkeypatch, tmp_path, capsys):
+    def characterised(cells, corner, runner, cap, held_out, waveform, recognised):
+        recognised([Recognised()])
+        pytest.fail("sampling went on")
+
+    monkeypatch.setattr(characterise, "characterise", characterised)
+    monkeypatch.setattr(runner, "ngspice_version", lambda: "ngspice-45 : test")
+    pending = tmp_path / "pending"
+    pending.write_text(f"miss:{CELL}/tt/Y-A/negative_unate  3.03 ps\n")
+    code = cli.main(["--build", str(tmp_path / "build"), "characterise", "--workers", "1", "--pending", str(pending),
+                     "inv_1"])
+    err = capsys.readouterr().err.splitlines()
+    assert code == 1
+    assert len(err) == 1 and "pending:1" in err[0] and "has no arc Y-A (its arcs: A-Y)" in err[0]
+    assert not (tmp_path / "build" / "lib" / "tt" / "effort_tt.lib").exists()
+
+
 # a run on some cells adds to the build's library
 
 VERSION = "ngspice-45 : test"

@@ -203,3 +203,12 @@ def test_a_garbled_table_stops_before_any_run(tmp_path, capsys):
     assert _run_on(tmp_path, ["inv_1"]) == 1
     lines = capsys.readouterr().err.splitlines()
     assert len(lines) == 1 and "not an effort table" in lines[0] and "nothing was run" in lines[0]
+
+
+def test_a_playback_miss_row_of_an_arc_the_cell_lacks_is_refused_before_any_deck(tmp_path, played, monkeypatch,
+                                                                                 capsys):
+    played({})
+    monkeypatch.setattr(playback, "playback", lambda *args: pytest.fail("playback decks ran"))
+    assert _run(tmp_path, "--playback", pending_text=f"le-miss:{NAND}/tt/Y-B  20 % at h = 1\n") == 1
+    err = capsys.readouterr().err.splitlines()
+    assert len(err) == 1 and "pending:1" in err[0] and f"{NAND} has no arc Y-B" in err[0]

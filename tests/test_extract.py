@@ -1,3 +1,5 @@
+import shutil
+
 import pytest
 
 from nudge import extract
@@ -147,6 +149,57 @@ def test_missing_tool(monkeypatch, tmp_path):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(ExtractError, match="magic not found"):
         extract.find_tools()
+
+
+def test_run_folder_is_made_with_its_parents(monkeypatch, tmp_path, capsys):
+    cdl = tmp_path / "kit.cdl"
+    cdl.write_text(CDL)
+    monkeypatch.setattr(extract, "RUN_ROOT", tmp_path / "clone" / "build" / "extract")
+    monkeypatch.setattr(extract, "kit_files", lambda: extract.Kit(cdl, cdl, cdl, cdl, cdl))
+    # a Magic that fails at once, after the folder is made
+    failing = shutil.which("false")
+    monkeypatch.setattr(extract, "find_tools", lambda: extract.Tools(failing, failing, "8.3"))
+
+    assert extract.main(["sky130_fd_sc_hd__nand2_1"]) == 1
+
+    assert "sky130_fd_sc_hd__nand2_1: Magic failed (exit 1)" in capsys.readouterr().err
+    assert (tmp_path / "clone" / "build" / "extract" / "sky130_fd_sc_hd__nand2_1" / "reference.spice").is_file()
+
+
+# check against the committed netlist
+
+INV = "sky130_fd_sc_hd__inv_1"
+
+
+def check(monkeypatch, tmp_path, fresh):
+    """nudge extract --check on inv_1, with `fresh` as the netlist of a matching extraction."""
+    committed = tmp_path / "extracted"
+    committed.mkdir()
+    shutil.copy(EXTRACTED / f"{INV}.spice", committed)
+    report = (EXTRACTED / f"{INV}.lvs.txt").read_text()
+    monkeypatch.setattr(extract, "REPO", tmp_path)
+    monkeypatch.setattr(extract, "EXTRACTED", committed)
+    monkeypatch.setattr(extract, "kit_files", lambda: None)
+    monkeypatch.setattr(extract, "find_tools", lambda: None)
+    monkeypatch.setattr(extract, "extract_cell", lambda cell, kit, tools, run_dir:
+                        extract.ExtractResult(cell, fresh, report, True, 2, 15, 0.1))
+    return extract.main(["--check", INV])
+
+
+def test_check_passes_when_the_fresh_netlist_matches(monkeypatch, tmp_path, capsys):
+    committed = (EXTRACTED / f"{INV}.spice").read_text()
+    assert check(monkeypatch, tmp_path, committed) == 0
+    assert capsys.readouterr().err == ""
+    assert not (tmp_path / "extracted" / f"{INV}.lvs.txt").exists()
+
+
+def test_check_fails_when_the_fresh_netlist_differs(monkeypatch, tmp_path, capsys):
+    committed = (EXTRACTED / f"{INV}.spice").read_text()
+    fresh = committed.replace("C4 A Y 0.0476f", "C4 A Y 0.0477f")
+    assert check(monkeypatch, tmp_path, fresh) == 1
+    assert (f"{INV}: fresh netlist differs from extracted/{INV}.spice at line 9: committed 'C4 A Y 0.0476f', "
+            f"fresh 'C4 A Y 0.0477f'") in capsys.readouterr().err
+    assert (tmp_path / "extracted" / f"{INV}.spice").read_text() == committed
 
 
 # real extraction

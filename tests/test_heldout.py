@@ -79,6 +79,21 @@ def test_curved_surface_gains_points_until_every_middle_agrees():
             assert abs(liberty.bilinear(slews, loads, table, s, c) - exact) <= max(0.01 * exact, 0.0005)
 
 
+def test_negative_delays_choose_the_table_of_their_mirror():
+    curved = lambda s, c: 0.02 + 0.5 * np.sqrt(s * (c + 0.01)) + 3 * c
+    slew = lambda s, c: 0.01 + 0.1 * s + 6 * c
+    positive = characterise.ArcResult(ARC, FakeSampler(curved, slew))
+    negative = characterise.ArcResult(ARC, FakeSampler(lambda s, c: -curved(s, c), slew))
+    characterise.choose_table(positive)
+    characterise.choose_table(negative)
+
+    assert len(positive.table_slews) > 8
+    assert negative.table_slews.tolist() == positive.table_slews.tolist()
+    assert negative.table_loads.tolist() == positive.table_loads.tolist()
+    assert negative.grid_error == pytest.approx(positive.grid_error, rel=1e-9)
+    assert negative.grid_errors == pytest.approx(positive.grid_errors, rel=1e-9)
+
+
 def test_table_axes_keep_the_kit_range():
     result = characterise.ArcResult(ARC, FakeSampler(lambda s, c: 0.02 + s + c, lambda s, c: 0.01 + s + c))
     characterise.choose_table(result)

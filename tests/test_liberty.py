@@ -266,6 +266,17 @@ def test_bilinear_extrapolates_from_edge_intervals():
     assert found == pytest.approx(expected, abs=1e-12)
 
 
+def test_bilinear_one_row_interpolates_along_the_loads():
+    # the slew of a one-row table is ignored
+    for slew in (0.1, 0.7):
+        assert bilinear([0.1], [0.01, 0.03], [[2.0, 4.0]], slew, 0.02) == pytest.approx(3.0)
+
+
+def test_bilinear_one_column_interpolates_along_the_slews():
+    for load in (0.01, 0.05):
+        assert bilinear([0.1, 0.3], [0.01], [[2.0], [4.0]], 0.2, load) == pytest.approx(3.0)
+
+
 def test_bilinear_matches_sta(tmp_path):
     path = tmp_path / "probe.lib"
     cell = inverter(LOOKUP_SLEWS, LOOKUP_LOADS, LOOKUP_TABLE)

@@ -121,6 +121,30 @@ def test_template_index_and_scalar_tables_read_clean(tmp_path):
                        f"values has 3 rows where index_1 has 2 entries")
 
 
+@pytest.mark.parametrize("finite, infinite, what", [
+    ('"0.3, 0.4"', '"0.3, 1e999"', "values row 2 holds '1e999' where a number belongs"),
+    ('"0.02, 0.2"', '"0.02, 1e999"', "index_1 holds '1e999' where a number belongs"),
+], ids=["values", "index_1"])
+def test_infinite_number_in_a_table_is_refused(tmp_path, finite, infinite, what):
+    path = tmp_path / "probe.lib"
+    path.write_text(HEADER + """  cell (probe_inv) {
+    area : 1.0;
+    pin (A) { direction : input; capacitance : 0.002; }
+    pin (Y) {
+      direction : output;
+      function : "A'";
+      timing () {
+        related_pin : A;
+        timing_sense : negative_unate;
+        cell_rise (probe_2x2) { index_1 ("0.02, 0.2"); values ("0.1, 0.2", "0.3, 0.4"); }
+      }
+    }
+  }
+}
+""".replace(finite, infinite))
+    assert refused(path) == f"{path}, line 19: cell probe_inv, pin Y, arc A-Y negative_unate, cell_rise: {what}"
+
+
 # damaged copies of the sample
 
 @pytest.mark.parametrize("damage, line, what", [

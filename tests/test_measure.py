@@ -4,11 +4,13 @@ import numpy as np
 import pytest
 
 from nudge.edge import LINEAR
-from nudge import logic
+from nudge import logic, measure
 from nudge.characterise import REDRAW_SHARE, group_value, held_out_points
 from nudge.kit import Conventions, OperatingConditions
 from nudge.measure import Thresholds
+from nudge.runner import SimulationError
 from nudge.sampler import log_grid
+from test_rows import ARC, CONTEXT, ROW, Scripted
 
 CONVENTIONS = Conventions(
     time_unit="1ns",
@@ -74,6 +76,24 @@ def test_table_slew_divides_by_derate():
 
 def test_ramp_with_derate():
     assert thresholds(slew_derate_from_library=0.5).ramp(0.6, "rise") == pytest.approx(0.5)
+
+
+# reruns
+
+def test_reruns_are_numbered_from_one():
+    # a missing crossing first, then a slew too fine for the step
+    runner = Scripted([["row 0  "], ["row 0 3e-11 4e-12"], ["row 0 3e-11 4e-12"]])
+    measure.measure_rows(runner, CONTEXT, ARC, [ROW], "round 1", lambda row: (0.03, 0.04))
+
+    names = [job.name for job in runner.jobs]
+    assert names == [f"sky130_fd_sc_hd__inv_1/tt A->Y round 1{rerun}" for rerun in ("", " rerun 1", " rerun 2")]
+    assert runner.decks[1].splitlines()[0] == "* sky130_fd_sc_hd__inv_1 A->Y arc, tt, round round 1 rerun 1"
+
+
+def test_second_miss_names_the_first_rerun():
+    runner = Scripted([["row 0  "], ["row 0  "]])
+    with pytest.raises(SimulationError, match=r"^sky130_fd_sc_hd__inv_1/tt A->Y round 1 rerun 1: no crossing"):
+        measure.measure_rows(runner, CONTEXT, ARC, [ROW], "round 1", lambda row: (0.03, 0.04))
 
 
 # held-out points

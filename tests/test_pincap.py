@@ -4,10 +4,11 @@ import re
 import pytest
 
 from nudge.edge import LINEAR
-from nudge import decks, measure
+from nudge import decks, equivalent, measure
 from nudge.logic import NEGATIVE, POSITIVE, Arc, State
 from nudge.measure import CellContext, Thresholds
 
+from test_equivalent import CONTEXT as RECEIVER, DRIVER
 from test_rows import conventions
 
 VDD = 1.8
@@ -100,3 +101,22 @@ def test_charge_window_ends_at_the_shaped_edges_own_crossing():
     ends = re.findall(r"^meas tran charge integ i\(vin\) from=\S+ to=(\S+)n$", runner.jobs[0].deck, re.MULTILINE)
     crossing = 0.01 + read().time_at(0.5) / (read().time_at(0.8) - read().time_at(0.2)) * 0.1
     assert [float(end) for end in ends] == pytest.approx([crossing] * 4, rel=1e-5)
+
+
+# netlists
+
+def test_deck_includes_the_cells_netlist():
+    runner = Scripted()
+    capacitance(runner)
+    assert '.include "cell.spice"' in runner.jobs[0].deck.splitlines()
+
+
+def test_real_pin_deck_includes_the_cells_netlist_once():
+    state = RECEIVER.logic.arcs[0].states[0]
+    job, _ = equivalent.real_pin_deck(DRIVER, RECEIVER, "A", state, 0.1, {"X": 0.005}, "rise")
+    assert job.deck.count('.include "xor.spice"') == 1
+
+    # a driver of its own cell reads its netlist once
+    own = DRIVER.logic.arcs[0].states[0]
+    job, _ = equivalent.real_pin_deck(DRIVER, DRIVER, "A", own, 0.1, {"Y": 0.005}, "rise")
+    assert job.deck.count('.include "inv.spice"') == 1

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from nudge import cli, edge, reference
+from nudge import cli, edge, kit, reference
 from nudge.edge import LINEAR
 from nudge.liberty import LibertyError
 from test_effort_cli import model_data
@@ -230,6 +230,25 @@ def test_percentile_and_bin_edges():
     assert reference.histogram([0.0, 2.0, 2.01, 5.0, 10.0, 20.0, 50.0, 50.01]) == (2, 2, 1, 1, 1, 1)
 
 
+# small kit values
+
+def small_values_report(count: int) -> str:
+    table = reference.Table((10.0, 100.0), (1.0, 10.0), ((0.5, 0.5), (0.5, 0.5)))
+    tables = {("probe_inv", "A-Y", "combinational", "negative_unate", "cell_rise"): table}
+    entries = [reference.Entry(n, "probe_inv", "A-Y", "combinational", "cell_rise", "0 0", 0.5 + n / 100, 0.5,
+                               "negative_unate") for n in range(count)]
+    signoff = reference.Signoff("0.0-test", "PASS", (), 5.0, "", count, 0, 0, 0, {})
+    inputs = {"csv": "reference.csv", "liberty": "ours.lib", "report": "report.json"}
+    return reference.render(kit.corner("tt"), inputs, "", signoff, entries, 5.0, 10.0, [], {}, tables)
+
+
+@pytest.mark.parametrize("count, last", [(20, []), (21, ["1 more are not listed."])])
+def test_small_kit_values_past_twenty_are_counted_not_listed(count, last):
+    lines = small_values_report(count).splitlines()
+    assert sum(line.startswith("| probe_inv | A-Y | cell_rise | 10, 1 |") for line in lines) == 20
+    assert [line for line in lines if "not listed" in line] == last
+
+
 # inputs that must stop the report
 
 def test_missing_column_fails(tmp_path, capsys):
@@ -319,6 +338,22 @@ def test_threshold_difference_is_reported(tmp_path):
     assert reference.main(argv) == 1
     text = (tmp_path / "reference_tt.md").read_text()
     assert "FAIL, differ: slew_lower_threshold_pct_rise ours 20.0, kit 10.0" in text
+
+
+@pytest.mark.parametrize("replacement", ["", "slew_derate_from_library : 1.0;\n    slew_derate_from_library : 1.0;"],
+                         ids=["missing", "repeated"])
+def test_missing_or_repeated_threshold_is_absent_not_zero(tmp_path, replacement):
+    write_inputs(tmp_path)
+    kit_lib = tmp_path / "kit.lib"
+    kit_lib.write_text(kit_lib.read_text().replace("slew_derate_from_library : 1.0", "slew_derate_from_library : 0.0"))
+    ours = tmp_path / "ours.lib"
+    ours.write_text(ours.read_text().replace("slew_derate_from_library : 1.0;", replacement))
+
+    library, _ = reference.read_liberty(ours)
+    thresholds, _ = reference.header_checks(library, ours, kit_lib, kit.corner("tt"))
+
+    assert not thresholds.passed
+    assert thresholds.result == "differ: slew_derate_from_library ours None, kit 0.0"
 
 
 def test_reference_item_without_count_fails(tmp_path, capsys):

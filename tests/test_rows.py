@@ -1,3 +1,5 @@
+import dataclasses
+
 import pytest
 
 from nudge.edge import LINEAR
@@ -76,6 +78,15 @@ def test_coarse_step_is_rerun_at_a_twentieth_of_the_slew():
     assert steps(runner.decks[0]) == [pytest.approx(0.002)]
     assert steps(runner.decks[1]) == [pytest.approx(0.004 / 20)]
     assert values == [(pytest.approx(0.031), pytest.approx(0.005))]
+
+
+# 9.9, 10, 10.1 and 15 steps of the 0.002 ns step that the predicted 0.04 ns slew gives
+@pytest.mark.parametrize("slew, reruns", [("1.98e-11", 1), ("2e-11", 0), ("2.02e-11", 0), ("3e-11", 0)])
+def test_slew_of_fewer_than_ten_steps_is_rerun(slew, reruns):
+    runner = Scripted([[f"row 0 3e-11 {slew}"], [f"row 0 3e-11 {slew}"]])
+    measure.measure_rows(runner, CONTEXT, ARC, [ROW], "round 1", lambda row: (0.03, 0.04))
+    assert steps(runner.decks[0]) == [pytest.approx(0.002)]
+    assert len(runner.jobs) == 1 + reruns
 
 
 # ngspice's echo prints nothing for a failed measure, so these are the rows of a missing crossing
@@ -159,3 +170,23 @@ def test_second_crossing_before_ramp_start_stops_the_run():
     for part in ("before the input edge starts", "netlist cell.spice", "slew 0.1 ns", "load 0.002 pF",
                  "no side inputs", "input rise"):
         assert part in message
+
+
+# delay levels
+
+def test_delay_runs_between_the_fifty_percent_crossings():
+    deck = measure.arc_deck(CONTEXT, ARC, [ROW], "round 1", [(1.0, 0.002)]).deck
+    assert "meas tran delay trig v(a) val=0.9 rise=1 targ v(y) val=0.9 fall=1" in deck.splitlines()
+
+
+@pytest.mark.parametrize("edge, line", [
+    ("rise", "meas tran delay trig v(a) val=0.72 rise=1 targ v(y) val=1.08 fall=1"),
+    ("fall", "meas tran delay trig v(a) val=0.81 fall=1 targ v(y) val=0.99 rise=1"),
+], ids=["rise", "fall"])
+def test_delay_levels_follow_each_edges_threshold(edge, line):
+    levels = dataclasses.replace(conventions(), input_threshold_pct_rise=40.0, input_threshold_pct_fall=45.0,
+                                 output_threshold_pct_rise=55.0, output_threshold_pct_fall=60.0)
+    context = dataclasses.replace(CONTEXT, thresholds=Thresholds(levels, 1.8, LINEAR))
+    row = dataclasses.replace(ROW, input_edge=edge)
+    deck = measure.arc_deck(context, ARC, [row], "round 1", [(1.0, 0.002)]).deck
+    assert line in deck.splitlines()

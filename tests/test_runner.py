@@ -1,4 +1,6 @@
 import subprocess
+import threading
+import time
 from pathlib import Path
 
 import pytest
@@ -90,6 +92,42 @@ def test_run_folders_are_made_only_as_workers_start(tmp_path):
     pool.run(job())
     pool.run(job("second probe", deck=DECK + "* second\n"))
     assert [folder.name for folder in (tmp_path / "runs").iterdir()] == ["w0"]
+
+
+class Counting:
+    """A simulator that keeps the largest number of runs in progress at once."""
+    lock = threading.Lock()
+    running = 0
+    most = 0
+
+    @classmethod
+    def set_compatibility_mode(cls, mode):
+        pass
+
+    @classmethod
+    def run(cls, deck, timeout, cwd, exe_log):
+        with cls.lock:
+            cls.running += 1
+            cls.most = max(cls.most, cls.running)
+        time.sleep(0.1)
+        (cwd / "deck.log").write_text(LOG)
+        with cls.lock:
+            cls.running -= 1
+        return 0
+
+
+def test_no_more_runs_at_once_than_workers(tmp_path):
+    # run_all's own pool has one thread a worker, so the callers here outnumber the workers
+    pool = Runner(tmp_path, workers=2, use_cache=False, simulator=Counting)
+    callers = [threading.Thread(target=pool.run, args=(job(f"probe {n}"),)) for n in range(6)]
+    for caller in callers:
+        caller.start()
+    for caller in callers:
+        caller.join()
+
+    assert Counting.most <= 2
+    assert sorted(folder.name for folder in (tmp_path / "runs").iterdir()) == ["w0", "w1"]
+    assert pool.simulated == 6
 
 
 def test_no_workers(tmp_path):

@@ -281,6 +281,15 @@ def test_saturated_node_prediction_ties_fall_to_lower_index():
     assert sampler.predict(input_slew, load, KEY, (12, 12))[0] == delay
 
 
+@pytest.mark.parametrize("order", [[(0, 0), (16, 16)], [(16, 16), (0, 0)]])
+def test_nearest_point_tie_falls_to_the_lower_index_in_either_order(order):
+    sampler = new_sampler()
+    measure(sampler, order)
+    input_slew, load = sampler.at((8, 8))
+    delay = sampler.surfaces[KEY + ("delay",)].values[(0, 0)]
+    assert sampler.predict(input_slew, load, KEY, (8, 8))[0] == delay
+
+
 def test_saturated_predicts_nearest_point():
     sampler = seeded()
     assert sampler.surfaces[KEY + ("delay",)].fit.saturated

@@ -296,6 +296,15 @@ than 20 % off, fails `nudge chains` and cannot be listed, because the timed-path
 accuracy gate; the same holds for the slew part confirmed in ngspice. A chain that is not timed,
 because one of its arcs is not in the library, must stand there as `chain-miss:CHAIN/CORNER`.
 
+Rows whose first word is `effort` are signoff's. Every other row is read strictly by
+`nudge characterise`, `verify`, `effort` and `chains` before anything is simulated: its kind is one
+of the above, its cell is named in full (`sky130_fd_sc_hd__inv_1`, not `inv_1`) and is on the cell
+list, its corner exists, its pins are in the cell's extracted netlist, and no key is written twice.
+The arc and sense of a `miss:` row (and the arc of a `le-miss:` row) are checked against the arcs
+that the DC sweep finds before any sampling or playback deck runs. A row that fails any of these
+stops the run with the file, the line and the reason, because a row that no check compares could
+outlive the miss it records.
+
 ## The same library on any machine
 
 Every decision of the sampler (its picks, knot count, stop, dropped rows and table size) is
