@@ -9,7 +9,7 @@ NUDGE_HERE = PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m nudge.cli
 
 LOCK_VENV = build/lock-venv
 
-.PHONY: setup lock characterise sample test check-extract verify fault-model effort playback chains map signoff pending clean bench-calc
+.PHONY: setup lock characterise sample test check-extract verify fault-model effort playback chains map signoff pending clean bench-calc tune
 
 setup: $(VENV)/.installed
 
@@ -88,3 +88,8 @@ clean:
 # effort table, and takes about a quarter of an hour
 bench-calc:
 	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m nudge.bench
+
+# the sampler replayed on a dense grid of the CI sample, judged at points of a tuning seed family
+# that never gates; --simulate runs the grid once (about 330 decks), later runs replay from it
+tune:
+	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m nudge.tune --workers $(WORKERS) --simulate

@@ -105,6 +105,121 @@ the cells its run characterised. CI characterises
 the CI sample a second time with ``OPENBLAS_CORETYPE`` set to another kernel type and numpy's
 dispatch held to its baseline, from the same cache, and fails on the first difference.
 
+Stop rule and knots
+-------------------
+
+The held-out points and every sampled node are judged against 3.5 % or 1.5 ps, whichever is
+larger: the surrogate's and the table's shares of the specification's point bound. The other
+1.5 % or 0.5 ps belongs to the differences between our decks and signoff's, which
+``nudge budget`` measures.
+
+The sampler stops when three clauses hold on every surface of the arc. The first is the
+specification's: the largest leave-one-out residual at most 2 % of the surface's peak. The second
+asks the fit to lie within 2.5 % or 1 ps of every sampled value, and the third asks that leaving
+any one sampled point out moves the prediction at no free node of the candidate grid by more than
+0.45 of 2.5 % or 1 ps there. The last two hold the surrogate to its share where it is judged, at
+the nodes and between them. They replace the earlier clause that asked every point's own
+leave-one-out residual to be within 2.5 % or 1 ps. That residual is an extrapolation at the edge
+of the range, larger than anything the written table shows, and it held most arcs at the cap.
+While the specification's clause fails, the first pick of a round is the free node nearest the
+sampled point with the worst leave-one-out residual over its limit, which pins the corner that
+the clause is about. Knots grow up to four on each axis, and the cap is 96 points.
+
+We chose these rules on a dense grid, apart from the gate. ``python -m nudge.tune --simulate``
+simulated every node of the 17 x 17 candidate grid of every arc of the CI sample at tt (with stop
+times from the model file of a CI-sample build), and 16 points an arc of tuning family 1, whose
+seed the gate never draws (330 decks). The sampler is then replayed on those values, and each
+replay is judged at the tuning points, at its sampled nodes and at every free node of the grid
+(about 200 an arc). Replaying the earlier rules shows which clause held each arc at the cap, with
+the ratio of each clause to its limit at the last round:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc at the 64-point cap
+     - Specification's clause
+     - Per-point clause
+   * - nor2_8 B to Y
+     - 0.59
+     - 1.23
+   * - nand2_4 A to Y
+     - 0.67
+     - 2.72
+   * - nand2_4 B to Y
+     - 1.31
+     - 1.54
+   * - a22oi_2 B1 to Y
+     - 0.73
+     - 1.13
+   * - a22oi_2 B2 to Y
+     - 0.96
+     - 1.09
+   * - fa_1 A to COUT
+     - 1.08
+     - 0.86
+   * - fa_1 B to COUT
+     - 1.08
+     - 0.86
+
+The specification's clause alone holds two arcs, so no per-point clause could let every arc stop
+within three knots. The same replay showed that the earlier rules leave nand2_4 A to Y 1.03 times
+the new gate off at a sampled node (1.53 ps at a 33.5 ps delay), which the CI run of 93c676d
+measured too. The variants we replayed, each judged at every free node:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Knots at most, cap, change limit
+     - Points an arc, median
+     - Arcs at the cap
+     - Worst free node, times the gate
+     - Surrogate off the sampled nodes, times its share
+   * - 3, 64, earlier rule
+     - 61
+     - 7
+     - not judged
+     - not judged
+   * - 3, 80, 0.5
+     - 69
+     - 2
+     - 0.73
+     - 1.02
+   * - 4, 80, 1.0
+     - 73
+     - 0
+     - 1.14
+     - 1.59
+   * - 4, 96, 0.5
+     - 81
+     - 0
+     - 0.73
+     - 1.02
+   * - 4, 96, 0.45 (adopted)
+     - 85
+     - 0
+     - 0.38
+     - 0.53
+
+With the change limit at the full share, fa_1 A to SUM stopped at 73 points while its surrogate
+sat 3.98 % (1.14 times the gate) off ngspice at 1.5 ns and 25.9 fF, a free node that none of its
+eight held-out points came near, because they fall in the last slew interval only about 40 % of
+the time. That point is now a recorded case in the tt case file, so every run simulates it. At
+0.5, fa_1 A to COUT still stopped with three knots 1.02 times its share off at one free node. At
+0.45 every arc of the CI sample stops by the rule, between 81 and 93 points, with the worst
+surrogate or table error 0.34 times the gate at the tuning points, 0.28 times at the sampled nodes
+and 0.38 times at the free nodes, and the surrogate within 0.53 of its share everywhere on the
+grid. The third clause is a prediction, not a bound: it stood between 0.54 and 0.95 of its limit
+at the last round.
+
+How few coefficients could do was measured too, by fitting each surface to all 289 nodes and
+judging it at the tuning points against 2.5 % or 1 ps. Two evenly spaced knots on each axis (25
+coefficients) reach 0.85 of it at worst and three reach 0.78, so the basis is not what costs
+points. Knots placed closer at either end of an axis did no better (0.71 to 0.76 with three).
+What costs points is confidence between the nodes: the specification's clause at the corners of
+the range, where a left-out corner point is an extrapolation, and a change clause tight enough
+that the surrogate holds its share at every free node. An arc needs four knots and the spare rows
+behind them before both hold, which is why the points per arc went up rather than down.
+
 Non-physical rows and negative delays
 -------------------------------------
 
@@ -435,6 +550,31 @@ held-out points come from the arc's name, as in characterise, and their decks ta
 step from the stored surfaces, so both commands write the same decks and a verify run after
 characterise takes them from the cache. A model file without nodes, bounds, a table of the arc's
 senses or one surface per state, edge and quantity is refused.
+
+Every held-out point that has ever missed is kept as a case in ``tests/cases/heldout/CORNER.toml``,
+one ``[[point]]`` table each with the full cell name, the arc as ``PIN-OUTPUT``, ``slew_ns``,
+``load_pf``, the error as the run printed it and the command that found it. Both commands simulate
+the recorded points of their arcs beside the points of the seed and judge them like any held-out
+point, each state's surrogate and each group's table against the same gate. An arc with a recorded
+point that misses is left out of the Liberty and listed, and its miss text names the point as a
+recorded case. A run that finds a miss at one of its own held-out points that the file does not
+hold appends the point at the end of the file, leaving the text before it alone, and prints it so
+that we commit the file. Points are compared at six significant digits, so a point is recorded
+once. Sampled nodes are not recorded, because every run judges all of them anyway.
+
+``--seed S`` draws the held-out points from the arc name and S together instead of the arc name
+alone. The fixed seed stays the default, so the gate's points do not move, and a miss found with
+another seed is recorded like any other. The seed goes into each cell's provenance, each arc's
+held-out record in the model file (the seed and every point with its worst ratio) and the summary.
+
+The case file is read strictly before anything is simulated. A file that TOML cannot read, a field
+of the wrong type, a short or unknown cell name or a point written twice stops the run with the
+file and line. The arc and the range of each point are checked once the arcs are known, after the
+DC sweep in characterise and after the model file is read in verify, and before the first sampling
+or held-out deck. The file of a corner with a CI sample must exist, even with no points, so that a
+deleted file cannot drop its cases. At another corner a missing file means no cases, and the first
+miss there starts it. A cell kept from an earlier run in the build must have been judged at every
+recorded point of its arcs, or the run stops and asks for the cell to be named again.
 
 The CI sample
 -------------

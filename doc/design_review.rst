@@ -45,6 +45,12 @@ verification. The nine rows after it come from a probe of the landed code that f
 a new user would try, and from two runs that applied deliberate bugs to copies of the code and ran
 the whole test suite on each (seeds 6113 and 7321 chose the bugs).
 
+The five rows after those come from the review of the design's sections on the sampler's cost
+and held-out verification, the row after them from the dense-grid replay that chose the new stop
+rule (see "Design as built", section Stop rule and knots), and the last seven from the review of
+that change by a reviewer who saw only the specification, the design and "Design as built", and
+who replayed the sampler on the dense grid and ran ngspice at one point to show each case.
+
 .. list-table::
    :header-rows: 1
    :widths: 30 8 32 30
@@ -677,3 +683,87 @@ the whole test suite on each (seeds 6113 and 7321 chose the bugs).
      - ``tests/test_pincap.py``, ``tests/test_extract.py``, ``tests/test_liberty.py``,
        ``tests/test_heldout.py``, ``tests/test_rows.py``, ``tests/test_reference.py`` and
        ``tests/test_sampler.py``.
+   * - A review's new seed finds a held-out miss. Listed, the next fixed-seed run passes it and
+       ``nudge verify`` fails CI on a stale listing; unlisted, a known miss stays in the Liberty.
+       The fixed seed also steers tuning, so the gate's points stop being unseen.
+     - serious
+     - Every held-out point that has ever missed goes into ``tests/cases/heldout/CORNER.toml`` and
+       is simulated on every run beside the fixed-seed points; the arc stays out and listed until
+       all pass. Tuning uses its own seed family (``nudge.tune``), which never gates.
+     - ``tests/test_heldout_cases.py`` (a recorded miss keeps its arc out, the arc returns when the
+       point passes, a new miss is recorded once); the case file in every CI run.
+   * - A library run lists a miss on a cell outside the CI sample, or the sampler changes after the
+       library was built, so CI either fails on every landing or never checks the row.
+     - serious
+     - The library record carries a digest of its inputs, and CI requires every library cell
+       outside the sample to be pending as not rebuilt when the digest differs.
+     - Not built yet: the library build (``make library`` and ``signoff/library.toml``) will carry
+       the test with a changed input and an unlisted cell. The cells it builds stand on the pending
+       list until then.
+   * - The held-out gate ran at the full 5 % or 2 ps against our own decks, although 1.5 % or
+       0.5 ps of that bound is kept for the differences between our decks and signoff's.
+     - serious
+     - The held-out and node gate is 3.5 % or 1.5 ps, and the stop rule's own clauses hold the
+       surrogate to 2.5 % or 1 ps at the nodes and between them.
+     - ``tests/test_judge.py::test_arc_misses_just_past_the_bound`` (both limits, both sides) and
+       ``tests/test_heldout.py``; the CI sample characterised under the new gate.
+   * - Two input edges in one transient save little, and a first edge cut short would shift the
+       second without a missing crossing.
+     - minor
+     - Each input edge keeps its own transient; the saving has to come from points.
+     - The side-by-side cost run in ``reports/sampling_tt.md``.
+   * - The 1-against-2-worker check covered only inv_1 and nand2_4, one state an arc and no
+       non-unate arc.
+     - minor
+     - mux2i_1 joins the empty-cache comparison.
+     - The identity stage of CI (``.ci/identity``).
+   * - With the earlier stop rule nand2_4 A to Y stopped at the cap 1.03 times the new gate off at
+       a sampled node (1.53 ps at a 33.5 ps delay; the CI run of 93c676d measured 1.53 ps too), and
+       seven arcs stopped at the cap with a clause unmet.
+     - serious
+     - Knots grow to four on each axis, the change clause's limit is 0.45 of the surrogate's share
+       and the cap is 96 points; every arc of the CI sample then meets all three clauses in the
+       dense-grid replay (worst 0.34 times the gate at the tuning points, 0.28 times at the
+       sampled nodes, 0.38 times at the free nodes).
+     - ``make tune`` on the CI sample; the CI sample's characterisation on every landing.
+   * - With the change clause at the full share, fa_1 A to SUM met the stop rule at 73 points while
+       its surrogate sat 3.98 % (1.14 times the gate) off ngspice at 1.5 ns and 25.9 fF, a free
+       node; its eight held-out points all lay at or below 0.486 ns.
+     - medium
+     - The change clause's limit is 0.45 of the share; the point is a recorded case in the tt case
+       file, simulated on every run.
+     - ``tests/cases/heldout/tt.toml``; ``make tune``, which now judges every free node.
+   * - The stop rule did not hold the surrogate to its share between nodes: judged at every free
+       node, five of 18 arcs were 1.06 to 1.59 times the share with the rule met, and the tuning
+       judged only 16 points and the sampled nodes.
+     - medium
+     - The tuning judges every free node of the dense grid, and the adopted limit keeps the
+       surrogate within 0.53 of its share there.
+     - ``python -m nudge.tune`` (its free-node column).
+   * - The case file of a corner without a CI sample could be deleted, and its recorded cases
+       vanished without an error.
+     - medium
+     - Every corner's case file must exist; an empty ``ss.toml`` is committed.
+     - ``tests/test_heldout_cases.py::test_the_case_file_of_every_corner_must_exist``.
+   * - ``--cases`` replaced the default case file without a trace in the run's records.
+     - minor
+     - The option is written into the run line of the summary, the Liberty comment and every
+       recorded case. A kept cell judged against another case file is not refused.
+     - ``tests/test_heldout_cases.py`` (the run lines with ``--cases``).
+   * - A leverage decision of fa_1 CIN to COUT sat 3e-12 from its threshold (1 - 1e-9) in one
+       round; five factorisations agreed to about 1e-15, and that round was saturated through
+       another surface anyway.
+     - minor
+     - None; the decision records of two BLAS kernels are compared on every landing.
+     - The kernel stage of CI.
+   * - Eight log-uniform held-out points miss the last of 16 slew intervals about 60 % of the time
+       ((15/16) to the 8th), and the worst errors sit at the range's edges. Reasoned, not run.
+     - medium
+     - None in the gate's draw; the dense-grid tuning judges every node of the CI sample, and a
+       miss found anywhere becomes a recorded case.
+     - ``make tune``.
+   * - The architecture asked for cost per state beside the earlier sampler, with half as the
+       target.
+     - minor
+     - Both runs with an empty cache and the same worker count, measured by ``time -v``.
+     - ``reports/sampling_tt.md``, side-by-side section.

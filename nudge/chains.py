@@ -280,7 +280,7 @@ def largest_slew_part(timed: list[Chain]):
 def confirm_slew_part(runner: Runner, stage, reference_slew: float, corner: kit.Corner, model: Model) -> dict:
     """The stage's cell alone in ngspice at the stage's input slew and at the reference slew, same
     load and state; each delay is judged against the point bound (5 % or 2 ps)."""
-    from .characterise import arc_bound, cell_context
+    from .characterise import cell_context, spec_bound
     from .measure import Row, measure_rows
 
     context = cell_context(stage.cell, corner, runner, model.edge)
@@ -297,7 +297,7 @@ def confirm_slew_part(runner: Runner, stage, reference_slew: float, corner: kit.
     for (name, slew), (delay, _) in zip(slews.items(), measured):
         fitted = float(surface.predict(slew, load))
         result[name] = {"slew_ps": slew * 1e3, "ngspice_ps": delay * 1e3, "surrogate_ps": fitted * 1e3,
-                        "ratio": abs(fitted - delay) / float(arc_bound(delay))}
+                        "ratio": abs(fitted - delay) / float(spec_bound(delay))}
     result["ngspice_part_ps"] = result["input"]["ngspice_ps"] - result["reference"]["ngspice_ps"]
     result["surrogate_part_ps"] = result["input"]["surrogate_ps"] - result["reference"]["surrogate_ps"]
     return result

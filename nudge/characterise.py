@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import edge, kit, liberty, logic, modelfile
+from . import edge, heldout, kit, liberty, logic, modelfile
 from .edge import Waveform
 from .measure import EDGES, CellContext, Row, Thresholds, measure_rows, output_edge, pin_capacitance
 from .netlist import extracted_netlist, subckt_ports
@@ -23,8 +23,12 @@ from .sampler import Sampler, log_grid
 from .surrogate import Surface
 
 HELD_OUT = 8
-ARC_BOUND_SHARE = 0.05
-ARC_BOUND_NS = 0.002
+# the held-out and node gate: the surrogate and table shares of the point bound
+ARC_BOUND_SHARE = 0.035
+ARC_BOUND_NS = 0.0015
+# the specification's point bound against direct transistor runs
+POINT_BOUND_SHARE = 0.05
+POINT_BOUND_NS = 0.002
 GRID_SHARE = 0.01
 GRID_FLOOR_NS = 0.0005
 TABLE_SIZES = range(8, 18)
@@ -48,6 +52,14 @@ def arc_bound(value):
     return np.maximum(ARC_BOUND_SHARE * np.abs(value), ARC_BOUND_NS)
 
 
+def spec_bound(value):
+    return np.maximum(POINT_BOUND_SHARE * np.abs(value), POINT_BOUND_NS)
+
+
+def gate_text() -> str:
+    return f"{100 * ARC_BOUND_SHARE:g} % or {1e3 * ARC_BOUND_NS:g} ps"
+
+
 @dataclass
 class ArcResult:
     arc: logic.Arc
@@ -63,6 +75,7 @@ class ArcResult:
     played: dict = field(default_factory=dict)
     bounds: tuple = ()
     nodes: list = field(default_factory=list)
+    seed: int | None = None
 
     def take_model(self) -> None:
         """The surfaces as the model file holds them and every sampled node, for the judgement."""
@@ -93,14 +106,19 @@ class ArcResult:
         item = self.worst_of(sense)
         parts = []
         if item["ratio"] > 1.0:
-            parts.append(f"{item['error_ns'] * 1e3:.2f} ps ({100 * item['error_ns'] / max(abs(item['ngspice']), 1e-12):.1f} %, "
-                         f"{item['ratio']:.2f}x) at {item['slew']:.4g} ns and {item['load']:.4g} pF, {item['where']}, "
-                         f"{item['model']}, {item['what']}")
+            parts.append(item_text(item))
         grid = self.grid_errors.get(sense, 0.0)
         if grid > 1.0:
             parts.append(f"the {len(self.table_slews)}x{len(self.table_loads)} table interpolates {grid:.2f} times "
                          f"its share (1 % or 0.5 ps) at an interval middle")
         return "; ".join(parts)
+
+
+def item_text(item: dict) -> str:
+    where = f"{item['where']}, recorded case" if item.get("case") else item["where"]
+    return (f"{item['error_ns'] * 1e3:.2f} ps ({100 * item['error_ns'] / max(abs(item['ngspice']), 1e-12):.1f} %, "
+            f"{item['ratio']:.2f}x) at {item['slew']:.4g} ns and {item['load']:.4g} pF, {where}, "
+            f"{item['model']}, {item['what']}")
 
 
 @dataclass
@@ -206,7 +224,7 @@ def sample(runner: Runner, work: list[tuple[CellContext, ArcResult]], log=progre
                     f"{sampler.negative_count()} negative delays kept, {sampler.reason}")
             else:
                 log(f"  {result.arc.name} round {sampler.rounds}: {len(sampler.points)} points, "
-                    f"{sampler.knots} knots, worst LOO {sampler.worst_loo():.2f}x its limit")
+                    f"{sampler.knots} knots, stop rule {sampler.worst_clause():.2f}x its limit")
 
 
 # written table
@@ -294,11 +312,12 @@ def choose_table(result: ArcResult) -> None:
 
 # held-out points
 
-def held_out_points(name: str, bounds, grids, count: int = HELD_OUT) -> list[tuple[float, float]]:
-    """Log-uniform points from a seed derived from the arc's name, redrawn when within 10 % of a
-    grid step of any grid line (in log space)."""
-    seed = int.from_bytes(hashlib.sha256(name.encode()).digest()[:8], "big")
-    rng = np.random.default_rng(seed)
+def held_out_points(name: str, bounds, grids, count: int = HELD_OUT,
+                    seed: int | None = None) -> list[tuple[float, float]]:
+    """Log-uniform points from a seed derived from the arc's name, and from seed when given,
+    redrawn when within 10 % of a grid step of any grid line (in log space)."""
+    text = name if seed is None else f"{name}/seed {seed}"
+    rng = np.random.default_rng(int.from_bytes(hashlib.sha256(text.encode()).digest()[:8], "big"))
     logs = [np.log(bounds[0]), np.log(bounds[1]), np.log(bounds[2]), np.log(bounds[3])]
     points = []
     for _ in range(DRAW_LIMIT * count):
@@ -321,12 +340,26 @@ def held_out_points(name: str, bounds, grids, count: int = HELD_OUT) -> list[tup
     return points
 
 
-def held_out_for(result: ArcResult, corner: str, count: int = HELD_OUT) -> list[tuple[float, float]]:
+def held_out_for(result: ArcResult, corner: str, count: int = HELD_OUT,
+                 seed: int | None = None) -> list[tuple[float, float]]:
     """The arc's held-out points, away from the sampler's grid and the written table's."""
     low_s, high_s, low_l, high_l = result.bounds
     candidates = (log_grid(low_s, high_s), log_grid(low_l, high_l))
     return held_out_points(f"{result.arc.name}/{corner}", result.bounds,
-                           [candidates, (result.table_slews, result.table_loads)], count)
+                           [candidates, (result.table_slews, result.table_loads)], count, seed)
+
+
+def cases_of(result: ArcResult, cases) -> list:
+    arc = result.arc
+    return [case for case in cases if (case.cell, case.pin, case.output) == (arc.cell, arc.pin, arc.output)]
+
+
+def case_bounds(work) -> dict:
+    """Cell -> {(pin, output): bounds} of the judged arcs, for checking the recorded cases."""
+    arcs: dict = {}
+    for _, result in work:
+        arcs.setdefault(result.arc.cell, {})[(result.arc.pin, result.arc.output)] = tuple(result.bounds)
+    return arcs
 
 
 def _played_predictor(result: ArcResult):
@@ -361,26 +394,39 @@ def _judge(result: ArcResult, slew: float, load: float, measured: dict, where: s
     return items
 
 
-def verify(runner: Runner, work: list[tuple[CellContext, ArcResult]], count: int = HELD_OUT) -> None:
-    """Held-out points simulated afresh and every sampled node, each judged through the surfaces
-    and the tables; each result must hold its model (played, bounds, nodes) and its tables."""
+def verify(runner: Runner, work: list[tuple[CellContext, ArcResult]], count: int = HELD_OUT, *,
+           seed: int | None = None, cases=()) -> None:
+    """Held-out points simulated afresh, with the recorded cases of each arc, and every sampled
+    node, each judged through the surfaces and the tables; each result must hold its model
+    (played, bounds, nodes) and its tables."""
+    heldout.check_arcs(list(cases), case_bounds(work))
+
     def run(item):
         context, result = item
-        points = held_out_for(result, context.corner.name, count)
+        points = held_out_for(result, context.corner.name, count, seed)
+
+        # a recorded point that is also one of this seed's is simulated once
+        drawn = {heldout.point_key(result.arc.cell, result.arc.pin, result.arc.output, s, c) for s, c in points}
+        recorded = {case.key for case in cases_of(result, cases)}
+        points += [(case.slew, case.load) for case in cases_of(result, cases) if case.key not in drawn]
         rows = [Row(("held", n), s, c, number, edge)
                 for n, (s, c) in enumerate(points) for number, edge in _keys(result.arc)]
         values = measure_rows(runner, context, result.arc, rows, "held-out", _played_predictor(result))
-        return points, rows, values
+        return points, recorded, rows, values
 
     outcomes = _pool_map(runner, run, work)
-    for (context, result), (points, rows, values) in zip(work, outcomes):
+    for (context, result), (points, recorded, rows, values) in zip(work, outcomes):
         items = []
         measured: dict = {}
         for row, (delay, slew) in zip(rows, values):
             measured.setdefault(row.point, {})[(row.state, row.input_edge, "delay")] = delay
             measured[row.point][(row.state, row.input_edge, "slew")] = slew
         for n, (s, c) in enumerate(points):
-            items += _judge(result, s, c, measured[("held", n)], "held-out")
+            judged = _judge(result, s, c, measured[("held", n)], "held-out")
+            if heldout.point_key(result.arc.cell, result.arc.pin, result.arc.output, s, c) in recorded:
+                for item in judged:
+                    item["case"] = True
+            items += judged
 
         # every sampled node, kept or dropped
         if not result.nodes:
@@ -388,11 +434,41 @@ def verify(runner: Runner, work: list[tuple[CellContext, ArcResult]], count: int
         for _, s, c, node_values in result.nodes:
             items += _judge(result, s, c, node_values, "sampled node")
         result.held_out = items
+        result.seed = seed
         result.worst = {}
         for where in ("held-out", "sampled node"):
             for model in ("surrogate", "table"):
                 chosen = [i for i in items if i["where"] == where and i["model"] == model]
                 result.worst[(where, model)] = max(chosen, key=lambda i: (i["ratio"], i["what"]))
+
+
+def new_misses(arcs: list[ArcResult], run: str) -> list:
+    """The held-out points past the gate that are not recorded yet, each with its worst error,
+    as cases to record. Sampled nodes are never recorded."""
+    found = []
+    for result in arcs:
+        worst: dict = {}
+        for item in result.held_out:
+            if item.get("where") != "held-out" or item.get("case") or item["ratio"] <= 1.0:
+                continue
+            key = (item["slew"], item["load"])
+            if key not in worst or (item["ratio"], item["what"]) > (worst[key]["ratio"], worst[key]["what"]):
+                worst[key] = item
+        for (s, c), item in worst.items():
+            found.append(heldout.Case(result.arc.cell, result.arc.pin, result.arc.output, s, c, item_text(item), run))
+    return found
+
+
+def held_out_record(result: ArcResult) -> dict:
+    """The seed and every held-out point of the arc with its worst ratio, for the model file."""
+    points: dict = {}
+    for item in result.held_out:
+        if item.get("where") != "held-out":
+            continue
+        entry = points.setdefault((item["slew"], item["load"]), {"slew": item["slew"], "load": item["load"],
+                                                                 "case": bool(item.get("case")), "ratio": 0.0})
+        entry["ratio"] = max(entry["ratio"], item["ratio"])
+    return {"seed": result.seed, "points": list(points.values())}
 
 
 # model file read back
@@ -473,9 +549,11 @@ def output_capacitances(runner: Runner, context: CellContext) -> dict:
 # whole cells
 
 def characterise(cells: list[str], corner_name: str, runner: Runner, cap: int, held_out: int = HELD_OUT,
-                 log=progress, *, waveform: Waveform, recognised=None) -> list[CellResult]:
+                 log=progress, *, waveform: Waveform, recognised=None, seed: int | None = None,
+                 cases=()) -> list[CellResult]:
     """recognised, when given, sees the cells' contexts after the DC sweep and before any
-    sampling deck, and may stop the run."""
+    sampling deck, and may stop the run. The recorded cases are checked against the arcs and
+    their ranges at the same point."""
     corner = kit.corner(corner_name)
     log(f"finding the arcs and side states of {len(cells)} cells at {corner.name} from a DC sweep of each")
     contexts = _pool_map(runner, lambda cell: cell_context(cell, corner, runner, waveform), cells)
@@ -490,14 +568,18 @@ def characterise(cells: list[str], corner_name: str, runner: Runner, cap: int, h
             arcs.append(result)
             work.append((context, result))
         results.append(CellResult(context, arcs))
+    heldout.check_arcs(list(cases), {c.context.cell: {(r.arc.pin, r.arc.output): tuple(r.sampler.bounds)
+                                                      for r in c.arcs} for c in results})
     log(f"sampling {len(work)} arcs of {len(cells)} cells at {corner.name}")
     sample(runner, work, log)
 
     for _, result in work:
         choose_table(result)
         result.take_model()
-    log(f"held-out check: {held_out} points per arc and every sampled node")
-    verify(runner, work, held_out)
+    recorded = sum(len(cases_of(result, cases)) for _, result in work)
+    log(f"held-out check: {held_out} points per arc{'' if seed is None else f' from seed {seed}'}, "
+        f"{recorded} recorded cases and every sampled node")
+    verify(runner, work, held_out, seed=seed, cases=cases)
 
     for cell_result in results:
         context = cell_result.context
@@ -536,6 +618,7 @@ def surrogate_json(results: list[CellResult], corner: str, records: dict, wavefo
                          "knots": r.sampler.knots, "points": len(r.sampler.points), "surfaces": surfaces,
                          "negative_delays_kept": r.sampler.negative_count(),
                          "decisions": r.sampler.decisions(), "bounds": list(r.bounds),
+                         "held_out": held_out_record(r),
                          "nodes": [{"point": list(point), "slew": s, "load": c,
                                     "values": [{"state": n, "input_edge": e, "quantity": q, "value": v}
                                                for (n, e, q), v in values.items()]}

@@ -296,6 +296,10 @@ def _arc(arc, arcs: _Place, index: int, inputs: list[str], outputs: list[str]) -
             place.item(low + 1).fail(f"is {_show(arc['bounds'][low + 1])}, not above bounds[{low}] "
                                      f"({_show(arc['bounds'][low])})")
 
+    # older files have no held-out record
+    if "held_out" in arc:
+        _held_out(arc["held_out"], at.key("held_out"))
+
     decisions = _object(*_member(arc, "decisions", at))
     rounds, place = _member(decisions, "rounds", at.key("decisions"))
     for number, entry in enumerate(_list(rounds, place)):
@@ -307,6 +311,21 @@ def _arc(arc, arcs: _Place, index: int, inputs: list[str], outputs: list[str]) -
     _nodes(*_member(arc, "nodes", at), states)
     _table(*_member(arc, "table", at), senses)
     return pin, output
+
+
+def _held_out(value, place: _Place) -> None:
+    record = _object(value, place)
+    seed, seed_place = _member(record, "seed", place)
+    if seed is not None:
+        _count(seed, seed_place)
+    points, points_place = _member(record, "points", place)
+    for n, point in enumerate(_list(points, points_place, empty=True)):
+        at = points_place.item(n)
+        point = _object(point, at)
+        _positive(*_member(point, "slew", at))
+        _positive(*_member(point, "load", at))
+        _bool(*_member(point, "case", at))
+        _non_negative(*_member(point, "ratio", at))
 
 
 def _surfaces(value, place: _Place, senses_place: _Place, pin: str, inputs: list[str], senses: list[str],

@@ -3,6 +3,7 @@
 import hashlib
 import queue
 import re
+import resource
 import shutil
 import signal
 import subprocess
@@ -118,6 +119,46 @@ def check_rows(rows: list[str], reports: list[set[str]] | None, job: Job) -> Non
                                       f"reported in {line!r}")
 
 
+def _cpu_seconds(who: int) -> float:
+    usage = resource.getrusage(who)
+    return usage.ru_utime + usage.ru_stime
+
+
+class CpuMeter:
+    """CPU seconds of the child processes (the ngspice runs) and of this process between start() and stop().
+
+    A child counts only once it has been waited for, so stop() comes after the last run has returned."""
+
+    def __init__(self):
+        self.ngspice = 0.0
+        self.python = 0.0
+        self._began: tuple[float, float] | None = None
+
+    def start(self) -> "CpuMeter":
+        self._began = (_cpu_seconds(resource.RUSAGE_CHILDREN), _cpu_seconds(resource.RUSAGE_SELF))
+        return self
+
+    def stop(self) -> "CpuMeter":
+        if self._began is None:
+            raise RuntimeError("the CPU meter was stopped before it was started")
+        children, own = self._began
+        self.ngspice = _cpu_seconds(resource.RUSAGE_CHILDREN) - children
+        self.python = _cpu_seconds(resource.RUSAGE_SELF) - own
+        return self
+
+    def __enter__(self) -> "CpuMeter":
+        return self.start()
+
+    def __exit__(self, *exception) -> None:
+        self.stop()
+
+    def figures(self, states: int) -> dict:
+        """The cost keys of the characterise summary, for a run of this many side states."""
+        return {"cpu_seconds": {"ngspice": round(self.ngspice, 3), "python": round(self.python, 3)},
+                "side_states": states,
+                "cpu_seconds_per_state": round((self.ngspice + self.python) / states, 3)}
+
+
 class Runner:
     """A pool of workers, each owning build/runs/wN and running one ngspice at a time."""
 
@@ -133,6 +174,7 @@ class Runner:
         self.folders: queue.Queue[Path] = queue.Queue()
         self.made = 0
         self.simulated = 0
+        self.rows = 0
         self.cached = 0
         self.stopped = threading.Event()
         self._count_lock = threading.Lock()
@@ -216,6 +258,7 @@ class Runner:
 
         with self._count_lock:
             self.simulated += 1
+            self.rows += len(rows)
         if self.cache is not None:
             self.cache.put(key, "".join(f"{line}\n" for line in rows))
         return rows

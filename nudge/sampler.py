@@ -16,15 +16,16 @@ from . import surrogate
 
 GRID = 17
 SEED = (0, GRID // 2, GRID - 1)
-CAP = 64
+CAP = 96
 BATCH = 4
 EXPLORE = 1
-MAX_KNOTS = 3
+MAX_KNOTS = 4
 SPARE_ROWS = 4
 
 PEAK_SHARE = 0.02
 POINT_SHARE = 0.025
 POINT_FLOOR_NS = 0.001
+CHANGE_LIMIT = 0.45
 
 
 def log_grid(low: float, high: float, count: int = GRID) -> np.ndarray:
@@ -35,26 +36,26 @@ def point_bound(value):
     return np.maximum(POINT_SHARE * np.abs(value), POINT_FLOOR_NS)
 
 
-def stop_rule(values: np.ndarray, loo_errors: np.ndarray) -> bool:
-    """Largest LOO error within 2 % of the peak, and every point within 2.5 % or 1 ps of itself."""
+def peak_ratio(values: np.ndarray, loo_errors: np.ndarray) -> float:
+    """The specification's clause as a multiple of its limit: the largest LOO error over 2 % of
+    the surface's peak."""
     values = np.asarray(values, dtype=float)
     loo_errors = np.asarray(loo_errors, dtype=float)
-    if len(values) == 0 or not np.all(np.isfinite(loo_errors)):
-        return False
-    peak = np.max(np.abs(values))
-    if loo_errors.max() > PEAK_SHARE * peak:
-        return False
-    return bool(np.all(loo_errors <= point_bound(values)))
-
-
-def loo_ratio(values: np.ndarray, loo_errors: np.ndarray) -> float:
-    """The stop rule's worst clause as a multiple of its limit; at most 1 when the rule holds."""
-    values = np.asarray(values, dtype=float)
-    loo_errors = np.asarray(loo_errors, dtype=float)
-    if len(values) == 0 or not np.all(np.isfinite(loo_errors)):
+    if len(values) == 0 or len(loo_errors) != len(values) or not np.all(np.isfinite(loo_errors)):
         return float("inf")
     peak = PEAK_SHARE * np.max(np.abs(values))
-    return float(max(loo_errors.max() / peak, np.max(loo_errors / point_bound(values))))
+    if not peak > 0:
+        return float("inf")
+    return float(loo_errors.max() / peak)
+
+
+def residual_ratio(values: np.ndarray, errors: np.ndarray) -> float:
+    """The largest distance of the fit from a sampled value over 2.5 % or 1 ps of that value."""
+    values = np.asarray(values, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if len(values) == 0 or len(errors) != len(values) or not np.all(np.isfinite(errors)):
+        return float("inf")
+    return float(np.max(errors / point_bound(values)))
 
 
 def non_physical(points: list[tuple[int, int]], slews: dict) -> set:
@@ -170,11 +171,27 @@ class Sampler:
                 return False
         return True
 
-    def worst_loo(self) -> float:
-        return max(loo_ratio(s.fit.values, s.fit.loo_errors()) for s in self.surfaces.values())
+    def free(self) -> list[tuple[int, int]]:
+        taken = set(self.points)
+        return [(i, j) for i in range(GRID) for j in range(GRID) if (i, j) not in taken]
+
+    def clauses(self) -> dict:
+        """Each clause of the stop rule as a multiple of its limit, the worst over surfaces: the
+        specification's clause (the largest LOO error within 2 % of the surface's peak), the fit
+        within 2.5 % or 1 ps of every sampled value, and the largest change of the prediction at
+        a free node when one sampled point is left out, within 2.5 % or 1 ps there."""
+        surfaces = list(self.surfaces.values())
+        free = self.free()
+        return {"peak": max(peak_ratio(s.fit.values, s.fit.loo_errors()) for s in surfaces),
+                "residual": max(residual_ratio(s.fit.values, s.fit.residual_errors()) for s in surfaces),
+                "change": float(np.max(self.scores(free))) / CHANGE_LIMIT if free and not self.saturated()
+                else float("inf")}
+
+    def worst_clause(self) -> float:
+        return max(self.clauses().values())
 
     def met(self) -> bool:
-        return all(stop_rule(s.fit.values, s.fit.loo_errors()) for s in self.surfaces.values())
+        return self.worst_clause() <= 1.0
 
     # next batch
 
@@ -196,14 +213,16 @@ class Sampler:
             score = np.maximum(score, surface.fit.loo_change(rows) / point_bound(prediction))
         return score
 
-    def pick(self, count: int) -> list[tuple[int, int]]:
+    def pick(self, count: int, chosen=()) -> list[tuple[int, int]]:
+        """The chosen nodes, then the free nodes of largest score, none within one grid step of
+        another, up to count."""
+        picked = list(chosen)[:count]
         taken = set(self.points)
-        candidates = [(i, j) for i in range(GRID) for j in range(GRID) if (i, j) not in taken]
-        if not candidates or count <= 0:
-            return []
+        candidates = [(i, j) for i in range(GRID) for j in range(GRID) if (i, j) not in taken and (i, j) not in picked]
+        if not candidates or len(picked) >= count:
+            return picked
         score = self.scores(candidates)
         order = sorted(range(len(candidates)), key=lambda n: (-score[n], candidates[n]))
-        picked: list[tuple[int, int]] = []
         for n in order:
             c = candidates[n]
             if any(max(abs(c[0] - p[0]), abs(c[1] - p[1])) <= 1 for p in picked):
@@ -212,6 +231,27 @@ class Sampler:
             if len(picked) == count:
                 break
         return picked
+
+    def support(self) -> list[tuple[int, int]]:
+        """While the peak clause fails, the free node nearest the sampled point with the worst LOO
+        error over 2 % of its surface's peak; ties to the lower slew index, then load index."""
+        if self.saturated():
+            return []
+        worst, where = 1.0, None
+        for surface in self.surfaces.values():
+            errors = surface.fit.loo_errors()
+            peak = PEAK_SHARE * np.max(np.abs(surface.fit.values))
+            kept = self.kept(surface)
+            for n in range(len(kept)):
+                ratio = errors[n] / peak
+                if ratio > worst or (ratio == worst and where is not None and kept[n] < where):
+                    worst, where = ratio, kept[n]
+        if where is None:
+            return []
+        free = self.free()
+        if not free:
+            return []
+        return [min(free, key=lambda c: ((c[0] - where[0]) ** 2 + (c[1] - where[1]) ** 2, c))]
 
     def farthest(self, taken: set, round_picks=()) -> list[tuple[int, int]]:
         """The free node farthest from every taken point, in whole grid steps, and more than one
@@ -223,11 +263,12 @@ class Sampler:
         return [max(free, key=lambda c: (grid_distance(c, taken), -c[0], -c[1]))]
 
     def batch_points(self, count: int) -> list[tuple[int, int]]:
-        """A round's picks: the largest predicted LOO errors, and the last EXPLORE picks by grid
-        distance, because the LOO change stays small in a gap whose neighbours fit well. A short
-        round (near the cap) also ends with its farthest pick, and a round whose free nodes all
-        touch its picks ends short."""
-        batch = self.pick(max(count - EXPLORE, 0))
+        """A round's picks: the support pick while the specification's clause fails, the largest
+        predicted LOO errors, and the last EXPLORE picks by grid distance, because the LOO change
+        stays small in a gap whose neighbours fit well. A short round (near the cap) also ends with
+        its farthest pick, and a round whose free nodes all touch its picks ends short."""
+        support = self.support()[:max(count - EXPLORE, 0)]
+        batch = self.pick(max(count - EXPLORE, 0), support)
         while len(batch) < count:
             far = self.farthest(set(self.points) | set(batch), batch)
             if not far:

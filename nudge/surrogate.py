@@ -201,6 +201,11 @@ class Fit:
         errors[self.pinned] = np.inf
         return errors
 
+    def residual_errors(self) -> np.ndarray:
+        """|value - fitted value| at every fitted point."""
+        shifted = np.exp(self.rows @ self.surface.coefficients + self.log_residuals)
+        return shifted * np.abs(np.expm1(-self.log_residuals))
+
     def influence(self, candidate_rows: np.ndarray) -> np.ndarray:
         """d prediction at each candidate / d value at each fitted point, in the log domain."""
         solved = linalg.solve_triangular(self.factor, candidate_rows.T, trans="T")

@@ -1,5 +1,7 @@
 import json
 import os
+import subprocess
+import sys
 
 import numpy as np
 import pytest
@@ -8,6 +10,7 @@ from nudge import characterise, cli, liberty, provenance, runner
 from nudge.edge import LINEAR
 from nudge.characterise import ArcResult, CellResult
 from nudge.logic import NEGATIVE, Arc, State
+from nudge.sampler import CAP
 
 CELL = "sky130_fd_sc_hd__inv_1"
 KEY = f"miss:{CELL}/tt/A-Y/negative_unate"
@@ -49,8 +52,10 @@ def characterised(monkeypatch, tmp_path):
         monkeypatch.setattr(runner, "ngspice_version", lambda: "ngspice-45 : test")
         pending = tmp_path / "pending"
         pending.write_text(f"{KEY}  measured miss\n" if listed else "# nothing listed\n")
+        cases = tmp_path / "cases.toml"
+        cases.write_text("")
         return cli.main(["--build", str(tmp_path / "build"), "characterise", "--workers", "1",
-                         "--pending", str(pending), "inv_1"])
+                         "--pending", str(pending), "--cases", str(cases), "inv_1"])
     return run
 
 
@@ -74,6 +79,36 @@ def test_nothing_listed_and_nothing_missed_passes(characterised):
     assert characterised(0.99, listed=False) == 0
 
 
+def test_cost_of_the_run(monkeypatch, tmp_path, capsys):
+    from test_runner import BURN
+
+    def burning(*args, **kwargs):
+        subprocess.run([sys.executable, "-S", "-c", BURN], check=True)
+        results = fake_results(0.5)
+        results[0].arcs[0].arc.states.append(State((("B", 1),), NEGATIVE))
+        return results
+
+    monkeypatch.setattr(characterise, "characterise", burning)
+    monkeypatch.setattr(characterise, "library_model", lambda cells, corner: liberty.LibraryModel("probe", None, None, []))
+    monkeypatch.setattr(characterise, "surrogate_json", lambda results, corner, records, waveform: '{"cells": []}\n')
+    monkeypatch.setattr(liberty, "write_liberty", lambda model, path, comment=None: path.write_text(""))
+    monkeypatch.setattr(runner, "ngspice_version", lambda: "ngspice-45 : test")
+    pending = tmp_path / "pending"
+    pending.write_text("# nothing listed\n")
+    assert cli.main(["--build", str(tmp_path / "build"), "characterise", "--workers", "1", "--pending", str(pending),
+                     "inv_1"]) == 0
+
+    summary = json.loads((tmp_path / "build" / "lib" / "tt" / "summary_tt.json").read_text())
+    cpu = summary["cpu_seconds"]
+    assert summary["side_states"] == 2
+    assert 0.25 < cpu["ngspice"] < 0.6
+    assert summary["cpu_seconds_per_state"] == pytest.approx((cpu["ngspice"] + cpu["python"]) / 2, abs=1e-3)
+    assert (summary["simulated_decks"], summary["simulated_rows"], summary["cached_decks"]) == (0, 0, 0)
+    assert (f"cost: 2 side states, {cpu['ngspice']:.1f} CPU s of ngspice and {cpu['python']:.1f} CPU s of Python, "
+            f"{summary['cpu_seconds_per_state']:.2f} CPU s per side state; points per arc median 9\n"
+            in capsys.readouterr().out)
+
+
 def test_missing_pending_list_fails_before_any_run(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(characterise, "characterise", lambda *args, **kwargs: pytest.fail("ran without a list"))
     code = cli.main(["--build", str(tmp_path), "characterise", "--pending", str(tmp_path / "none"), "inv_1"])
@@ -89,12 +124,14 @@ def verify_run(monkeypatch, tmp_path):
         results = fake_results(ratio)
         arc = results[0].arcs[0]
         monkeypatch.setattr(characterise, "results_from_model", lambda path, cells, corner, runner: [(None, arc)])
-        monkeypatch.setattr(characterise, "verify", lambda runner, work, count: None)
+        monkeypatch.setattr(characterise, "verify", lambda runner, work, count, **options: None)
         pending = tmp_path / "pending"
         if pending_text is not None:
             pending.write_text(pending_text)
+        cases = tmp_path / "cases.toml"
+        cases.write_text("")
         return cli.main(["--build", str(tmp_path / "build"), "verify", "--workers", "1",
-                         "--pending", str(pending), "inv_1"])
+                         "--pending", str(pending), "--cases", str(cases), "inv_1"])
     return run
 
 
@@ -134,7 +171,7 @@ def test_verify_fails_without_a_model_file(tmp_path, capsys):
 
 
 def test_verify_refuses_a_miss_row_of_the_other_sense_before_any_held_out_deck(verify_run, monkeypatch, capsys):
-    monkeypatch.setattr(characterise, "verify", lambda runner, work, count: pytest.fail("held-out decks ran"))
+    monkeypatch.setattr(characterise, "verify", lambda runner, work, count, **options: pytest.fail("held-out decks ran"))
     assert verify_run(1.01, f"miss:{CELL}/tt/A-Y/positive_unate  3.03 ps\n") == 1
     err = capsys.readouterr().err.splitlines()
     assert len(err) == 1 and "pending:1" in err[0] and "the arc A-Y of sky130_fd_sc_hd__inv_1 is negative_unate" in err[0]
@@ -150,7 +187,7 @@ class Recognised:
 
 
 def test_characterise_refuses_a_miss_row_of_an_arc_the_cell_lacks_before_sampling(monkeypatch, tmp_path, capsys):
-    def characterised(cells, corner, runner, cap, held_out, waveform, recognised):
+    def characterised(cells, corner, runner, cap, held_out, waveform, recognised, **options):
         recognised([Recognised()])
         pytest.fail("sampling went on")
 
@@ -177,7 +214,7 @@ def earlier_run(build, cells=("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_
     folder = build / "lib" / "tt"
     folder.mkdir(parents=True)
     data = model_data(cells)
-    inputs = provenance.Inputs("tt", 64, 8, VERSION, "shaped")
+    inputs = provenance.Inputs("tt", CAP, 8, VERSION, "shaped")
     for cell in data["cells"]:
         cell["provenance"] = inputs.record(cell["cell"])
         if change:

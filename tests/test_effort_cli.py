@@ -7,6 +7,7 @@ import pytest
 from nudge import characterise, cli, edge, effort, playback, second
 from nudge.playback import Point
 from nudge.surrogate import fit
+from nudge.sampler import CAP
 
 INV = "sky130_fd_sc_hd__inv_1"
 NAND = "sky130_fd_sc_hd__nand2_4"
@@ -41,7 +42,7 @@ def _arc(pin, per_pf, side):
 
 def provenance(cell) -> dict:
     return {"code": "c" * 64, "kit": "a" * 64, "netlist": hashlib.sha256(cell.encode()).hexdigest(),
-            "ngspice": "ngspice-45", "cap": 64, "held_out": 8, "edge": "shaped"}
+            "ngspice": "ngspice-45", "cap": CAP, "held_out": 8, "edge": "shaped"}
 
 
 def model_data(cells=(INV, NAND)) -> dict:

@@ -33,10 +33,18 @@ def item(ratio, what, sense=NEGATIVE):
     return {"ratio": ratio, "what": what, "sense": sense}
 
 
-def test_bound_is_five_percent_or_two_ps():
-    assert characterise.arc_bound(0.1) == pytest.approx(0.005)
-    assert characterise.arc_bound(-0.1) == pytest.approx(0.005)
-    assert characterise.arc_bound(0.02) == pytest.approx(0.002)
+def test_gate_is_three_and_a_half_percent_or_one_and_a_half_ps():
+    assert characterise.arc_bound(0.1) == pytest.approx(0.0035)
+    assert characterise.arc_bound(-0.1) == pytest.approx(0.0035)
+    assert characterise.arc_bound(0.02) == pytest.approx(0.0015)
+    assert characterise.arc_bound(0.0015 / 0.035 + 1e-6) > 0.0015
+    assert characterise.arc_bound(0.0015 / 0.035 - 1e-6) == 0.0015
+    assert characterise.gate_text() == "3.5 % or 1.5 ps"
+
+
+def test_point_bound_is_five_percent_or_two_ps():
+    assert characterise.spec_bound(0.1) == pytest.approx(0.005)
+    assert characterise.spec_bound(-0.02) == pytest.approx(0.002)
 
 
 def test_miss_just_past_the_bound():

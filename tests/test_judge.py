@@ -60,7 +60,7 @@ def test_surrogate_error_is_the_difference_from_ngspice():
     assert len(surrogate) == 2
     for item in surrogate:
         assert item["error_ns"] == pytest.approx(0.010)
-        assert item["ratio"] == pytest.approx(0.010 / 0.0055)
+        assert item["ratio"] == pytest.approx(0.010 / (0.035 * 0.110))
 
 
 def test_table_error_is_the_difference_from_ngspice():
@@ -74,8 +74,10 @@ def test_table_error_is_the_difference_from_ngspice():
         assert item["error_ns"] == pytest.approx(0.004)
 
 
-@pytest.mark.parametrize("delay, missed", [(0.1 / 0.95 + 1e-6, True), (0.1 / 0.95 - 1e-6, False),
-                                           (0.020 + 0.002 + 1e-7, True), (0.020 + 0.002 - 1e-7, False)])
+@pytest.mark.parametrize("delay, missed", [(0.1 / 0.965 + 1e-6, True), (0.1 / 0.965 - 1e-6, False),
+                                           (0.1 / 1.035 - 1e-6, True), (0.1 / 1.035 + 1e-6, False),
+                                           (0.020 + 0.0015 + 1e-7, True), (0.020 + 0.0015 - 1e-7, False),
+                                           (0.020 - 0.0015 - 1e-7, True), (0.020 - 0.0015 + 1e-7, False)])
 def test_arc_misses_just_past_the_bound(delay, missed):
     model = 0.1 if delay > 0.05 else 0.020
     arc, result = one_state(model, model)

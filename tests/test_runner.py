@@ -1,4 +1,5 @@
 import subprocess
+import sys
 import threading
 import time
 from pathlib import Path
@@ -150,6 +151,14 @@ def test_second_run_comes_from_cache(tmp_path):
     assert second == first
     assert len(fake.calls) == 1
     assert (pool.simulated, pool.cached) == (1, 1)
+
+
+def test_rows_are_counted_only_when_simulated(tmp_path):
+    pool = Runner(tmp_path, simulator=simulator())
+    pool.run(job())
+    pool.run(job())
+    pool.run(job("third probe", deck=DECK + "* third\n"))
+    assert (pool.simulated, pool.rows, pool.cached) == (2, 4, 1)
 
 
 def test_cache_survives_new_runner(tmp_path):
@@ -414,3 +423,53 @@ def test_ngspice_no_crossing_and_unknown_device(tmp_path):
     assert len(rows) == 1 and rows[0].startswith("row 0  ")
     with pytest.raises(SimulationError, match="'Error: no such device or model name vnosuch'"):
         pool.run(job("rc", deck=RC.format(target=0.9, alter="alter @vnosuch[dc] = 1")))
+
+
+# CPU cost
+
+BURN = "import time\nstart = time.process_time()\nwhile time.process_time() - start < 0.3:\n    pass\n"
+
+
+class Burning:
+    """A simulator whose every run is a child process that spends 0.3 s of CPU."""
+
+    @classmethod
+    def set_compatibility_mode(cls, mode):
+        pass
+
+    @classmethod
+    def run(cls, deck, timeout, cwd, exe_log):
+        subprocess.run([sys.executable, "-S", "-c", BURN], check=True)
+        (cwd / "deck.log").write_text(LOG)
+        return 0
+
+
+def test_cpu_of_the_simulator_runs(tmp_path):
+    pool = Runner(tmp_path, workers=2, simulator=Burning)
+    with runner.CpuMeter() as meter:
+        pool.run_all([job(f"probe {n}", deck=DECK + f"* {n}\n") for n in range(4)])
+    assert pool.simulated == 4
+
+    # four runs of 0.3 s, and the start-up of four interpreters
+    assert 1.0 < meter.ngspice < 1.8
+    assert 0 <= meter.python < meter.ngspice
+
+    figures = meter.figures(5)
+    assert figures["side_states"] == 5
+    assert figures["cpu_seconds"] == {"ngspice": round(meter.ngspice, 3), "python": round(meter.python, 3)}
+    assert figures["cpu_seconds_per_state"] == pytest.approx((meter.ngspice + meter.python) / 5, abs=1e-3)
+
+
+def test_cached_decks_cost_no_simulator_cpu(tmp_path):
+    decks = [job(f"probe {n}", deck=DECK + f"* {n}\n") for n in range(2)]
+    Runner(tmp_path, simulator=Burning).run_all(decks)
+    pool = Runner(tmp_path, workers=2, simulator=Burning)
+    with runner.CpuMeter() as meter:
+        pool.run_all(decks)
+    assert (pool.simulated, pool.cached) == (0, 2)
+    assert meter.ngspice < 0.05
+
+
+def test_meter_stopped_before_start():
+    with pytest.raises(RuntimeError, match="before it was started"):
+        runner.CpuMeter().stop()

@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from nudge import surrogate
-from nudge.sampler import CAP, GRID, SPARE_ROWS, Sampler, grid_distance, non_physical, point_bound, stop_rule
+from nudge.sampler import (CAP, CHANGE_LIMIT, GRID, SPARE_ROWS, Sampler, grid_distance, non_physical, peak_ratio, point_bound,
+                           residual_ratio)
 
 SLEWS = (0.01, 1.5)
 LOADS = (0.0005, 0.16)
@@ -37,61 +38,62 @@ def run_loop():
     return sampler
 
 
-# stop rule: peak clause
+# stop rule: the specification's peak clause
 
-def test_peak_clause_inside():
-    assert stop_rule([1.0, 0.2], [0.0199, 0.0])
-
-
-def test_peak_clause_past():
-    assert 0.0201 <= point_bound(1.0)
-    assert not stop_rule([1.0, 0.2], [0.0201, 0.0])
+def test_peak_clause_inside_and_past():
+    assert peak_ratio([1.0, 0.2], [0.0199, 0.0]) == pytest.approx(0.995)
+    assert peak_ratio([1.0, 0.2], [0.0201, 0.0]) == pytest.approx(1.005)
 
 
 def test_peak_is_the_largest_value_in_either_order():
-    assert stop_rule([0.2, 1.0], [0.0, 0.0199])
-    assert not stop_rule([0.2, 1.0], [0.0, 0.0201])
-    assert stop_rule([0.2, 0.5, 1.0, 0.4], [0.0, 0.0, 0.0199, 0.0])
+    assert peak_ratio([0.2, 1.0], [0.0, 0.0199]) < 1 < peak_ratio([0.2, 1.0], [0.0, 0.0201])
+    assert peak_ratio([1.0, 0.2], [0.0199, 0.0]) < 1 < peak_ratio([1.0, 0.2], [0.0201, 0.0])
+    assert peak_ratio([0.2, 0.5, 1.0, 0.4], [0.0, 0.0, 0.0199, 0.0]) < 1
+
+
+def test_peak_clause_takes_the_largest_error_in_either_order():
+    assert peak_ratio([1.0, 0.2], [0.0201, 0.001]) == peak_ratio([0.2, 1.0], [0.001, 0.0201]) > 1
 
 
 def test_peak_of_negative_values_is_their_magnitude():
-    assert stop_rule([-0.05, 1.0], [0.0, 0.0199])
-    assert not stop_rule([1.0, -2.0], [0.0, 0.0501])
+    assert peak_ratio([-0.05, 1.0], [0.0, 0.0199]) < 1
+    assert peak_ratio([1.0, -2.0], [0.0, 0.0401]) > 1
 
 
-# stop rule: point clause
-
-def test_point_clause_inside():
-    assert stop_rule([1.0, 0.5], [0.0, 0.0124])
-
-
-def test_point_clause_past():
-    assert 0.0126 <= 0.02 * 1.0
-    assert not stop_rule([1.0, 0.5], [0.0, 0.0126])
+@pytest.mark.parametrize("values, errors", [([], []), ([1.0, 0.5], [0.0, np.inf]), ([1.0, 0.5], [0.0, np.nan]),
+                                            ([1.0, 0.5], [0.0]), ([0.0, 0.0], [0.0, 0.0])])
+def test_peak_clause_of_an_empty_or_garbled_fit_fails(values, errors):
+    assert peak_ratio(values, errors) == float("inf")
 
 
-# stop rule: floor
+# stop rule: the fit at every sampled value, 2.5 % or 1 ps
 
-def test_floor_inside():
-    assert stop_rule([1.0, 0.02], [0.0, 0.00099])
-
-
-def test_floor_past():
-    assert 0.00101 <= 0.02 * 1.0
-    assert not stop_rule([1.0, 0.02], [0.0, 0.00101])
+def test_residual_clause_inside_and_past():
+    assert residual_ratio([1.0, 0.5], [0.0, 0.0124]) == pytest.approx(0.992)
+    assert residual_ratio([1.0, 0.5], [0.0, 0.0126]) == pytest.approx(1.008)
 
 
-def test_floor_does_not_loosen_peak_clause():
+def test_residual_clause_floor_inside_and_past():
     assert point_bound(0.02) == pytest.approx(0.001)
-    assert not stop_rule([0.03, 0.02], [0.0, 0.00099])
+    assert residual_ratio([1.0, 0.02], [0.0, 0.00099]) < 1 < residual_ratio([1.0, 0.02], [0.0, 0.00101])
 
 
-def test_infinite_loo_fails():
-    assert not stop_rule([1.0, 0.5], [0.0, np.inf])
+def test_residual_clause_takes_the_worst_point_in_either_order():
+    assert residual_ratio([0.02, 1.0], [0.00101, 0.0]) == residual_ratio([1.0, 0.02], [0.0, 0.00101]) > 1
 
 
-def test_empty_surface_fails():
-    assert not stop_rule([], [])
+@pytest.mark.parametrize("values, errors", [([], []), ([1.0], [np.inf]), ([1.0], [np.nan]), ([1.0, 2.0], [0.0])])
+def test_residual_clause_of_an_empty_or_garbled_fit_fails(values, errors):
+    assert residual_ratio(values, errors) == float("inf")
+
+
+def test_residual_errors_are_the_distance_of_the_fit_from_each_value():
+    slew = np.array([0.01, 0.1, 1.0, 0.01, 0.1, 1.0, 0.01, 0.1, 1.0, 0.3])
+    load = np.array([0.001, 0.001, 0.001, 0.01, 0.01, 0.01, 0.1, 0.1, 0.1, 0.03])
+    value = delay_at(slew, load) * np.r_[np.ones(9), 1.1]
+    fit = surrogate.fit(slew, load, value, OFFSET, 0, (0.01, 1.0, 0.001, 0.1))
+    fitted = fit.surface.predict(slew, load)
+    assert fit.residual_errors() == pytest.approx(np.abs(fitted - value), rel=1e-9)
 
 
 # non-physical rows
@@ -171,6 +173,7 @@ def test_last_pick_of_a_round_is_the_farthest_free_node(monkeypatch):
     sampler.refit()
     assert not sampler.saturated()
     scored(monkeypatch, {(5, 5): 3.0, (9, 9): 2.0, (13, 13): 1.0, (14, 2): 0.5})
+    monkeypatch.setattr(Sampler, "support", lambda self: [])
     batch = sampler.batch_points(4)
     assert batch[:3] == [(5, 5), (9, 9), (13, 13)]
     # (2, 2) is one of the free nodes at distance 8 from every taken point; it has the lowest index
@@ -197,6 +200,40 @@ def test_one_point_round_is_the_farthest_node(monkeypatch):
     sampler.refit()
     scored(monkeypatch, {(5, 5): 3.0})
     assert sampler.batch_points(1) == [(2, 2)]
+
+
+# support pick for the specification's clause
+
+def loo_sampler(monkeypatch, errors):
+    """A fitted sampler on a 5 x 5 lattice whose LOO errors are given per point."""
+    sampler = new_sampler()
+    measure(sampler, [(i, j) for i in (0, 4, 8, 12, 16) for j in (0, 4, 8, 12, 16)])
+    sampler.refit()
+    for surface in sampler.surfaces.values():
+        kept = sampler.kept(surface)
+        found = np.array([errors.get(p, 0.0) * np.max(np.abs(surface.fit.values)) for p in kept])
+        monkeypatch.setattr(surface.fit, "loo_errors", lambda found=found: found)
+    return sampler
+
+
+def test_support_is_the_free_node_nearest_the_worst_loo_point(monkeypatch):
+    sampler = loo_sampler(monkeypatch, {(16, 16): 0.03, (8, 8): 0.025})
+    assert sampler.support() == [(15, 16)]
+    sampler = loo_sampler(monkeypatch, {(16, 16): 0.025, (8, 8): 0.03})
+    assert sampler.support() == [(7, 8)]
+
+
+def test_no_support_pick_while_the_peak_clause_holds(monkeypatch):
+    assert loo_sampler(monkeypatch, {(16, 16): 0.0199}).support() == []
+    assert loo_sampler(monkeypatch, {(16, 16): 0.0201}).support() == [(15, 16)]
+
+
+def test_support_pick_leads_the_round_and_keeps_its_spacing(monkeypatch):
+    sampler = loo_sampler(monkeypatch, {(8, 8): 0.03})
+    scored(monkeypatch, {(7, 7): 3.0, (5, 5): 2.0, (13, 13): 1.0})
+    batch = sampler.batch_points(4)
+    assert batch[0] == (7, 8)
+    assert batch[1:3] == [(5, 5), (13, 13)]
 
 
 def test_grid_distance_is_to_the_nearest_point():
@@ -370,3 +407,40 @@ def test_score_is_the_largest_over_surfaces(noisy_key):
     noisy = parts[0] if noisy_key == TWO[0] else parts[2]
     assert np.all(noisy == largest) and np.all(largest > 3 * parts[-1])
     assert sampler.scores(candidates) == pytest.approx(largest, rel=1e-12)
+
+
+@pytest.mark.parametrize("noisy_key", TWO)
+def test_stop_clauses_take_the_worst_surface_in_either_order(noisy_key):
+    sampler = two_surface_sampler(noisy_key)
+    clauses = sampler.clauses()
+    residual = {key: residual_ratio(s.fit.values, s.fit.residual_errors()) for key, s in sampler.surfaces.items()}
+    peak = {key: peak_ratio(s.fit.values, s.fit.loo_errors()) for key, s in sampler.surfaces.items()}
+    noisy = noisy_key + ("delay",)
+    assert clauses["residual"] == residual[noisy] == max(residual.values()) > 3 * min(residual.values())
+    assert clauses["peak"] == peak[noisy] == max(peak.values())
+    assert clauses["change"] == pytest.approx(max(sampler.scores(sampler.free())) / CHANGE_LIMIT)
+
+
+@pytest.mark.parametrize("name", ["peak", "residual", "change"])
+def test_stop_rule_holds_only_with_every_clause_inside(name, monkeypatch):
+    sampler = new_sampler()
+    inside = {"peak": 0.999, "residual": 0.999, "change": 0.999}
+    monkeypatch.setattr(Sampler, "clauses", lambda self: inside)
+    assert sampler.met()
+    monkeypatch.setattr(Sampler, "clauses", lambda self: {**inside, name: 1.001})
+    assert not sampler.met()
+
+
+def test_a_saturated_fit_never_meets_the_change_clause():
+    sampler = seeded()
+    assert sampler.saturated() and sampler.clauses()["change"] == float("inf") and not sampler.met()
+
+
+@pytest.mark.parametrize("score, met", [(CHANGE_LIMIT * 0.999, True), (CHANGE_LIMIT * 1.001, False)])
+def test_change_clause_just_inside_and_past_its_limit(score, met, monkeypatch):
+    sampler = new_sampler()
+    measure(sampler, [(i, j) for i in (0, 4, 8, 12, 16) for j in (0, 4, 8, 12, 16)])
+    sampler.refit()
+    monkeypatch.setattr(Sampler, "scores", lambda self, candidates: np.full(len(candidates), score))
+    assert sampler.clauses()["change"] == pytest.approx(score / CHANGE_LIMIT)
+    assert (sampler.clauses()["change"] <= 1.0) is met

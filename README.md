@@ -42,7 +42,12 @@ The main job first prints a line as it finds the arcs of the cells, then a line 
 first sampling deck starts. That first round is the longest, because every arc simulates its 3x3
 seed grid in every side state, so the next lines come late. After it come a line per arc and
 sampling round, a summary per arc and the path of the Liberty it wrote,
-`build/lib/tt/effort_tt.lib`.
+`build/lib/tt/effort_tt.lib`. Its `cost:` line gives the CPU seconds that ngspice and nudge's own
+Python spent on the run (Python's start-up and imports left out), divided by the run's side
+states, beside the median points per arc; the summary JSON keeps the same figures
+(`cpu_seconds`, `side_states`, `cpu_seconds_per_state`). Decks taken from the cache cost nothing,
+so the figure means something only for a run with an empty cache (`--no-cache`, or a new
+`--cache` folder).
 
 CI runs `.ci/run`. Besides the tests it re-extracts the six first cells, characterises the CI
 sample with two workers, characterises it again under another BLAS kernel and compares the two
@@ -125,6 +130,7 @@ form. scikit-learn fits the surrogate; a stored surface is evaluated with scipy 
 | `pending` | prints `signoff/pending` |
 | `lock` | regenerates `requirements.lock` |
 | `bench-calc` | times `nudge calc` against OpenSTA on generated netlists (needs a characterised build and its effort table; about a quarter of an hour) |
+| `tune` | simulates every node of the 17x17 candidate grid and 16 tuning points of every arc of the CI sample into `build/tune/`, then replays the sampler on them and prints points, stop clauses and errors per arc (needs a characterised build for its stop times; about 330 decks). `python -m nudge.tune` without `--simulate` replays again, with `--max-knots` and `--cap` to try other limits. Tuning points never gate |
 | `clean` | removes `build/` |
 
 Only `setup`, `characterise`, `sample`, `test` and `check-extract` make the virtual environment
@@ -171,8 +177,10 @@ on and off the grid, and compares the tables with the kit's. Only a last line of
 | `--corner NAME` | arcs, characterise, verify, effort, calc, chains, budget, report-sampling, report-reference | process corner, `tt` (default) or `ss` |
 | `--workers N` | arcs, characterise, verify, effort, chains, budget | ngspice runs at once, at least 1 and at most 4 a core (default: the machine's cores) |
 | `--no-cache` | arcs, characterise, verify, effort, chains, budget | simulates every deck afresh |
-| `--cap N` | characterise | point cap per arc, at least 9 (the 3x3 seed grid), default 64 |
+| `--cap N` | characterise | point cap per arc, at least 9 (the 3x3 seed grid), default 80 |
 | `--held-out N` | characterise, verify | held-out points per arc, at least 1, default 8 |
+| `--seed S` | characterise, verify | draws the held-out points from seed S (a whole number) instead of the arc name's fixed seed; the model file and the summary record it |
+| `--cases FILE` | characterise, verify | held-out points that have missed, default `tests/cases/heldout/CORNER.toml` |
 | `--edge SHAPE` | characterise | input edge of every deck that stands for a table point: `shaped` (default), the polyline of `decks/edge.toml`, or `linear`, a straight ramp kept for comparison; the model file records it and the later commands use it |
 | `--pending FILE` | characterise, verify, effort, chains | list of unmet figures whose miss rows (`le-miss` rows and second-simulation keys for effort) must match the measured misses, default `signoff/pending` |
 | `--model FILE` | verify, effort, calc | model file, default `BUILD/lib/CORNER/effort_CORNER.surrogate.json` |
@@ -195,7 +203,7 @@ Characterising some cells adds them to the library of the build folder: the cell
 run in the same build holds and this run does not name are kept as they were, the Liberty and the
 model file hold every cell in the order of the cell list, and the Liberty's first line names the
 cells kept. A cell is kept only if it was made from the same code, deck templates, packages, kit
-files, netlist, ngspice version, `--cap`, `--held-out` and `--edge` as this run; otherwise the run stops
+files, netlist, ngspice version, `--cap`, `--held-out`, `--seed` and `--edge` as this run; otherwise the run stops
 before it simulates and names what differs, and naming that cell too characterises it again from
 the cache where its decks did not change. The earlier model file is read before anything is
 simulated, and a run refuses to start when it cannot be read. `nudge effort` on some cells keeps
@@ -281,10 +289,21 @@ chains and parallel chains and within 0.287 % on the reconvergent netlists (medi
 1,000 stages, 530,328 against 530,167 ps and 833,202 against 832,518 ps at 10,000. Start-up is
 mostly Python's imports and the model file; scikit-learn is not among them.
 
-An arc whose held-out or sampled-node error exceeds 5 % or 2 ps, or whose table stays over its
-interpolation share at 32 points per axis, is left out of the Liberty and printed with its
-error. It must stand in `signoff/pending` as `miss:CELL/CORNER/PIN-OUTPUT/SENSE`;
+An arc whose held-out or sampled-node error exceeds 3.5 % or 1.5 ps (the surrogate's and the
+table's shares of the specification's 5 % or 2 ps), or whose table stays over its interpolation
+share at 32 points per axis, is left out of the Liberty and printed with its error. The rest of
+the bound is kept for the differences between our decks and signoff's, which `nudge budget`
+measures. It must stand in `signoff/pending` as `miss:CELL/CORNER/PIN-OUTPUT/SENSE`;
 `nudge characterise` fails on a miss that is not listed and on a listed miss that now passes.
+
+A held-out point that misses is kept in `tests/cases/heldout/CORNER.toml` as a `[[point]]`
+table with the cell, the arc, the slew and load, the error and the command that found it.
+`nudge characterise` and `nudge verify` simulate these points beside the fixed-seed ones and
+judge them the same way, so the arc stays out and listed until every one of them passes. A run
+that finds a new miss, with any seed, appends it to the file and says so, and the file should be
+committed with the change. The file is read before anything is simulated, and a garbled entry,
+a point written twice, a cell off the cell list or a point outside its arc's range stops the run
+with the file and line.
 
 A logical-effort row is judged by its playback: the LE stage delay tau (g h + p) against ngspice
 at h = 1, 2, 4 and 8, at the reference slew of its input edge and in its own side state, within
@@ -341,10 +360,12 @@ nand2_4 A to Y 2) and no slew row was dropped (`reports/sampling_tt.md`).
 
 ## Known weaknesses
 
-14 of the 18 arcs of the CI sample stop at the 64-point cap: the sampler's stop rule (2 % of the
-peak, and 2.5 % or 1 ps at every point) is not met before it, because the leave-one-out error at
-the range's corners stays large (`reports/sampling_tt.md`). The written arcs still meet 5 % or
-2 ps at their held-out points and sampled nodes.
+The sampler costs more points than before, not fewer. Every arc of the CI sample now stops by
+its own rule, but the rule holds only with four knots on each axis, between 81 and 93 points an
+arc where the earlier rule ran most arcs to the 64-point cap: the specification's clause (the
+largest leave-one-out residual within 2 % of the surface's peak) at the corners of the range, and
+a change clause tight enough that the surrogate keeps its share at every free node. The reason
+and the measurements are in "Design as built", section Stop rule and knots.
 
 Eight held-out points per arc do not cover the whole range, so they cannot prove a surrogate
 between them. Before the last pick of each round went to the farthest free node, the surrogate
