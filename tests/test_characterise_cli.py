@@ -79,6 +79,19 @@ def test_nothing_listed_and_nothing_missed_passes(characterised):
     assert characterised(0.99, listed=False) == 0
 
 
+def stubbed_run(monkeypatch, tmp_path, characterised, *options) -> int:
+    """nudge characterise inv_1 with the characterisation and the writers stubbed."""
+    monkeypatch.setattr(characterise, "characterise", characterised)
+    monkeypatch.setattr(characterise, "library_model", lambda cells, corner: liberty.LibraryModel("probe", None, None, []))
+    monkeypatch.setattr(characterise, "surrogate_json", lambda results, corner, records, waveform: '{"cells": []}\n')
+    monkeypatch.setattr(liberty, "write_liberty", lambda model, path, comment=None: path.write_text(""))
+    monkeypatch.setattr(runner, "ngspice_version", lambda: "ngspice-45 : test")
+    pending = tmp_path / "pending"
+    pending.write_text("# nothing listed\n")
+    return cli.main(["--build", str(tmp_path / "build"), "characterise", "--workers", "1", "--pending", str(pending),
+                     *options, "inv_1"])
+
+
 def test_cost_of_the_run(monkeypatch, tmp_path, capsys):
     from test_runner import BURN
 
@@ -88,15 +101,7 @@ def test_cost_of_the_run(monkeypatch, tmp_path, capsys):
         results[0].arcs[0].arc.states.append(State((("B", 1),), NEGATIVE))
         return results
 
-    monkeypatch.setattr(characterise, "characterise", burning)
-    monkeypatch.setattr(characterise, "library_model", lambda cells, corner: liberty.LibraryModel("probe", None, None, []))
-    monkeypatch.setattr(characterise, "surrogate_json", lambda results, corner, records, waveform: '{"cells": []}\n')
-    monkeypatch.setattr(liberty, "write_liberty", lambda model, path, comment=None: path.write_text(""))
-    monkeypatch.setattr(runner, "ngspice_version", lambda: "ngspice-45 : test")
-    pending = tmp_path / "pending"
-    pending.write_text("# nothing listed\n")
-    assert cli.main(["--build", str(tmp_path / "build"), "characterise", "--workers", "1", "--pending", str(pending),
-                     "inv_1"]) == 0
+    assert stubbed_run(monkeypatch, tmp_path, burning) == 0
 
     summary = json.loads((tmp_path / "build" / "lib" / "tt" / "summary_tt.json").read_text())
     cpu = summary["cpu_seconds"]

@@ -268,16 +268,9 @@ def test_the_seed_option_of_verify_draws_from_that_seed(verified, tmp_path, caps
 
 
 def test_the_summary_records_the_seed(monkeypatch, tmp_path):
-    from test_characterise_cli import fake_results
-    monkeypatch.setattr(characterise, "characterise", lambda *args, **kwargs: fake_results(0.5))
-    monkeypatch.setattr(characterise, "library_model", lambda cells, corner: liberty.LibraryModel("probe", None, None, []))
-    monkeypatch.setattr(characterise, "surrogate_json", lambda results, corner, records, waveform: '{"cells": []}\n')
-    monkeypatch.setattr(liberty, "write_liberty", lambda model, path, comment=None: path.write_text(""))
-    monkeypatch.setattr(runner, "ngspice_version", lambda: "ngspice-45 : test")
-    pending = tmp_path / "pending"
-    pending.write_text("# nothing listed\n")
-    assert cli.main(["--build", str(tmp_path / "build"), "characterise", "--workers", "1", "--pending", str(pending),
-                     "--cases", str(case_file(tmp_path)), "--seed", "7", "inv_1"]) == 0
+    from test_characterise_cli import fake_results, stubbed_run
+    assert stubbed_run(monkeypatch, tmp_path, lambda *args, **kwargs: fake_results(0.5),
+                       "--cases", str(case_file(tmp_path)), "--seed", "7") == 0
     summary = json.loads((tmp_path / "build" / "lib" / "tt" / "summary_tt.json").read_text())
     assert summary["seed"] == 7 and f"--held-out 8 --seed 7 --cases {case_file(tmp_path)} --edge" in summary["command"]
 

@@ -95,9 +95,9 @@ def test_kit_liberty_reads_clean():
     assert len(library.get_groups("cell")) > 400
 
 
-def test_template_index_and_scalar_tables_read_clean(tmp_path):
-    path = tmp_path / "probe.lib"
-    path.write_text(HEADER + """  cell (probe_inv) {
+def probe_inverter(tables: str) -> str:
+    """A library of one inverter whose A-Y timing group holds the given table lines."""
+    return HEADER + """  cell (probe_inv) {
     area : 1.0;
     pin (A) { direction : input; capacitance : 0.002; }
     pin (Y) {
@@ -106,13 +106,17 @@ def test_template_index_and_scalar_tables_read_clean(tmp_path):
       timing () {
         related_pin : A;
         timing_sense : negative_unate;
-        cell_rise (probe_2x2) { values ("0.1, 0.2", "0.3, 0.4"); }
-        rise_transition (scalar) { values ("0.05"); }
-      }
+""" + tables + """      }
     }
   }
 }
-""")
+"""
+
+
+def test_template_index_and_scalar_tables_read_clean(tmp_path):
+    path = tmp_path / "probe.lib"
+    path.write_text(probe_inverter('        cell_rise (probe_2x2) { values ("0.1, 0.2", "0.3, 0.4"); }\n'
+                                   '        rise_transition (scalar) { values ("0.05"); }\n'))
     read_library(path)
 
     path.write_text(path.read_text().replace('"0.1, 0.2", "0.3, 0.4"', '"0.1, 0.2", "0.3, 0.4", "0.5, 0.6"'))
@@ -127,21 +131,8 @@ def test_template_index_and_scalar_tables_read_clean(tmp_path):
 ], ids=["values", "index_1"])
 def test_infinite_number_in_a_table_is_refused(tmp_path, finite, infinite, what):
     path = tmp_path / "probe.lib"
-    path.write_text(HEADER + """  cell (probe_inv) {
-    area : 1.0;
-    pin (A) { direction : input; capacitance : 0.002; }
-    pin (Y) {
-      direction : output;
-      function : "A'";
-      timing () {
-        related_pin : A;
-        timing_sense : negative_unate;
-        cell_rise (probe_2x2) { index_1 ("0.02, 0.2"); values ("0.1, 0.2", "0.3, 0.4"); }
-      }
-    }
-  }
-}
-""".replace(finite, infinite))
+    table = '        cell_rise (probe_2x2) { index_1 ("0.02, 0.2"); values ("0.1, 0.2", "0.3, 0.4"); }\n'
+    path.write_text(probe_inverter(table.replace(finite, infinite)))
     assert refused(path) == f"{path}, line 19: cell probe_inv, pin Y, arc A-Y negative_unate, cell_rise: {what}"
 
 
