@@ -40,17 +40,17 @@ def text(value) -> str:
 
 def test_parse_captured_output():
     found = parse_output(CAPTURED, "in", "out")
-    assert found["rise"]["delay"] == 0.417766
+    assert found["rise"]["delay"] == 0.41892
     assert found["rise"]["output_edge"] == "fall"
-    assert found["fall"]["delay"] == 0.297781
+    assert found["fall"]["delay"] == 0.297719
     assert found["fall"]["output_edge"] == "rise"
 
     rise = found["rise"]["stages"]
     assert [(s["instance"], s["from_pin"], s["to_pin"]) for s in rise] == [("u1", "A", "Y"), ("u2", "S", "Y"),
                                                                            ("u3", "A", "Y")]
     assert rise[1] == {"instance": "u2", "cell": MUX, "from_pin": "S", "to_pin": "Y", "input_edge": "fall",
-                       "output_edge": "rise", "input_slew": 0.039824, "delay": 0.296172, "slew": 0.325061,
-                       "load": 0.012434, "arrival": 0.347916}
+                       "output_edge": "rise", "input_slew": 0.040015, "delay": 0.297343, "slew": 0.325705,
+                       "load": 0.012434, "arrival": 0.348831}
     assert rise[0]["input_slew"] == 0.05
     assert found["fall"]["stages"][0]["input_slew"] == 0.04
 
@@ -77,11 +77,11 @@ def test_parse_missing_section(section, message):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("0.296172    0.347916 ^ u2/Y", "0.29x172    0.347916 ^ u2/Y", r"output line 23: cannot parse"),
-    ("Delay = 0.125152", "Delay = 0.12515?", r"cannot parse 'Delay = 0\.12515\?'"),
+    ("0.297343    0.348831 ^ u2/Y", "0.29x343    0.348831 ^ u2/Y", r"output line 23: cannot parse"),
+    ("Delay = 0.125478", "Delay = 0.12547?", r"cannot parse 'Delay = 0\.12547\?'"),
     ("Pi model C2=0.000000 Rpi=0.000000 C1=0.011362, Ceff=0.011362\nP = 1.000000 V = 1.800000 T = 25.000000\n"
-     "------- input_net_transition = 0.090820",
-     "P = 1.000000 V = 1.800000 T = 25.000000\n------- input_net_transition = 0.090820",
+     "------- input_net_transition = 0.090878",
+     "P = 1.000000 V = 1.800000 T = 25.000000\n------- input_net_transition = 0.090878",
      "arc u2/S to u2/Y has no ceff"),
     (" time 1ns", " time 1ps", "reports time in 1ps, not 1ns"),
     ("Endpoint: out (output port)\nPath Group: unconstrained\nPath Type: max\n\n        Cap        Slew       "
