@@ -220,6 +220,17 @@ the range, where a left-out corner point is an extrapolation, and a change claus
 that the surrogate holds its share at every free node. An arc needs four knots and the spare rows
 behind them before both hold, which is why the points per arc went up rather than down.
 
+Two characterisations of the CI sample ran side by side on this machine, the commit before this
+change (570923e) and this one (3319475), at the same time with three workers each and empty caches (the sampling
+report's side-by-side section). The median went from 64 to 85 points an arc, no arc stopped at the
+cap against eight before, and the CPU time per side state went from 45.9 to 54.0 s, 1.18 times.
+The target of half the cost is not met. The fixed seed's held-out points measured at most 0.26
+times the gate and the sampled nodes 0.27 times (0.54 and 1.02 times before, fa_1 A to SUM and
+nand2_4 A to Y).
+In the fresh-clone CI run of f099623 the kit median at tt came out at 6.383 % (6.342 % before the
+change, 10 % allowed), signoff's arcs check passed all 191 items and its sampler fault was still
+caught.
+
 Non-physical rows and negative delays
 -------------------------------------
 

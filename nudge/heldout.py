@@ -200,6 +200,6 @@ def append(path, found: list[Case], cells, corner: str) -> list[Case]:
             handle.flush()
     except OSError as error:
         lost = "; ".join(f"{case.cell} {case.arc} at {case.slew!r} ns and {case.load!r} pF" for case in found)
-        raise HeldOutError(f"{path}: cannot record the new held-out misses ({error.strerror or error}); add them "
-                           f"by hand: {lost}") from None
+        raise HeldOutError(f"{path}: cannot record the new held-out misses ({error.strerror or error}); these "
+                           f"points are not in the file: {lost}") from None
     return fresh

@@ -179,7 +179,7 @@ class Sampler:
         """Each clause of the stop rule as a multiple of its limit, the worst over surfaces: the
         specification's clause (the largest LOO error within 2 % of the surface's peak), the fit
         within 2.5 % or 1 ps of every sampled value, and the largest change of the prediction at
-        a free node when one sampled point is left out, within 2.5 % or 1 ps there."""
+        a free node when one sampled point is left out, within CHANGE_LIMIT of 2.5 % or 1 ps there."""
         surfaces = list(self.surfaces.values())
         free = self.free()
         return {"peak": max(peak_ratio(s.fit.values, s.fit.loo_errors()) for s in surfaces),

@@ -96,7 +96,19 @@ def read_time(path: Path) -> dict:
     if len(parts) not in (2, 3) or min(user, system, *parts) < 0:
         raise SamplingReportError(f"{path}: the elapsed time {found['wall']!r} is not h:mm:ss or m:ss")
     wall = sum(part * 60 ** power for power, part in enumerate(reversed(parts)))
-    return {"cpu": user + system, "wall": wall, "command": found["command"]}
+    return {"cpu": user + system, "wall": wall, "command": shown_command(found["command"])}
+
+
+def shown_command(command: str) -> str:
+    """A timed nudge command as a user types it: the interpreter and its module path become
+    nudge, and the build folder, which names this machine's paths, is left out."""
+    words = command.split()
+    if "nudge.cli" in words and words.index("nudge.cli") >= 1 and words[words.index("nudge.cli") - 1] == "-m":
+        words = ["nudge"] + words[words.index("nudge.cli") + 1:]
+    if "--build" in words and words.index("--build") + 1 < len(words):
+        at = words.index("--build")
+        del words[at:at + 2]
+    return " ".join(words)
 
 
 def gate_ratio(item: dict) -> float:
@@ -124,8 +136,9 @@ def side_by_side(before: dict, after: dict, time_before: dict, time_after: dict,
         cost = [time_before["cpu"] / states, time_after["cpu"] / states]
         lines = [
             "", "## Side by side with the earlier sampler", "",
-            f"Two runs on one machine at the same time, {after['workers']} workers each and empty caches: "
-            f"`{time_before['command']}` on the earlier commit and `{time_after['command']}` on this one. CPU "
+            f"Two runs on one machine at the same time, {after['workers']} workers each and empty caches, each in "
+            f"its own checkout and build folder: `{time_before['command']}` on the earlier commit and "
+            f"`{time_after['command']}` on this one. CPU "
             f"time is user and system time of the whole run as `time -v` measured it, ngspice and Python "
             f"together, over the {states} side states. Errors are given against {100 * GATE_SHARE:g} % or "
             f"{GATE_PS:g} ps for both runs.",
@@ -172,9 +185,10 @@ def _summary(path: Path) -> dict:
 def write_report(summary_path: Path, out: Path, before: Path | None = None, times: tuple | None = None) -> None:
     summary_path = Path(summary_path)
     summary = _summary(summary_path)
-    shown = summary_path.name if summary_path.is_absolute() else str(summary_path)
+    resolved = summary_path.resolve()
+    shown = str(resolved.relative_to(Path.cwd())) if resolved.is_relative_to(Path.cwd()) else summary_path.name
     options = "" if before is None else f" --before {before} --time {times[0]} {times[1]}" if times else ""
-    text = render(summary, f"build/lib/{summary['corner']}/{shown}", options)
+    text = render(summary, shown, options)
     if before is not None:
         if times is None:
             raise SamplingReportError("a side-by-side report needs the time -v output of both runs")

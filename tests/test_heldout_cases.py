@@ -81,7 +81,7 @@ def test_recorded_point_drawn_by_the_seed_is_simulated_once(tmp_path, monkeypatc
 # a new miss is recorded once
 
 @pytest.fixture
-def verified(monkeypatch, tmp_path):
+def verify_with_cases(monkeypatch, tmp_path):
     pending = tmp_path / "pending"
     pending.write_text("# nothing listed\n")
 
@@ -98,12 +98,12 @@ def verified(monkeypatch, tmp_path):
     return run
 
 
-def test_new_miss_is_appended_once(verified, tmp_path, capsys):
+def test_new_miss_is_appended_once(verify_with_cases, tmp_path, capsys):
     path = case_file(tmp_path, point(), header="# held-out cases\n# kept as written\n")
     before = path.read_text()
     first = characterise.held_out_for(sampled_result(), "tt", 3)[0]
 
-    code, result = verified(path, off=[first])
+    code, result = verify_with_cases(path, off=[first])
     out = capsys.readouterr().out
     assert code == 1 and result.missed == [NEGATIVE]
     text = path.read_text()
@@ -114,7 +114,7 @@ def test_new_miss_is_appended_once(verified, tmp_path, capsys):
     assert cases[1].run == f"nudge verify --corner tt --held-out 3 --cases {path} nand2_4"
     assert cases[1].error == result.miss_text(NEGATIVE)
 
-    code, result = verified(path, off=[first])
+    code, result = verify_with_cases(path, off=[first])
     out = capsys.readouterr().out
     assert path.read_text() == text and "recorded in" not in out
     assert "held-out, recorded case" in out
@@ -193,9 +193,9 @@ def test_a_faulty_case_file_is_refused_with_its_place(tmp_path, text, words):
     (point(load=0.0004), ":3: point 1: load_pf 0.0004 is outside the A-Y load range 0.0005 to 0.16 pF"),
     (point(arc="B-Y"), ":3: point 1: sky130_fd_sc_hd__nand2_4 has no arc B-Y (its arcs: A-Y)"),
 ])
-def test_a_case_off_the_arcs_stops_verify_before_any_deck(verified, monkeypatch, tmp_path, capsys, text, words):
+def test_a_case_off_the_arcs_stops_verify_before_any_deck(verify_with_cases, monkeypatch, tmp_path, capsys, text, words):
     path = case_file(tmp_path, text)
-    code, _ = verified(path, simulated=False)
+    code, _ = verify_with_cases(path, simulated=False)
     lines = capsys.readouterr().err.splitlines()
     assert code == 1 and len(lines) == 1 and lines[0].startswith(f"nudge: {path}") and words in lines[0]
 
@@ -259,8 +259,8 @@ def test_the_seed_is_recorded_with_the_points(monkeypatch):
     assert drawn != characterise.held_out_for(result, "tt", 3)
 
 
-def test_the_seed_option_of_verify_draws_from_that_seed(verified, tmp_path, capsys):
-    code, result = verified(case_file(tmp_path), "--seed", "7")
+def test_the_seed_option_of_verify_draws_from_that_seed(verify_with_cases, tmp_path, capsys):
+    code, result = verify_with_cases(case_file(tmp_path), "--seed", "7")
     assert code == 0 and result.seed == 7
     assert "verify: 3 held-out points per arc from seed 7, 0 recorded cases" in capsys.readouterr().out
     drawn = {(item["slew"], item["load"]) for item in result.held_out if item["where"] == "held-out"}

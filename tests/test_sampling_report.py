@@ -150,3 +150,9 @@ def test_before_without_the_times_is_refused(tmp_path, capsys):
     code = cli.main(["--build", str(tmp_path / "build"), "report-sampling", "--before", str(tmp_path / "s.json")])
     err = capsys.readouterr().err.splitlines()
     assert code == 1 and len(err) == 1 and "--before and --time go together" in err[0]
+
+
+def test_a_timed_command_is_shown_as_typed():
+    shown = sampling.shown_command("/x/.venv/bin/python -m nudge.cli --build /tmp/b/build characterise --corner tt")
+    assert shown == "nudge characterise --corner tt"
+    assert sampling.shown_command("nudge characterise --workers 3") == "nudge characterise --workers 3"

@@ -64,25 +64,24 @@ with the shaped edge. It was made by `nudge --build build/linear characterise --
 first line names, and CI does not make it again.
 
 Stage times of one `.ci/run` on a fresh clone on this machine (8 cores), with two workers and
-the six-cell CI sample, at commit 93c676d, while the calculator benchmark ran beside it for its
-first twenty minutes:
+the six-cell CI sample, at commit f099623:
 
 | Stage | Time (s) |
 |---|---|
-| setup | 84 |
-| test | 104 |
-| extract | 29 |
-| characterise | 1119 |
-| effort | 74 |
-| chains | 21 |
-| map | 2 |
-| kernel | 65 |
-| identity | 167 |
+| setup | 67 |
+| test | 97 |
+| extract | 27 |
+| characterise | 1202 |
+| effort | 104 |
+| chains | 27 |
+| map | 3 |
+| kernel | 85 |
+| identity | 332 |
 | sampling | 1 |
-| signoff | 56 |
-| budget | 7 |
-| reference | 9 |
-| total | 1739 |
+| signoff | 40 |
+| budget | 4 |
+| reference | 5 |
+| total | 1994 |
 
 The shaped input edge made characterisation dearer: at commit 5e71332, with the straight ramp and
 an idle machine, the characterise stage took 633 s and the whole run 1063 s.
@@ -354,9 +353,9 @@ corner to extrapolation. The design's runs that bear on this, all at tt:
 
 The fit is made in ln(d + s/1.2), the delay from the start of the input ramp, which stays
 positive through zero. An output that crosses at or before the start of the input ramp is not
-a negative delay but a measurement error, and the run stops on it after one rerun. In the CI
-sample run of this change, 8 negative delays were kept (inv_1 A to Y 2, nor2_8 B to Y 4,
-nand2_4 A to Y 2) and no slew row was dropped (`reports/sampling_tt.md`).
+a negative delay but a measurement error, and the run stops on it after one rerun. In the
+characterisation of the CI sample that `reports/sampling_tt.md` describes, 12 negative delays were
+kept (inv_1 A to Y 2, nor2_8 B to Y 8, nand2_4 A to Y 2) and no slew row was dropped.
 
 ## Known weaknesses
 
@@ -364,8 +363,10 @@ The sampler costs more points than before, not fewer. Every arc of the CI sample
 its own rule, but the rule holds only with four knots on each axis, between 81 and 93 points an
 arc where the earlier rule ran most arcs to the 64-point cap: the specification's clause (the
 largest leave-one-out residual within 2 % of the surface's peak) at the corners of the range, and
-a change clause tight enough that the surrogate keeps its share at every free node. The reason
-and the measurements are in "Design as built", section Stop rule and knots.
+a change clause tight enough that the surrogate keeps its share at every free node. Run beside
+the earlier sampler with empty caches, the CI sample cost 54.0 CPU seconds per side state
+against 45.9 (`reports/sampling_tt.md`), where half was the target. The reason and the
+measurements are in "Design as built", section Stop rule and knots.
 
 Eight held-out points per arc do not cover the whole range, so they cannot prove a surrogate
 between them. Before the last pick of each round went to the farthest free node, the surrogate

@@ -10,7 +10,7 @@ The share left for this difference is 1.5 % or 0.5 ps, whichever is larger. Each
 | inv_1 | A to Y | fall | 47.87 | 0.5 | slew | 14.81 | 14.85 | -0.04 ps (-0.25 %) | 0.08x |
 | nor2_8 | A to Y | fall | 89.55 | 4.14 | delay | 40.28 | 40.26 | +0.03 ps (+0.06 %) | 0.04x |
 | nor2_8 | A to Y | fall | 89.55 | 4.14 | slew | 24.07 | 24.09 | -0.02 ps (-0.09 %) | 0.04x |
-| nand2_4 | A to Y | fall | 501.3 | 16.28 | delay | 119.50 | 119.33 | +0.17 ps (+0.14 %) | 0.10x |
-| nand2_4 | A to Y | fall | 501.3 | 16.28 | slew | 118.36 | 118.79 | -0.43 ps (-0.36 %) | 0.24x |
+| nand2_4 | A to Y | fall | 586.2 | 16.28 | delay | 123.74 | 123.66 | +0.07 ps (+0.06 %) | 0.04x |
+| nand2_4 | A to Y | fall | 586.2 | 16.28 | slew | 129.87 | 130.10 | -0.24 ps (-0.18 %) | 0.12x |
 
-Worst: 0.24 times the share (-0.36 %, -0.43 ps).
+Worst: 0.12 times the share (-0.18 %, -0.24 ps).
