@@ -205,7 +205,7 @@ sat 3.98 % (1.14 times the gate) off ngspice at 1.5 ns and 25.9 fF, a free node 
 eight held-out points came near, because they fall in the last slew interval only about 40 % of
 the time. That point is now a recorded case in the tt case file, so every run simulates it. At
 0.5, fa_1 A to COUT still stopped with three knots 1.02 times its share off at one free node. At
-0.45 every arc of the CI sample stops by the rule, between 81 and 93 points, with the worst
+0.45 every arc of the CI sample stops by the rule in the replay, between 81 and 93 points, with the worst
 surrogate or table error 0.34 times the gate at the tuning points, 0.28 times at the sampled nodes
 and 0.38 times at the free nodes, and the surrogate within 0.53 of its share everywhere on the
 grid. The third clause is a prediction, not a bound: it stood between 0.54 and 0.95 of its limit

@@ -14,7 +14,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from .netlist import repository
+from .netlist import BYTE_ORDER_MARK, repository
 
 PREFIX = "sky130_fd_sc_hd__"
 DIGITS = 6
@@ -144,7 +144,7 @@ def read(path, cells, required: bool) -> list[Case]:
     try:
         raw = path.read_bytes()
         if raw.startswith(b"\xef\xbb\xbf"):
-            raise HeldOutError(f"{path}:1: the file starts with a byte-order mark; save it as plain UTF-8")
+            raise HeldOutError(f"{path}:1: {BYTE_ORDER_MARK}")
         text = raw.decode()
     except OSError as error:
         raise HeldOutError(f"{path}: cannot be read ({error.strerror or error})") from None

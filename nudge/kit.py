@@ -8,6 +8,8 @@ from pathlib import Path
 from liberty.parser import LibertyParserError, parse_liberty
 from liberty.types import EscapedString, Group
 
+from .netlist import BYTE_ORDER_MARK
+
 LIBRARY = "sky130_fd_sc_hd"
 DEFAULT_KIT = "sky130A"
 
@@ -167,8 +169,7 @@ def _read_header(path: Path) -> Group:
     if not "".join(lines).strip():
         raise KitError(f"{path}: Liberty file is empty")
     if lines[0].startswith("\ufeff"):
-        raise KitError(f"{path}: the file starts with a UTF-8 byte-order mark (bytes EF BB BF), which OpenSTA and "
-                       f"Yosys cannot read; save it without the mark")
+        raise KitError(f"{path}: {BYTE_ORDER_MARK}")
     try:
         return parse_liberty("".join(lines))
     except LibertyParserError as error:

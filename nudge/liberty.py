@@ -14,6 +14,7 @@ from liberty.tokenized import UnexpectedEndOfFile, UnexpectedToken
 from liberty.types import Attribute, CellGroup, EscapedString, Group
 
 from nudge.kit import Conventions, Corner
+from nudge.netlist import BYTE_ORDER_MARK
 
 
 class LibertyError(Exception):
@@ -1045,10 +1046,8 @@ def read_library(path: str | os.PathLike) -> Group:
         text = path.read_text(encoding="utf-8", errors="replace")
     except OSError as error:
         raise LibertyError(f"{path}: cannot read: {error.strerror}") from None
-    # Refuse the mark rather than skip it: OpenSTA and Yosys both stop on it with a syntax error on line 1.
     if text.startswith("\ufeff"):
-        raise LibertyError(f"{path}: the file starts with a UTF-8 byte-order mark (bytes EF BB BF), which OpenSTA "
-                           f"and Yosys cannot read; save it without the mark")
+        raise LibertyError(f"{path}: {BYTE_ORDER_MARK}")
     if not text.strip():
         raise LibertyError(f"{path}: the file is empty")
     try:

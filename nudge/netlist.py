@@ -6,6 +6,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 POWER = ("VPWR", "VGND", "VPB", "VNB")
+# OpenSTA and Yosys stop on the mark with a syntax error on line 1, so every reader refuses it
+BYTE_ORDER_MARK = "the file starts with a UTF-8 byte-order mark (bytes EF BB BF); save it without the mark"
 SUPPLY_NODES = {"VPWR": "vpwr", "VGND": "vgnd", "VPB": "vpb", "VNB": "vnb"}
 
 

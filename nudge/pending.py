@@ -3,6 +3,8 @@
 from dataclasses import dataclass
 from pathlib import Path
 
+from .netlist import BYTE_ORDER_MARK
+
 
 class PendingError(Exception):
     pass
@@ -36,7 +38,7 @@ def read(path: Path) -> list[Row]:
     try:
         data = path.read_bytes()
         if data.startswith(b"\xef\xbb\xbf"):
-            raise PendingError(f"{path}:1: the file starts with a byte-order mark; save it as plain UTF-8")
+            raise PendingError(f"{path}:1: {BYTE_ORDER_MARK}")
         lines = data.decode().splitlines()
     except OSError as error:
         raise PendingError(f"{path}: cannot be read ({error.strerror or error})") from None

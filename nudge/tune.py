@@ -50,9 +50,9 @@ def simulate(runner, work, family: int) -> dict:
             rows = [Row((i, j), float(slews[i]), float(loads[j]), number, edge)
                     for j in range(GRID) for number, edge in _keys(result.arc)]
             jobs.append((context, result, rows, f"tuning line {i}"))
-        points = tuning_points(result.arc.name, result.bounds, family)
         rows = [Row(("tuning", n), s, c, number, edge)
-                for n, (s, c) in enumerate(points) for number, edge in _keys(result.arc)]
+                for n, (s, c) in enumerate(tuning_points(result.arc.name, result.bounds, family))
+                for number, edge in _keys(result.arc)]
         jobs.append((context, result, rows, f"tuning family {family}"))
 
     def run(job):
@@ -63,10 +63,11 @@ def simulate(runner, work, family: int) -> dict:
     data: dict = {}
     for (context, result, rows, label), values in zip(jobs, outcomes):
         entry = data.setdefault(result.arc.name, {"bounds": list(result.bounds), "nodes": {}, "tuning": []})
+        where = {row.point: (row.slew, row.load) for row in rows}
         for point, found in _measured(rows, values).items():
             record = {"/".join(map(str, key)): value for key, value in sorted(found.items())}
             if point[0] == "tuning":
-                s, c = tuning_points(result.arc.name, result.bounds, family)[point[1]]
+                s, c = where[point]
                 entry["tuning"].append({"slew": s, "load": c, "values": record})
             else:
                 entry["nodes"][f"{point[0]},{point[1]}"] = record

@@ -79,7 +79,7 @@ def test_map_refuses_marked_liberty_in_one_line(tmp_path, capsys, monkeypatch):
                          ids=["read_library", "reference_read_liberty", "mapping_read_functions"])
 def test_reader_refuses_marked_liberty(tmp_path, read):
     liberty = marked_copy(tmp_path)
-    with pytest.raises(LibertyError, match=rf"^{re.escape(f'{liberty}: {MARK}')}, which OpenSTA and Yosys "):
+    with pytest.raises(LibertyError, match=rf"^{re.escape(f'{liberty}: {MARK}')}; save it without the mark$"):
         read(liberty)
 
 

@@ -360,8 +360,8 @@ kept (inv_1 A to Y 2, nor2_8 B to Y 8, nand2_4 A to Y 2) and no slew row was dro
 ## Known weaknesses
 
 The sampler costs more points than before, not fewer. Every arc of the CI sample now stops by
-its own rule, but the rule holds only with four knots on each axis, between 81 and 93 points an
-arc where the earlier rule ran most arcs to the 64-point cap: the specification's clause (the
+its own rule, but the rule holds only with four knots on each axis, between 77 and 93 points an
+arc in the run of `reports/sampling_tt.md`, where the earlier rule ran most arcs to the 64-point cap: the specification's clause (the
 largest leave-one-out residual within 2 % of the surface's peak) at the corners of the range, and
 a change clause tight enough that the surrogate keeps its share at every free node. Run beside
 the earlier sampler with empty caches, the CI sample cost 54.0 CPU seconds per side state
