@@ -3,13 +3,15 @@ VENV ?= .venv
 WORKERS ?= $(shell nproc)
 CORNER ?= tt
 CELLS ?=
+GROUP ?=
+NETLIST ?= extracted
 NUDGE = $(VENV)/bin/nudge
 # the nudge of this folder, also in a signoff fault copy whose .venv was installed elsewhere
 NUDGE_HERE = PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m nudge.cli
 
 LOCK_VENV = build/lock-venv
 
-.PHONY: setup lock characterise sample test check-extract verify fault-model effort playback chains map signoff pending clean bench-calc tune
+.PHONY: setup lock characterise sample test check-extract verify fault-model effort playback chains map signoff pending clean bench-calc tune library
 
 setup: $(VENV)/.installed
 
@@ -77,6 +79,14 @@ check-extract: setup
 
 signoff:
 	signoff run signoff/effort.toml
+
+# The library at one corner: every cell of the list, one GROUP or the named CELLS, on every core, into
+# build/library/CORNER, with its effort playback, signoff/library.toml and reports/library_CORNER.md.
+# NETLIST=schematic builds the comparison library on the kit's SPICE netlists instead. An interrupted
+# run started again takes every deck that finished from the cache.
+library: setup
+	$(NUDGE_HERE) library --corner $(CORNER) --workers $(WORKERS) --netlist $(NETLIST) \
+		$(if $(GROUP),--group "$(GROUP)") $(CELLS)
 
 pending:
 	@cat signoff/pending

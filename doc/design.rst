@@ -591,6 +591,117 @@ The CI sample
 -------------
 
 The CI sample at tt is the six first cells: inv_1, nor2_8, nand2_4, a22oi_2, mux2i_1 and fa_1.
+At ss it is inv_1, nor2_8 and nand2_4, the fewest cells with which Yosys maps the small design
+(inv_1 alone gives abc one function where it needs three, and inv_1 with nand2_4 two). CI
+characterises them at ss with their held-out points before the mapping stage, maps the design on
+both Liberty files, and runs ``signoff run signoff/sample_ss.toml --only liberty,arcs``, so that
+OpenSTA and Yosys read the ss Liberty and signoff simulates its tables again. The whole of that
+configuration would fail on the reference check while the ss corner misses its kit median, which
+is why it is judged in part and why the corner stands in the pending list.
+
+The second corner
+-----------------
+
+The ss decks differ from the tt ones only in what the corner and the kit's ss_100C_1v60 Liberty
+give them: section ``ss`` of the combined models, 1.60 V on VPWR and VPB, ``.temp 100``, and the
+index ranges of that Liberty's tables. Thresholds, derate and units are read from its header as at
+tt. Both headers give 50 % delay thresholds, 20 to 80 % slews and a derate of 1, and
+``tests/test_corners.py`` reads both with a pattern of its own and fails when a deck measures at
+other levels, or when a header's thresholds differ from the ones the decks use.
+
+The ss ranges are wider (input slew to 5 ns, load to 0.41 pF at fa_1), so an ss transient costs
+about three times a tt one. With an empty cache, the six first cells at ss took 11.5 minutes on six
+workers (2,710 CPU s of ngspice, 68 CPU s per side state, against 37 at tt in the library run of the
+same cells on two workers), so the six cannot join CI at ss: on two cores that alone is about 23 minutes.
+
+If a later change brings the library's ss median within the limit, the corner can enter
+``signoff/effort.toml`` only when the CI sample's own ss median passes too, because a kit median
+cannot be pending. Per cell, the ss medians of the library run are 20.07 % (inv_1), 14.33 %
+(nor2_8), 13.62 % (mux2i_1), 12.15 % (a22oi_2), 10.59 % (nand2_4) and 6.05 % (fa_1), so the sample
+as it stands would fail. Note also that signoff's median is taken over our table entries, so a cell
+with a larger table weighs more: fa_1 has 7,056 of the 27,748 entries at ss and inv_1 1,932.
+
+The library build
+-----------------
+
+CI builds a fixed sample. The library, every cell of ``cells/sky130_fd_sc_hd.toml`` at both corners,
+is built by ``make library CORNER=tt|ss [GROUP=...] [CELLS=...]``, which runs ``nudge library``:
+
+1. every named cell without a committed netlist is extracted and checked by netgen, as ``nudge
+   extract`` does;
+2. the cells are characterised into ``build/library/CORNER`` with the ngspice cache shared with
+   the CI build (``build/cache``). Cells of an earlier library run in that folder are kept while
+   their inputs match, as in any build, so ``CELLS=...`` rebuilds one cell and keeps the rest;
+3. the logical effort of every written cell is derived and played back;
+4. the ``library:`` rows of the pending list for this run's cells are compared with what it wrote,
+   and the run stops before signoff, naming each row to remove or add, when they disagree (signoff
+   fails a row under which nothing fails);
+5. ``signoff run signoff/library.toml`` signs the library off. It judges every corner of that
+   configuration with a lib, so the tt library is built first;
+6. ``reports/library_CORNER.md`` is written, and checked against the pending list as CI checks it.
+
+A run stopped with Ctrl-C is started again with the same command. Every deck that finished is in
+the cache, so only the decks that had not finished are simulated again. Held-out decks are cached
+like the others: the design asks for them to be simulated afresh on every run, and ours are not.
+
+The record's first line names the command, the commit, the date, the worker count and the digest
+of the inputs. The digest is the sha256 over these parts, each listed in the record with its own
+hash: the code, deck templates and locked packages (the same digest the model file keeps), the
+kit's model files, Liberty and LEF of the corner, the kit CDL, the ngspice version, the locked
+limits, the recorded held-out cases of the corner, and the netlists of the record's cells. One row
+per cell gives its arcs, side states, points, held-out and node worst (with the arc and error),
+whether it was written or which arcs missed, and the sha256 of its cell group in the written
+Liberty. The record ends with signoff's verdict and the per-class errors against the kit's tables,
+with the corner's median in its last row.
+
+Because the written library is the same on any machine, anyone can rebuild one cell with ``make
+library CORNER=... CELLS=...`` and compare its digest. A run whose library holds fewer cells than
+the committed record writes its record into the build folder instead, prints for each of its
+cells whether the digest equals the committed one, and fails when one differs.
+
+``nudge library --check`` runs in CI and simulates nothing. It reads both records, computes the
+digest from the inputs as they stand and reads the pending list:
+
+* every cell of the list that a record does not hold as written must stand there as
+  ``library:liberty:CELL/CORNER/present``, unless the whole corner stands as
+  ``library:liberty:CORNER/present``;
+* when the digest differs, every written cell outside that corner's CI sample must stand as
+  ``not-rebuilt:CELL/CORNER`` with a reason that starts "not rebuilt for this code", and the check
+  fails while one does not. When the digest is equal, no such row may stand;
+* a corner row must quote first the median that its record measured, and a corner whose median
+  is within the specification's 10 % must not stay out.
+
+The design put "not rebuilt" under ``library:liberty:CELL/CORNER/present``. signoff fails that row,
+because the cell is still in the library's Liberty and nothing fails under it (seen with
+``signoff run signoff/library.toml`` on such a list), so it is a row of the project's own. A change
+that leaves the inputs alone leaves the records valid. The code part hashes every module of the
+package, so a change to the calculator alone also asks for a rebuild.
+
+``signoff/effort.toml`` lists only the CI sample. ``signoff/library.toml`` lists every cell, with
+the library's Liberty as each corner's ``lib`` and no faults.
+
+The kit at ss
+-------------
+
+A corner whose kit median misses stays out of both configurations, so signoff's reference check
+cannot measure it there. Two more configurations name the ss libraries for that measurement only:
+``signoff/reference_ss.toml`` (the library on the extracted netlists) and
+``signoff/reference_ss_schematic.toml`` (a second library of the same cells on the kit's SPICE
+netlists, which signoff also simulates when a configuration names no netlist). The library run
+runs them with ``--only reference,arcs,liberty``: the arcs check puts signoff's own simulation of
+these tables on record and gives the report's driver-waveform check items to read, and the liberty
+check has OpenSTA and Yosys read the Liberty and fails on a cell that the configuration does not
+list. The run stops first when a configuration's cells differ from the Liberty's, and fails when
+arcs or liberty fails on more than their pending rows. Such a run gates nothing.
+
+``make library CORNER=ss NETLIST=schematic`` builds the second library into
+``build/library/ss-schematic``. Its decks include each cell's subcircuit copied from the kit's
+SPICE netlist, whose widths (``w=650000u``) are read through the models' scale of 1e-6 as the same
+0.65 um that the extracted netlists write, and it has no parasitics. It writes no record and is
+signed off by nothing. The extracted library run at ss then writes ``reports/reference_ss.md`` with
+both comparisons per class side by side, and stops when the second library is missing, holds other
+cells or was made from other code, kit or options. signoff judges the second library as plain
+netlists (limit 25 %), so only its median is compared with ours, never its verdict.
 
 Misses and the pending list
 ---------------------------
@@ -606,8 +717,10 @@ cell name (``miss:inv_1/tt/A-Y/negative_unate``), for a cell off the cell list, 
 read without complaint and never compared, so a listed miss that had started to pass would never
 be reported. A malformed row was found only after the whole run had written the library. The
 list is therefore read strictly before anything is simulated. Each row's first word must be one the
-project uses (``miss``, ``le-miss``, ``chain-miss``, the three second-simulation keys, and signoff's
-``effort``). The cell must be named in full and be on the cell list, the corner must exist, both pins
+project uses (``miss``, ``le-miss``, ``chain-miss``, ``not-rebuilt``, the three second-simulation keys,
+and the names of signoff's configurations, ``effort``, ``library``, ``sample_ss``, ``reference_ss`` and
+``reference_ss_schematic``). A ``library`` row is ``library:liberty:CELL/CORNER/present`` or
+``library:liberty:CORNER/present``. The cell must be named in full and be on the cell list, the corner must exist, both pins
 must be in the cell's extracted netlist, a sense must be ``positive_unate`` or ``negative_unate``,
 and no key may appear twice. Arcs come from the DC sweep, so the arc and sense of a ``miss:`` row
 cannot be checked at that point. They are checked for the run's cells right after the sweep and

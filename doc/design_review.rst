@@ -51,6 +51,11 @@ rule (see "Design as built", section Stop rule and knots), and the last seven fr
 that change by a reviewer who saw only the specification, the design and "Design as built", and
 who replayed the sampler on the dense grid and ran ngspice at one point to show each case.
 
+The last rows come from the second corner and the library build: the four rows of the design
+review on the ss corner and the library record, a probe of signoff's pending rows, and the
+findings of a review of that change by a reviewer who saw only the specification, the design and
+"Design as built", and who ran signoff, the tool and ngspice on a copy of the repository.
+
 .. list-table::
    :header-rows: 1
    :widths: 30 8 32 30
@@ -767,3 +772,105 @@ who replayed the sampler on the dense grid and ran ngspice at one point to show 
      - minor
      - Both runs with an empty cache and the same worker count, measured by ``time -v``.
      - ``reports/sampling_tt.md``, side-by-side section.
+   * - The design first put ``unlike_kit`` on the ss corner. signoff refuses it in the project's
+       configuration and, in the locked file, it removes the ss kit comparison; the measured ss
+       medians were far beyond 10 %.
+     - serious
+     - The kit median stays a gate at ss. The six first cells were characterised at ss in full
+       (every arc within the held-out and node gate, signoff's arcs check 191 of 191) and measured
+       against the kit: 11.617 % by median over 27,748 entries, our tables faster in every class
+       (cell_fall of the negative-unate arcs 21.48 %). The comparison library on the kit's SPICE
+       netlists sits at 22.96 %, further in every class. ss is left out of both configurations and
+       stands in the pending list with each class's median and the schematic figure.
+     - The ss library run (``reports/library_ss.md``, ``reports/reference_ss.md``); the rows
+       ``effort:liberty:ss/present`` and ``library:liberty:ss/present``, whose quoted median
+       ``nudge library --check`` compares with the record.
+   * - A library run lists a miss outside the CI sample, or the sampler changes after the library
+       was built, and the record describes code that no longer exists.
+     - serious
+     - The record carries a digest of its inputs, which CI recomputes; while it differs, every
+       written cell outside the sample must stand as not rebuilt, and CI fails otherwise.
+     - ``tests/test_library.py`` (a changed input with an unlisted cell fails, an unchanged input
+       passes, on records and on the command line); the library stage of CI.
+   * - The design's reason for the ss shift said tt sits within 4 to 6 %, where its own table
+       gives inv_1 extracted 25.1 % on cell_rise.
+     - minor
+     - Both corners' reports give the per-class figures in the same layout, with a signed median
+       beside each class.
+     - ``reports/reference_tt.md`` and ``reports/reference_ss.md``, section By table and timing
+       sense.
+   * - ``make library CELLS=...`` was named but not defined.
+     - minor
+     - ``CELLS``, ``GROUP`` and ``NETLIST`` are defined for the library target.
+     - The README's table of make variables.
+   * - The design asked for a library cell that is not rebuilt to stand as
+       ``library:liberty:CELL/CORNER/present``. The cell is still in the library's Liberty, so
+       signoff finds nothing failing under that row and fails it ("nothing fails under the pending
+       row ... remove the row", seen with ``signoff run signoff/library.toml`` on such a list), and
+       the next library run would fail until it went. A per-cell row of a corner with no lib fails
+       the same way.
+     - serious
+     - A cell not rebuilt stands as ``not-rebuilt:CELL/CORNER``, a row only the project reads, and
+       no such row may stand while the digest is equal. A library run compares the ``library:``
+       rows of its own cells with what it wrote and stops before signoff, naming each to add or
+       remove. While a corner is out, its corner row stands for every cell.
+     - ``tests/test_library.py`` (the not-rebuilt rows, the rows of a run's own cells).
+   * - If the library's ss median came within 10 %, ss would enter ``signoff/effort.toml``, but the
+       CI sample's own ss median decides there: inv_1 alone measured 20.07 %, so CI would fail on
+       every landing. The six cells in CI at ss would cost about 23 minutes on two cores.
+     - serious
+     - None now, since ss is out. The rule for entering is written down in "Design as built",
+       section The second corner, with the per-cell ss medians.
+     - Not covered by a test; a reason for none.
+   * - The CI ss Liberty of inv_1 alone could be read by neither Yosys (abc needs three functions)
+       nor OpenSTA in CI, and a ``make map`` after ``make characterise CORNER=ss`` failed.
+     - serious
+     - The ss sample is inv_1, nor2_8 and nand2_4, which map the small design (48 cells, proved
+       equal); CI maps both Liberty files and runs signoff's liberty and arcs checks on the ss
+       sample.
+     - The characterise-ss, map and sample-ss stages of CI.
+   * - The corner row quotes figures that no check reads, so a corner that came within the limit,
+       or a row quoting an old median, would stand unnoticed.
+     - serious
+     - The corner row must quote first the median its record measured, and a corner whose median is
+       within the limit may not stay out; the library run and CI both check it.
+     - ``tests/test_library.py::test_the_corner_row_quotes_the_measured_median_over_the_limit``
+       (10.00, 10.01, 9.99 and a figure off by 0.01).
+   * - The comparison library was dropped without a word when it was missing, could be of older
+       code, and is judged by signoff as plain netlists (limit 25 %); signoff's figure for it was not
+       read (its name carries ``plain``).
+     - serious
+     - The ss report stops when the second library is missing, holds other cells or was made from
+       other code, kit or options; only its median is compared; the figure is read by its name.
+     - ``tests/test_library.py`` (missing, other code, other cells); ``tests/test_reference.py``
+       (the second library beside ours, its three files together, other arcs, a missing figure).
+   * - The measurement configurations list their cells by hand, and signoff judges only the cells
+       listed, so after a new group the measured median would describe part of the library.
+     - serious
+     - The library run stops when a configuration's cells differ from its Liberty's, and adds
+       signoff's liberty check, which fails on an unlisted cell.
+     - ``tests/test_library.py::test_a_measurement_configuration_lists_the_cells_of_its_liberty``.
+   * - The ss record carried the verdict of the whole library configuration, and on a fresh clone
+       an ss run failed because the tt library was not built.
+     - minor
+     - The record says that the verdict covers every corner of the configuration, and the README
+       says to build tt first.
+     - The Signoff section of both records.
+   * - Rebuilding one cell to compare its digest overwrote the record with a one-row record.
+       Reasoned, not run.
+     - minor
+     - A run holding fewer cells than the committed record writes its record into the build folder
+       and compares each cell's digest with the committed one.
+     - Not covered by a test; the code path was not run.
+   * - The digest leaves out ``signoff/library.toml`` and the signoff version, hashes untracked
+       modules under ``nudge/``, and covers modules that cannot move the tables.
+     - minor
+     - None: the record's verdict names the configuration it ran, and CI runs on a clean checkout.
+       A change to any module asks for a rebuild, which costs only held-out decks from the cache.
+     - Not covered.
+   * - Held-out decks are cached like any deck, so a second run takes them from the cache instead
+       of simulating them afresh, as the design asks. Found while writing the library build.
+     - minor
+     - None yet; the points are the fixed-seed points and a cached result is the same deck's
+       ngspice output.
+     - Not covered.

@@ -550,13 +550,16 @@ def output_capacitances(runner: Runner, context: CellContext) -> dict:
 
 def characterise(cells: list[str], corner_name: str, runner: Runner, cap: int, held_out: int = HELD_OUT,
                  log=progress, *, waveform: Waveform, recognised=None, seed: int | None = None,
-                 cases=()) -> list[CellResult]:
+                 cases=(), netlists: dict | None = None) -> list[CellResult]:
     """recognised, when given, sees the cells' contexts after the DC sweep and before any
     sampling deck, and may stop the run. The recorded cases are checked against the arcs and
-    their ranges at the same point."""
+    their ranges at the same point. netlists maps a cell to the netlist to simulate instead of
+    its extracted one."""
     corner = kit.corner(corner_name)
     log(f"finding the arcs and side states of {len(cells)} cells at {corner.name} from a DC sweep of each")
-    contexts = _pool_map(runner, lambda cell: cell_context(cell, corner, runner, waveform), cells)
+    netlists = netlists or {}
+    contexts = _pool_map(runner, lambda cell: cell_context(cell, corner, runner, waveform, netlists.get(cell)),
+                         cells)
     if recognised is not None:
         recognised(contexts)
     results = []

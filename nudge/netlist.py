@@ -108,3 +108,52 @@ def node(pin: str) -> str:
 
 def instance_ports(ports: tuple[str, ...]) -> str:
     return " ".join(node(pin) for pin in ports)
+
+
+# the kit's schematic netlists
+
+def kit_spice() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise NetlistError("PDK_ROOT is not set")
+    return Path(root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+
+
+def schematic_subckt(cell: str, spice: Path | None = None) -> str:
+    """The .subckt of one cell in the kit's SPICE netlist, exactly as the kit writes it. Its widths
+    carry the kit's u suffix on numbers a million times ours (w=650000u), which the models' scale
+    of 1e-6 reads as the same 0.65 um that our extracted netlists write."""
+    spice = Path(spice) if spice else kit_spice()
+    text = _readable(spice, cell)
+    found, inside, lines = 0, False, []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt":
+            inside = words[1] == cell
+            found += inside
+        if inside:
+            lines.append(line)
+            if words and words[0].lower() == ".ends":
+                inside = False
+    if found != 1:
+        raise NetlistError(f"{spice}: {'no' if not found else found} .subckt {cell}"
+                           f"{'' if not found else '; one is expected'}")
+    if lines[-1].split()[0].lower() != ".ends":
+        raise NetlistError(f"{spice}: .subckt {cell} has no .ends")
+    return "\n".join(lines) + "\n"
+
+
+def schematic_text(cell: str, spice: Path | None = None) -> str:
+    spice = Path(spice) if spice else kit_spice()
+    return (f"* {cell} as the kit's SPICE netlist {spice.name} gives it, without parasitics\n"
+            + schematic_subckt(cell, spice))
+
+
+def write_schematic(cell: str, folder: Path, spice: Path | None = None) -> Path:
+    """The cell's schematic netlist in a file of its own, for decks that include one cell."""
+    path = Path(folder) / f"{cell}.spice"
+    text = schematic_text(cell, spice)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    if not path.is_file() or path.read_text() != text:
+        path.write_text(text)
+    return path

@@ -25,9 +25,12 @@ CHECK_KEYS = (TAU_KEY, PINCAP_KEY, SLEW_KEY)
 
 # first word -> what follows it; effort rows are signoff's and only read for their form here
 KINDS = {"effort": "CHECK[:ITEM], a row of signoff's configuration effort",
+         "library": "liberty:CELL/CORNER/present or liberty:CORNER/present, a row of signoff's configuration library",
          "miss": "CELL/CORNER/PIN-OUTPUT/SENSE", "le-miss": "CELL/CORNER/PIN-OUTPUT",
-         "chain-miss": "CHAIN/CORNER"}
+         "chain-miss": "CHAIN/CORNER", "not-rebuilt": "CELL/CORNER"}
 SENSES = ("positive_unate", "negative_unate")
+# signoff's configurations whose rows are read here for their form only
+SIGNOFF_NAMES = ("effort", "sample_ss", "reference_ss", "reference_ss_schematic")
 PREFIX = "sky130_fd_sc_hd__"
 
 
@@ -67,10 +70,13 @@ def check(rows: list[Row], path: Path, cells: list[str], corners, pins) -> None:
     for row in rows:
         where = f"{path}:{row.line}: {row.key}"
         word, _, rest = row.key.partition(":")
-        if word == "effort" or row.key in CHECK_KEYS:
+        if word in SIGNOFF_NAMES or row.key in CHECK_KEYS:
+            continue
+        if word == "library":
+            _library_row(row, where, cells, corners)
             continue
         if word not in KINDS:
-            known = ", ".join([f"{name}:" for name in KINDS] + list(CHECK_KEYS))
+            known = ", ".join([f"{name}:" for name in (*KINDS, *SIGNOFF_NAMES[1:])] + list(CHECK_KEYS))
             raise PendingError(f"{where}: the project has no rows of the kind {word!r}; known: {known}")
         parts = rest.split("/")
         count = KINDS[word].count("/") + 1
@@ -81,6 +87,12 @@ def check(rows: list[Row], path: Path, cells: list[str], corners, pins) -> None:
         if word == "chain-miss":
             continue
         cell = parts[0]
+        if word == "not-rebuilt":
+            if not cell.startswith(PREFIX) and PREFIX + cell in cells:
+                raise PendingError(f"{where}: {cell} is a short name; write {PREFIX}{cell}")
+            if cell not in cells:
+                raise PendingError(f"{where}: {cell} is not on the cell list")
+            continue
         if not cell.startswith(PREFIX) and PREFIX + cell in cells:
             raise PendingError(f"{where}: {cell} is a short name; write {PREFIX}{cell}")
         if cell not in cells:
@@ -96,6 +108,23 @@ def check(rows: list[Row], path: Path, cells: list[str], corners, pins) -> None:
             raise PendingError(f"{where}: {cell} has no pin {' or '.join(absent)} (its pins: {', '.join(signal)})")
         if word == "miss" and parts[3] not in SENSES:
             raise PendingError(f"{where}: a sense is {' or '.join(SENSES)}, got {parts[3]!r}")
+
+
+def _library_row(row: Row, where: str, cells: list[str], corners) -> None:
+    # the library check compares these rows with the library records, so their form is the project's too
+    form = f"a library row is library:{KINDS['library']}"
+    check, _, item = row.key.removeprefix("library:").partition(":")
+    parts = item.split("/")
+    if check != "liberty" or parts[-1] != "present" or len(parts) not in (2, 3) or not all(parts):
+        raise PendingError(f"{where}: {form}")
+    if parts[-2] not in corners:
+        raise PendingError(f"{where}: no corner {parts[-2]!r}; known corners: {', '.join(corners)}")
+    if len(parts) == 3:
+        cell = parts[0]
+        if not cell.startswith(PREFIX) and PREFIX + cell in cells:
+            raise PendingError(f"{where}: {cell} is a short name; write {PREFIX}{cell}")
+        if cell not in cells:
+            raise PendingError(f"{where}: {cell} is not on the cell list")
 
 
 def check_arcs(rows: list[Row], path: Path, corner: str, arcs: dict, prefix: str = "miss:") -> None:

@@ -11,7 +11,8 @@ CODE = ("nudge/*.py", "decks/*.sp", "decks/*.toml", "requirements.lock")
 
 # the parts of a record, as a message names them when they differ
 PARTS = {"code": "code, deck templates or locked packages", "kit": "kit models, Liberty or LEF",
-         "netlist": "extracted netlist", "ngspice": "ngspice version", "cap": "--cap", "held_out": "--held-out",
+         "netlist": "netlist", "ngspice": "ngspice version", "cap": "--cap",
+         "held_out": "--held-out",
          "edge": "input edge (--edge)", "seed": "held-out seed (--seed)"}
 
 
@@ -40,7 +41,9 @@ def kit_digest(corner: str) -> str:
 class Inputs:
     """The record of every cell of one run, with the shared parts hashed once."""
 
-    def __init__(self, corner: str, cap: int, held_out: int, version: str, edge: str, seed: int | None = None):
+    def __init__(self, corner: str, cap: int, held_out: int, version: str, edge: str, seed: int | None = None,
+                 netlist_of=extracted_netlist):
+        self.netlist_of = netlist_of
         self.shared = {"code": code_digest(), "kit": kit_digest(corner), "ngspice": version,
                        "cap": cap, "held_out": held_out, "edge": edge}
         # the fixed seed is left out, so that records of earlier runs still match it
@@ -48,7 +51,7 @@ class Inputs:
             self.shared["seed"] = seed
 
     def record(self, cell: str) -> dict:
-        return {**self.shared, "netlist": _sha256(extracted_netlist(cell))}
+        return {**self.shared, "netlist": _sha256(self.netlist_of(cell))}
 
 
 def differences(kept: dict, fresh: dict) -> list[str]:

@@ -63,6 +63,13 @@ class Entry:
             return math.inf
         return 100 * abs(self.own_ps - self.kit_ps) / abs(self.kit_ps)
 
+    @property
+    def signed_pct(self) -> float:
+        # below zero where our table is faster than the kit's
+        if self.kit_ps == 0:
+            return math.copysign(math.inf, self.own_ps)
+        return 100 * (self.own_ps - self.kit_ps) / abs(self.kit_ps)
+
 
 @dataclass(frozen=True)
 class Summary:
@@ -71,10 +78,12 @@ class Summary:
     p90: float
     worst: Entry
     histogram: tuple[int, ...]
+    signed: float
 
 
 @dataclass(frozen=True)
 class Signoff:
+    figure: str
     version: str
     verdict: str
     unsettled: tuple[tuple[str, tuple[str, ...]], ...]
@@ -324,12 +333,17 @@ def read_signoff(path: Path, corner: str) -> Signoff:
         raise ReportError(f"{shown(path)}: not JSON: {error}") from None
     if not isinstance(report, dict):
         raise ReportError(f"{shown(path)}: not a signoff report (not a JSON object)")
-    name = f"kit_median_error_{corner}_extracted_pct"
-    figure = report.get("figures", {}).get(name)
+    # a configuration that names no netlist has signoff simulate the kit's SPICE netlists, and its
+    # figure is the plain one
+    figures = report.get("figures", {}) if isinstance(report.get("figures"), dict) else {}
+    names = [f"kit_median_error_{corner}_extracted_pct", f"kit_median_error_{corner}_plain_pct"]
+    figure_name = next((name for name in names if name in figures), names[0])
+    figure = figures.get(figure_name)
     if isinstance(figure, dict):
         figure = figure.get("value")
     if not isinstance(figure, (int, float)):
-        raise ReportError(f"{shown(path)}: figure {name} is missing, so there is no signoff median to agree with")
+        raise ReportError(f"{shown(path)}: figure {names[0]} (or {names[1]}) is missing, so there is no signoff "
+                          f"median to agree with")
     checks = report.get("checks", {})
 
     # reference item
@@ -354,6 +368,7 @@ def read_signoff(path: Path, corner: str) -> Signoff:
         if check.get("status") not in ("pass", "n/a"):
             statuses[str(check.get("status"))].append(name)
     return Signoff(
+        figure=figure_name,
         version=str(report.get("version", "unknown")),
         verdict=str(report.get("verdict", "unknown")),
         unsettled=tuple((status, tuple(names)) for status, names in statuses.items()),
@@ -410,6 +425,7 @@ def summarise(entries: list[Entry]) -> Summary:
         p90=percentile(errors, 0.9),
         worst=max(entries, key=lambda entry: entry.error_pct),
         histogram=histogram(errors),
+        signed=statistics.median(entry.signed_pct for entry in entries),
     )
 
 
@@ -668,15 +684,59 @@ def _place(entry: Entry, tables: dict) -> str:
     return f"{table.slews_ps[row]:.4g}, {table.loads_ff[column]:.4g}"
 
 
+@dataclass(frozen=True)
+class Second:
+    """The comparison library on the kit's schematic netlists, judged by the same check."""
+    inputs: dict
+    comment: str
+    signoff: Signoff
+    entries: list
+    median: float
+
+
+def _second_section(classes: dict, second: Second) -> list[str]:
+    theirs = class_summaries(second.entries)
+    run = f"Liberty \"{second.comment}\"" if second.comment else "a Liberty without a comment line"
+    lines = [
+        "## Beside it, the same cells on the kit's schematic netlists",
+        "",
+        f"A second library of the same cells was characterised by the same code on the kit's SPICE netlists, "
+        f"which carry no parasitics, and signoff's reference check compared it with the kit's tables in the same "
+        f"way ({second.inputs['csv']}, {second.inputs['liberty']}, {second.inputs['report']}; run: {run}; "
+        f"signoff {second.signoff.version}, verdict {second.signoff.verdict}). Over all "
+        f"{len(second.entries)} entries its median error is {second.median:.3f} % (signoff's "
+        f"{second.signoff.figure} {second.signoff.median_pct:.3f} %). A class where both libraries sit on "
+        f"the same side of the kit, and the schematic one no nearer, does not owe its distance to our "
+        f"extraction.",
+        "",
+    ]
+    keys = list(classes) + [key for key in theirs if key not in classes]
+    lines += _table(["table", "timing sense", "median % extracted", "median % schematic",
+                     "signed median % extracted", "signed median % schematic", "entries extracted",
+                     "entries schematic"], [
+        [table, sense] + [_pct(side[(table, sense)].median) if (table, sense) in side else "none"
+                          for side in (classes, theirs)]
+        + [f"{side[(table, sense)].signed:+.2f}" if (table, sense) in side else "none" for side in (classes, theirs)]
+        + [str(side[(table, sense)].count) if (table, sense) in side else "0" for side in (classes, theirs)]
+        for table, sense in keys])
+    lines += ["", "Entries of the schematic library by error, in the bins above:", ""]
+    lines += _table(["table", "timing sense"] + _bin_names(), [
+        [table, sense] + [str(count) for count in summary.histogram] for (table, sense), summary in theirs.items()])
+    lines.append("")
+    return lines
+
+
 def render(corner: kit.Corner, inputs: dict, comment: str, signoff: Signoff, entries: list[Entry],
-           median: float, limit: float, checks: list[Check], senses: dict, tables: dict) -> str:
+           median: float, limit: float, checks: list[Check], senses: dict, tables: dict,
+           second: Second | None = None) -> str:
     failing = "".join(f" ({status} check{'s' if len(names) > 1 else ''}: {', '.join(names)})"
                       for status, names in signoff.unsettled)
     run = (f"Liberty \"{comment}\"" if comment else "a Liberty without a comment line")
     lines = [
-        f"Generated by `nudge report-reference --corner {corner.name}` from {inputs['csv']}, "
-        f"{inputs['liberty']} and {inputs['report']}. Run: {run}; signoff {signoff.version}, "
-        f"verdict {signoff.verdict}{failing}.",
+        f"Generated by `nudge report-reference --corner {corner.name}"
+        f"{' --second-liberty ... --second-csv ... --second-report ...' if second else ''}` from {inputs['csv']}, "
+        f"{inputs['liberty']} and {inputs['report']}{', with the comparison library below' if second else ''}. "
+        f"Run: {run}; signoff {signoff.version}, verdict {signoff.verdict}{failing}.",
         "",
         f"# Our tables against the kit's, corner {corner.name}",
         "",
@@ -696,7 +756,7 @@ def render(corner: kit.Corner, inputs: dict, comment: str, signoff: Signoff, ent
     verdict = "within" if median <= limit else "above"
     lines += _table(["figure", "value"], [
         ["median error over all entries", f"{median:.3f} %"],
-        [f"signoff's kit_median_error_{corner.name}_extracted_pct", f"{signoff.median_pct:.3f} %"],
+        [f"signoff's {signoff.figure}", f"{signoff.median_pct:.3f} %"],
         ["limit for extracted netlists, from the specification", f"{limit:g} %"],
         ["result", f"{verdict} the limit"],
     ])
@@ -735,16 +795,21 @@ def render(corner: kit.Corner, inputs: dict, comment: str, signoff: Signoff, ent
     # classes
     classes = class_summaries(entries)
     lines += ["## By table and timing sense", ""]
-    lines += _table(["table", "timing sense", "entries", "median %", "90th percentile %", "worst %"], [
-        [table, sense, str(summary.count), _pct(summary.median), _pct(summary.p90),
+    lines += _table(["table", "timing sense", "entries", "median %", "signed median %", "90th percentile %",
+                     "worst %"], [
+        [table, sense, str(summary.count), _pct(summary.median), f"{summary.signed:+.2f}", _pct(summary.p90),
          _pct(summary.worst.error_pct)]
         for (table, sense), summary in classes.items()])
-    lines += ["", "The 90th percentile interpolates linearly between ranks. Entries by error, each bin "
-              "holding errors above its lower edge up to and including its upper edge:", ""]
+    lines += ["", "The signed median is that of (own − kit) / |kit|, below zero where our tables are faster "
+              "than the kit's. The 90th percentile interpolates linearly between ranks. Entries by error, each "
+              "bin holding errors above its lower edge up to and including its upper edge:", ""]
     lines += _table(["table", "timing sense"] + _bin_names(), [
         [table, sense] + [str(count) for count in summary.histogram]
         for (table, sense), summary in classes.items()])
     lines.append("")
+
+    if second is not None:
+        lines += _second_section(classes, second)
 
     # cells and arcs
     lines += ["## By cell", ""]
@@ -793,6 +858,10 @@ def add_options(parser, corner=str, output=Path) -> None:
     parser.add_argument("--configuration", type=Path, help="signoff configuration (default: signoff/effort.toml)")
     parser.add_argument("--out", dest="output", type=output,
                         help="report file (default: BUILD/reports/reference_CORNER.md)")
+    parser.add_argument("--second-liberty", type=Path, default=None,
+                        help="the comparison library of the same cells on the kit's schematic netlists")
+    parser.add_argument("--second-csv", type=Path, default=None, help="signoff reference csv of that library")
+    parser.add_argument("--second-report", type=Path, default=None, help="signoff report.json of that library")
 
 
 def _arguments(argv):
@@ -814,7 +883,8 @@ def _run(args) -> int:
     configuration = args.configuration or repository() / "signoff" / "effort.toml"
     output = args.output or args.build / "reports" / f"reference_{corner.name}.md"
     from .cli import separate
-    separate(args.output, csv_path, liberty, report_path, limits, model, configuration)
+    separate(args.output, csv_path, liberty, report_path, limits, model, configuration,
+             *[path for path in (args.second_liberty, args.second_csv, args.second_report) if path])
 
     # inputs and agreement
     if args.signoff_report is None and not report_path.is_file():
@@ -838,8 +908,26 @@ def _run(args) -> int:
     checks.append(waveform_check(model, configuration, signoff))
     checks.append(input_check(liberty, [netlists / f"{cell}.spice" for cell in cells], signoff))
 
+    second = None
+    given = [args.second_liberty, args.second_csv, args.second_report]
+    if any(given) and not all(given):
+        raise ReportError("--second-liberty, --second-csv and --second-report go together")
+    if all(given):
+        second_signoff = read_signoff(args.second_report, corner.name)
+        second_library, second_comment = read_liberty(args.second_liberty)
+        second_senses, second_tables = read_arcs(second_library, args.second_liberty)
+        second_entries = with_senses(read_entries(args.second_csv), second_senses, second_tables, args.second_liberty)
+        check_own(second_entries, second_tables, args.second_liberty)
+        second_median = agree(second_entries, second_signoff, args.second_csv)
+        if {(e.cell, e.arc) for e in second_entries} != {(e.cell, e.arc) for e in entries}:
+            raise ReportError(f"{shown(args.second_csv)} and {shown(csv_path)} do not hold the same arcs, so the "
+                              f"two libraries are not of the same cells")
+        second = Second({"csv": shown(args.second_csv), "liberty": shown(args.second_liberty),
+                         "report": shown(args.second_report)}, second_comment, second_signoff, second_entries,
+                        second_median)
+
     inputs = {"csv": shown(csv_path), "liberty": shown(liberty), "report": shown(report_path)}
-    text = render(corner, inputs, comment, signoff, entries, median, limit, checks, senses, tables)
+    text = render(corner, inputs, comment, signoff, entries, median, limit, checks, senses, tables, second)
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text(text, encoding="utf-8")
     print(f"median error {median:.3f} % over {len(entries)} entries (signoff {signoff.median_pct:.3f} %, "

@@ -307,7 +307,7 @@ def refused_before_any_run(monkeypatch, tmp_path, capsys) -> str:
 @pytest.mark.parametrize("change, words", [
     (lambda cell: cell["provenance"].update(code="0" * 64), "nand2_4 (code, deck templates or locked packages)"),
     (lambda cell: cell["provenance"].update(cap=32), "nand2_4 (--cap)"),
-    (lambda cell: cell["provenance"].update(netlist="0" * 64, held_out=4), "nand2_4 (extracted netlist, --held-out)"),
+    (lambda cell: cell["provenance"].update(netlist="0" * 64, held_out=4), "nand2_4 (netlist, --held-out)"),
 ])
 def test_a_kept_cell_made_from_other_inputs_stops_before_any_run(change, words, monkeypatch, tmp_path, capsys):
     earlier_run(tmp_path / "build", change=lambda cell: cell["cell"].endswith("nand2_4") and change(cell))

@@ -20,6 +20,10 @@ every stage twice, from the surrogate and from pure logical effort. `nudge chain
 and OpenSTA on our Liberty, against three chains simulated at transistor level, and `nudge map`
 maps a small design with Yosys on every Liberty written and proves it equal to its RTL.
 
+CI builds a fixed sample on every landing. The library itself, every cell of the cell list at
+tt and ss, is built by `make library` (see "The library build" below) and signed off with its own
+configuration, `signoff/library.toml`.
+
 ## Set-up on a fresh machine
 
 The tools in the table below must be on `PATH` and the sky130A kit must be installed under
@@ -56,7 +60,12 @@ runs (`.ci/kernel`), plays back the logical effort of the CI sample and writes
 with Yosys, characterises inv_1 and nand2_4 with one and with two workers and empty
 caches and compares the Liberty byte for byte (`.ci/identity`), writes the sampling report, runs
 the sign-off with its three faults, measures our decks against signoff's (`nudge budget`), writes the
-reference report and prints the pending list.
+reference report and prints the pending list. Before the mapping it characterises the ss sample
+(inv_1, nor2_8 and nand2_4) with its held-out points, which tests the ss decks although the corner
+is not written (see "The second corner"); the mapping then runs on both Liberty files, and
+`signoff run signoff/sample_ss.toml --only liberty,arcs` has OpenSTA and Yosys read the ss Liberty
+and signoff simulate its tables. CI also validates the library and measurement configurations
+with `signoff validate` and runs `nudge library --check` on the library records.
 
 `reports/chains_tt_linear.md` holds the same chains timed on straight-ramp tables, for comparison
 with the shaped edge. It was made by `nudge --build build/linear characterise --edge linear`,
@@ -130,6 +139,7 @@ form. scikit-learn fits the surrogate; a stored surface is evaluated with scipy 
 | `lock` | regenerates `requirements.lock` |
 | `bench-calc` | times `nudge calc` against OpenSTA on generated netlists (needs a characterised build and its effort table; about a quarter of an hour) |
 | `tune` | simulates every node of the 17x17 candidate grid and 16 tuning points of every arc of the CI sample into `build/tune/`, then replays the sampler on them and prints points, stop clauses and errors per arc (needs a characterised build for its stop times; about 330 decks). `python -m nudge.tune` without `--simulate` replays again, with `--max-knots` and `--cap` to try other limits. Tuning points never gate |
+| `library` | `nudge library` at `CORNER` on every cell of the list, one `GROUP` or the named `CELLS`, with `WORKERS` ngspice runs at once: extracts the cells that have no committed netlist, characterises into `build/library/CORNER`, plays back the effort, runs `signoff run signoff/library.toml` and writes `reports/library_CORNER.md` (hours for the whole list; with an empty cache the six first cells took 14.5 minutes at tt on 2 workers and 11.5 minutes at ss on 6) |
 | `clean` | removes `build/` |
 
 Only `setup`, `characterise`, `sample`, `test` and `check-extract` make the virtual environment
@@ -138,17 +148,44 @@ fresh clone run `make setup` once before them.
 
 | Variable | Meaning | Default |
 |---|---|---|
-| `CELLS` | cells, short (`inv_1`) or full names, separated by spaces | the corner's CI sample |
+| `CELLS` | cells, short (`inv_1`) or full names, separated by spaces | the corner's CI sample (`library`: every cell of the list) |
+| `GROUP` | `library` only: one group of the cell list, quoted (`GROUP="hd buffers"`) | none |
+| `NETLIST` | `library` only: `extracted`, or `schematic` for the comparison library on the kit's SPICE netlists | `extracted` |
 | `WORKERS` | ngspice runs at once | the machine's cores (`nproc`) |
 | `CORNER` | process corner, `tt` or `ss` | `tt` |
 | `PYTHON` | the Python that makes `.venv` | `python3` |
 
 ## Sign-off
 
-`signoff run signoff/effort.toml` reads the written libraries, re-simulates delays and slews
-on and off the grid, and compares the tables with the kit's. Only a last line of
+`signoff` is the project's sign-off, a command that comes with the machine and that the project
+needs. `signoff run signoff/effort.toml` reads the written libraries of the CI sample, re-simulates
+delays and slews on and off the grid, and compares the tables with the kit's. Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending` with its reason, and a release waits until that list is empty.
+
+| Configuration | Judges | Run by |
+|---|---|---|
+| `signoff/effort.toml` | the CI sample (the six first cells) at every corner with a `lib`, with the three faults and the rebuilt sample | CI, whole |
+| `signoff/library.toml` | every cell of the cell list at every corner with a `lib`, on the library run's Liberty | `make library`; CI validates it |
+| `signoff/sample_ss.toml` | the CI sample at ss, with `--only liberty,arcs` while the corner is out | CI |
+| `signoff/reference_ss.toml`, `signoff/reference_ss_schematic.toml` | the ss library and the comparison library on the kit's SPICE netlists, with `--only reference,arcs,liberty`, a measurement that gates nothing | `make library CORNER=ss`; CI validates them |
+
+## The second corner
+
+The ss corner (ss models, 1.60 V, 100 C) is characterised and measured, but it is not written into
+the signed-off library, because its kit median misses. On the six first cells every arc is within
+the held-out and node gate at ss, and signoff's own arcs check passes 191 of 191 items on our ss
+tables, but the median error of our ss tables against the kit's ss_100C_1v60 tables is 11.617 %,
+over the specification's 10 % (`reports/reference_ss.md`, from the library run that
+`reports/library_ss.md` records). Our tables are faster than the kit's in every class, and falling
+outputs carry the miss: cell_fall of the negative-unate arcs sits 21.5 % below the kit by median.
+The comparison library of the same cells on the kit's own SPICE netlists, which have no
+parasitics, sits further off in every class (22.96 % over all), so the distance does not come from
+our extraction, whose parasitics bring the tables nearer the kit. ss therefore has no `lib` in
+either configuration and stands in `signoff/pending` as `effort:liberty:ss/present` and
+`library:liberty:ss/present` with these figures, until it passes; the chains are not run at ss
+while it is out. Every library run at ss measures it again, and `reports/effort_ss.md` gives the
+logical effort at ss with its playback (82 rows, worst +3.5 %).
 
 ## Commands
 
@@ -166,7 +203,8 @@ on and off the grid, and compares the tables with the kit's. Only a last line of
 | `nudge budget` | runs three points of signoff's arcs check through our decks and compares with signoff's values against the 1.5 % or 0.5 ps share; writes `BUILD/reports/budget_CORNER.md` |
 | `nudge report-sampling` | writes `BUILD/reports/sampling_CORNER.md`, points, dropped rows and held-out worst per arc, from the summary of the last characterisation |
 | `nudge compare-models FIRST SECOND` | compares two model files: the sampler's decisions exactly, table values, axes and pin capacitances within 1e-6 relative; names the first difference |
-| `nudge report-reference` | writes `BUILD/reports/reference_CORNER.md`, our tables against the kit's, from the reference csv of the last `signoff run signoff/effort.toml` |
+| `nudge report-reference` | writes `BUILD/reports/reference_CORNER.md`, our tables against the kit's, from the reference csv of the last `signoff run signoff/effort.toml`; `--second-liberty`, `--second-csv` and `--second-report` add a comparison library of the same cells beside it |
+| `nudge library [CELL ...]` | the library build at one corner (`make library` runs it): every cell of the list, `--group NAME` or the named cells; `--netlist schematic` builds the comparison library instead; `--check` compares both library records with the inputs as they stand and with the pending list, and simulates nothing |
 
 | Option | Applies to | Meaning |
 |---|---|---|
@@ -194,6 +232,9 @@ on and off the grid, and compares the tables with the kit's. Only a last line of
 | `--out FILE` | edge | the edge file to write, default `decks/edge.toml` |
 | `--out FILE` | budget, report-sampling, report-reference, calc | report file, not a folder (calc: the stages and paths as JSON) |
 | `--check` | extract | compares fresh netlists with the committed ones instead of writing them |
+| `--check` | library | checks the library records against the inputs and the pending list instead of building |
+| `--group NAME` | library | one group of the cell list |
+| `--netlist KIND` | characterise, library | `extracted` (default) or `schematic`, the kit's SPICE netlist of each cell |
 
 A cell may be named short (`inv_1`) or in full (`sky130_fd_sc_hd__inv_1`), each once. It must be
 on the cell list `cells/sky130_fd_sc_hd.toml`, and only a cell with an extracted netlist in
@@ -322,6 +363,37 @@ The arc and sense of a `miss:` row (and the arc of a `le-miss:` row) are checked
 that the DC sweep finds before any sampling or playback deck runs. A row that fails any of these
 stops the run with the file, the line and the reason, because a row that no check compares could
 outlive the miss it records.
+
+## The library build
+
+`make library CORNER=tt` (or `ss`, with `GROUP=...` or `CELLS=...` for part of the list) builds
+the library at one corner into `build/library/CORNER` and writes `reports/library_CORNER.md`. The
+ngspice cache is `build/cache`, shared with the CI build, so cells of the CI sample cost only
+their held-out decks. A run stopped with Ctrl-C is started again with the same command and takes
+every deck that finished from the cache. A run on some cells keeps the other cells of the library
+while they were made from the same inputs, as any build does.
+
+The record's first line names the command, commit, date, worker count and the sha256 digest of the
+run's inputs: the code, deck templates and locked packages, the kit's models, Liberty, LEF and CDL,
+the ngspice version, the locked limits, the corner's recorded held-out cases and the netlists of
+its cells, each also listed with its own hash. Each cell has a row with its arcs, side states,
+points, held-out and node worst, whether it was written, and the sha256 of its cell group in the
+written Liberty, so that anyone can rebuild one cell with `make library CELLS=...` and compare. The
+record ends with the verdict of `signoff run signoff/library.toml` and the per-class errors against
+the kit. The whole library's Liberty is a build product and is not committed.
+
+`nudge library --check` in CI recomputes the digest. When the inputs change, for example any
+edit under `nudge/` or `decks/`, every written library cell outside the corner's CI sample must
+stand in `signoff/pending` as `not-rebuilt:CELL/CORNER` with a reason that starts "not rebuilt
+for this code", and CI fails until it does or until the library is built again; with the inputs
+unchanged no such row may stand. Every cell of the list that the record does not hold as written
+must stand there as `library:liberty:CELL/CORNER/present`, unless the whole corner stands as
+`library:liberty:CORNER/present`, whose reason must quote first the median that the record
+measured. signoff fails a pending row under which nothing fails, so before it signs off, a library
+run stops and names the `library:` rows of its own cells to remove or add; edit the list and run
+the same command again. `signoff run signoff/library.toml` judges both corners, so build tt first.
+A run whose library holds fewer cells than the committed record (`CELLS=inv_1` on a fresh clone)
+writes its record into the build folder and compares each cell's digest with the committed one.
 
 ## The same library on any machine
 
