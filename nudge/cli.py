@@ -864,9 +864,12 @@ def _class_rows(csv_path: Path, liberty: Path) -> list[list[str]]:
     senses, tables = reference.read_arcs(library, liberty)
     entries = reference.with_senses(entries, senses, tables, liberty)
     reference.check_own(entries, tables, liberty)
-    rows = [[table, sense, str(summary.count), f"{summary.median:.2f}", f"{summary.p90:.2f}",
-             f"{summary.worst.error_pct:.2f}"] for (table, sense), summary in reference.class_summaries(entries).items()]
-    return rows + [["all", "", str(len(entries)), f"{reference.corner_median(entries):.2f}", "", ""]]
+    rows = [[table, sense, str(summary.count), f"{summary.median:.2f}", f"{summary.signed:+.2f}", f"{summary.p90:.2f}",
+             f"{summary.worst.error_pct:.2f}"] + [str(count) for count in summary.histogram]
+            for (table, sense), summary in reference.class_summaries(entries).items()]
+    every = reference.summarise(entries)
+    return rows + [["all", "", str(every.count), f"{every.median:.2f}", f"{every.signed:+.2f}", f"{every.p90:.2f}",
+                    f"{every.worst.error_pct:.2f}"] + [str(count) for count in every.histogram]]
 
 
 def command_library(args) -> int:

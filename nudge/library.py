@@ -191,8 +191,13 @@ def render(corner: str, netlist: str, command: str, commit: str, workers: int, p
               f"with a lib, ended with: {verdict}", ""]
     lines += ["## Our tables against the kit's", "", source, ""]
     if classes:
-        lines += _table(["table", "timing sense", "entries", "median %", "90th percentile %", "worst %"], classes)
-        lines.append("")
+        from .reference import BINS
+        bins = [f"{low:g}–{high:g} %" for low, high in BINS[:-1]] + [f">{BINS[-1][0]:g} %"]
+        lines += _table(["table", "timing sense", "entries", "median %", "signed median %", "90th percentile %",
+                         "worst %"] + bins, classes)
+        lines += ["", "The signed median is that of (own − kit) / |kit|, below zero where our tables are faster. "
+                  "The bins count entries by error, each holding errors above its lower edge up to and including "
+                  "its upper edge.", ""]
     return "\n".join(lines)
 
 

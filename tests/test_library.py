@@ -472,3 +472,19 @@ def test_a_comparison_library_of_other_cells_stops_the_report(tmp_path, monkeypa
                      {"sky130_fd_sc_hd__inv_1": SAME, "sky130_fd_sc_hd__fa_1": SAME})
     with pytest.raises(netlist.NetlistError, match="holds other cells"):
         run()
+
+
+def test_the_record_gives_its_median_from_the_all_row(tmp_path):
+    text, _ = rendered()
+    classes = [["cell_fall", "negative_unate", "4", "21.48", "-21.48", "40.00", "50.00", "0", "0", "1", "1", "2", "0"],
+               ["all", "", "9", "11.62", "-10.00", "30.00", "50.00", "1", "1", "2", "2", "3", "0"]]
+    text = library.render("ss", "extracted", "nudge library --corner ss", "commit 1234567", 8,
+                          {"code": "1" * 64}, [["sky130_fd_sc_hd__inv_1", "1", "1", "9 (median 9)", "0.1x", "0.1x",
+                                                "yes", "`" + "c" * 64 + "`"]], "SIGNOFF OPEN", classes, "From the run.",
+                          "2026-12-21")
+    path = tmp_path / "library_ss.md"
+    path.write_text(text)
+    assert library.read_record(path).median == 11.62
+    path.write_text(text + "| all |  | 9 | 12.00 |\n")
+    with pytest.raises(LibraryError, match="second median row"):
+        library.read_record(path)
