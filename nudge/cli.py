@@ -619,7 +619,8 @@ def command_effort(args) -> int:
                                  f"table to derive or play back")
     entries = effort.published(entries)
     names = " ".join(cell.removeprefix("sky130_fd_sc_hd__") for cell in cells)
-    command = f"nudge effort --corner {corner}{' --playback' if args.playback else ''} {names}"
+    built = "" if str(args.build) == "build" else f"--build {args.build} "
+    command = f"nudge {built}effort --corner {corner}{' --playback' if args.playback else ''} {names}"
     print(f"effort: reference slews {1e3 * slews['rise']:.2f} ps rising and {1e3 * slews['fall']:.2f} ps falling; "
           f"{len(entries)} rows from {model_path}")
     kept = _kept_effort_rows(table, model, cells)
