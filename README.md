@@ -431,6 +431,15 @@ kept (inv_1 A to Y 2, nor2_8 B to Y 8, nand2_4 A to Y 2) and no slew row was dro
 
 ## Known weaknesses
 
+The ss corner is measured but not written: its kit median misses (see "The second corner"), and
+while it is out the chains are not run at ss and CI judges its ss sample with signoff's liberty
+and arcs checks only. If the library's ss median came within the limit, the CI sample at ss would
+still have to pass on its own (inv_1 alone sits at 20.07 %), so the sample would need choosing again.
+
+Held-out decks are cached by content like every deck, so a second run with the same seed takes
+them from the cache instead of simulating them afresh. The library record's digest covers every
+module of the package, so a change to the calculator alone asks for the library to be built again.
+
 The sampler costs more points than before, not fewer. Every arc of the CI sample now stops by
 its own rule, but the rule holds only with four knots on each axis, between 77 and 93 points an
 arc in the run of `reports/sampling_tt.md`, where the earlier rule ran most arcs to the 64-point cap: the specification's clause (the
