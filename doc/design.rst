@@ -587,6 +587,17 @@ deleted file cannot drop its cases. At another corner a missing file means no ca
 miss there starts it. A cell kept from an earlier run in the build must have been judged at every
 recorded point of its arcs, or the run stops and asks for the cell to be named again.
 
+The one-against-two-worker check
+--------------------------------
+
+The CI build of the sample is made with two workers and an empty cache, so it serves as the
+two-worker side of the identity check. ``.ci/identity`` characterises inv_1, nand2_4 and mux2i_1
+with one worker and an empty cache and compares each of their cell groups with the CI build's, byte
+for byte. The library header is left out of the comparison, because its table templates follow the
+set of cells in the file. The check used to run both sides on the three cells (490 s in the CI run
+of 1d20cf8, which took 2,650 s of the 2,700 allowed); the one-worker side alone took 313 s on an
+idle machine, and ``.ci/alongside`` runs it beside the ss sample on the other core.
+
 The CI sample
 -------------
 
@@ -648,7 +659,8 @@ The record's first line names the command, the commit, the date, the worker coun
 of the inputs. The digest is the sha256 over these parts, each listed in the record with its own
 hash: the code, deck templates and locked packages (the same digest the model file keeps), the
 kit's model files, Liberty and LEF of the corner, the kit CDL, the ngspice version, the locked
-limits, the recorded held-out cases of the corner, and the netlists of the record's cells. One row
+limits, ``signoff/library.toml``, the recorded held-out cases of the corner, and the netlists of
+the record's cells. One row
 per cell gives its arcs, side states, points, held-out and node worst (with the arc and error),
 whether it was written or which arcs missed, and the sha256 of its cell group in the written
 Liberty. The record ends with signoff's verdict and the per-class errors against the kit's tables,
@@ -656,8 +668,8 @@ with the corner's median in its last row.
 
 Because the written library is the same on any machine, anyone can rebuild one cell with ``make
 library CORNER=... CELLS=...`` and compare its digest. A run whose library holds fewer cells than
-the committed record writes its record into the build folder instead, prints for each of its
-cells whether the digest equals the committed one, and fails when one differs.
+the committed record leaves the record alone, is neither played back nor signed off, prints for
+each of its cells whether the digest equals the committed one, and fails when one differs.
 
 ``nudge library --check`` runs in CI and simulates nothing. It reads both records, computes the
 digest from the inputs as they stand and reads the pending list:

@@ -859,14 +859,18 @@ findings of a review of that change by a reviewer who saw only the specification
    * - Rebuilding one cell to compare its digest overwrote the record with a one-row record.
        Reasoned, not run.
      - minor
-     - A run holding fewer cells than the committed record writes its record into the build folder
-       and compares each cell's digest with the committed one.
-     - Not covered by a test; the code path was not run.
+     - A run whose library holds fewer cells than the committed record leaves the record alone,
+       neither plays back nor signs off, and compares each cell's digest with the committed one
+       (the effort playback's second methods need nand2_4 and nor2_8, so a one-cell library could
+       not be played back anyway).
+     - ``tests/test_library.py::test_a_smaller_rebuild_is_compared_cell_by_cell``; inv_1 rebuilt
+       alone into an empty library folder gave the cell group digest of ``reports/library_tt.md``.
    * - The digest leaves out ``signoff/library.toml`` and the signoff version, hashes untracked
        modules under ``nudge/``, and covers modules that cannot move the tables.
      - minor
-     - None: the record's verdict names the configuration it ran, and CI runs on a clean checkout.
-       A change to any module asks for a rebuild, which costs only held-out decks from the cache.
+     - ``signoff/library.toml`` is now a part of the digest. The signoff version is not (CI runs
+       the same signoff), untracked modules count (CI runs on a clean checkout), and a change to any
+       module asks for a rebuild, which then takes every deck from the cache.
      - Not covered.
    * - Held-out decks are cached like any deck, so a second run takes them from the cache instead
        of simulating them afresh, as the design asks. Found while writing the library build.
@@ -874,3 +878,11 @@ findings of a review of that change by a reviewer who saw only the specification
      - None yet; the points are the fixed-seed points and a cached result is the same deck's
        ngspice output.
      - Not covered.
+   * - With the ss sample of three cells, the CI run of 1d20cf8 took 2,650 s of the 2,700 allowed
+       (characterise 1,371 s, identity 490 s, characterise-ss 273 s).
+     - serious
+     - The identity check takes the CI build, made with two workers and an empty cache, as its
+       two-worker side and compares the cell groups of inv_1, nand2_4 and mux2i_1 with a one-worker
+       run; that run goes beside the ss sample on the other core (``.ci/alongside``). The library
+       header is no longer compared across worker counts.
+     - The ss-and-identity stage of CI, with its time in the README's stage table.

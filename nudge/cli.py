@@ -911,6 +911,11 @@ def command_library(args) -> int:
     summary = json.loads((out / f"summary_{corner}.json").read_text())
     held = [cell["cell"] for cell in model["cells"]]
     written = [cell for cell in held if any(row["written"] for row in summary["arcs"] if row["arc"].startswith(cell + "/"))]
+    digests = library.cell_groups(lib_path.read_text(), str(lib_path))
+    record = library.record_path(corner)
+    committed = library.read_record(record) if args.netlist == "extracted" and record.is_file() else None
+    if committed is not None and not set(committed.cells) <= set(held):
+        return max(code, _compare_digests(held, digests, committed, corner))
     if args.netlist == "extracted" and written:
         report = (repository() / "reports" / f"effort_{corner}.md" if corner not in library.CI_REPORTS
                   else build / "reports" / f"effort_{corner}.md")
@@ -928,7 +933,6 @@ def command_library(args) -> int:
             return 1
 
     # signoff, and the kit comparison of a corner that the library configuration leaves out
-    digests = library.cell_groups(lib_path.read_text(), str(lib_path))
     if args.netlist == "extracted":
         verdict = _signoff(library.CONFIGURATION, build / "signoff.log")
         signed = library.CONFIGURATION.stem
@@ -955,28 +959,12 @@ def command_library(args) -> int:
         print(f"library: {said}; a comparison library, signed off by nothing; reference csv {csv_path}")
         return code
 
-    # the record, or beside it a run of fewer cells, compared cell by cell
+    # the record
     misses = kept_misses(model["cells"], corner)
     rows = library.cell_rows(summary, model, digests, misses)
     parts = library.input_parts(corner, held, args.netlist, ngspice_version())
     text = library.render(corner, args.netlist, command,
                           library.git_commit(), args.workers, parts, rows, verdict, classes, source, library.today())
-    record = library.record_path(corner)
-    committed = library.read_record(record) if record.is_file() else None
-    if committed is not None and not set(committed.cells) <= set(held):
-        beside = build / record.name
-        _write(beside, text)
-        print(f"library: this library holds {len(held)} of the {len(committed.cells)} cells of {record}, so its "
-              f"record goes to {beside}")
-        differ = [cell for cell in held if cell in committed.digests and digests.get(cell) != committed.digests[cell]]
-        for cell in held:
-            if cell in committed.digests:
-                state = "equal to" if cell not in differ else "DIFFERS from"
-                print(f"library: {cell}: the digest of its cell group is {state} the one in {record.name}")
-        for cell in differ:
-            print(f"nudge: {cell} at {corner}: the cell group differs from the one {record.name} records",
-                  file=sys.stderr)
-        return max(code, 1 if differ else 0)
     _write(record, text)
     print(f"library record written: {record}")
     if corner not in library.CI_REPORTS:
@@ -1004,6 +992,31 @@ def _measured_checks(report: Path, checks: tuple[str, ...]) -> None:
     failed = [f"{name} {status}" for name, status in statuses.items() if status not in ("pass", "open")]
     if failed:
         raise NetlistError(f"{report}: {', '.join(failed)}; see its items")
+
+
+def _compare_digests(held: list[str], digests: dict, committed, corner: str) -> int:
+    """A library of fewer cells than the committed record, such as one cell rebuilt on a fresh
+    clone, is compared with the record cell by cell; it is neither played back nor signed off,
+    and the record stays as it is."""
+    from . import library
+    from .runner import ngspice_version
+    print(f"library: this library holds {len(held)} of the {len(committed.cells)} cells of {committed.path.name}, "
+          f"so it is compared with that record cell by cell and the record is left alone")
+    fresh = library.input_digest(library.input_parts(corner, list(committed.cells), "extracted", ngspice_version()))
+    if fresh != committed.digest:
+        print(f"library: the inputs differ from the ones {committed.path.name} was made from, so its digests need "
+              f"not match")
+    differ = []
+    for cell in held:
+        if cell not in committed.digests:
+            print(f"library: {cell}: not written in {committed.path.name}")
+        elif digests.get(cell) != committed.digests[cell]:
+            differ.append(cell)
+            print(f"nudge: {cell} at {corner}: the sha256 of its cell group, {digests.get(cell, 'none (not written)')}, "
+                  f"differs from the {committed.digests[cell]} of {committed.path.name}", file=sys.stderr)
+        else:
+            print(f"library: {cell}: the sha256 of its cell group equals the one in {committed.path.name}")
+    return 1 if differ else 0
 
 
 def _same_cells(configuration: Path, cells: list[str], liberty: Path) -> None:

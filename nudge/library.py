@@ -86,6 +86,7 @@ def input_parts(corner: str, cells: list[str], netlist: str, version: str) -> di
         "kit CDL": _sha256(kit_cdl()),
         "ngspice version": _sha256_bytes(version.encode()),
         "locked limits": _sha256(root / LIMITS),
+        "library configuration": _sha256(root / CONFIGURATION),
         f"recorded held-out cases at {corner}": _sha256(heldout.case_file(corner)),
         f"{netlist} netlists of the {len(cells)} cells": _sha256_bytes("".join(
             f"{cell} {_sha256_bytes(netlist_text(cell, netlist))}\n" for cell in sorted(cells)).encode()),

@@ -488,3 +488,13 @@ def test_the_record_gives_its_median_from_the_all_row(tmp_path):
     path.write_text(text + "| all |  | 9 | 12.00 |\n")
     with pytest.raises(LibraryError, match="second median row"):
         library.read_record(path)
+
+
+@pytest.mark.parametrize("digest, code", [("c" * 64, 0), ("d" * 64, 1)])
+def test_a_smaller_rebuild_is_compared_cell_by_cell(digest, code, capsys):
+    from nudge import cli
+    committed = record(("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_4"), corner="tt")
+    assert cli._compare_digests(["sky130_fd_sc_hd__inv_1"], {"sky130_fd_sc_hd__inv_1": digest}, committed, "tt") == code
+    captured = capsys.readouterr()
+    assert ("equals the one in" in captured.out) == (code == 0)
+    assert ("differs from the" in captured.err) == (code == 1)

@@ -57,8 +57,9 @@ CI runs `.ci/run`. Besides the tests it re-extracts the six first cells, charact
 sample with two workers, characterises it again under another BLAS kernel and compares the two
 runs (`.ci/kernel`), plays back the logical effort of the CI sample and writes
 `reports/effort_tt.md`, times the three chains (`reports/chains_tt.md`), maps the small design
-with Yosys, characterises inv_1 and nand2_4 with one and with two workers and empty
-caches and compares the Liberty byte for byte (`.ci/identity`), writes the sampling report, runs
+with Yosys, characterises inv_1, nand2_4 and mux2i_1 with one worker and an empty cache and
+compares each of their cell groups byte for byte with the CI build, which two workers made with an
+empty cache (`.ci/identity`, run beside the ss sample by `.ci/alongside`), writes the sampling report, runs
 the sign-off with its three faults, measures our decks against signoff's (`nudge budget`), writes the
 reference report and prints the pending list. Before the mapping it characterises the ss sample
 (inv_1, nor2_8 and nand2_4) with its held-out points, which tests the ss decks although the corner
@@ -375,7 +376,8 @@ while they were made from the same inputs, as any build does.
 
 The record's first line names the command, commit, date, worker count and the sha256 digest of the
 run's inputs: the code, deck templates and locked packages, the kit's models, Liberty, LEF and CDL,
-the ngspice version, the locked limits, the corner's recorded held-out cases and the netlists of
+the ngspice version, the locked limits, the library configuration, the corner's recorded held-out
+cases and the netlists of
 its cells, each also listed with its own hash. Each cell has a row with its arcs, side states,
 points, held-out and node worst, whether it was written, and the sha256 of its cell group in the
 written Liberty, so that anyone can rebuild one cell with `make library CELLS=...` and compare. The
@@ -393,7 +395,8 @@ measured. signoff fails a pending row under which nothing fails, so before it si
 run stops and names the `library:` rows of its own cells to remove or add; edit the list and run
 the same command again. `signoff run signoff/library.toml` judges both corners, so build tt first.
 A run whose library holds fewer cells than the committed record (`CELLS=inv_1` on a fresh clone)
-writes its record into the build folder and compares each cell's digest with the committed one.
+leaves the record alone, skips the playback and signoff, and compares each cell's digest with the
+committed one.
 
 ## The same library on any machine
 
