@@ -591,12 +591,17 @@ The one-against-two-worker check
 --------------------------------
 
 The CI build of the sample is made with two workers and an empty cache, so it serves as the
-two-worker side of the identity check. ``.ci/identity`` characterises inv_1, nand2_4 and mux2i_1
-with one worker and an empty cache and compares each of their cell groups with the CI build's, byte
-for byte. The library header is left out of the comparison, because its table templates follow the
-set of cells in the file. The check used to run both sides on the three cells (490 s in the CI run
-of 1d20cf8, which took 2,650 s of the 2,700 allowed); the one-worker side alone took 313 s on an
-idle machine, and ``.ci/alongside`` runs it beside the ss sample on the other core.
+two-worker side of the identity check, once its summary shows two workers, no deck from a cache
+and none of the three cells kept from an earlier run. ``.ci/identity`` characterises inv_1,
+nand2_4 and mux2i_1 with one worker and an empty cache. The same writer then writes those three
+cells of the CI build's model file into a Liberty of their own, with the one-worker file's comment
+line, and the two files must be equal byte for byte, header included. The cell groups of the CI
+build's own Liberty are compared with the one-worker file's as well. The check used to run both
+sides on the three cells (490 s in the CI run of 1d20cf8, which took 2,650 s of the 2,700
+allowed); the one-worker side alone took 313 s on an idle machine, and ``.ci/alongside`` runs it
+beside the ss sample on the other core, each side in its own process group so that a time-out
+stops both and still prints the identity log. ``.ci/run`` stops at once when ``build/cache`` holds
+entries or ``NUDGE_BUILD`` is set, since only a clean checkout gives an empty cache.
 
 The CI sample
 -------------

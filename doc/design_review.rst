@@ -882,7 +882,19 @@ findings of a review of that change by a reviewer who saw only the specification
        (characterise 1,371 s, identity 490 s, characterise-ss 273 s).
      - serious
      - The identity check takes the CI build, made with two workers and an empty cache, as its
-       two-worker side and compares the cell groups of inv_1, nand2_4 and mux2i_1 with a one-worker
-       run; that run goes beside the ss sample on the other core (``.ci/alongside``). The library
-       header is no longer compared across worker counts.
+       two-worker side: the three cells of its model file are written out again and compared byte
+       for byte with a one-worker run of inv_1, nand2_4 and mux2i_1, which goes beside the ss sample
+       on the other core (``.ci/alongside``).
      - The ss-and-identity stage of CI, with its time in the README's stage table.
+   * - In the first form of that change only the three cell groups were compared, so a CI Liberty
+       with its cells reordered or a table template removed passed (shown on files of the CI run of
+       1d20cf8); a time-out of the stage left both runs going and never printed the identity log; a
+       used checkout or ``NUDGE_BUILD`` made the check fail or read a stale build. Found by a
+       review of the change by a reviewer who saw the specification, the design and "Design as
+       built".
+     - serious
+     - The whole three-cell Liberty is compared after writing the two-worker model file out again;
+       each side of the stage runs in its own process group and a time-out stops both and prints the
+       log; the guard also wants simulated decks and no kept cell; ``.ci/run`` refuses a used
+       checkout at once.
+     - The ss-and-identity stage of CI; the check run on the files of the CI run of 1d20cf8.

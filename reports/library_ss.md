@@ -1,4 +1,4 @@
-Library run at ss on the extracted netlists: `nudge library --corner ss --group 'first cells' --workers 8`, commit 341fa03, 2026-12-21, 8 workers; input digest sha256:33b4c393614a35895a2057ec54b09223b9c4c9a522c24faacaf6b10e3cf097cd.
+Library run at ss on the extracted netlists: `nudge library --corner ss --group 'first cells' --workers 8`, commit e814d1a, 2026-12-21, 8 workers; input digest sha256:1fee6f3c63285ef706079b7e088969996b407ceff76b51b181d343cd346ce331.
 
 # Library at ss
 
@@ -10,11 +10,12 @@ Written by `nudge library`, which characterised the cells below into build/libra
 
 | input | sha256 |
 |---|---|
-| code, deck templates and locked packages | `710ee17cb5d42d763e33710b04ad3db06852f3d83677c54075b5e0248c0a5027` |
+| code, deck templates and locked packages | `20aa348cb95417c77a35125cce754f5660398f11dd77018c79f89117ef7cd3fc` |
 | kit models, Liberty and LEF at ss | `cc4ad7e16b4b64d2fd4e8e723a83f578de7402bf1c810c433410d3f4742d8874` |
 | kit CDL | `c5ad822d02fcd67ce5c387346cd3f89f05e21624725825773d51a5ac338d7091` |
 | ngspice version | `fcecebe16697e1e88431d74c03077aedfae5d702661a3fed1cc0638512bfee8c` |
 | locked limits | `affc6699d8df87ba576daa30643f756812b1473b02c27b42e54fa3ad85d47d78` |
+| library configuration | `92d8f3dc9787633040913a05fe2f7ce67ef9978be5ce7cfffaa06f4848ed4725` |
 | recorded held-out cases at ss | `1b5945f23f35f3bc97f51eb586f61df5f92141f0580a8d4fcc3d1c91455161dd` |
 | extracted netlists of the 6 cells | `e65a0e20f09dfa4d45c5375deb980e2c9d270a0156463833885d80c4c0060a9b` |
 

@@ -1,4 +1,4 @@
-Library run at tt on the extracted netlists: `nudge library --corner tt --group 'first cells' --workers 8`, commit 341fa03, 2026-12-21, 8 workers; input digest sha256:73e94fa4df8f6d77ae2eb149a90058d8fdca0ff09aad9b62e294089d9948ba8a.
+Library run at tt on the extracted netlists: `nudge library --corner tt --group 'first cells' --workers 8`, commit e814d1a, 2026-12-21, 8 workers; input digest sha256:25503eb8c2d561f17105de98cc1bc12d8bb1d65c17c7a27a1e61a65f24e58598.
 
 # Library at tt
 
@@ -10,11 +10,12 @@ Written by `nudge library`, which characterised the cells below into build/libra
 
 | input | sha256 |
 |---|---|
-| code, deck templates and locked packages | `710ee17cb5d42d763e33710b04ad3db06852f3d83677c54075b5e0248c0a5027` |
+| code, deck templates and locked packages | `20aa348cb95417c77a35125cce754f5660398f11dd77018c79f89117ef7cd3fc` |
 | kit models, Liberty and LEF at tt | `cc4f9253c9085f4f8f130d2f25bf9152cc62d883af76f29be64bccf6058df321` |
 | kit CDL | `c5ad822d02fcd67ce5c387346cd3f89f05e21624725825773d51a5ac338d7091` |
 | ngspice version | `fcecebe16697e1e88431d74c03077aedfae5d702661a3fed1cc0638512bfee8c` |
 | locked limits | `affc6699d8df87ba576daa30643f756812b1473b02c27b42e54fa3ad85d47d78` |
+| library configuration | `92d8f3dc9787633040913a05fe2f7ce67ef9978be5ce7cfffaa06f4848ed4725` |
 | recorded held-out cases at tt | `5dda636c61474ccd6c13a93faa0a769eef1179402084513d73577c5ba8f222bc` |
 | extracted netlists of the 6 cells | `e65a0e20f09dfa4d45c5375deb980e2c9d270a0156463833885d80c4c0060a9b` |
 
