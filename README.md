@@ -73,25 +73,30 @@ with the shaped edge. It was made by `nudge --build build/linear characterise --
 `nudge --build build/linear effort --playback` and the `nudge --build build/linear chains` run its
 first line names, and CI does not make it again.
 
-Stage times of one `.ci/run` on a fresh clone on this machine (8 cores), with two workers and
-the six-cell CI sample, at commit f099623:
+Stage times of one `.ci/run` on a fresh clone on this machine (8 cores, otherwise idle), with two
+workers, the six-cell CI sample at tt and the three-cell sample at ss, at commit 8fe4f53:
 
 | Stage | Time (s) |
 |---|---|
-| setup | 67 |
-| test | 97 |
+| setup | 62 |
+| test | 96 |
 | extract | 27 |
-| characterise | 1202 |
-| effort | 104 |
-| chains | 27 |
+| characterise | 960 |
+| effort | 61 |
+| chains | 17 |
+| ss-and-identity (ss sample on one worker 363, identity 245, side by side) | 363 |
 | map | 3 |
-| kernel | 85 |
-| identity | 332 |
-| sampling | 1 |
-| signoff | 40 |
+| sample-ss | 3 |
+| library | 5 |
+| kernel | 78 |
+| sampling | 2 |
+| signoff | 42 |
 | budget | 4 |
 | reference | 5 |
-| total | 1994 |
+| total | 1729 |
+
+The machine was shared in the CI run of 1d20cf8, which took 2,650 s with the earlier identity check
+(characterise 1,371 s, identity 490 s, the ss sample on two workers 273 s); the budget is 2,700 s.
 
 The shaped input edge made characterisation dearer: at commit 5e71332, with the straight ramp and
 an idle machine, the characterise stage took 633 s and the whole run 1063 s.

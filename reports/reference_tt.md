@@ -44,18 +44,18 @@ The kit's tables hold 60 entries below 1 ps: 56 negative, 0 zero and 4 between 0
 
 ## By table and timing sense
 
-| table | timing sense | entries | median % | 90th percentile % | worst % |
-|---|---|---|---|---|---|
-| cell_rise | negative_unate | 4056 | 7.60 | 20.62 | 59.53 |
-| cell_rise | positive_unate | 1043 | 11.21 | 15.79 | 20.74 |
-| cell_fall | negative_unate | 4056 | 3.66 | 15.35 | 225387.12 |
-| cell_fall | positive_unate | 1043 | 9.04 | 13.86 | 29.45 |
-| rise_transition | negative_unate | 4056 | 8.22 | 26.89 | 73.84 |
-| rise_transition | positive_unate | 1043 | 10.65 | 14.52 | 18.76 |
-| fall_transition | negative_unate | 4056 | 4.21 | 16.63 | 42.87 |
-| fall_transition | positive_unate | 1043 | 5.78 | 16.64 | 33.64 |
+| table | timing sense | entries | median % | signed median % | 90th percentile % | worst % |
+|---|---|---|---|---|---|---|
+| cell_rise | negative_unate | 4056 | 7.60 | +4.31 | 20.62 | 59.53 |
+| cell_rise | positive_unate | 1043 | 11.21 | +11.07 | 15.79 | 20.74 |
+| cell_fall | negative_unate | 4056 | 3.66 | +0.54 | 15.35 | 225387.12 |
+| cell_fall | positive_unate | 1043 | 9.04 | +9.04 | 13.86 | 29.45 |
+| rise_transition | negative_unate | 4056 | 8.22 | +2.47 | 26.89 | 73.84 |
+| rise_transition | positive_unate | 1043 | 10.65 | +10.65 | 14.52 | 18.76 |
+| fall_transition | negative_unate | 4056 | 4.21 | -0.74 | 16.63 | 42.87 |
+| fall_transition | positive_unate | 1043 | 5.78 | +5.78 | 16.64 | 33.64 |
 
-The 90th percentile interpolates linearly between ranks. Entries by error, each bin holding errors above its lower edge up to and including its upper edge:
+The signed median is that of (own − kit) / |kit|, below zero where our tables are faster than the kit's. The 90th percentile interpolates linearly between ranks. Entries by error, each bin holding errors above its lower edge up to and including its upper edge:
 
 | table | timing sense | 0–2 % | 2–5 % | 5–10 % | 10–20 % | 20–50 % | >50 % |
 |---|---|---|---|---|---|---|---|
