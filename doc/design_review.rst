@@ -844,7 +844,7 @@ findings of a review of that change by a reviewer who saw only the specification
        other code, kit or options; only its median is compared; the figure is read by its name.
      - ``tests/test_library.py`` (missing, other code, other cells); ``tests/test_reference.py``
        (the second library beside ours, its three files together, other arcs, a missing figure).
-   * - The measurement configurations list their cells by hand, and signoff judges only the cells
+   * - The measurement configurations name their cells one by one, and signoff judges only the cells
        listed, so after a new group the measured median would describe part of the library.
      - serious
      - The library run stops when a configuration's cells differ from its Liberty's, and adds

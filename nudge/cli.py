@@ -880,6 +880,10 @@ def command_library(args) -> int:
     from .sampler import CAP
     if args.check:
         return _check_library(args)
+    # the signoff configurations name the library's files relative to the repository
+    if Path.cwd().resolve() != repository().resolve():
+        raise NetlistError(f"nudge library runs from the repository root {repository()}, whose signoff "
+                           f"configurations name its build folder")
     if args.group and args.cells:
         raise NetlistError("give a group or cells, not both")
     names = args.cells or (_group_cells(args.group) if args.group else all_cells())

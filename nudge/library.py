@@ -333,7 +333,8 @@ def git_commit() -> str:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True,
                               check=True).stdout.strip()
         changed = subprocess.run(["git", "status", "--porcelain", "--", "nudge", "decks", "requirements.lock",
-                                  "signoff/effort.limits.toml", "tests/cases/extracted", "tests/cases/heldout"],
+                                  "signoff/effort.limits.toml", "signoff/library.toml", "tests/cases/extracted",
+                                  "tests/cases/heldout"],
                                  cwd=root, capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         return "outside a git checkout"

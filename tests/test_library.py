@@ -389,6 +389,13 @@ def test_the_check_fails_without_a_record(tmp_path, monkeypatch, capsys):
     assert "library_ss.md cannot be read" in capsys.readouterr().err
 
 
+def test_the_library_runs_only_from_the_repository_root(tmp_path, monkeypatch, capsys):
+    from nudge import cli
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["library", "inv_1"]) == 1
+    assert "runs from the repository root" in capsys.readouterr().err
+
+
 def test_a_group_and_cells_together_are_refused(capsys):
     from nudge import cli
     assert cli.main(["library", "--group", "hd buffers", "inv_1"]) == 1

@@ -209,7 +209,7 @@ def test_classes_and_median(tmp_path, capsys):
         assert summary.worst.error_pct == pytest.approx(worst)
         assert summary.worst.index == index
         assert summary.histogram == bins
-    # by hand from the csv: +10, -3 and +4 %; +2.5, -5 and +20 %; +1 and +120 %; -30 %
+    # worked out from the csv: +10, -3 and +4 %; +2.5, -5 and +20 %; +1 and +120 %; -30 %
     signed = {key: summary.signed for key, summary in classes.items()}
     assert signed == pytest.approx({("cell_rise", "negative_unate"): 4.0, ("cell_rise", "positive_unate"): 60.5,
                                     ("cell_fall", "negative_unate"): 2.5, ("cell_fall", "positive_unate"): -30.0})
