@@ -1,4 +1,4 @@
-Library run at ss on the extracted netlists: `nudge library --corner ss --group 'first cells' --workers 8`, commit e814d1a, 2026-12-21, 8 workers; input digest sha256:1fee6f3c63285ef706079b7e088969996b407ceff76b51b181d343cd346ce331.
+Library run at ss on the extracted netlists: `nudge library --corner ss --group 'first cells' --workers 8`, commit 77f90e4, 2026-12-21, 8 workers; input digest sha256:20eee59d08c50ad080127a3db2aada80f5769c4b79595521f8a0ed79346aa0b3.
 
 # Library at ss
 
@@ -10,7 +10,7 @@ Written by `nudge library`, which characterised the cells below into build/libra
 
 | input | sha256 |
 |---|---|
-| code, deck templates and locked packages | `20aa348cb95417c77a35125cce754f5660398f11dd77018c79f89117ef7cd3fc` |
+| code, deck templates and locked packages | `6b405ae66617e9ba349390e3f1c8833e5ec94c395411da49540f97e6c8241178` |
 | kit models, Liberty and LEF at ss | `cc4ad7e16b4b64d2fd4e8e723a83f578de7402bf1c810c433410d3f4742d8874` |
 | kit CDL | `c5ad822d02fcd67ce5c387346cd3f89f05e21624725825773d51a5ac338d7091` |
 | ngspice version | `fcecebe16697e1e88431d74c03077aedfae5d702661a3fed1cc0638512bfee8c` |

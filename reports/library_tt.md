@@ -1,4 +1,4 @@
-Library run at tt on the extracted netlists: `nudge library --corner tt --group 'first cells' --workers 8`, commit e814d1a, 2026-12-21, 8 workers; input digest sha256:25503eb8c2d561f17105de98cc1bc12d8bb1d65c17c7a27a1e61a65f24e58598.
+Library run at tt on the extracted netlists: `nudge library --corner tt --group 'first cells' --workers 8`, commit 77f90e4, 2026-12-21, 8 workers; input digest sha256:8187d4a4ecbb603196ffa89442636504d13384d6fccc4324ebe91a38763f2466.
 
 # Library at tt
 
@@ -10,7 +10,7 @@ Written by `nudge library`, which characterised the cells below into build/libra
 
 | input | sha256 |
 |---|---|
-| code, deck templates and locked packages | `20aa348cb95417c77a35125cce754f5660398f11dd77018c79f89117ef7cd3fc` |
+| code, deck templates and locked packages | `6b405ae66617e9ba349390e3f1c8833e5ec94c395411da49540f97e6c8241178` |
 | kit models, Liberty and LEF at tt | `cc4f9253c9085f4f8f130d2f25bf9152cc62d883af76f29be64bccf6058df321` |
 | kit CDL | `c5ad822d02fcd67ce5c387346cd3f89f05e21624725825773d51a5ac338d7091` |
 | ngspice version | `fcecebe16697e1e88431d74c03077aedfae5d702661a3fed1cc0638512bfee8c` |
