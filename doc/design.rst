@@ -626,13 +626,14 @@ tt. Both headers give 50 % delay thresholds, 20 to 80 % slews and a derate of 1,
 other levels, or when a header's thresholds differ from the ones the decks use.
 
 The ss ranges are wider (input slew to 5 ns, load to 0.41 pF at fa_1), so an ss transient costs
-about three times a tt one. With an empty cache, the six first cells at ss took 11.5 minutes on six
-workers (2,710 CPU s of ngspice, 68 CPU s per side state, against 37 at tt in the library run of the
-same cells on two workers), so the six cannot join CI at ss: on two cores that alone is about 23 minutes.
+about three times a tt one. With an empty cache, ``nudge characterise`` of the six first cells at ss,
+on the code of this change before af82664, took 11.5 minutes on six workers (2,710 CPU s of ngspice,
+68 CPU s per side state, against 37 at tt in a run of the same cells and code on two workers), so the six cannot join CI at ss: on two cores that alone is about 23 minutes.
 
 If a later change brings the library's ss median within the limit, the corner can enter
 ``signoff/effort.toml`` only when the CI sample's own ss median passes too, because a kit median
-cannot be pending. Per cell, the ss medians of the library run are 20.07 % (inv_1), 14.33 %
+cannot be pending. Per cell, the ss medians of the library run (``reports/reference_ss.md``, section
+By cell) are 20.07 % (inv_1), 14.33 %
 (nor2_8), 13.62 % (mux2i_1), 12.15 % (a22oi_2), 10.59 % (nand2_4) and 6.05 % (fa_1), so the sample
 as it stands would fail. Note also that signoff's median is taken over our table entries, so a cell
 with a larger table weighs more: fa_1 has 7,056 of the 27,748 entries at ss and inv_1 1,932.

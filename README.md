@@ -145,7 +145,7 @@ form. scikit-learn fits the surrogate; a stored surface is evaluated with scipy 
 | `lock` | regenerates `requirements.lock` |
 | `bench-calc` | times `nudge calc` against OpenSTA on generated netlists (needs a characterised build and its effort table; about a quarter of an hour) |
 | `tune` | simulates every node of the 17x17 candidate grid and 16 tuning points of every arc of the CI sample into `build/tune/`, then replays the sampler on them and prints points, stop clauses and errors per arc (needs a characterised build for its stop times; about 330 decks). `python -m nudge.tune` without `--simulate` replays again, with `--max-knots` and `--cap` to try other limits. Tuning points never gate |
-| `library` | `nudge library` at `CORNER` on every cell of the list, one `GROUP` or the named `CELLS`, with `WORKERS` ngspice runs at once: extracts the cells that have no committed netlist, characterises into `build/library/CORNER`, plays back the effort, runs `signoff run signoff/library.toml` and writes `reports/library_CORNER.md` (hours for the whole list; with an empty cache the six first cells took 14.5 minutes at tt on 2 workers and 11.5 minutes at ss on 6) |
+| `library` | `nudge library` at `CORNER` on every cell of the list, one `GROUP` or the named `CELLS`, with `WORKERS` ngspice runs at once: extracts the cells that have no committed netlist, characterises into `build/library/CORNER`, plays back the effort, runs `signoff run signoff/library.toml` and writes `reports/library_CORNER.md` (hours for the whole list; with an empty cache, `nudge characterise` of the six first cells on the code of this change before af82664 took 14.5 minutes at tt on 2 workers and 11.5 minutes at ss on 6) |
 | `clean` | removes `build/` |
 
 Only `setup`, `characterise`, `sample`, `test` and `check-extract` make the virtual environment
@@ -442,7 +442,8 @@ kept (inv_1 A to Y 2, nor2_8 B to Y 8, nand2_4 A to Y 2) and no slew row was dro
 The ss corner is measured but not written: its kit median misses (see "The second corner"), and
 while it is out the chains are not run at ss and CI judges its ss sample with signoff's liberty
 and arcs checks only. If the library's ss median came within the limit, the CI sample at ss would
-still have to pass on its own (inv_1 alone sits at 20.07 %), so the sample would need choosing again.
+still have to pass on its own (inv_1 alone sits at 20.07 % in `reports/reference_ss.md`, section By
+cell), so the sample would need choosing again.
 
 Held-out decks are cached by content like every deck, so a second run with the same seed takes
 them from the cache instead of simulating them afresh. The library record's digest covers every
