@@ -476,23 +476,22 @@ The playback checks the logical-effort line at the reference slews only. Away fr
 slew term is the measure; it is checked in ngspice at inv_1 only, and the chains judge the LE
 estimate with its slew error over whole paths.
 
-The second capacitance method runs at three pins (inv_1 A, nand2_4 A and nor2_8 A). The falling
-edges of nand2_4 A and nor2_8 A read 12.8 % above the capacitor that gives an inv_1 driver the
-same delay (`reports/effort_tt.md`), inside the 15 % bound, so h is a little low for falling
-inputs, and a driver into these pins looked 5.4 to 5.9 % slower with the Liberty's capacitance than
-with the real pin in the review's ngspice runs. At inv_1 A the falling edge
-is 7.2 % above, more than half the 0.18 fF difference between its edges, so only the swap rule
-described in the design, not a tighter bound, guards its edges against being swapped.
+The second capacitance method runs at three pins (inv_1 A, nand2_4 A and nor2_8 A), and all six
+values lie within 2.4 % of the capacitor that gives an inv_1 driver the same delay
+(`reports/effort_tt.md`, section Second simulations). The edges of inv_1 A differ by 14 %
+(2.229 and 1.949 fF), so swapped values would still lie inside the 15 % bound (-12.2 and
++14.5 % against the same report's capacitors). Only the swap rule described in the design, not
+the bound, guards its edges against being swapped.
 
 On our extracted nand2_4 the output capacitance of Y (8.83 fF) is close to the input capacitance
 of A (8.74 and 8.27 fF, `reports/effort_tt.md`), so the fault that takes h from the output pin is caught on inv_1, not on
 nand2_4 as the design expected from the kit's netlists.
 
-A chain stage can be well off where the whole path is not. In chain1 the falling input of nand2_4
-u3 takes 107.6 ps on the bench against 93.1 ps from the surrogate (-13.5 %), because the real
-input edge from the stage before is no linear ramp. The path bounds hold (at worst -5.6 % for
-the surrogate and OpenSTA, -10.9 % for logical effort, `reports/chains_tt.md`), but a single
-stage is not held to 5 %.
+A chain stage can be further off than its whole path. The largest stage difference in
+`reports/chains_tt.md` is chain3 u4, inv_1 with a falling input, which takes 115.6 ps on the
+bench against 126.0 ps from the surrogate (+9.0 %). The path bounds hold (at worst -2.3 % for
+the surrogate, -2.5 % for OpenSTA and -9.3 % for logical effort, in the same report), but a
+single stage is not held to 5 %.
 
 Chains can only be tied to a side state that is the slowest of its sense in delay and in slew for
 both edges, so only a22oi_2 B1 and B2 of the multi-state arcs can be in a chain, and no fa_1 arc
